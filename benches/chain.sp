@@ -1,0 +1,73 @@
+* chain: the whole POPRA harvester (popra_top) at {pin_dbm} through the L-match, 100 pF storage, radio load; cycles and backflow after release
+* One deck, two analyses (architecture, chain bench):
+*  1. RF off: the storage node is ramped slowly from 0 V through a closed bench switch, and vrise is
+*     read at PGOOD's rising edge.
+*  2. RF on from t = 0: the bench holds the storage node from below, first at vrise - 150 mV (under
+*     the falling threshold, so the monitor can only be open), then ramps it to vrise - 30 mV and holds
+*     it there until 600 ns (over 350 RF cycles) so that the match, the rectifier's coupling and
+*     hold capacitors and the monitor settle with the switch open (reviews R2, R3); then the bench
+*     switch opens (the release) and the harvester runs alone for 3 us.
+* Written from the release on: chain.txt (storage, SWON, VLOAD, PGOOD, rectifier output current);
+* popra.measure counts cycles and qback from it.
+.include lmatch.sp
+.include design/popra_top.spice
+
+* analysis-dependent bench settings (analysis 2 sets them with alterparam)
+.param rfon=0
+.param h0=0 ta=100u h1=1.0 tb=200u tc=520u h2=1.32
+.param trel=1
+
+* source and L-match at tt values (benches/lmatch.sp)
+XSRC sp sn source50 pin_dbm={pin_dbm} on={rfon}
+XLM sp sn rfp rfn lmatch
+* the harvester; VRECT joined to VSTOR through a 0 V ammeter (a wire with no function, review R9)
+XTOP rfp rfn vrect vstor vload pgood 0 popra_top
+VAM vrect vstor 0
+* storage: 100 pF (specification)
+CSTOR vstor 0 100p
+* radio load: 33 kohm draws 33 uA at 1.1 V, more than the rectifier gives at -10 dBm at every
+* corner, a net discharge under 0.25 V/us on 100 pF; 2 pF of rail capacitance
+RRADIO vload 0 33k
+CRADIO vload 0 2p
+* PGOOD's next stage: a kit inverter supplied from the storage node
+XPG pgoodb pgood vstor 0 sg13g2_inv_1
+
+* bench hold of the storage node: a source behind 10 ohm and a switch that opens at trel
+VHOLD hsrc 0 PWL(0 {h0} {ta} {h1} {tb} {h1} {tc} {h2})
+RHOLD hsrc hsw 10
+SREL hsw vstor rel 0 release
+VREL rel 0 PWL(0 1 {trel} 1 {trel+1n} 0)
+.model release sw vt=0.5 vh=0.1 ron=1 roff=1e13
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vstor) v(pgood) v(xtop.swon) v(vload) i(vam)
+* 1. RF off: 0 -> 1.0 V in 100 us, held to 200 us (bias settles), then 1 mV/us to 1.32 V
+tran 0.2u 520u 0 0.5u
+meas tran vrise_ramp find v(vstor) when v(pgood)=0.55 rise=1
+echo "vrise_ramp_v = $&vrise_ramp"
+* 2. RF on; hold from below at vrise - 150 mV, ramp to vrise - 30 mV, release at 600 ns
+let hlo = vrise_ramp - 0.15
+let hhi = vrise_ramp - 0.03
+alterparam rfon = 1
+alterparam h0 = $&hlo
+alterparam h1 = $&hlo
+alterparam h2 = $&hhi
+alterparam ta = 50n
+alterparam tb = 100n
+alterparam tc = 300n
+alterparam trel = 600n
+reset
+save v(vstor) v(pgood) v(xtop.swon) v(vload) i(vam)
+* fixed maximum step of period/40; written from the release on
+tran 28.41p 3.6u 600n 28.41p
+let vstor = v(vstor)
+let swon = v(xtop.swon)
+let vload = v(vload)
+let pgood = v(pgood)
+let irect = i(vam)
+wrdata chain.txt vstor swon vload pgood irect
+.endc
+.end

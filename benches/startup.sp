@@ -1,0 +1,48 @@
+* startup: popra_bias start-up at {vdd} - bias current after a slow ramp of the storage node from 0 V, over that of a forced operating point
+* Two popra_bias, each loaded by a popra_mon. A: its storage node is ramped from 0 V to {vdd} in
+* 2 ms (about 0.5 V/ms) through 100 ohm, then held 0.6 ms. B: held at {vdd} throughout, its bias
+* nodes forced to the running state for the initial operating point (.ic, released at t = 0).
+* The bias current is read in a unit pMOS (sg13_lv_pmos w=1u l=4u, the device popra_mon mirrors)
+* whose gate is IBP, drain held at vdd/2 by an ammeter source. Figures: bias_ratio = A over B,
+* averaged over the last 50 us; vref_v and rdy_v of A at the end.
+.param tramp=2m thold=0.6m
+.csparam tendc={tramp+thold}
+.csparam t1c={tramp+thold-50u}
+
+* A: slow ramp from 0 V through 100 ohm onto 20 pF of storage
+VRA ra 0 PWL(0 0 {tramp} {vdd})
+RSA ra vsa 100
+CSA vsa 0 20p
+XBA vsa 0 vrefa ibpa rdya popra_bias
+XMA vsa 0 vrefa ibpa rdya pga swa popra_mon
+XPA da ibpa vsa vsa sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+VPA da 0 {vdd/2}
+
+* B: held at vdd, operating point forced on the multiplier's nodes
+VRB rb 0 {vdd}
+RSB rb vsb 100
+CSB vsb 0 20p
+XBB vsb 0 vrefb ibpb rdyb popra_bias
+XMB vsb 0 vrefb ibpb rdyb pgb swb popra_mon
+XPB db ibpb vsb vsb sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+VPB db 0 {vdd/2}
+.ic v(ibpb)={vdd-0.33} v(xbb.n1)=0.14
+
+.control
+set num_threads=1
+save v(vsa) v(vrefa) v(rdya) v(vrefb) i(vpa) i(vpb)
+tran 0.5u $&tendc
+meas tran ia avg i(vpa) from=$&t1c to=$&tendc
+meas tran ib avg i(vpb) from=$&t1c to=$&tendc
+meas tran vref_v find v(vrefa) at=$&tendc
+meas tran rdy_v find v(rdya) at=$&tendc
+let bias_ratio = ia/ib
+let ia_na = 1e9*ia
+let ib_na = 1e9*ib
+echo "bias_ratio = $&bias_ratio"
+echo "vref_v = $&vref_v"
+echo "rdy_v = $&rdy_v"
+echo "ibias_ramped_na = $&ia_na"
+echo "ibias_forced_na = $&ib_na"
+.endc
+.end

@@ -1,0 +1,94 @@
+* popra_mon: hysteretic storage monitor. A compensated rhigh divider with two taps, a
+* continuous-time comparator biased from popra_bias (IBP) that compares the selected tap with VREF,
+* and inverter drivers gated by RDY. The comparator output selects the tap it sees, so the falling
+* threshold is a resistor ratio and tracks VREF; no divider segment is ever switched.
+* Ports: VSTOR VSS VREF IBP RDY PGOOD SWON. PGOOD high = storage good; SWON high = close the switch;
+* with RDY low both rest low. Budgets: divider <= 45 nA at 1.2 V; comparator and drivers <= 40 nA;
+* vrise 1.15 V +-9%, hysteresis 70 mV +-20 mV; tap + comparator + driver delay <= 0.25 us at 0.25 V/us.
+.subckt popra_mon VSTOR VSS VREF IBP RDY PGOOD SWON
+* ---- retuning: vref_v is popra_bias's VREF at tt, 27 C; the taps follow from it ----
+* vrise_v/vfall_v are the thresholds aimed at; rdiv the divider total (32 Mohm: 37 nA at 1.2 V);
+* kcomp over-weights the top capacitors so that the tap's capacitive ratio, with the comparator
+* input and the rhigh body capacitance on it, equals the resistive ratio (set by the 250 V/ms run).
+.param vref_v=0.33 vrise_v=1.15 vfall_v=1.08 rdiv=32e6 ctap=3p kcomp=1.015
+.param kb={vref_v/vrise_v} ka={vref_v/vfall_v}
+* rhigh: 1360 ohm/sq on weff = w - 40 nm; lengths in um from the section resistances
+.param wr=0.5 ltot={rdiv*(wr-0.04)/1360}
+.param ltop={(1-ka)*ltot/10} lmid={(ka-kb)*ltot} lbot={kb*ltot/4}
+* ---- divider: VSTOR - 10 top segments - TAPA - mid segment - TAPB - 4 bottom segments - VSS ----
+* 0.5 um wide: 11 mm in all; segments of about 2 Mohm spread the body capacitance and mismatch
+* independently (separate instances). The mid segment sets the hysteresis (about 0.6 Mohm).
+XRT1  VSTOR nt1  VSS rhigh w=0.5u l={ltop*1e-6}
+XRT2  nt1   nt2  VSS rhigh w=0.5u l={ltop*1e-6}
+XRT3  nt2   nt3  VSS rhigh w=0.5u l={ltop*1e-6}
+XRT4  nt3   nt4  VSS rhigh w=0.5u l={ltop*1e-6}
+XRT5  nt4   nt5  VSS rhigh w=0.5u l={ltop*1e-6}
+XRT6  nt5   nt6  VSS rhigh w=0.5u l={ltop*1e-6}
+XRT7  nt6   nt7  VSS rhigh w=0.5u l={ltop*1e-6}
+XRT8  nt7   nt8  VSS rhigh w=0.5u l={ltop*1e-6}
+XRT9  nt8   nt9  VSS rhigh w=0.5u l={ltop*1e-6}
+XRT10 nt9   TAPA VSS rhigh w=0.5u l={ltop*1e-6}
+XRM   TAPA  TAPB VSS rhigh w=0.5u l={lmid*1e-6}
+XRB1  TAPB  nb1  VSS rhigh w=0.5u l={lbot*1e-6}
+XRB2  nb1   nb2  VSS rhigh w=0.5u l={lbot*1e-6}
+XRB3  nb2   nb3  VSS rhigh w=0.5u l={lbot*1e-6}
+XRB4  nb3   VSS  VSS rhigh w=0.5u l={lbot*1e-6}
+* ---- compensation: each tap is a two-section divider C_top : C_bot = R_bot : R_top ----
+* ctap (3 pF) per tap is 5x the rhigh body capacitance (about 0.75 pF), so the taps follow a
+* 0.25 V/us storage slope; a square cmim side from C = 1.5 fF/um2.
+.param cat={kcomp*ka*ctap} cab={(1-ka)*ctap} cbt={kcomp*kb*ctap} cbb={(1-kb)*ctap}
+XCAT VSTOR TAPA cap_cmim w={sqrt(cat/1.5e-15)*1e-6} l={sqrt(cat/1.5e-15)*1e-6}
+XCAB TAPA  VSS  cap_cmim w={sqrt(cab/1.5e-15)*1e-6} l={sqrt(cab/1.5e-15)*1e-6}
+XCBT VSTOR TAPB cap_cmim w={sqrt(cbt/1.5e-15)*1e-6} l={sqrt(cbt/1.5e-15)*1e-6}
+XCBB TAPB  VSS  cap_cmim w={sqrt(cbb/1.5e-15)*1e-6} l={sqrt(cbb/1.5e-15)*1e-6}
+* ---- tap select: nMOS pass gates (taps sit near 0.33 V, so an nMOS alone conducts) ----
+* GOOD high selects TAPA (the higher ratio: the falling threshold); GOODB high selects TAPB.
+* Minimum width, 0.5 um long: little junction load on the tap and little charge injection.
+XSA TAPA GOOD  INP VSS sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XSB TAPB GOODB INP VSS sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* ---- comparator, stage 1: pMOS pair (the inputs sit near 0.33 V), nMOS mirror load ----
+* tail: two unit mirrors of IBP (1u/4u, as popra_bias's diode), 20 nA; separate instances.
+XMT1 CS IBP VSTOR VSTOR sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMT2 CS IBP VSTOR VSTOR sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* pair: 1u/4u in weak inversion (10 nA each); 4 um2 gives 1.6 mV sigma of dVt (about 5 mV at
+* VSTOR); narrow, so that X carries little drain capacitance (4u/2u was 0.2 us slower, notes).
+* The n-well tied to CS removes body effect (headroom at ss_cold) and bootstraps the gate-bulk
+* capacitance of the tap input.
+XM1 D1 INP  CS CS sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM2 X  VREF CS CS sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* mirror: 0.5u/8u, 4 um2 each: 2.8 mV sigma of dVt; long and narrow for a small drain at X.
+XMN1 D1 D1 VSS VSS sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMN2 X  D1 VSS VSS sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* X clamp: a small pMOS (gate and drain at VSS) stops X about 0.4 V up instead of at CS
+* (0.63 V), so a falling trip has less to swing: falling delay 0.47 -> 0.33 us at 0.25 V/us.
+XMCL X VSS VSS X sg13_lv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+* ---- stage 2: nMOS common source, IBP unit load (10 nA); Y low = storage good ----
+* 0.3u/0.6u: the mirror's W/L (0.5 at 10 nA, so little systematic offset) at a small gate load
+* on X; its offset is divided by the first stage's gain.
+XMN3 Y  X   VSS VSS sg13_lv_nmos w=0.3u l=0.6u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XMP3 Y  IBP VSTOR VSTOR sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* ---- drivers ----
+* INV1: minimum devices, the smallest load on Y (its crowbar flows only while Y crosses).
+XI1N GOOD Y VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+XI1P GOOD Y VSTOR VSTOR sg13_lv_pmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+* INV2: the select's complement.
+XI2N GOODB GOOD VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XI2P GOODB GOOD VSTOR VSTOR sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* NAND2 of GOOD and RDY: with RDY low, NG rests high and both outputs low.
+XNA1 NG GOOD NN VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNA2 NN RDY VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNP1 NG GOOD VSTOR VSTOR sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNP2 NG RDY VSTOR VSTOR sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* output inverters: PGOOD drives a kit inverter; SWON drives popra_sw's hv gate driver (~10 fF).
+XO1N PGOOD NG VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XO1P PGOOD NG VSTOR VSTOR sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XO2N SWON NG VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XO2P SWON NG VSTOR VSTOR sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* ---- estimated wire loads (kit cparasitic): the taps run along the divider, the rest is local ----
+XWTA TAPA VSS cparasitic c=10f
+XWTB TAPB VSS cparasitic c=10f
+XWIN INP  VSS cparasitic c=2f
+XWX  X    VSS cparasitic c=1f
+XWY  Y    VSS cparasitic c=1f
+XWSW SWON VSS cparasitic c=5f
+.ends

@@ -1,0 +1,285 @@
+"""POPRA waveform measurements: the figures that the benches print from their waveforms.
+
+Each bench writes its waveforms with ngspice's `wrdata` (`set wr_singlescale`, `set wr_vecnames`),
+one time column and one column a named vector, into its run folder; signoff runs
+
+    python3 -m popra.measure rect|monitor|chain [FILE]
+
+as the bench's `post` step, from the project's root with SIGNOFF_DIR set. It prints each figure as
+`name = number`. A missing, truncated or garbled file raises MeasureError and prints no figure.
+
+Definitions (architecture, "Benches"):
+- rect: PCE = mean DC power into the bench's hold capacitor and load (v_out * i_out) over the
+  source's available power; Zin and S11 from the fundamental of voltage over current over the last
+  200 RF cycles; S11 against the 50 ohm differential source.
+- monitor: vrise and vfall are VSTOR at PGOOD's rising and falling edge; PGOOD must rise once and
+  fall once. close_margin = lowest VSTOR at any closing of the switch, less vfall.
+- chain: counted from the release (the file starts there). cycles = open-closed-open sequences
+  closing at VSTOR <= 1.32 V and reopening at VSTOR >= 0.9 V, 0 if closed at release; qback = sum,
+  over whole RF cycles while the switch is open, of the negative part of each cycle's mean current
+  out of VRECT, times the period.
+"""
+import math
+import os
+import sys
+
+import numpy as np
+
+F_RF = 880e6          # carrier, Hz
+R_SOURCE = 50.0       # differential source resistance, ohm
+RECT_CYCLES = 200     # rectifier window: the last 200 RF cycles
+SAMPLES_PER_CYCLE = 64  # uniform resampling for the fundamental (transient steps are not uniform)
+V_ALIVE = 0.3         # below this storage voltage a logic level means nothing
+V_CLOSE_MAX = 1.32    # a cycle counts only if it closes at or under this storage voltage...
+V_OPEN_MIN = 0.9      # ...and reopens at or above this one
+
+
+class MeasureError(Exception):
+    """The waveform cannot give the figure: nothing is printed for it."""
+
+
+def read_wrdata(path, names):
+    """Read an ngspice wrdata file (single scale, vector names) and return {name: array}.
+
+    The header must name 'time' first and every name in `names`; every row must hold one finite
+    number a column; time must rise strictly; there must be at least two rows.
+    """
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no waveform file")
+    with open(path) as f:
+        lines = [ln for ln in f.read().splitlines() if ln.strip()]
+    if not lines:
+        raise MeasureError(f"{path}: empty waveform file")
+    header = lines[0].split()
+    if not header or header[0] != "time":
+        raise MeasureError(f"{path}: first line is no header starting with 'time': {lines[0][:80]!r}")
+    missing = [n for n in names if n not in header]
+    if missing:
+        raise MeasureError(f"{path}: header lacks {', '.join(missing)} (has {' '.join(header)})")
+    rows = []
+    for k, ln in enumerate(lines[1:], start=2):
+        parts = ln.split()
+        if len(parts) != len(header):
+            raise MeasureError(f"{path}:{k}: {len(parts)} fields, header has {len(header)}")
+        try:
+            rows.append([float(p) for p in parts])
+        except ValueError:
+            raise MeasureError(f"{path}:{k}: not a number in {ln[:80]!r}") from None
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two samples")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: a value is not finite")
+    t = data[:, 0]
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError(f"{path}: time does not rise strictly")
+    out = {"time": t}
+    for n in names:
+        out[n] = data[:, header.index(n)]
+    return out
+
+
+def uniform(t, x, t0, t1, n):
+    """x resampled at n points evenly spaced over [t0, t1) (linear interpolation)."""
+    tu = t0 + (t1 - t0) * np.arange(n) / n
+    return tu, np.interp(tu, t, x)
+
+
+def fundamental(t, x, f, t0, cycles):
+    """Complex amplitude (peak, phase as cos) of x at frequency f over whole cycles from t0."""
+    n = cycles * SAMPLES_PER_CYCLE
+    tu, xu = uniform(t, x, t0, t0 + cycles / f, n)
+    return 2.0 / n * np.sum(xu * np.exp(-2j * math.pi * f * tu))
+
+
+def mean_over(t, x, t0, t1):
+    """Time average of x over [t0, t1] (trapezoids on the simulator's own steps)."""
+    tt = np.concatenate(([t0], t[(t > t0) & (t < t1)], [t1]))
+    xx = np.interp(tt, t, x)
+    return np.trapezoid(xx, tt) / (t1 - t0)
+
+
+def rect_figures(w, pin_dbm, f=F_RF, cycles=RECT_CYCLES):
+    """PCE, output voltage, S11 and Zin over the last `cycles` RF cycles."""
+    t = w["time"]
+    t1 = t[-1]
+    t0 = t1 - cycles / f
+    if t0 < t[0]:
+        raise MeasureError(f"run of {(t1 - t[0]) * f:.0f} RF cycles is shorter than the {cycles}-cycle window")
+    pav = 1e-3 * 10 ** (pin_dbm / 10.0)
+    pdc = mean_over(t, w["vout"] * w["iout"], t0, t1)
+    vout = mean_over(t, w["vout"], t0, t1)
+    v_in = fundamental(t, w["vin"], f, t0, cycles)
+    i_in = fundamental(t, w["iin"], f, t0, cycles)
+    v_port = fundamental(t, w["vport"], f, t0, cycles)
+    i_port = fundamental(t, w["iport"], f, t0, cycles)
+    if abs(i_in) == 0 or abs(i_port) == 0:
+        raise MeasureError("no RF current at the fundamental: the source or the port is open")
+    z_src = v_in / i_in
+    gamma = (z_src - R_SOURCE) / (z_src + R_SOURCE)
+    z_port = v_port / i_port
+    return {
+        "pce_pct": 100.0 * pdc / pav,
+        "vout_v": vout,
+        "s11_db": 20.0 * math.log10(max(abs(gamma), 1e-12)),
+        "zin_re_ohm": z_port.real,
+        "zin_im_ohm": z_port.imag,
+    }
+
+
+def crossing(y, i):
+    """Fraction between samples i-1 and i where y crosses zero (0..1), linear."""
+    a, b = y[i - 1], y[i]
+    return 0.0 if a == b else min(1.0, max(0.0, a / (a - b)))
+
+
+def at_edge(v, y, i):
+    """Value of v interpolated where y crosses zero between samples i-1 and i."""
+    if i == 0:
+        return v[0]
+    r = crossing(y, i)
+    return v[i - 1] + r * (v[i] - v[i - 1])
+
+
+def monitor_figures(w):
+    """Thresholds from PGOOD's edges and the lowest closing of the switch over the whole ramp."""
+    vs, pg, sw, vl = w["vstor"], w["pgood"], w["swon"], w["vload"]
+    alive = vs > V_ALIVE
+    good = alive & (pg > 0.5 * vs)
+    d = np.diff(good.astype(int))
+    rises = np.nonzero(d == 1)[0] + 1
+    falls = np.nonzero(d == -1)[0] + 1
+    if good[0]:
+        raise MeasureError("PGOOD is high at the start of the ramp")
+    if len(rises) != 1 or len(falls) != 1:
+        raise MeasureError(f"PGOOD rose {len(rises)} and fell {len(falls)} times; once each is required")
+    if falls[0] < rises[0]:
+        raise MeasureError("PGOOD fell before it rose")
+    ypg = pg - 0.5 * vs
+    vrise = at_edge(vs, ypg, rises[0])
+    vfall = at_edge(vs, ypg, falls[0])
+    closed = alive & ((sw > 0.5 * vs) | (vl > 0.5 * vs))
+    starts = list(np.nonzero(np.diff(closed.astype(int)) == 1)[0] + 1)
+    if closed[0]:
+        starts.insert(0, 0)
+    if not starts:
+        raise MeasureError("the switch never closed over the ramp")
+    lowest = min(vs[i] for i in starts)
+    return {
+        "vrise_v": vrise,
+        "vfall_v": vfall,
+        "hyst_mv": 1000.0 * (vrise - vfall),
+        "close_margin_mv": 1000.0 * (lowest - vfall),
+        "closings": float(len(starts)),
+    }
+
+
+def switch_states(vs, sw, vl):
+    """Closed (True) / open (False) at each sample: a change needs SWON and VLOAD to agree."""
+    alive = vs > V_ALIVE
+    both_closed = alive & (sw > 0.5 * vs) & (vl > 0.5 * vs)
+    both_open = ~alive | ((sw <= 0.5 * vs) & (vl <= 0.5 * vs))
+    state = np.empty(len(vs), dtype=bool)
+    s = not both_open[0]          # anything short of open at release counts as closed
+    for k in range(len(vs)):
+        if s and both_open[k]:
+            s = False
+        elif not s and both_closed[k]:
+            s = True
+        state[k] = s
+    return state
+
+
+def chain_figures(w, f=F_RF):
+    """Cycles and backflow charge after the release (the file's first sample)."""
+    t, vs, sw, vl, ir = w["time"], w["vstor"], w["swon"], w["vload"], w["irect"]
+    state = switch_states(vs, sw, vl)
+    d = np.diff(state.astype(int))
+    closes = list(np.nonzero(d == 1)[0] + 1)
+    opens = list(np.nonzero(d == -1)[0] + 1)
+    cycles = 0
+    if not state[0]:
+        for c in closes:
+            later = [o for o in opens if o > c]
+            if later and vs[c] <= V_CLOSE_MAX and vs[later[0]] >= V_OPEN_MIN:
+                cycles += 1
+    period = 1.0 / f
+    n = int(math.floor((t[-1] - t[0]) / period))
+    if n < 1:
+        raise MeasureError("run after release is shorter than one RF cycle")
+    qback = 0.0
+    edges_t = t[0] + period * np.arange(n + 1)
+    open_at = np.interp(edges_t, t, (~state).astype(float))
+    for k in range(n):
+        a, b = edges_t[k], edges_t[k + 1]
+        inside = (t >= a) & (t <= b)
+        if open_at[k] < 1 or open_at[k + 1] < 1 or np.any(state[inside]):
+            continue
+        m = mean_over(t, ir, a, b)
+        if m < 0:
+            qback += -m * period
+    out = {
+        "cycles": float(cycles),
+        "qback_pc": qback * 1e12,
+        "vstor_max_v": float(np.max(vs)),
+        "closed_at_release": float(state[0]),
+    }
+    if closes:
+        out["vclose_v"] = float(vs[closes[0]])
+    if opens:
+        out["vopen_v"] = float(vs[opens[0]])
+    return out
+
+
+def env_float(name):
+    value = os.environ.get(name)
+    if value is None:
+        raise MeasureError(f"{name} is not set (signoff sets it from the row's conditions)")
+    try:
+        return float(value)
+    except ValueError:
+        raise MeasureError(f"{name}={value!r} is not a number") from None
+
+
+COLUMNS = {
+    "rect": ["vin", "iin", "vport", "iport", "vout", "iout"],
+    "monitor": ["v(vstor)", "v(pgood)", "v(swon)", "v(vload)"],
+    "chain": ["vstor", "swon", "vload", "irect"],
+}
+
+
+def plain(w):
+    """v(node) -> node, for the monitor and chain files."""
+    return {k[2:-1] if k.startswith("v(") and k.endswith(")") else k: v for k, v in w.items()}
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in COLUMNS:
+        print("usage: python3 -m popra.measure rect|monitor|chain [FILE]", file=sys.stderr)
+        return 2
+    kind = argv[1]
+    try:
+        if len(argv) == 3:
+            path = argv[2]
+        else:
+            run = os.environ.get("SIGNOFF_DIR")
+            if not run:
+                raise MeasureError("SIGNOFF_DIR is not set and no file was given")
+            path = os.path.join(run, f"{kind}.txt")
+        w = plain(read_wrdata(path, COLUMNS[kind]))
+        if kind == "rect":
+            figs = rect_figures(w, env_float("SIGNOFF_PIN_DBM"))
+        elif kind == "monitor":
+            figs = monitor_figures(w)
+        else:
+            figs = chain_figures(w)
+    except MeasureError as e:
+        print(f"measure {kind}: {e}", file=sys.stderr)
+        return 1
+    for name, value in figs.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

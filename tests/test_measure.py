@@ -1,0 +1,267 @@
+"""Known-answer tests of popra/measure.py on waveforms built here with exact figures.
+
+Each figure is checked tightly enough to catch a factor of 2, a swapped edge or a swapped sign;
+where the code picks a worst value, the worst comes first in one case and last in another; and a
+missing, truncated or garbled file must raise MeasureError and print no figure.
+"""
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from popra import measure as m  # noqa: E402
+
+F = m.F_RF
+W = 2 * math.pi * F
+
+
+def write(path, cols):
+    names = list(cols)
+    data = np.column_stack([cols[n] for n in names])
+    with open(path, "w") as f:
+        f.write(" ".join(names) + "\n")
+        for row in data:
+            f.write(" ".join(f"{x:.12e}" for x in row) + "\n")
+
+
+def rect_waves(cycles=400, z_src=100 + 0j, z_port=1500 - 800j, vout=1.0, iout=20e-6):
+    """Sinusoids with a chosen source-side and port impedance, DC output known exactly.
+
+    Before the measured window the output sits at half its value, so a wrong window shows."""
+    n = cycles * 50
+    t = np.arange(n + 1) / (50 * F)
+    i_in = 1e-3 * np.cos(W * t)
+    v_in = np.real(z_src * 1e-3 * np.exp(1j * W * t))
+    i_p = 0.2e-3 * np.cos(W * t + 0.3)
+    v_p = np.real(z_port * 0.2e-3 * np.exp(1j * (W * t + 0.3)))
+    late = t >= t[-1] - m.RECT_CYCLES / F
+    vo = np.where(late, vout, vout / 2)
+    io = np.where(late, iout, iout / 2)
+    return {"time": t, "vin": v_in, "iin": i_in, "vport": v_p, "iport": i_p, "vout": vo, "iout": io}
+
+
+def test_rect_known_answers():
+    figs = m.rect_figures(rect_waves(), pin_dbm=-10)
+    assert figs["pce_pct"] == pytest.approx(20.0, rel=1e-3)      # 20 uW of 100 uW
+    assert figs["vout_v"] == pytest.approx(1.0, rel=1e-3)
+    assert figs["s11_db"] == pytest.approx(20 * math.log10(1 / 3), abs=0.01)   # 100 ohm on 50
+    assert figs["zin_re_ohm"] == pytest.approx(1500, rel=1e-3)
+    assert figs["zin_im_ohm"] == pytest.approx(-800, rel=1e-3)   # capacitive: negative
+
+
+def test_rect_matched_source_is_deep():
+    figs = m.rect_figures(rect_waves(z_src=50 + 0j), pin_dbm=-10)
+    assert figs["s11_db"] < -60
+
+
+def test_rect_available_power_follows_dbm():
+    figs = m.rect_figures(rect_waves(iout=2e-6, vout=0.5), pin_dbm=-20)
+    assert figs["pce_pct"] == pytest.approx(10.0, rel=1e-3)      # 1 uW of 10 uW
+
+
+def test_rect_nonuniform_steps():
+    w = rect_waves()
+    rng = np.random.default_rng(7)
+    keep = np.sort(np.concatenate(([0, len(w["time"]) - 1],
+                                   rng.choice(len(w["time"]), size=len(w["time"]) // 2, replace=False))))
+    keep = np.unique(keep)
+    w2 = {k: v[keep] for k, v in w.items()}
+    figs = m.rect_figures(w2, pin_dbm=-10)
+    assert figs["zin_re_ohm"] == pytest.approx(1500, rel=0.02)
+    assert figs["zin_im_ohm"] == pytest.approx(-800, rel=0.02)
+
+
+def test_rect_short_run_fails():
+    with pytest.raises(m.MeasureError, match="shorter"):
+        m.rect_figures(rect_waves(cycles=150), pin_dbm=-10)
+
+
+def ramp_waves(vrise=1.15, vfall=1.08, glitch_at=None, n=20001):
+    """VSTOR 0 -> 1.32 -> 0 V; PGOOD and SWON high between the thresholds; VLOAD follows SWON.
+
+    glitch_at: (up-or-down, volts) adds a short closing of the switch at that storage voltage."""
+    t = np.linspace(0, 26.4e-3, n)
+    half = t[-1] / 2
+    vs = np.where(t <= half, 1.32 * t / half, 1.32 * (t[-1] - t) / half)
+    up = t <= half
+    good = (up & (vs >= vrise)) | (~up & (vs >= vfall))
+    pg = np.where(good, vs, 0.0)
+    sw = pg.copy()
+    if glitch_at is not None:
+        side, v = glitch_at
+        idx = np.nonzero((up if side == "up" else ~up) & (np.abs(vs - v) < 0.003))[0]
+        sw[idx] = vs[idx]
+    vl = sw.copy()
+    return {"time": t, "vstor": vs, "pgood": pg, "swon": sw, "vload": vl}
+
+
+def test_monitor_known_thresholds():
+    figs = m.monitor_figures(ramp_waves())
+    assert figs["vrise_v"] == pytest.approx(1.15, abs=0.002)
+    assert figs["vfall_v"] == pytest.approx(1.08, abs=0.002)
+    assert figs["hyst_mv"] == pytest.approx(70, abs=3)           # rising less falling: positive
+    assert figs["close_margin_mv"] == pytest.approx(70, abs=3)
+
+
+@pytest.mark.parametrize("side", ["up", "down"])
+def test_monitor_early_closing_is_the_worst_in_either_order(side):
+    # on the way up the glitch comes before the real closing, on the way down after it
+    figs = m.monitor_figures(ramp_waves(glitch_at=(side, 0.5)))
+    assert figs["close_margin_mv"] == pytest.approx(500 - 1080, abs=5)
+
+
+def test_monitor_two_rises_fail():
+    w = ramp_waves()
+    w["pgood"] = w["pgood"].copy()
+    k = np.nonzero(w["pgood"] > 0)[0]
+    w["pgood"][k[len(k) // 2]] = 0.0
+    with pytest.raises(m.MeasureError, match="once each"):
+        m.monitor_figures(w)
+
+
+def test_monitor_never_closing_fails():
+    w = ramp_waves()
+    w["swon"] = np.zeros_like(w["swon"])
+    w["vload"] = np.zeros_like(w["vload"])
+    with pytest.raises(m.MeasureError, match="never closed"):
+        m.monitor_figures(w)
+
+
+def chain_waves(plan, v0=1.12, ir_open=10e-6, back=None):
+    """Storage voltage from a list of (volts, closed-after?) corners, linear between them.
+
+    Each segment lasts 0.3 us. While open, irect = ir_open (into storage), or -1 uA during
+    `back` = (t0, t1)."""
+    ts, vs, st = [0.0], [v0], [False]
+    for k, (v, closed) in enumerate(plan):
+        ts.append(0.3e-6 * (k + 1))
+        vs.append(v)
+        st.append(closed)
+    t = np.arange(0, ts[-1], 1 / (40 * F))
+    v = np.interp(t, ts, vs)
+    seg = np.minimum(np.searchsorted(ts, t, side="right") - 1, len(st) - 1)
+    closed = np.array([st[s] for s in seg])
+    sw = np.where(closed, v, 0.0)
+    ir = np.where(closed, 0.0, ir_open)
+    if back is not None:
+        ir = np.where((t >= back[0]) & (t < back[1]), -1e-6, ir)
+    return {"time": t, "vstor": v, "swon": sw, "vload": sw.copy(), "irect": ir}
+
+
+def test_chain_two_good_cycles():
+    # open rising to 1.15, closed falling to 1.08, open to 1.15, closed to 1.08, open
+    plan = [(1.15, True), (1.08, False), (1.15, True), (1.08, False), (1.10, False)]
+    figs = m.chain_figures(chain_waves(plan))
+    assert figs["cycles"] == 2
+    assert figs["qback_pc"] == 0.0
+    assert figs["vclose_v"] == pytest.approx(1.15, abs=0.002)
+    assert figs["vopen_v"] == pytest.approx(1.08, abs=0.002)
+    assert figs["vstor_max_v"] == pytest.approx(1.15, abs=1e-6)
+
+
+@pytest.mark.parametrize("bad_first", [True, False])
+def test_chain_overshooting_cycle_not_counted_in_either_order(bad_first):
+    bad = [(1.35, True), (1.08, False)]
+    good = [(1.15, True), (1.08, False)]
+    plan = (bad + good if bad_first else good + bad) + [(1.10, False)]
+    figs = m.chain_figures(chain_waves(plan))
+    assert figs["cycles"] == 1
+
+
+def test_chain_undershooting_cycle_not_counted():
+    plan = [(1.15, True), (0.85, False), (1.10, False)]
+    assert m.chain_figures(chain_waves(plan))["cycles"] == 0
+
+
+def test_chain_closed_at_release_counts_zero():
+    plan = [(1.08, False), (1.15, True), (1.08, False), (1.10, False)]
+    w = chain_waves(plan, v0=1.12)
+    n0 = np.nonzero(w["time"] < 0.3e-6)[0]
+    w["swon"][n0] = w["vstor"][n0]
+    w["vload"][n0] = w["vstor"][n0]
+    figs = m.chain_figures(w)
+    assert figs["closed_at_release"] == 1
+    assert figs["cycles"] == 0
+
+
+def test_chain_backflow_charge():
+    # 1 uA back for 100 ns while open: 100 fC; only whole RF cycles inside the window count
+    plan = [(1.15, True), (1.08, False), (1.10, False)]
+    figs = m.chain_figures(chain_waves(plan, back=(0.65e-6, 0.75e-6)))
+    assert figs["qback_pc"] == pytest.approx(0.1, rel=0.03)
+    assert figs["qback_pc"] > 0                                  # a charge back is positive
+
+
+def test_chain_backflow_while_closed_not_counted():
+    plan = [(1.15, True), (1.08, False), (1.10, False)]
+    figs = m.chain_figures(chain_waves(plan, back=(0.35e-6, 0.55e-6)))   # closed from 0.3 to 0.6 us
+    assert figs["qback_pc"] == 0.0
+
+
+# ---- the file reader: missing, truncated and garbled input must fail ----
+
+def test_reader_round_trip(tmp_path):
+    p = tmp_path / "w.txt"
+    write(p, {"time": np.array([0.0, 1.0, 2.0]), "a": np.array([1.0, 2.0, 3.0])})
+    w = m.read_wrdata(str(p), ["a"])
+    assert list(w["a"]) == [1.0, 2.0, 3.0]
+
+
+def test_reader_missing_file(tmp_path):
+    with pytest.raises(m.MeasureError, match="no waveform"):
+        m.read_wrdata(str(tmp_path / "none.txt"), ["a"])
+
+
+@pytest.mark.parametrize("text, msg", [
+    ("", "empty"),
+    ("1 2\n3 4\n", "header"),
+    ("time b\n0 1\n1 2\n", "lacks a"),
+    ("time a\n0 1\n1\n", "fields"),
+    ("time a\n0 1\n1 x2\n", "not a number"),
+    ("time a\n0 1\n1 nan\n", "finite"),
+    ("time a\n0 1\n0 2\n", "rise"),
+    ("time a\n0 1\n", "two samples"),
+])
+def test_reader_garbled(tmp_path, text, msg):
+    p = tmp_path / "w.txt"
+    p.write_text(text)
+    with pytest.raises(m.MeasureError, match=msg):
+        m.read_wrdata(str(p), ["a"])
+
+
+def test_cli_truncated_file_prints_no_figure(tmp_path):
+    w = rect_waves()
+    p = tmp_path / "rect.txt"
+    write(p, w)
+    text = p.read_text().splitlines()
+    p.write_text("\n".join(text[: len(text) // 3]) + "\n" + text[len(text) // 3][:20] + "\n")
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_PIN_DBM="-10")
+    r = subprocess.run([sys.executable, "-m", "popra.measure", "rect"], cwd=ROOT, env=env,
+                       capture_output=True, text=True)
+    assert r.returncode != 0
+    assert "=" not in r.stdout
+
+
+def test_cli_prints_figures(tmp_path):
+    write(tmp_path / "rect.txt", rect_waves())
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_PIN_DBM="-10")
+    r = subprocess.run([sys.executable, "-m", "popra.measure", "rect"], cwd=ROOT, env=env,
+                       capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    lines = dict(ln.split(" = ") for ln in r.stdout.splitlines())
+    assert float(lines["pce_pct"]) == pytest.approx(20.0, rel=1e-3)
+
+
+def test_cli_without_power_fails(tmp_path):
+    write(tmp_path / "rect.txt", rect_waves())
+    env = {k: v for k, v in os.environ.items() if k != "SIGNOFF_PIN_DBM"}
+    env["SIGNOFF_DIR"] = str(tmp_path)
+    r = subprocess.run([sys.executable, "-m", "popra.measure", "rect"], cwd=ROOT, env=env,
+                       capture_output=True, text=True)
+    assert r.returncode != 0 and "SIGNOFF_PIN_DBM" in r.stderr
