@@ -1,17 +1,23 @@
-* chain: the whole POPRA harvester (popra_top) at {pin_dbm} through the L-match, 100 pF storage, radio load; cycles and backflow after release
+* chain: the whole POPRA harvester (popra_top) at -10 dBm through the L-match, 100 pF storage, radio load; cycles and backflow after release
 * One deck, two analyses (architecture, chain bench):
 *  1. RF off: the storage node is ramped slowly from 0 V through a closed bench switch, and vrise is
 *     read at PGOOD's rising edge.
 *  2. RF on from t = 0: the bench holds the storage node from below, first at vrise - 150 mV (under
-*     the falling threshold, so the monitor can only be open), then ramps it to vrise - 30 mV and holds
-*     it there until 600 ns (over 350 RF cycles) so that the match, the rectifier's coupling and
-*     hold capacitors and the monitor settle with the switch open (reviews R2, R3); then the bench
-*     switch opens (the release) and the harvester runs alone for 3 us.
+*     the falling threshold, so the monitor can only be open), then ramps it to vrise - 30 mV by
+*     150 ns and holds it there until 400 ns (220 RF cycles) so that the match, the rectifier's
+*     coupling and hold capacitors and the monitor settle with the switch open (reviews R2, R3);
+*     then the bench switch opens (the release) and the harvester runs alone for 2.4 us.
+* Accuracy: reltol 1e-3 in this deck (the other benches keep 1e-4): with rfmode=1 the rectifier
+* needs steps near 4 ps at 1e-4, which made this run take over 20 minutes a corner; see
+* docs/design-notes.md, 2026-12-24, chain run time.
 * Written from the release on: chain.txt (storage, SWON, VLOAD, PGOOD, rectifier output current);
 * popra.measure counts cycles and qback from it.
 .include lmatch.sp
 .include design/popra_top.spice
+.option reltol=1e-3
 
+* input power: -10 dBm, the specification's operating point
+.param pin_dbm=-10
 * analysis-dependent bench settings (analysis 2 sets them with alterparam)
 .param rfon=0
 .param h0=0 ta=100u h1=1.0 tb=200u tc=520u h2=1.32
@@ -25,9 +31,10 @@ XTOP rfp rfn vrect vstor vload pgood 0 popra_top
 VAM vrect vstor 0
 * storage: 100 pF (specification)
 CSTOR vstor 0 100p
-* radio load: 33 kohm draws 33 uA at 1.1 V, more than the rectifier gives at -10 dBm at every
-* corner, a net discharge under 0.25 V/us on 100 pF; 2 pF of rail capacitance
-RRADIO vload 0 33k
+* radio load: 18 kohm draws 64 uA at 1.15 V, more than the rectifier gives into the storage node
+* at -10 dBm at every corner (42 to 46 uA at tt, docs/design-notes.md), for a net discharge under
+* 0.25 V/us on 100 pF; 2 pF of rail capacitance
+RRADIO vload 0 18k
 CRADIO vload 0 2p
 * PGOOD's next stage: a kit inverter supplied from the storage node
 XPG pgoodb pgood vstor 0 sg13g2_inv_1
@@ -46,28 +53,34 @@ set wr_vecnames
 save v(vstor) v(pgood) v(xtop.swon) v(vload) i(vam)
 * 1. RF off: 0 -> 1.0 V in 100 us, held to 200 us (bias settles), then 1 mV/us to 1.32 V
 tran 0.2u 520u 0 0.5u
+* a failed meas keeps its old value and prints an error, which voids the run: analysis 2 then is skipped
+let vrise_ramp = 0
 meas tran vrise_ramp find v(vstor) when v(pgood)=0.55 rise=1
+if vrise_ramp > 0.5
 echo "vrise_ramp_v = $&vrise_ramp"
-* 2. RF on; hold from below at vrise - 150 mV, ramp to vrise - 30 mV, release at 600 ns
+* 2. RF on; hold from below at vrise - 150 mV, ramp to vrise - 30 mV, release at 400 ns
 let hlo = vrise_ramp - 0.15
 let hhi = vrise_ramp - 0.03
 alterparam rfon = 1
 alterparam h0 = $&hlo
 alterparam h1 = $&hlo
 alterparam h2 = $&hhi
-alterparam ta = 50n
-alterparam tb = 100n
-alterparam tc = 300n
-alterparam trel = 600n
+alterparam ta = 20n
+alterparam tb = 50n
+alterparam tc = 150n
+alterparam trel = 400n
 reset
 save v(vstor) v(pgood) v(xtop.swon) v(vload) i(vam)
 * fixed maximum step of period/40; written from the release on
-tran 28.41p 3.6u 600n 28.41p
+tran 28.41p 2.8u 400n 28.41p
 let vstor = v(vstor)
 let swon = v(xtop.swon)
 let vload = v(vload)
 let pgood = v(pgood)
 let irect = i(vam)
 wrdata chain.txt vstor swon vload pgood irect
+else
+echo "chain: PGOOD never rose on the slow ramp; no release analysis"
+end
 .endc
 .end

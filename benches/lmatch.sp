@@ -14,7 +14,7 @@ RSP spi SP 25
 RSN sni SN 25
 .ends source50
 
-.subckt lmatch INP INN RFP RFN ls=36.0n csh=0.30p
+.subckt lmatch INP INN RFP RFN ls=36.3n csh=0.305p
 .param ql=40 w0={2*3.14159265358979*880e6}
 * series arms: ls a leg, each with its loss w0*ls/Q_L in series
 LP INP lpm {ls}

@@ -1,13 +1,10 @@
 * rect: PCE, output voltage, S11 and Zin of popra_rect at 880 MHz, {pin_dbm} from 50 ohm through the L-match, into {rload}
 * Source and L-match from benches/lmatch.sp; a 2 pF bench hold capacitor and the load on VRECT through
-* a 0 V ammeter. VRECT, V1 and V2 start near their settled values (.ic); the run lasts NCYC RF cycles
+* a 0 V ammeter. VRECT, V1 and V2 start near their settled values (.ic); the run lasts 450 RF cycles
 * and popra.measure takes the last 200 of them.
-.include lmatch.sp
-* settled output guess for the .ic: sqrt(eta*Pav*rload), eta from the runs in docs/notes-popra_rect.md,
-* clipped at the 1.6 V that the stack reaches unloaded
-.param pav={1e-3*10**(pin_dbm/10)}
-.param eta={pin_dbm > -15 ? (rload < 30e3 ? 0.40 : 0.44) : 0.12}
-.param v0={min(sqrt(eta*pav*rload), 1.6)}
+.include benches/lmatch.sp
+* settled output guess for the .ic: the four rows' settled outputs at tt (docs/notes-popra_rect.md)
+.param v0={pin_dbm < -15 ? 0.68 : (rload < 30e3 ? 0.51 : (rload < 75e3 ? 1.71 : 2.02))}
 
 XSRC sp sn source50 pin_dbm={pin_dbm}
 VII sp inp 0

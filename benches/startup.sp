@@ -1,7 +1,8 @@
 * startup: popra_bias start-up at {vdd} - bias current after a slow ramp of the storage node from 0 V, over that of a forced operating point
 * Two popra_bias, each loaded by a popra_mon. A: its storage node is ramped from 0 V to {vdd} in
-* 2 ms (about 0.5 V/ms) through 100 ohm, then held 0.6 ms. B: held at {vdd} throughout, its bias
-* nodes forced to the running state for the initial operating point (.ic, released at t = 0).
+* 2 ms (about 0.5 V/ms) through 100 ohm onto 100 pF, then held 0.6 ms. B: held at {vdd}
+* throughout, its bias nodes forced to the running state for the initial operating point (.ic,
+* released at t = 0).
 * The bias current is read in a unit pMOS (sg13_lv_pmos w=1u l=4u, the device popra_mon mirrors)
 * whose gate is IBP, drain held at vdd/2 by an ammeter source. Figures: bias_ratio = A over B,
 * averaged over the last 50 us; vref_v and rdy_v of A at the end.
@@ -9,10 +10,10 @@
 .csparam tendc={tramp+thold}
 .csparam t1c={tramp+thold-50u}
 
-* A: slow ramp from 0 V through 100 ohm onto 20 pF of storage
+* A: slow ramp from 0 V through 100 ohm onto 100 pF of storage (as in the chain)
 VRA ra 0 PWL(0 0 {tramp} {vdd})
 RSA ra vsa 100
-CSA vsa 0 20p
+CSA vsa 0 100p
 XBA vsa 0 vrefa ibpa rdya popra_bias
 XMA vsa 0 vrefa ibpa rdya pga swa popra_mon
 XPA da ibpa vsa vsa sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -21,7 +22,7 @@ VPA da 0 {vdd/2}
 * B: held at vdd, operating point forced on the multiplier's nodes
 VRB rb 0 {vdd}
 RSB rb vsb 100
-CSB vsb 0 20p
+CSB vsb 0 100p
 XBB vsb 0 vrefb ibpb rdyb popra_bias
 XMB vsb 0 vrefb ibpb rdyb pgb swb popra_mon
 XPB db ibpb vsb vsb sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -1,7 +1,7 @@
-* popra_mon: hysteretic storage monitor. A compensated rhigh divider with two taps, a
-* continuous-time comparator biased from popra_bias (IBP) that compares the selected tap with VREF,
-* and inverter drivers gated by RDY. The comparator output selects the tap it sees, so the falling
-* threshold is a resistor ratio and tracks VREF; no divider segment is ever switched.
+* popra_mon: hysteretic storage monitor. A compensated rhigh divider with two taps; a continuous-
+* time comparator, biased from popra_bias's IBP through a local copy, compares the selected tap with
+* VREF; inverter drivers are gated by RDY. The comparator's output selects the tap it sees, so the
+* falling threshold is a resistor ratio and tracks VREF; no divider segment is ever switched.
 * Ports: VSTOR VSS VREF IBP RDY PGOOD SWON. PGOOD high = storage good; SWON high = close the switch;
 * with RDY low both rest low. Budgets: divider <= 45 nA at 1.2 V; comparator and drivers <= 40 nA;
 * vrise 1.15 V +-9%, hysteresis 70 mV +-20 mV; tap + comparator + driver delay <= 0.25 us at 0.25 V/us.
@@ -10,7 +10,7 @@
 * vrise_v/vfall_v are the thresholds aimed at; rdiv the divider total (32 Mohm: 37 nA at 1.2 V);
 * kcomp over-weights the top capacitors so that the tap's capacitive ratio, with the comparator
 * input and the rhigh body capacitance on it, equals the resistive ratio (set by the 250 V/ms run).
-.param vref_v=0.33 vrise_v=1.15 vfall_v=1.08 rdiv=32e6 ctap=3p kcomp=1.015
+.param vref_v=0.375 vrise_v=1.15 vfall_v=1.08 rdiv=32e6 ctap=3p kcomp=1.1
 .param kb={vref_v/vrise_v} ka={vref_v/vfall_v}
 * rhigh: 1360 ohm/sq on weff = w - 40 nm; lengths in um from the section resistances
 .param wr=0.5 ltot={rdiv*(wr-0.04)/1360}
@@ -41,15 +41,28 @@ XCAT VSTOR TAPA cap_cmim w={sqrt(cat/1.5e-15)*1e-6} l={sqrt(cat/1.5e-15)*1e-6}
 XCAB TAPA  VSS  cap_cmim w={sqrt(cab/1.5e-15)*1e-6} l={sqrt(cab/1.5e-15)*1e-6}
 XCBT VSTOR TAPB cap_cmim w={sqrt(cbt/1.5e-15)*1e-6} l={sqrt(cbt/1.5e-15)*1e-6}
 XCBB TAPB  VSS  cap_cmim w={sqrt(cbb/1.5e-15)*1e-6} l={sqrt(cbb/1.5e-15)*1e-6}
-* ---- tap select: nMOS pass gates (taps sit near 0.33 V, so an nMOS alone conducts) ----
+* ---- tap select: nMOS pass gates (taps sit near 0.37 V, so an nMOS alone conducts) ----
 * GOOD high selects TAPA (the higher ratio: the falling threshold); GOODB high selects TAPB.
-* Minimum width, 0.5 um long: little junction load on the tap and little charge injection.
-XSA TAPA GOOD  INP VSS sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XSB TAPB GOODB INP VSS sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* Minimum devices and 100 fF on INP: the select gates swing 1.2 V, and with only the pair's gate
+* on INP their channel charge kicked INP by ~20 mV the wrong way, so the decision reversed and
+* chattered (notes). Now the kick is ~1 mV; INP follows its tap through ~50 kohm in ns.
+XSA TAPA GOOD  INP VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+XSB TAPB GOODB INP VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+XCIN INP VSS cap_cmim w=8.2u l=8.2u
+* ---- local bias: IBP copied to a ground-referenced node NB, held, and back to a local diode LB ----
+* popra_bias's IBP has ~30 fF to VSS, so on a falling 0.25 V/us slope its diode lost ~8 of its
+* 10 nA and the comparator starved (falling delay 1.15 us). NB is referred to VSS and held by
+* 1 pF (tau = C/gm ~ 3 us), so the local pMOS diode LB, with only a small drain to VSS, carries a
+* steady 5 nA through a fast slope: falling delay 0.35 us. 5 nA branches (l=8u, half the unit W/L).
+XMB1 NB IBP VSTOR VSTOR sg13_lv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMB2 NB NB VSS VSS sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XCNB NB VSS cap_cmim w=25u l=25u
+XMB3 LB NB VSS VSS sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMB4 LB LB VSTOR VSTOR sg13_lv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * ---- comparator, stage 1: pMOS pair (the inputs sit near 0.33 V), nMOS mirror load ----
-* tail: two unit mirrors of IBP (1u/4u, as popra_bias's diode), 20 nA; separate instances.
-XMT1 CS IBP VSTOR VSTOR sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMT2 CS IBP VSTOR VSTOR sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* tail: two unit devices (1u/4u) on LB, 2 x 10 nA; separate instances.
+XMT1 CS LB VSTOR VSTOR sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMT2 CS LB VSTOR VSTOR sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * pair: 1u/4u in weak inversion (10 nA each); 4 um2 gives 1.6 mV sigma of dVt (about 5 mV at
 * VSTOR); narrow, so that X carries little drain capacitance (4u/2u was 0.2 us slower, notes).
 * The n-well tied to CS removes body effect (headroom at ss_cold) and bootstraps the gate-bulk
@@ -62,15 +75,23 @@ XMN2 X  D1 VSS VSS sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * X clamp: a small pMOS (gate and drain at VSS) stops X about 0.4 V up instead of at CS
 * (0.63 V), so a falling trip has less to swing: falling delay 0.47 -> 0.33 us at 0.25 V/us.
 XMCL X VSS VSS X sg13_lv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-* ---- stage 2: nMOS common source, IBP unit load (10 nA); Y low = storage good ----
+* ---- stage 2: nMOS common source, a unit load on LB (10 nA); Y low = storage good ----
 * 0.3u/0.6u: the mirror's W/L (0.5 at 10 nA, so little systematic offset) at a small gate load
 * on X; its offset is divided by the first stage's gain.
 XMN3 Y  X   VSS VSS sg13_lv_nmos w=0.3u l=0.6u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XMP3 Y  IBP VSTOR VSTOR sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMP3 Y  LB VSTOR VSTOR sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * ---- drivers ----
-* INV1: minimum devices, the smallest load on Y (its crowbar flows only while Y crosses).
-XI1N GOOD Y VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
-XI1P GOOD Y VSTOR VSTOR sg13_lv_pmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+* SCH: inverting Schmitt trigger, Y -> GOOD. A plain inverter here let the loop (stage 2, the
+* inverters and the tap select) crawl through its linear region on a slow ramp until the switch
+* closed half-way, and the run stopped with 'timestep too small' (notes, 2026-12-24). The Schmitt
+* snaps GOOD to a rail, so the tap select completes at once. Small devices: little load on Y;
+* the feedback pair is weak (0.15u/0.5u) so the thresholds sit near mid-rail.
+XS1P SP   Y    VSTOR VSTOR sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XS2P GOOD Y    SP    VSTOR sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XS3P SP   GOOD VSS   VSTOR sg13_lv_pmos w=0.15u l=0.5u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+XS1N SN   Y    VSS   VSS   sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+XS2N GOOD Y    SN    VSS   sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+XS3N SN   GOOD VSTOR VSS   sg13_lv_nmos w=0.15u l=0.5u as=0.05p ad=0.05p ps=0.98u pd=0.98u
 * INV2: the select's complement.
 XI2N GOODB GOOD VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XI2P GOODB GOOD VSTOR VSTOR sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -85,10 +106,22 @@ XO1P PGOOD NG VSTOR VSTOR sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u p
 XO2N SWON NG VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XO2P SWON NG VSTOR VSTOR sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * ---- estimated wire loads (kit cparasitic): the taps run along the divider, the rest is local ----
+* Every internal node carries at least 1 fF: nodes with only a junction made ngspice stop with
+* 'timestep too small' at the comparator's edges far more often (notes).
 XWTA TAPA VSS cparasitic c=10f
 XWTB TAPB VSS cparasitic c=10f
 XWIN INP  VSS cparasitic c=2f
 XWX  X    VSS cparasitic c=1f
 XWY  Y    VSS cparasitic c=1f
+XWLB LB   VSS cparasitic c=2f
 XWSW SWON VSS cparasitic c=5f
+XWG  GOOD VSS cparasitic c=2f
+XWGB GOODB VSS cparasitic c=2f
+XWNG NG   VSS cparasitic c=2f
+XWSP SP   VSS cparasitic c=1f
+XWSN SN   VSS cparasitic c=1f
+XWNN NN   VSS cparasitic c=1f
+XWCS CS   VSS cparasitic c=1f
+XWD1 D1   VSS cparasitic c=1f
+XWPG PGOOD VSS cparasitic c=2f
 .ends

@@ -201,7 +201,12 @@ def chain_figures(w, f=F_RF):
     if not state[0]:
         for c in closes:
             later = [o for o in opens if o > c]
-            if later and vs[c] <= V_CLOSE_MAX and vs[later[0]] >= V_OPEN_MIN:
+            if not later:
+                continue
+            o = later[0]
+            v_close = np.max(vs[transition_start(vs, sw, vl, c, closing=True):c + 1])
+            v_open = np.min(vs[transition_start(vs, sw, vl, o, closing=False):o + 1])
+            if v_close <= V_CLOSE_MAX and v_open >= V_OPEN_MIN:
                 cycles += 1
     period = 1.0 / f
     n = int(math.floor((t[-1] - t[0]) / period))
@@ -225,10 +230,26 @@ def chain_figures(w, f=F_RF):
         "closed_at_release": float(state[0]),
     }
     if closes:
-        out["vclose_v"] = float(vs[closes[0]])
+        a = transition_start(vs, sw, vl, closes[0], closing=True)
+        out["vclose_v"] = float(np.max(vs[a:closes[0] + 1]))
     if opens:
-        out["vopen_v"] = float(vs[opens[0]])
+        a = transition_start(vs, sw, vl, opens[0], closing=False)
+        out["vopen_v"] = float(np.min(vs[a:opens[0] + 1]))
     return out
+
+
+def transition_start(vs, sw, vl, k, closing):
+    """First sample of the run before state change k in which SWON or VLOAD already says the new
+    state: the closing (reopening) voltage is the highest (lowest) VSTOR from there to k."""
+    alive = vs > V_ALIVE
+    if closing:
+        says_new = alive & ((sw > 0.5 * vs) | (vl > 0.5 * vs))
+    else:
+        says_new = ~alive | (sw <= 0.5 * vs) | (vl <= 0.5 * vs)
+    a = k
+    while a > 0 and says_new[a - 1]:
+        a -= 1
+    return a
 
 
 def env_float(name):

@@ -174,6 +174,22 @@ def test_chain_overshooting_cycle_not_counted_in_either_order(bad_first):
     assert figs["cycles"] == 1
 
 
+def test_chain_closing_voltage_is_the_peak_of_the_transition():
+    # SWON rises at 1.15 V but VLOAD follows only as VSTOR has dropped 20 mV (charge sharing):
+    # the closing is read at the peak, where SWON first said closed, and the reopening at the dip
+    plan = [(1.15, True), (1.08, False), (1.10, False)]
+    w = chain_waves(plan)
+    t = w["time"]
+    late = (t >= 0.3e-6) & (t < 0.32e-6)
+    w["vload"] = np.where(late, 0.0, w["vload"])
+    w["vstor"] = np.where((t >= 0.3e-6) & (t < 0.6e-6), w["vstor"] - 0.02 * (t >= 0.32e-6), w["vstor"])
+    early_open = (t >= 0.58e-6) & (t < 0.6e-6)
+    w["swon"] = np.where(early_open, 0.0, w["swon"])
+    figs = m.chain_figures(w)
+    assert figs["vclose_v"] == pytest.approx(1.15, abs=0.003)
+    assert figs["vopen_v"] == pytest.approx(1.08 - 0.02, abs=0.004)
+
+
 def test_chain_undershooting_cycle_not_counted():
     plan = [(1.15, True), (0.85, False), (1.10, False)]
     assert m.chain_figures(chain_waves(plan))["cycles"] == 0

@@ -1,0 +1,36 @@
+* monitor: popra_mon thresholds - storage ramped 0 V -> 1.32 V -> 0 V at {ramp_vpms} V/ms, read at the VSTOR pin
+* popra_bias + popra_mon + popra_sw as in the chain. The storage node is 100 pF driven through
+* 100 ohm from a bench source; VLOAD carries the radio's stand-in (1 Mohm, 2 pF); PGOOD drives a kit
+* inverter supplied from VSTOR. The deck writes monitor.txt (vstor, pgood, swon, vload);
+* `python3 -m popra.measure monitor` reads it and prints vrise_v, vfall_v, hyst_mv, close_margin_mv.
+* ramp_vpms: 0.1 V/ms by default (rows); 1, 10 and 250 V/ms from 0 V for rows of the project's own.
+.param ramp_vpms=0.1
+.param vtop=1.32 trmp={vtop/ramp_vpms*1e-3}
+.csparam tstop={2*trmp}
+.csparam tstep={trmp/5000}
+
+* storage: bench source, 100 ohm, 100 pF
+VSRC src 0 PWL(0 0 {trmp} {vtop} {2*trmp} 0)
+RSRC src vstor 100
+CSTOR vstor 0 100p
+
+* the IP
+XB vstor 0 vref ibp rdy popra_bias
+XM vstor 0 vref ibp rdy pgood swon popra_mon
+XS vstor vload swon 0 popra_sw
+
+* loads: the radio's stand-in on VLOAD, a kit inverter on PGOOD
+RLOAD vload 0 1meg
+CLOAD vload 0 2p
+XPG pgoodb pgood vstor 0 sg13g2_inv_1
+
+.option abstol=1e-14 vntol=1e-7 rshunt=1e12
+.control
+set num_threads=1
+save v(vstor) v(pgood) v(swon) v(vload)
+tran $&tstep $&tstop 0 $&tstep
+set wr_singlescale
+set wr_vecnames
+wrdata monitor.txt v(vstor) v(pgood) v(swon) v(vload)
+.endc
+.end

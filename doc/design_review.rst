@@ -1,0 +1,80 @@
+Second review of the plan: cases and where they stand
+=====================================================
+
+Four cases were raised by reading the plan and the specification, before anything was simulated.
+Each was checked with the shortest simulation that shows it; where it held, the circuit or bench
+was changed at the cause and the case became a row of the project's own configuration
+(``signoff/popra.toml``, after the locked rows). No limit was eased. Figures name the run that made
+them (``signoff sim signoff/popra.toml BENCH --corner C``).
+
+1. Hysteresis lost at the chain's speed (popra_mon)
+---------------------------------------------------
+
+*Case.* A hysteresis made by shorting a segment of the compensated divider releases a capacitor
+that starts empty, so the threshold shift builds over the divider's time constant (about 20 us)
+while the chain's storage falls 70 mV in about 0.3 us; the switch would reopen near vrise and
+chatter.
+
+*Held for the plan:* yes, for a switched segment.
+
+*Fix.* popra_mon never switches the divider: it has two taps, each compensated as its own
+two-section divider (C_top : C_bot = R_bot : R_top), and the comparator output selects which tap
+the comparator sees through two pass gates. The falling threshold is a resistor ratio from the
+first instant.
+
+*Row.* ``held_closed`` (bench ``hold``): the storage node is driven up through vrise at 0.25 V/us
+and, within 1 us of the closing, back to midway between vrise and vfall; the switch must stay
+closed for 2 us. STATUS-1
+
+2. RDY before VREF has charged (popra_bias, monitor bench)
+---------------------------------------------------------
+
+*Case.* RDY watching only a replica of the mirror rises within microseconds of the bias starting,
+while a 2 pF VREF filter fed by ~10 nA needs tens of microseconds; on a fast storage ramp from 0 V
+the comparator would see a low VREF and close the switch near 0.85 V.
+
+*Held for the plan:* yes, for a RDY that watches the mirror alone.
+
+*Fix.* popra_bias holds RDY low until a replica of the VREF feed has charged a 2 pF capacitor as
+large as the VREF filter, after a headroom detector on the VREF branch has released it: RDY rises
+about 210 us after a fast storage edge at tt (130 us at ff_hot, 290 us at ss_cold), with VREF
+within 0.001% of its final value; on a 1 V/ms ramp at ff_hot VREF is within 1.1%.
+
+*Row.* ``no_early_close_fast``: close_margin_mv from 0 V at 1, 10 and 250 V/ms (the monitor bench's
+``ramp_vpms``). STATUS-2
+
+3. Backwards closing when VSTOR collapses below VLOAD (popra_mon, popra_sw)
+-------------------------------------------------------------------------
+
+*Case.* With an active-low SWB from a monitor supplied by a collapsing VSTOR, "open" is at most
+VSTOR; a switch driven by it, directly or through a buffer supplied from max(VSTOR, VLOAD), turns
+on and discharges the radio rail into the storage node.
+
+*Held for the plan:* yes. It also showed a second fault in the first switch: with a two-transistor
+well selector, the well and the off-gate float a junction below the higher rail whenever the rails
+are within a threshold of each other, and the "open" switch leaked 1.27 uA backwards at tt
+(swrev, first switch).
+
+*Fix.* The close command is active-high (SWON). popra_sw is two hv pMOS in anti-series, each with
+its n-well on its own rail and its own gate driver supplied from that rail, so with SWON low each
+device holds its gate on its own rail, whatever the other rail does; no node floats between the
+rails.
+
+*Row.* ``irev_load`` (bench ``swrev``): rail held at vdd through 100 kohm and 2 pF, storage node
+swept from vdd to 0 V with bias and monitor running from it; at most 15 nA (the switch's
+off-current budget). STATUS-3
+
+4. Thresholds plus delay leave the 0.9 to 1.32 V span (popra_mon budgets)
+------------------------------------------------------------------------
+
+*Case.* The threshold rows allow vrise up to 1.288 V and down to 1.012 V with mismatch, and the
+budget adds up to 60 mV of overshoot and undershoot, so a part that passes every threshold row can
+close above 1.32 V or reopen below 0.9 V; the chain rows run without mismatch and would not see it.
+
+*Held for the plan:* yes, as arithmetic on the budgets.
+
+*Fix.* The monitor's aim is tighter than the row: vrise within 1.05 to 1.26 V with corners,
+temperature and 3 sigma mismatch together. STATUS-4a
+
+*Rows.* ``vclose_max`` and ``vopen_min`` hold the chain's first closing and reopening inside the
+span at every corner. STATUS-4b
