@@ -2,7 +2,7 @@
 * popra_bias + popra_mon + popra_sw, 100 pF storage through 100 ohm, VLOAD 1 Mohm and 2 pF.
 * One deck, two analyses (as benches/chain.sp):
 *  1. slow: the storage source rises to 1.0 V in 1 ms (the bias starts and settles), then ramps at
-*     0.2 V/ms to 1.32 V and back to 0.95 V; vrise and vfall are read at PGOOD's edges, so the
+*     0.2 V/ms to 1.32 V (vtop) and back to 0.95 V; vrise and vfall are read at PGOOD's edges, so the
 *     hold case below means the same at every corner and temperature.
 *  2. hold: the bias settles at vfall - 60 mV, then the source ramps up at 0.25 V/us through the
 *     rising threshold. When the switch has closed (SWON and VLOAD above VSTOR/2), a bench timer
@@ -12,13 +12,16 @@
 * mode selects the analysis (alterparam); vrise_v/vfall_v are set from analysis 1.
 .param mode=0 vrise_v=1.15 vfall_v=1.08 vmid={(vrise_v+vfall_v)/2} vstart={vfall_v-0.06}
 .param tset=2m slope=0.25e6
+* top of the slow ramp: the storage node's highest level, 1.32 V, or vdd if a corner sets it higher
+.param vtop={max(vdd,1.32)} ttop={1m+(vtop-1)/200}
+.csparam t1end={1m+(vtop-1)/200+(vtop-0.95)/200}
 
 * bench timer: TC rises at 1 V/us while the switch is closed (ideal, bench side)
 BTC 0 tc I = (v(swon) > 0.5*v(vstor) && v(vload) > 0.5*v(vstor) && v(vstor) > 0.3) ? 1u : 0
 CTC tc 0 1p
 * storage source. mode 0: 1 V/ms to 1.0 V, 0.2 V/ms up to 1.32 V (2.6 ms) and down to 0.95 V.
 * mode 1: ramp to vstart, settle, rise at slope; after the closing, fall at slope to vmid.
-BSRC src 0 V = {mode} < 0.5 ? min(min(1e3*time, 1.0 + 200*max(time-1m,0)), 1.32 - 200*max(time-2.6m,0))
+BSRC src 0 V = {mode} < 0.5 ? min(min(1e3*time, 1.0 + 200*max(time-1m,0)), {vtop} - 200*max(time-{ttop},0))
 + : (v(tc) < 1m ? min(vstart*min(time/1m,1) + slope*max(time-{tset},0), {vrise_v+0.2})
 + : max({vmid}, min(vstart + slope*max(time-{tset},0), {vrise_v+0.2}) - 2*slope*1e-6*v(tc)))
 RSRC src vstor 100
@@ -30,19 +33,19 @@ XS vstor vload swon 0 popra_sw
 RLOAD vload 0 1meg
 CLOAD vload 0 2p
 
-* chgtol: the monitor's regenerative nodes carry a few fF, whose charge swing at a trip is below
-* ngspice's default 1e-14 C, so the step was never shortened ahead of the snap (notes)
-.option abstol=1e-14 vntol=1e-7 rshunt=1e12 chgtol=1e-17
+* chgtol, trtol: see benches/monitor.sp (the comparator output Y, a few fF, was below the
+* default truncation tolerances, so the step was not shortened ahead of the snap; notes)
+.option abstol=1e-14 vntol=1e-7 rshunt=1e12 chgtol=1e-17 trtol=1
 .control
 set num_threads=1
 * 1. slow ramp: thresholds at this corner
 save v(vstor) v(pgood)
-tran 1u 4.45m 0 2u
+tran 1u $&t1end 0 2u
 let vr = 0
 let vf = 0
 meas tran vr find v(vstor) when v(pgood)=0.55 rise=1
 meas tran vf find v(vstor) when v(pgood)=0.55 fall=1
-let held_closed = 0
+set hc = 0
 if vr > 0.5 & vf > 0.5
   echo "hold_vrise_v = $&vr"
   echo "hold_vfall_v = $&vf"
@@ -54,23 +57,25 @@ if vr > 0.5 & vf > 0.5
   let tendc = 2m + (vr + 0.2 - (vf - 0.06))/0.25e6 + 3u
 * 2. hold case
   tran 10n $&tendc 0 1u
+* (vectors of analysis 1 are not seen from the new plot: the end time is taken again)
+  let tend = time[length(time)-1]
   let tclose = -1
   meas tran tclose when v(tc)=1m rise=1
   if tclose > 0
     let tfrom = tclose + 20n
     let swm = v(swon) - 0.5*v(vstor)
     let vlm = v(vload) - 0.5*v(vstor)
-    meas tran swmin min swm from=$&tfrom to=$&tendc
-    meas tran vlmin min vlm from=$&tfrom to=$&tendc
+    meas tran swmin min swm from=$&tfrom to=$&tend
+    meas tran vlmin min vlm from=$&tfrom to=$&tend
     meas tran vclose find v(vstor) at=$&tclose
     echo "hold_vclose_v = $&vclose"
     if swmin > 0 & vlmin > 0
-      let held_closed = 1
+      set hc = 1
     end
   end
 else
   echo "hold: PGOOD did not rise and fall on the slow ramp"
 end
-echo "held_closed = $&held_closed"
+echo "held_closed = $hc"
 .endc
 .end

@@ -24,11 +24,20 @@ RLOAD vload 0 1meg
 CLOAD vload 0 2p
 XPG pgoodb pgood vstor 0 sg13g2_inv_1
 
-.option abstol=1e-14 vntol=1e-7 rshunt=1e12
+.option abstol=1e-14 vntol=1e-7 rshunt=1e12 chgtol=1e-17 trtol=1
+* chgtol, trtol: at a trip the comparator's output Y (a few fF) moves 0.1-0.6 V per step while the
+* step stays at its maximum (2.6 us): with the default chgtol (1e-14 C) its charge error was below
+* the truncation tolerance, so nothing shortened the step ahead of the snap; the whole cascade (the
+* Schmitt, the tap select, SWON, the switch's 1.5 pF gates, VLOAD's 2 pF on VSTOR) then switched
+* inside one 0.4-2.6 us step, Newton diverged, and every shorter retry failed ('timestep too small;
+* trouble with node vstor'). chgtol 1e-17 lets Y's charge shorten the step (5 of 99 runs still
+* failed), trtol 1 (default 7) shortens it enough: 0 of 99 (notes, 2026-12-24, round two).
 .control
 set num_threads=1
 save v(vstor) v(pgood) v(swon) v(vload)
 tran $&tstep $&tstop 0 $&tstep
+* 16 digits: near a trip the steps fall to 1e-13 s, which 10 digits of 15 ms do not resolve
+set numdgt=16
 set wr_singlescale
 set wr_vecnames
 wrdata monitor.txt v(vstor) v(pgood) v(swon) v(vload)

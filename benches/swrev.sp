@@ -21,7 +21,7 @@ XM vstor 0 vref ibp rdy pgood swon popra_mon
 XS vstor vload swon 0 popra_sw
 
 * chgtol: see benches/monitor.sp
-.option abstol=1e-14 vntol=1e-7 rshunt=1e12 chgtol=1e-17
+.option abstol=1e-14 vntol=1e-7 rshunt=1e12 chgtol=1e-17 trtol=1
 .control
 set num_threads=1
 save v(vstor) v(vload) v(swon) v(rdy) i(vam)
@@ -42,7 +42,6 @@ if swmax > 0
 end
 echo "swrev_closed_at_start = $&closed"
 meas tran iam max i(vam) from=$&tfrom to=$&tendc
-meas tran vat find v(vstor) when i(vam)=$&iam
 let irev_load_na = 1e9*iam
 echo "irev_load_na = $&irev_load_na"
 .endc
