@@ -51,7 +51,11 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vstor) v(pgood) v(xtop.swon) v(vload) i(vam)
-* 1. RF off: 0 -> 1.0 V in 100 us, held to 200 us (bias settles), then 1 mV/us to 1.32 V
+* 1. RF off: 0 -> 1.0 V in 100 us, held to 200 us (bias settles), then 1 mV/us to 1.32 V.
+* chgtol and trtol as in the monitor bench: on a slow ramp the comparator's snap must not fall
+* inside one long step (popra_mon notes, 'timestep too small' at the trip); analysis 2's steps are
+* set by the 880 MHz carrier, so it goes back to the defaults.
+option chgtol=1e-17 trtol=1
 tran 0.2u 520u 0 0.5u
 * a failed meas keeps its old value and prints an error, which voids the run: analysis 2 then is skipped
 let vrise_ramp = 0
@@ -70,6 +74,7 @@ alterparam tb = 50n
 alterparam tc = 150n
 alterparam trel = 400n
 reset
+option chgtol=1e-14 trtol=7
 save v(vstor) v(pgood) v(xtop.swon) v(vload) i(vam)
 * fixed maximum step of period/40; written from the release on
 tran 28.41p 2.8u 400n 28.41p

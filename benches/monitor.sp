@@ -1,16 +1,21 @@
-* monitor: popra_mon thresholds - storage ramped 0 V -> 1.32 V -> 0 V at {ramp_vpms} V/ms, read at the VSTOR pin
+* monitor: popra_mon thresholds - storage ramped 0 V -> 1.32 V (held 1 ms) -> 0 V at {ramp_vpms} V/ms, read at the VSTOR pin
 * popra_bias + popra_mon + popra_sw as in the chain. The storage node is 100 pF driven through
 * 100 ohm from a bench source; VLOAD carries the radio's stand-in (1 Mohm, 2 pF); PGOOD drives a kit
 * inverter supplied from VSTOR. The deck writes monitor.txt (vstor, pgood, swon, vload);
 * `python3 -m popra.measure monitor` reads it and prints vrise_v, vfall_v, hyst_mv, close_margin_mv.
-* ramp_vpms: 0.1 V/ms by default (rows); 1, 10 and 250 V/ms from 0 V for rows of the project's own.
+* ramp_vpms: 0.1 V/ms by default (rows); 1, 10 and 250 V/ms from 0 V for rows of the project's own
+* (review case 2: RDY must not rise before VREF has settled). The top is held 1 ms, longer than the
+* reference takes to assert RDY after a fast edge (210 us at tt, 290 us at ss_cold), so a fast ramp
+* meets the monitor both while the bias starts and once it runs; the slow ramps cross both
+* thresholds on the ramps themselves.
 .param ramp_vpms=0.1
-.param vtop=1.32 trmp={vtop/ramp_vpms*1e-3}
-.csparam tstop={2*trmp}
-.csparam tstep={trmp/5000}
+.param vtop=1.32 trmp={vtop/ramp_vpms*1e-3} thold=1m
+.csparam tstop={2*trmp+thold}
+* maximum step: 1/5000 of a ramp (0.26 mV of VSTOR), but no finer than 50 ns over the 1 ms hold
+.csparam tstep={max(trmp/5000, 50n)}
 
 * storage: bench source, 100 ohm, 100 pF
-VSRC src 0 PWL(0 0 {trmp} {vtop} {2*trmp} 0)
+VSRC src 0 PWL(0 0 {trmp} {vtop} {trmp+thold} {vtop} {2*trmp+thold} 0)
 RSRC src vstor 100
 CSTOR vstor 0 100p
 

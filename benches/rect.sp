@@ -3,7 +3,7 @@
 * a 0 V ammeter. VRECT, V1 and V2 start near their settled values (.ic); the run lasts 450 RF cycles
 * and popra.measure takes the last 200 of them.
 .include benches/lmatch.sp
-* settled output guess for the .ic: the four rows' settled outputs at tt (docs/notes-popra_rect.md)
+* settled output guess for the .ic: the four rows' settled outputs at tt (docs/design-notes.md (popra_rect))
 .param v0={pin_dbm < -15 ? 0.68 : (rload < 30e3 ? 0.51 : (rload < 75e3 ? 1.71 : 2.02))}
 
 XSRC sp sn source50 pin_dbm={pin_dbm}

@@ -20,7 +20,7 @@ XB vstor 0 vref ibp rdy popra_bias
 XM vstor 0 vref ibp rdy pgood swon popra_mon
 XS vstor vload swon 0 popra_sw
 
-* chgtol: see benches/monitor.sp
+* chgtol, trtol: see benches/monitor.sp (the step is shortened ahead of the monitor's trips)
 .option abstol=1e-14 vntol=1e-7 rshunt=1e12 chgtol=1e-17 trtol=1
 .control
 set num_threads=1

@@ -4,7 +4,7 @@
 * gate/drain nodes Ak, Bk are driven from RFP, RFN through cap_cmim; cmim hold capacitors on V1, V2, VRECT.
 * Budgets: PCE >= 25% at -10 dBm into 50 kohm (tt), port C <= 0.5 pF differential, latched off-current
 * <= 60 nA at ff_hot with 1.32 V on VRECT, on-chip C <= 40 pF (here 16.9 pF). Sizes chosen by the sweeps in
-* docs/notes-popra_rect.md; at tt this cut gives 58.6% PCE and a 141 fF port.
+* docs/design-notes.md (popra_rect); at tt this cut gives 58.6% PCE and a 141 fF port.
 .subckt popra_rect RFP RFN VRECT VSS
 
 * RF feeds from the pads to the six coupling capacitors: about 150 um of 2 um Metal5 a side (wire load estimate).

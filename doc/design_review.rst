@@ -24,7 +24,7 @@ first instant.
 
 *Row.* ``held_closed`` (bench ``hold``): the storage node is driven up through vrise at 0.25 V/us
 and, within 1 us of the closing, back to midway between vrise and vfall; the switch must stay
-closed for 2 us. STATUS-1
+closed for 2 us. Status: fixed. ``held_closed = 1`` at tt, ss_cold and ff_hot (``signoff sim ... hold --corner C``); the deck reads vrise and vfall from a slow first analysis at each corner.
 
 2. RDY before VREF has charged (popra_bias, monitor bench)
 ---------------------------------------------------------
@@ -41,7 +41,7 @@ about 210 us after a fast storage edge at tt (130 us at ff_hot, 290 us at ss_col
 within 0.001% of its final value; on a 1 V/ms ramp at ff_hot VREF is within 1.1%.
 
 *Row.* ``no_early_close_fast``: close_margin_mv from 0 V at 1, 10 and 250 V/ms (the monitor bench's
-``ramp_vpms``). STATUS-2
+``ramp_vpms``). Status: fixed. At tt, 250 V/ms from 0 V: the switch first closes at the 1.32 V top once RDY has risen (close_margin 354 to 366 mV over 0/27/70 C); at 1 V/ms close_margin 78.8 to 81.2 mV. The 10 and 250 V/ms ramps hold the top for 1 ms so that the monitor meets both the starting and the running bias. Every corner: the results table.
 
 3. Backwards closing when VSTOR collapses below VLOAD (popra_mon, popra_sw)
 -------------------------------------------------------------------------
@@ -62,7 +62,7 @@ rails.
 
 *Row.* ``irev_load`` (bench ``swrev``): rail held at vdd through 100 kohm and 2 pF, storage node
 swept from vdd to 0 V with bias and monitor running from it; at most 15 nA (the switch's
-off-current budget). STATUS-3
+off-current budget). Status: fixed. ``irev_load_na`` 5.6 nA at tt, 0.14 nA at ss_cold, 8.4 nA at ff_hot (``signoff sim ... swrev --corner C``, RDY from the real reference); the first switch gave 1274, 7628 and 14 nA.
 
 4. Thresholds plus delay leave the 0.9 to 1.32 V span (popra_mon budgets)
 ------------------------------------------------------------------------
@@ -74,7 +74,7 @@ close above 1.32 V or reopen below 0.9 V; the chain rows run without mismatch an
 *Held for the plan:* yes, as arithmetic on the budgets.
 
 *Fix.* The monitor's aim is tighter than the row: vrise within 1.05 to 1.26 V with corners,
-temperature and 3 sigma mismatch together. STATUS-4a
+temperature and 3 sigma mismatch together. Status: met on the schematic: vrise 1.116 to 1.154 V over the three corners at 0, 27 and 70 C, and 1.101 to 1.190 V at 3 sigma over 30 mismatch seeds at tt (monitor bench, all 99 runs); the undershoot is larger than planned (falling delay 0.46 us at 0.25 V/us against 0.25 us), which is open in the popra_mon notes.
 
 *Rows.* ``vclose_max`` and ``vopen_min`` hold the chain's first closing and reopening inside the
-span at every corner. STATUS-4b
+span at every corner. Status: met on the schematic at the three corners: first closing at 1.184 to 1.245 V, first reopening at 1.008 to 1.036 V (chain runs, docs/design-notes.md). Corners and mismatch together in the chain are not run (the chain is not a mismatch row).

@@ -7,7 +7,23 @@ one thread a run. Block entries follow the chain's own entries.
 
 ## Which runs were made
 
-RUNS-TABLE
+Each block first worked in its own bench at tt before the chain was joined. Runs made while
+designing (schematic with estimated wire loads; `signoff sim signoff/popra.toml BENCH --corner C`
+unless marked scratch):
+
+| block | bench | run | not run |
+|---|---|---|---|
+| popra_rect | rect | tt: all five rows; ss_cold, ff_hot: pce_50k, vout_100k; scratch sweeps of L, W, n-well tie, MIM orientation and rfmode at tt (and ss_cold, ff_hot for the chosen L) | stretch rows at ss_cold and ff_hot (the rows are tt-only); mismatch |
+| popra_rect + popra_sw | irev | ff_hot (the row's only corner) | - |
+| popra_bias | startup | tt, ss_cold, ff_hot; scratch: operating point at 3 corners x 0/27/70 C, 60 mismatch seeds at tt, RDY against 1/10/250 V/ms ramps | the bias's own mismatch through signoff (its mismatch enters the monitor rows' 30 seeds) |
+| popra_mon | monitor | all 99 runs of the rows (3 corners x 0/27/70 C, 30 seeds x 3 temperatures at tt) on a copy of the tree; tt at 1, 10, 250 V/ms | 1, 10, 250 V/ms at ss_cold and ff_hot (first in the whole run) |
+| popra_mon | hold, swrev | tt, ss_cold, ff_hot | - |
+| popra_bias + popra_mon + popra_sw | iq | tt (the row's only corner) | - |
+| popra_sw | scratch op | tt, ss_cold, ff_hot: on-resistance, off-current both ways | a bench of its own |
+| popra_top | chain | tt, ss_cold, ff_hot | mismatch |
+
+The whole `signoff run signoff/popra.toml` ran once, at the end, as CI runs it (entry "Whole run"
+below).
 
 ## Chain and integration
 
@@ -23,9 +39,22 @@ Figure after: see the swrev bench (popra_mon notes) and the off-currents below.
 ### 2026-12-24: popra_sw sizing
 Scratch op runs (/tmp deck, kit corner libraries, 50 uA load): 400 um of sg13_hv_pmos at 0.45 um
 gave 67 ohm at VSTOR = 1.05 V, ss_cold, 0 C (budget 200 ohm) and 1.5 nA off at ff_hot, 70 C, 1.32 V
-across. Chosen: 240 um in 24 fingers: 112 ohm at ss_cold (55 ohm... see table), 92 ohm at tt, 78 ohm
-at ff_hot; off-current 0.89 nA at ff_hot both ways (budget 15 nA), 0.01 nA at tt. The gate driver
-and well selector are 2 um / 0.45 um hv devices.
+across. First choice: 240 um in 24 fingers: 112 ohm at ss_cold, 92 ohm at tt, 78 ohm at ff_hot; off-current
+0.89 nA at ff_hot both ways (budget 15 nA), 0.01 nA at tt; gate driver and well selector of
+2 um / 0.45 um hv devices. Replaced by the anti-series switch (next entry).
+
+### 2026-12-24: the first switch leaked backwards with its rails close together
+Seen: swrev at tt (popra_mon notes, first cut): irev_load_na = 1274 at tt, 7628 at ss_cold, 14 at
+ff_hot; at tt the worst point was VSTOR 0.97 V, VLOAD 1.07 V with the well and the off-gate at
+0.76 V. Cause: a cross-coupled two-transistor well selector leaves its output floating whenever the
+rails are within an hv threshold of each other; it then sits a junction below the higher rail, and
+the gate driver supplied from it holds the "open" gate 0.3 V low. Fix: two hv pMOS in anti-series
+(common drain X), each with its n-well on its own rail and a gate driver supplied from that rail;
+400 um in 40 fingers each. Figures after (scratch op runs, kit corner libraries, 100 uA):
+on-resistance 140 ohm at ss_cold 1.05 V (budget 200), 112 ohm at tt, 95 ohm at ff_hot; off-current
+1.47 nA at ff_hot 1.32 V across, both ways (budget 15), 1.15 nA with the rails at 0.97/1.07 V;
+swrev (`signoff sim ... swrev --corner tt`): 0.16 nA with RDY tied low, then 5.6 nA at tt and 8.4
+nA at ff_hot with the real RDY (popra_mon notes, round two).
 
 ### 2026-12-24: the chain bench took over 20 minutes at tt
 Seen: the first chain run (`signoff sim ... chain --corner tt`, 3.6 us after a 600 ns pre-phase)
@@ -35,5 +64,534 @@ at 46 s: the rectifier alone took 7,244 time points for 30 ns (about 4 ps a step
 card's internal nodes make the rectifier stiff at reltol 1e-4; the bias, monitor and switch add
 device evaluations at every step. Fix: the chain deck alone sets reltol 1e-3 (36,238 points for
 300 ns of the whole chain, 92 s), the pre-phase is 400 ns (220 RF cycles at vrise - 30 mV) and the
-run after release 1.6 us, enough for one cycle at the slowest corner's discharge. rfmode=1 stays:
-the rect bench keeps reltol 1e-4. Figure after: CHAIN-TIME.
+run after release 2.4 us (1.6 us was not enough, next entry). rfmode=1 stays: the rect bench
+keeps reltol 1e-4. Figure after: 9 min 42 s at tt, 7 min at ff_hot, 22 min at ss_cold (each
+`signoff sim ... chain --corner C`, one thread).
+
+### 2026-12-24: the radio load drew less than the rectifier gave
+Seen: chain at tt with a 33 kohm radio load (then 27 kohm): the switch closed at 1.22 V and VSTOR
+then fell at only 0.05 V/us, and had not reached vfall 1.6 us after the release (cycles = 0).
+Cause: the rectifier gives far more than the plan's estimate: 37 to 46 uA into the storage node
+near 1.15 V at tt (its PCE into 50 kohm is 58.6%, popra_rect notes), so the load was barely
+larger. Fix: 18 kohm (64 uA at 1.15 V): net discharge 0.12 to 0.2 V/us at tt, under the 0.25 V/us
+bound, and 2.4 us after the release. Figure after: chain at tt: cycles 1, closing at 1.237 V,
+reopening at 1.036 V, qback 0 pC (docs/chain_tt.png).
+
+### 2026-12-24: closing and reopening voltages read at the transition's extreme
+Seen: the first chain figure gave vclose 1.2185 V while VSTOR had peaked at 1.237 V: the state
+changes when SWON and VLOAD both say closed, by which time the 2 pF rail has taken its charge from
+VSTOR (about 20 mV). Fix: popra/measure.py reads the closing voltage as the highest VSTOR from the
+first sample where SWON or VLOAD says "closed" to the change, and the reopening voltage as the
+lowest VSTOR over the same kind of window; the 1.32 V and 0.9 V tests of a cycle use these. Test:
+`test_chain_closing_voltage_is_the_peak_of_the_transition`.
+
+### 2026-12-24: chain at the three corners (first cut)
+| corner | vrise (slow ramp) | closing | reopening | peak VSTOR | cycles | qback | run time |
+|---|---|---|---|---|---|---|---|
+| tt | 1.1546 V | 1.237 V | 1.036 V | 1.246 V | 1 | 0 pC | 9 min 42 s |
+| ss_cold | 1.1959 V | 1.245 V | 1.008 V | 1.266 V | 1 | 0 pC | 22 min |
+| ff_hot | 1.1182 V | 1.184 V | 1.024 V | 1.193 V | 1 | 0 pC | 7 min |
+
+Runs: `signoff sim signoff/popra.toml chain --corner C`, tt on the tree of commit "First cut of the
+whole chain at typical", ss_cold and ff_hot just after it (popra_mon as it stood then; the
+closing and reopening voltages by the transition-window rule above). Overshoot above vrise is 50 to 80 mV at slopes of 0.35 to 0.45 V/us (the rectifier
+charges 100 pF faster than the 0.25 V/us of the budget); undershoot below vfall is 50 to 80 mV (the
+monitor's falling delay, popra_mon notes).
+
+## popra_rect
+
+Rectifier block: design/popra_rect.spice, benches/lmatch.sp, benches/rect.sp, benches/irev.sp.
+All figures are from the schematic (with the estimated wire loads), ngspice 45. PCE is at -10 dBm,
+880 MHz, into 50 kohm unless a line says otherwise.
+
+### 2026-12-24: first cut, sizes chosen by five sweeps
+
+**What was swept, and how.** Scratch decks (the same devices, cap_cmim, cparasitic, source and
+L-match as the benches) were written from a parameter set and run at 880 MHz with a fixed maximum
+step of period/40 (period/50 in sweep 1), 400 RF cycles a run, and measured with
+`popra.measure.rect_figures` over the last 200 cycles. The match was re-tuned for each point from
+the large-signal port admittance of the run before (series L a leg, shunt C across the port, with
+the Q_L = 40 loss), so each point is compared at its own match. Sweeps 1-3 ran two iterations
+(match re-tuned once); the output was still moving at the end of some runs (column dv: the change
+of VRECT over the 200-cycle window), which makes those PCE figures uncertain by about 2 pp. Sweeps
+4-6 ran three iterations, each started from the exponential extrapolation of the run before, and
+settled to within a few mV unless dv says otherwise. Port C is the differential port capacitance
+of popra_rect alone, including the RF feeds and MIM bottom plates, from the fundamental of the
+port admittance at that operating point. Off-current is the latched current drawn from a 1.32 V
+source on VRECT at ff_hot (RF port terminated, no switch), from a 600 us transient started with
+each latch on one side.
+
+Common to all points unless named: coupling 25 x 25 um cmim (0.94 pF) a node, hold 50 x 50 um
+cmim (3.76 pF) on V1, V2, VRECT, 10 fF feed load a side, MIM top plate on the RF feed (bottom plate
+and its 7.2 fF on the stage node), pMOS n-well on its own source (Vk), rfmode=1 on every device.
+W1 = nMOS 4 um in 2 fingers, pMOS 8 um in 4 fingers; W2 = twice (4 and 8 fingers); W3 = three
+times; W0.5 = half.
+
+| sweep | L (um) stage 1/2/3 | W | tie | plate | card | corner | PCE (%) | Vout (V) | port C (fF) | dv (mV) | off-current ff_hot (nA) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | 0.13 | W1 | Vk | top on feed | rf1 | tt | 53.0 | 1.611 | 76 | +68 | 9.3 |
+| 1 | 0.3 | W1 | Vk | top on feed | rf1 | tt | 53.2 | 1.627 | 101 | +14 | 6.8 (still falling) |
+| 1 | 0.5 | W1 | Vk | top on feed | rf1 | tt | 44.3 | 1.486 | 129 | +7 | 10.9 |
+| 1 | 0.8 | W1 | Vk | top on feed | rf1 | tt | 25.4 | 1.121 | 162 | +23 | |
+| 1 | 1.0 | W1 | Vk | top on feed | rf1 | tt | 15.1 | 0.864 | 176 | +17 | |
+| 1 | 0.5 | W1 | Vk | top on feed | **rf0** | tt | 50.5 | 1.585 | 116 | +8 | |
+| 2 | 0.13 | W1 | Vk | top on feed | **rf0** | tt | 51.4 | 1.587 | 71 | +73 | |
+| 2 | 0.3 | W1 | Vk | top on feed | **rf0** | tt | 53.5 | 1.630 | 91 | +22 | |
+| 2 | 0.13 | W2 | Vk | top on feed | rf1 | tt | 59.6 | 1.725 | 123 | -1 | 19.2 |
+| 2 | 0.13 | W1 | Vk | **top on node** | rf1 | tt | 53.4 | 1.618 | 77 | +64 | |
+| 2 | 0.13 | W1 | **VRECT** | top on feed | rf1 | tt | 52.0 | 1.599 | 75 | +56 | 5.1 |
+| 2 | 0.2 | W1 | Vk | top on feed | rf1 | tt | 55.7 | 1.661 | 86 | +32 | |
+| 3 | 0.3 | W2 | Vk | top on feed | rf1 | tt | 53.4 | 1.630 | 165 | +21 | 18.9 |
+| 3 | 0.3 | W0.5 | Vk | top on feed | rf1 | tt | 43.3 | 1.453 | 69 | +83 | |
+| 3 | 0.3 | W1 | **VRECT** | top on feed | rf1 | tt | 46.2 | 1.519 | 97 | +5 | |
+| 3 | 0.3 | W1 | Vk | **top on node** | rf1 | tt | 53.4 | 1.630 | 103 | +12 | |
+| 3 | 0.13/0.3/0.3 | W1 | Vk | top on feed | rf1 | tt | 54.7 | 1.646 | 92 | +29 | |
+| 3 | 0.3/0.5/0.5 | W1 | Vk | top on feed | rf1 | tt | 46.6 | 1.523 | 119 | +11 | |
+| 4 | 0.13 | W2 | Vk | top on feed | rf1 | tt | 59.8 | 1.728 | 123 | 0 | 19.2 |
+| 4 | **0.2** | **W2** | Vk | top on feed | rf1 | tt | **58.8** | 1.716 | 141 | -5 | 11.4 (13.6 settled, 3 ms) |
+| 4 | 0.3 | W2 | Vk | top on feed | rf1 | tt | 54.7 | 1.656 | 165 | -12 | 18.9 |
+| 4 | 0.13 | W3 | Vk | top on feed | rf1 | tt | 61.0 | 1.753 | 167 | -35 | |
+| 4 | 0.2 | W3 | Vk | top on feed | rf1 | tt | 57.8 | 1.703 | 192 | -20 | |
+| 4 | 0.13/0.2/0.2 | W2 | Vk | top on feed | rf1 | tt | 60.4 | 1.737 | 135 | -3 | |
+| 5 | 0.13 | W2 | Vk | top on feed | **rf0** | tt | 59.7 | 1.727 | 112 | +1 | |
+| 5 | **0.2** | **W2** | Vk | top on feed | **rf0** | tt | **59.2** | 1.718 | 128 | +1 | |
+| 5 | 0.13 | W2 | Vk | top on feed | rf1 | ss_cold | no result: the transient crawled (timestep) and was stopped after 9.5 min | | | | |
+| 5 | 0.2 | W2 | Vk | top on feed | rf1 | ss_cold | 59.3 | 1.718 | 134 | +12 | |
+| 5 | 0.3 | W2 | Vk | top on feed | rf1 | ss_cold | 54.3 | 1.645 | 155 | +5 | |
+| 5 | 0.13 | W2 | Vk | top on feed | rf1 | ff_hot | 55.2 | 1.660 | 130 | -1 | 19.2 |
+| 6 | 0.2 | W2 | Vk | **top on node** | rf1 | tt | 58.7 | 1.712 | 141 | 0 | |
+| 6 | 0.2 | W2 | **VRECT** | top on feed | rf1 | tt | 55.6 | 1.667 | 135 | -4 | 7.5 |
+
+In sweep 5 the match stays at the tt values tuned for its length (one set serves every row), so
+rf0 and the corners are not re-matched.
+
+**What the sweeps say.**
+- Length. At 880 MHz the lower threshold of a longer lv channel does not pay: at a fixed W the
+  drive falls as 1/L and the gate load and the non-quasi-static lag rise, so PCE falls from about
+  55% at 0.2-0.3 um to 44% at 0.5 um, 25% at 0.8 um and 15% at 1 um (sweep 1). The threshold knob
+  is worth using only down to the shortest lengths: 0.13-0.2 um are within 1 pp of each other
+  (sweep 4), 0.3 um is 4 pp below at W2. Longer channels in the body-biased upper stages
+  (0.3/0.5/0.5) lost 7 pp against 0.3 um throughout (sweep 3); 0.13/0.2/0.2 gained 0.6 pp on
+  0.13 um throughout (sweep 4), inside the settling uncertainty.
+- rfmode (review R8). The quasi-static card flatters longer channels: at 0.5 um rf0 reads 6.2 pp
+  above rf1 (sweep 1). At 0.3 um they agree within 0.3 pp (sweep 2), at 0.2 um W2 within 0.34 pp
+  (sweep 5: 59.17% against 58.83%), at 0.13 um W2 within 0.1 pp. The chosen 0.2 um is inside the
+  1 pp the extracted netlist needs.
+- Width. W2 gains about 6 pp on W1 (sweeps 2, 4) for +50 fF port capacitance and twice the
+  off-current; W3 adds 1 pp at 0.13 um and loses 1 pp at 0.2 um for another +45 fF, so W2.
+  W0.5 loses 10 pp.
+- n-well tie. Tying every pMOS well to VRECT raises the upper pMOS thresholds by body effect:
+  it halves the off-current (5 nA against 9 nA at 0.13 um W1, 7.5 nA against 11.4 nA at the
+  chosen 0.2 um W2) but costs 1 pp at 0.13 um W1, 7 pp at 0.3 um W1 and 3.3 pp at 0.2 um W2
+  (sweep 6, settled). The off-current is far inside its 60 nA budget with the own-source tie, so each pMOS
+  well is on its own source Vk.
+- MIM orientation. Bottom plate on the RF feed (top on the node) against bottom plate on the node:
+  +0.4 pp at 0.13 um and +0.2 pp at 0.3 um in runs that had not settled, and -0.1 pp at the
+  chosen 0.2 um W2 once settled (sweep 6): no measurable difference at a 7 fF plate against a
+  node of about 100 fF. The first cut keeps the top plate on the feed (bottom plate on the stage
+  node), the configuration in which every other point was swept; the layout may choose either.
+- Choice: L = 0.2 um in all three stages, W2 (nMOS 8 um in 4 fingers of 2 um, pMOS 16 um in 8
+  fingers of 2 um), wells on their own sources, top plates on the feed. 0.13 um was 1 pp better at
+  tt, but its ss_cold transient crawled and was stopped; 0.2 um ran at every corner, agrees between
+  the two cards within 0.34 pp, and leaks 13.6 nA at ff_hot against 19 nA at 0.13 um.
+
+**Device table (first cut).**
+
+| stage | between | nMOS (each of 2) | pMOS (each of 2) | pMOS n-well | coupling (each of 2) | hold |
+|---|---|---|---|---|---|---|
+| 1 | VSS - V1 | 8 um / 0.2 um, ng = 4 | 16 um / 0.2 um, ng = 8 | V1 | 25 x 25 um cmim, 0.94 pF, top plate on RFP/RFN | V1: 50 x 50 um, 3.76 pF |
+| 2 | V1 - V2 | 8 um / 0.2 um, ng = 4 | 16 um / 0.2 um, ng = 8 | V2 | 25 x 25 um cmim, 0.94 pF | V2: 50 x 50 um, 3.76 pF |
+| 3 | V2 - VRECT | 8 um / 0.2 um, ng = 4 | 16 um / 0.2 um, ng = 8 | VRECT | 25 x 25 um cmim, 0.94 pF | VRECT: 50 x 50 um, 3.76 pF |
+
+Every MOS carries rfmode=1 and explicit as, ad, ps, pd; every nMOS bulk is VSS. Wire loads
+(cparasitic): 7.2 fF on each coupling capacitor's bottom plate (25 x 25 um of Metal5 at 7.1 aF/um2
+and 27.5 aF/um, the kit's Magic extraction figures), 10 fF on each RF feed (about 150 um of 2 um
+Metal5). On-chip capacitance 6 x 0.94 + 3 x 3.76 = 16.9 pF (budget 40 pF); capacitor area about
+11 300 um2, so the core should fit well inside 0.05 mm2 (not drawn yet).
+
+### 2026-12-24: L-match tuning (tt, -10 dBm, 50 kohm, on this schematic)
+
+Topology: series inductor in each leg with its Q_L = 40 loss (w L / 40 in series), one shunt
+capacitor across the chip port. Each step sets the match from the port admittance of the run
+before (L-match formula with the inductor loss folded into the source side):
+
+| run | L a leg (nH) | shunt C (pF) | PCE (%) | S11 (dB) |
+|---|---|---|---|---|
+| scratch, start values | 38.5 | 0.320 | 50.9 (not settled) | -9.5 |
+| scratch, step 1 | 37.28 | 0.297 | 57.6 | -27.5 |
+| scratch, step 2 | 36.33 | 0.305 | 58.8 | -40.2 |
+| signoff rect, tt (values rounded to 36.3 nH, 0.305 pF) | 36.3 | 0.305 | 58.6 | -42.1 |
+
+Values: 36.3 nH in each leg (series loss 5.02 ohm a leg at 880 MHz), 0.305 pF across the port.
+The port presents Zin = 361 - j1169 ohm at tt (Rp 4.15 kohm parallel 141 fF), so the match Q is
+about 9 and the Q_L = 40 loss alone takes about 20% of the available power: the rectifier core
+itself converts about 73% of what reaches the port.
+
+### 2026-12-24: first-cut figures (signoff sim, schematic)
+
+Commands: `signoff sim signoff/popra.toml rect --corner tt -j 2` (all rows' conditions);
+`signoff sim signoff/popra.toml rect --corner ss_cold,ff_hot --at pin_dbm=-10 --at rload=50e3,100e3 -j 2`;
+`signoff sim signoff/popra.toml irev -j 2` (ff_hot). A rect run takes about 1.5 min.
+
+| row | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| pce_50k (PCE %, -10 dBm, 50 kohm) | 58.6 | 59.6 | 52.7 |
+| vout_100k (V, -10 dBm, 100 kohm) | 2.02 | 2.13 | 1.86 |
+| s11 (dB, -10 dBm, 50 kohm) | -42.1 | -23.9 | -21.2 |
+| pce_10k (stretch, %) | 25.1 (missed: 35) | | |
+| vout_1meg_m20 (stretch, V, -20 dBm, 1 Mohm; S11 -3.4 dB there) | 0.681 | | |
+| irev (nA, 1.32 V, ff_hot; rectifier 13.6 of it) | | | 14.5 |
+
+Open points:
+- pce_10k misses its 35% stretch: at 10 kohm the rectifier holds only 0.50 V and its input moves
+  off the 50 kohm match (S11 -14 dB). Wider devices raise it a little (W3 gave +1 pp at 50 kohm);
+  not pursued in the first cut.
+- Unloaded and at 100 kohm VRECT rises to 2.0-2.1 V, above the 1.32 V storage span; in the
+  application the monitor and switch hold VSTOR below 1.32 V, but the devices of stage 3 then see
+  up to about 1.1 V gate-source plus the RF swing. To be checked against the lv limits.
+- The L-match is tuned at -10 dBm, 50 kohm only (one set for every row): at -20 dBm the port
+  resistance rises to about 100 kohm and S11 is -3.4 dB.
+
+### 2026-12-24: vout_1meg_m20 read its own start value
+
+Seen: the first tt run of the -20 dBm, 1 Mohm row gave 0.960 V, but VRECT was still falling
+(1.000 V at the start, 0.974 V halfway, 0.949 V at the end). Cause: at 1 Mohm the output time
+constant is about 2200 RF cycles, so a 450-cycle run returns mostly its .ic. Fix: a 2500-cycle
+scratch run of the same circuit from 0.9 V (0.754 V at the end, 6.8 mV a 200-cycle window still
+falling), extrapolated on an exponential through three equally spaced points, settles at 0.683 V;
+the deck now starts that row at 0.68 V. After: 0.681 V, within 2 mV of its start, 4.4% PCE.
+
+### 2026-12-24: rfmode 0 against 1 on the bench itself (review R8)
+
+The tt run of rect at -10 dBm, 50 kohm (build/signoff/popra.sim.rect, run.sp and cells.spice as
+signoff wrote them) was repeated in a scratch folder with every `rfmode=1` of popra_rect turned to
+`rfmode=0`, the match unchanged: PCE 59.10% against 58.58% (0.51 pp, inside the 1 pp), Vout
+1.717 V against 1.712 V. The port differs more than the PCE: Zin 449 - j1277 ohm against
+361 - j1169 ohm, so S11 reads -20.8 dB against -42.1 dB; the match is retuned on the extracted
+netlist (which carries no rfmode) once the core is drawn. The rfmode=1 run takes about 70 s, the
+rfmode=0 run 8 s.
+
+## popra_bias
+
+Block: `design/popra_bias.spice` (ports VSTOR VSS VREF IBP RDY); bench: `benches/startup.sp`.
+Scratch sweeps ran as plain ngspice decks outside the repository (schematic, kit corner libraries
+as signoff writes them, `method=gear reltol=1e-4`, one thread); the start-up row ran through
+`signoff sim signoff/popra.toml startup --corner CORNER`. Mismatch is the kit's `_mismatch`
+libraries with `.option seed=1..60` at tt, 27 C, popra_bias alone at 1.2 V.
+
+### 2026-12-24 - figures of the first cut
+
+Operating point, popra_bias alone, VSTOR at the corner's supply (tt 1.2 V, ss 0.9 V, ff 1.32 V).
+I_bm is the IBP diode (the unit device `sg13_lv_pmos w=1u l=4u`), I_hv the feed of the hv diode,
+I_lv the follower's sink, I_tot the whole block from VSTOR.
+
+| corner | T (C) | VREF (V) | I_bm (nA) | I_hv (nA) | I_lv (nA) | I_tot (nA) | RDY |
+|---|---|---|---|---|---|---|---|
+| tt | 0 | 0.3757 | 8.74 | 4.56 | 7.15 | 32.5 | high |
+| tt | 27 | 0.3749 | 9.90 | 5.14 | 7.91 | 36.9 | high |
+| tt | 70 | 0.3712 | 12.11 | 6.26 | 9.59 | 47.1 | high |
+| ss | 0 | 0.3744 | 6.95 | 3.58 | 6.39 | 25.8 | high |
+| ss | 27 | 0.3732 | 7.85 | 4.05 | 6.98 | 28.9 | high |
+| ss | 70 | 0.3693 | 9.53 | 4.90 | 8.15 | 35.1 | high |
+| ff | 0 | 0.3720 | 11.45 | 5.99 | 8.46 | 45.8 | high |
+| ff | 27 | 0.3715 | 13.03 | 6.79 | 9.51 | 53.9 | high |
+| ff | 70 | 0.3678 | 16.20 | 8.40 | 12.24 | 77.0 | high |
+
+- Total at 1.2 V, tt, 27 C: 36.9 nA (budget 40 nA). Mismatch, 60 seeds: mean 36.7 nA, worst 40.8 nA.
+- VREF over process and temperature: 0.3678 to 0.3757 V, i.e. -1.1% / +1.1% about the mean of the
+  nine points (budget +-6%); within 0.25-0.40 V everywhere (popra_mon's window).
+- VREF mismatch, 60 seeds at tt, 27 C: sigma 2.26 mV, 3 sigma 1.81% (budget 2%); RDY high and Z
+  fully low (<= 48 mV) in every seed.
+- Start-up draw once running (leakage of the X pull-up plus the injector): 0.11 nA at ff, 70 C,
+  1.32 V; 2 pA at tt (budget 1 nA).
+- ss_cold (0.9 V, 0 C): operating point reached, RDY high, feed headroom VSTOR - C = 127 mV.
+- bias_start (startup.bias_ratio, 0.95 to 1.05), `signoff sim signoff/popra.toml startup
+  --corner C`: tt 1.000 (ramped 9.97 nA, forced 9.97 nA, vref_v 0.3749 V, rdy_v 1.2 V); ff_hot
+  1.000 (16.36 nA, 0.3678 V, 1.32 V). ss_cold on the current files stops at the RDY edge inside
+  popra_mon (entry below); the same deck with a 100 Gohm test resistor on popra_mon's node NN
+  (scratch copy) gives 1.000 (6.97 nA both, vref_v 0.3744 V, rdy_v 0.9 V). About 15 s a corner.
+
+RDY against VREF settling, storage node ramped from 0 V to the corner's supply through 100 ohm
+onto 10 pF, popra_bias alone; t_RDY where RDY crosses VSTOR/2; error = VREF at t_RDY against VREF
+1 ms after the ramp ends.
+
+| corner | slope | t_RDY | VSTOR at RDY | VREF error at RDY |
+|---|---|---|---|---|
+| tt | 250 V/ms | 212 us | 1.199 V | -0.0003% |
+| tt | 10 V/ms | 254 us | 1.199 V | -0.0004% |
+| tt | 1 V/ms | 815 us | 0.814 V | -0.24% |
+| ss_cold | 250 V/ms | 294 us | 0.900 V | -0.0003% |
+| ss_cold | 10 V/ms | 334 us | 0.900 V | -0.0003% |
+| ss_cold | 1 V/ms | 1046 us | 0.900 V | -0.0003% |
+| ff_hot | 250 V/ms | 130 us | 1.319 V | -0.0002% |
+| ff_hot | 10 V/ms | 174 us | 1.319 V | -0.0002% |
+| ff_hot | 1 V/ms | 581 us | 0.581 V | -1.12% |
+
+Below VSTOR = 0.45 V RDY stays under 0.31 x VSTOR (38 mV at 0.126 V, ff_hot, 1 V/ms), a logic low.
+
+### 2026-12-24 - the lv nMOS threshold at long L sets the circuit's levels
+
+Seen: a device sweep (5 nA diode, tt 27 C) gave Vgs 0.10 V for sg13_lv_nmos 2u/5u and 0.46 V for
+sg13_hv_nmos 2u/2u; 10 nA in the unit pMOS 1u/4u needs Vsg 0.31 V (0.36 V at ss_cold).
+Choice: the multiplier's nMOS pair at L = 10 um sits 0.1-0.2 V above VSS, so the multiplier works
+from about 0.45 V; VREF = Vgs(hv) - Vgs(lv) lands near 0.37 V with the follower's body effect.
+
+### 2026-12-24 - VREF temperature drift: sizing of the hv diode and the lv follower
+
+Seen: hv 2u/2u with lv follower 4u/2u gave VREF 0.3759 / 0.3735 / 0.3676 V at 0 / 27 / 70 C (tt),
+-8 mV: the hv diode's CTAT slope exceeded the follower's.
+Cause: the deeper a subthreshold device sits (larger W/L at the current), the more negative its
+Vgs temperature slope; the hv device was the deeper one.
+Fix: hv diode shallower and larger (3u/12u, 36 um2, also for matching), follower 5u/2u (10 um2).
+After: 0.3887 / 0.3895 / 0.3892 V before the cascode below; 0.3757 / 0.3749 / 0.3712 V in the
+final circuit (the cascode moved the follower's drain; -1.2% over 0 to 70 C at tt).
+
+### 2026-12-24 - VREF moved with VSTOR through the follower's drain
+
+Seen: VREF 0.3895 V at 1.2 V, 0.3750 V at 0.6 V (tt, DC sweep of VSTOR): -3.7%. With the
+follower's drain on a fixed 1.2 V source instead of VSTOR, the same sweep moved VREF by -0.25%.
+Cause: drain-induced threshold shift of the lv follower, whose drain was VSTOR; a longer follower
+(10 um) still moved VREF 2.2%.
+Fix: an lv diode (2u/5u) stacked on the hv diode lifts the feed node C about 0.16 V above A, and an
+lv cascode (10u/1u, gate C) holds the follower's drain FD near C.
+After: VREF 0.3765 V at 1.2 V, 0.3758 V at 0.9 V (tt, -0.2%); ss_cold feed headroom 127 mV.
+
+### 2026-12-24 - RDY: headroom detector plus settling delay
+
+Choice: a replica of the mirror alone rises while VREF is still low (plan review case). Z compares
+a copy of the hv diode's current (MHZ) with half of the feed current (two feed-sized pMOS in
+series), so Z falls only when the feed leaves triode and A is near its final value; then a
+replica of the feed charges a capacitor R whose threshold crossing gives RDY, so RDY waits a fixed
+number of VREF-filter time constants (all currents scale together at every corner). R is reset
+while Z is high or the multiplier is off (X high).
+
+Failures met on the way, each with its run:
+- ff corner, op: Z stayed high, RDY low at 0 / 27 / 70 C. Cause: the half-current pull-up was one
+  0.5u/8u pMOS, whose narrow-width current was 0.58 of the 1u/8u feed against the 0.625 mirror.
+  Fix: two 1u/8u devices in series (an exact half). After: Z low at every corner.
+- tt and ff, 70 C, op: R stuck at 0.15-0.47 V (RDY low or crossing current 1.9 uA). Cause: lv
+  reset nMOS (0.5u/0.5u) leaked 2 nA with Z at 50 mV against a 1.8 nA charger. Fix: Z restored to
+  a rail level by two inverters (ZD = 0 V exactly), charger raised to a 1u/8u feed replica
+  (5 nA tt, 9 nA ff_hot), and the X reset made hv. After: R at VSTOR at every corner and temperature.
+- tt, 1 V/ms ramp: RDY rose at VSTOR = 0.25 V with VREF 61% low. Cause: the reset nMOS was an hv
+  device, off below about 0.7 V, so the charger won. Fix: lv reset on the rail-level ZD. After:
+  RDY at 0.74 V, VREF -0.5%.
+- mismatch, tt, seed 55 of 60: Z hung at 0.40 V, 880 nA through the Z inverter, with the trip at
+  0.8 of the feed current. Fix: trip at 0.65 (MHZ 2.3u/12u = 0.77 of the hv diode) and the first
+  Z inverter 10 um long. After: 60 of 60 seeds with Z <= 48 mV, total <= 40.8 nA.
+- ff_hot, 1 V/ms ramp: RDY at VSTOR = 0.536 V with VREF 2.7% low (R of 0.49 pF). Cause: at ff_hot
+  the feed's node C sits at 0.52 V, so Z trips near 0.5 V, where the follower's cascode still
+  lacks headroom. Fix: R 2.0 pF (1.0 pF gave -2.0%). After: RDY at 0.581 V, VREF -1.1%; RDY
+  rises about 210 us (tt) after a fast storage edge.
+
+### 2026-12-24 - start-up: leakage-held X, hv injector
+
+Choice: X is held high by the off-leakage of a wide short lv pMOS (gate at its source) and pulled
+low by a mirror of the running bias; X high turns on an injector that pulls IBP down.
+Seen: with an lv injector (0.5u/1u) the block drew 2 nA more at ff_hot, 70 C (the injector's
+leakage with X near 0 V), above the 1 nA start-up budget. Fix: hv injector (1u/0.5u). After:
+start-up draw 0.11 nA at ff_hot.
+Seen: with the injector removed, the multiplier still started on a 1 V/ms ramp (ss_cold, ff_hot)
+and from a forced zero-current state at 1.2 V tt and 0.9 V ss_cold (`.ic` IBP = VSTOR, N1 = 0).
+With the injector's drain moved to N1 (pulling N1 down while X is high), the ramp at tt and
+ss_cold still ended at the operating point. Cause: the long lv nMOS pair has a threshold near
+0.2 V, so its leakage carries the multiplier out of the zero state. The injector stays as the
+specified static start-up; a start-up slip for the planted fault must create a stable
+zero-current state, or bias_start will not see it.
+
+### 2026-12-24 - start-up bench stopped at the RDY edge (timestep too small) - open
+
+Seen: `signoff sim signoff/popra.toml startup --corner tt` with the monitor of 03:31 and 20 pF of
+storage stopped at 1.204 ms, "timestep too small, trouble with node vsa", as the ramped instance's
+RDY began to rise (VSTOR 0.72 V). With 100 pF of storage (the chain's value) tt and ff_hot
+finished; ss_cold then stopped at 0.183 ms on the held instance's RDY edge. A latch on R (MFB)
+gives RDY one clean edge and cleared that run, but with R at 2.0 pF (and the monitor of 03:38)
+ss_cold stops again at 2.017 ms, at the ramped instance's RDY edge; R at 1.0 pF finishes, a 100 fF
+load on RDY stops at 0.288 ms: whether a run stops depends on where the time steps fall.
+Cause (scratch copies of the failing run): with popra_mon removed, or with its NAND devices XNA2 /
+XNP2 removed, the run finishes; with a 100 Gohm test resistor from the NAND's internal node NN to
+VSS it finishes too, in both the 2.0 pF and the 100 fF variants. NN floats between two off nMOS
+while GOOD and RDY are both low, and at ss_cold its only conductance is junction leakage, so the
+matrix is near singular when RDY turns XNA2 on. Fix (in popra_mon, not this block's file, so not
+tried there): give NN a defined level, or gate the drivers without a floating series node.
+Status: tt and ff_hot met; ss_cold not measured on the current monitor.
+Later (integration, 2026-12-24): with the monitor as committed in "First cut of the whole chain at
+typical", `signoff sim signoff/popra.toml startup --corner C` finished at all three corners:
+bias_ratio 1.000 at tt (9.97 nA), ss_cold (6.97 nA) and ff_hot (16.36 nA). The floating node NN
+was not changed; the run finishing is no proof that it cannot stop again, so NN stays on the list
+of popra_mon items below.
+
+### 2026-12-24 - open
+
+- Brown-out at ff_hot: a dip of VSTOR to 0.5 V keeps RDY high (VREF 0.351 V, -4.5%); at tt the same
+  dip drops RDY, and RDY returns 179 us after VSTOR recovers with VREF at its final value. The
+  detector trips at about C + 1 UT, and C is 0.52 V at ff_hot. The comparator still reads "not
+  good" there (tap near 0.16 V), but the headroom flag is loose at that corner. A replica stack
+  with extra margin costs another branch (about 3-5 nA) against the 40 nA budget.
+- ff_hot, 1 V/ms ramp: RDY at 0.58 V with VREF -1.1%; within the ~2% aim, with little margin.
+- VREF is 0.37 V; popra_mon's taps follow it (its `vref_v` parameter).
+- RDY ramp runs load VREF with nothing but the 2 pF filter; the monitor's gates add tens of fF.
+
+## popra_mon
+
+Dated entries, newest last. Each says what was seen (bench, corner), the cause, the fix and the
+figure after. Scratch runs were made under /tmp with a copy of the deck signoff produced; runs
+named `signoff sim` are the project's benches.
+
+### 2026-12-24 — first cut
+
+**Structure (choice).** rhigh divider of 32 Mohm (37.5 nA at 1.2 V) in 15 segments with two taps;
+each tap compensated as its own two-section divider (C_top : C_bot = R_below : R_above, 3 pF a tap)
+instead of one capacitor across each of the three sections: across-the-sections compensation puts
+C_mid = C_top x R_top / R_mid across the 0.6 Mohm hysteresis segment, about 19 pF, while the
+per-tap pair gives the same exact division (the capacitive and resistive node voltages agree at
+every frequency) with 6 pF in all. No segment is switched: the comparator's output selects which
+tap its input sees (two nMOS pass gates), so vfall/vrise = tap ratio, tracking VREF.
+
+**Scratch, stand-in bias, 250 V/ms from 1.0 V: taps did not follow at all (delay 5 us).** Cause:
+the cmim side was computed from C in farads as if in femtofarads, so the capacitors were ~1e-11 of
+their value. Fix: side = sqrt(C / 1.5 fF/um2). After: tap lag about 20 ns at 0.25 V/us.
+
+**Scratch, stand-in bias, 0.25 V/us: comparator delay 0.46 us rising, 1.1 us falling.** Cause: the
+first stage's output X rests at a rail (0 V or the tail node, 0.63 V) and must slew 0.16-0.46 V with
+a few nA into ~12 fF; the stage-2 pull-up (10 nA) then slews Y. More tail current did not help
+(30 nA: 0.456 us); a feed-forward capacitor from VSTOR to X did not help either. Fix: small
+devices on X (pair 1u/4u, mirror 0.5u/8u, stage-2 nMOS 0.3u/0.6u, minimum first inverter) and a
+small pMOS clamp on X (gate at VSS) that stops it about 0.4 V up. After: 0.28 us rising, 0.33 us
+falling (stand-in bias).
+
+**Scratch, real popra_bias, 0.25 V/us falling: delay 1.15 us.** Cause: IBP carries ~30 fF to VSS
+inside popra_bias; on a falling slope of 0.25 V/us that displacement current (~8 nA) comes out of
+the 10 nA diode, so Vsg fell 60 mV and the comparator starved. A capacitor from IBP to VSTOR does
+not help (in a steady ramp the ground capacitance's current must come from the diode). Fix: a local
+copy: IBP -> 5 nA into a VSS-referred nMOS diode NB held by 1 pF (tau ~3 us) -> nMOS mirror -> local
+pMOS diode LB with only a small drain to VSS; the tail and the stage-2 load mirror LB. Cost: two
+5 nA branches (comparator total 40 nA). After: 0.26 us rising, 0.35 us falling.
+
+**VREF retune.** popra_bias gives VREF = 0.375 V at tt, 27 C (was assumed 0.33 V): with 0.33 V the
+rising trip moved to 1.31 V. `vref_v` set to 0.375; vrise 1.151 V, vfall 1.079 V at tt.
+
+**signoff sim monitor, tt mismatch: 16 of 30 runs stopped with 'timestep too small'.** Two causes
+found, one not:
+1. On the slow ramp, the loop (stage 2, first inverter, tap select) crawled through its linear
+   region; a plain inverter left GOOD at mid-rail for tens of us. Fix: the first driver is a
+   Schmitt trigger, so GOOD snaps.
+2. The select gates' channel charge kicked INP (only the pair's gate on it) by ~20 mV the wrong way,
+   so a decision reversed and PGOOD chattered (one stand-in run: PGOOD rose twice). Fix: minimum
+   select switches and 100 fF of cmim on INP: kick ~1 mV. After: hysteresis consistent (71-72 mV
+   over 5 samples that used to scatter 63-74 mV).
+3. Not found: with the real popra_bias and popra_sw, about one run in three still stops with
+   'timestep too small; trouble with node vstor' at a comparator edge (rising or falling). The same
+   deck passes or fails with any small change (a saved vector, an unused instance), so it is a
+   numerical event, not a circuit state. Tried without a cure: abstol 1e-12/1e-13/1e-14, vntol,
+   rshunt, gmin, maxord=1, trap, KLU, Sparse pivrel 0.5/1, max step 0.66 us, ideal resistors in
+   place of rhigh, a well capacitor on popra_sw's VW, 1-2 fF on every internal node (this lowered
+   the rate). With the scratch stand-in bias (ideal VREF, current-source IBP, RDY tied high) 10 of
+   10 such runs passed; without popra_sw 5 of 6. The deck keeps
+   `.option abstol=1e-14 vntol=1e-7 rshunt=1e12`: abstol 1e-12 moved the hysteresis by 8 mV
+   between runs of one sample (too coarse for nA currents).
+
+**Delay after these fixes (scratch, real bias, tt, 0.25 V/us, settled at 1.0 V and at 1.32 V):**
+0.29 us rising, 0.51 us falling with kcomp 1.03; kcomp 1.1 (top capacitors over-weighted 10%
+for the 100 fF on INP and the wire loads on the taps): 0.26 us rising, 0.46 us falling.
+Overshoot at 0.25 V/us: about 65 mV above vrise, 115 mV below vfall.
+
+**popra_sw, seen from these benches (not changed here):**
+- Its well VW floats whenever |VSTOR - VLOAD| is below an hv threshold (closed switch, or both
+  rails near each other): at a falling trip VW sat 0.27-0.36 V below both rails, and the gate G,
+  charged from VW on opening, starts at VW.
+- swrev (RDY of the monitor tied low, rail held at vdd through 100 kohm, storage swept from vdd
+  to 0 V at 1 V/ms): irev_load_na = 1274 at tt, 7628 at ss_cold, 14 at ff_hot. At tt the largest
+  current is at VSTOR = 0.97 V, VLOAD = 1.07 V, VW = G = 0.76 V: the open switch conducts while
+  VW has not yet followed VLOAD.
+
+**Figures of the first cut (2026-12-24).**
+- `signoff sim signoff/popra.toml monitor --corner tt,ss_cold,ff_hot --samples 0 -j 2` (runs that
+  completed): vrise 1.116-1.154 V, hyst 69-75 mV, close_margin 67-71 mV over ss_cold 0/27 C and
+  ff_hot 0/27/70 C; an earlier netlist gave tt 27 C vrise 1.1508 V, vfall 1.0794 V, hyst 71.4 mV,
+  close_margin 71.0 mV. With the final netlist the three tt runs and ss_cold 70 C stopped with
+  'timestep too small' (above).
+- Mismatch, `signoff sim ... monitor --corner tt -j 2` (30 seeds a temperature; 17, 15 and 21 runs
+  completed at 0, 27, 70 C): vrise mean 1.153 / 1.146 / 1.136 V, sigma 13.4-13.7 mV, mean +- 3 sigma
+  within 1.096-1.193 V; hyst mean 69.5-69.8 mV, sigma 1.5-2.6 mV; lowest close_margin 54.9 mV.
+- Currents at 1.2 V, tt (scratch, ideal VREF and a 10 nA IBP): divider 34.9 nA (budget 45);
+  comparator, local bias and drivers 52.6 nA (budget 40: over, see below).
+- iq (`signoff sim ... iq --corner tt`): 123.8 nA with popra_bias and popra_sw (row 150).
+- hold (tt, vrise/vfall 1.15/1.08 V as parameters): held_closed = 1; the switch closed at
+  VSTOR = 1.214 V on the 0.25 V/us ramp.
+- popra_sw (scratch): on-resistance 262 ohm at ss_cold, VSTOR = SWON = 1.05 V, 1 mA (budget 200);
+  off-current 0.89 nA at ff_hot, 1.32 V across (budget 15).
+
+**Open.** Comparator current 52.6 nA against 40: the 5 nA branches use l=8u devices against the
+l=4u unit, and the lv threshold falls with length, so the ratios are not the 1:2 drawn; to retune
+(unit-length devices in series, or 10 nA branches at l=4u with the tail at one unit). Falling
+delay 0.46 us against 0.25 us. The numerical stops above.
+
+### 2026-12-24 — round two (the new popra_sw; bench robustness)
+
+**signoff sim monitor, all 99 runs (3 corners x 0/27/70 C, 30 seeds x 3 temperatures at tt):
+42 of 99 stopped with 'timestep too small; trouble with node vstor'** (14 of 33 with
+`--samples 8`), all at a comparator trip (11.3-11.5 ms rising, 15.6 ms falling) or, at ss_cold,
+at RDY's edge (8.1 ms). Cause, read from the last accepted points of a failing run (tt 27 C):
+the step stayed at its maximum, 2.64 us, while the comparator output Y (a few fF) walked
+0.03 -> 0.50 V over the last twenty steps towards the Schmitt's trip. Y's charge error per step
+(~5 fF x 0.1 V = 5e-16 C) is below ngspice's default chgtol (1e-14 C), so the truncation
+estimate never shortened the step ahead of the snap; the whole cascade (the Schmitt, the tap
+select, NAND, SWON, popra_sw's two 1.5 pF gates, VLOAD's 2 pF sharing charge with VSTOR) then had
+to switch inside one 2.6 us step, Newton diverged, and every retry (ngspice restarts from the
+failed iterate) failed down to 3.3e-18 s. That is why the failures were chaotic: whether a run
+failed depended on where the last long step happened to fall against the snap.
+- Tried in the circuit, no cure: 50 fF on GOOD, GOODB, NG, SWON and PGOOD (a cap there only
+  acts once the snap has begun, inside the long step; 4 of 6 failing decks still failed). A cap
+  on Y large enough for the truncation estimate (~100 fF) would slow Y, which a 10 nA load
+  slews: several us of delay.
+- Tried in options: itl4=100 and gmin=1e-15, no cure on the tt 27 C deck. chgtol=1e-17: the six
+  failing decks passed, but the full set still lost 5 of 99. chgtol=1e-17 with trtol=1 (default
+  7): the eleven decks that had failed passed, then **0 of 99 failed** over the full set
+  (`signoff sim signoff/popra.toml monitor -j 2`, on a copy of the repository). Run time
+  11-17 s a run (was about 10 s).
+- The shorter steps at the snap (1e-13 s) then broke the post step: `wrdata` wrote time with 10
+  digits, so two points 15.6 ms apart by 1e-13 s printed the same time, and popra.measure
+  stopped on 'time does not rise strictly' in 26 of 99 runs. Fix: `set numdgt=16` before
+  wrdata. After: all 99 runs measured.
+The options stand in monitor.sp, hold.sp and swrev.sp. The chain bench (integrator's) uses a
+0.5 us maximum step in its slow analysis: it meets the same snap, and the same two options
+(`chgtol=1e-17 trtol=1`) are proposed there.
+
+**Figures over the 99 runs (final deck, `signoff sim signoff/popra.toml monitor -j 2` on a copy
+of the repository, 11 min 21 s; 0 runs failed, every row met).** tt 27 C: vrise 1.1509 V, vfall
+1.0787 V, hyst 72.2 mV, close_margin 72.1 mV. Corners x 0/27/70 C: vrise 1.1159-1.1544 V (lowest
+ff_hot 70 C), hyst 70.8-72.8 mV, close_margin 70.6-72.7 mV. Mismatch, 30 seeds a temperature:
+vrise sigma 12.2-12.3 mV, 3-sigma bounds 1.101-1.190 V (row 1.012-1.288); hyst sigma 0.81-0.86 mV,
+3-sigma 69.0-75.1 mV; lowest close_margin 69.5 mV.
+
+**hold bench: thresholds from a first slow analysis in the same deck.** Analysis 1 ramps the
+storage node to 1.0 V in 1 ms, then at 0.2 V/ms to 1.32 V and back to 0.95 V; vrise/vfall at
+PGOOD's edges are passed to analysis 2 by alterparam + reset (as the chain bench), which settles
+at vfall - 60 mV and runs the hold case. A `let` vector of analysis 1 is not visible from the
+plot of analysis 2 (the first version printed nothing): the end time is read again from the new
+plot, and held_closed is a shell variable. Figures: tt vrise/vfall 1.151/1.078 V, closed at
+VSTOR = 1.189 V, held_closed = 1; ss_cold 1.155/1.081 V, closed at 1.236 V, held_closed = 1;
+ff_hot 1.116/1.045 V, closed at 1.141 V, held_closed = 1. Rising delay on 0.25 V/us (closing
+level less vrise, over the slope): 0.15 us tt, 0.32 us ss_cold, 0.10 us ff_hot.
+
+**swrev bench: RDY from popra_bias.** The storage source holds vdd 0.5 ms (the bias starts; at
+tt and ff_hot vdd is above vrise, so the switch closes), then falls to 0 V at 1 V/ms: the monitor
+opens the switch at vfall and the bias, monitor and switch then run down with the node.
+irev_load_na is the largest rail-to-switch current from 1 us after the opening (current while
+closed is the switch's function). tt: opened at 1.075 V, irev_load_na = 5.6; ff_hot (rail
+1.32 V): opened at 1.042 V, 8.4; ss_cold (vdd 0.9 V, never closed): 0.14.
+
+**Fast ramps from 0 V (`--corner tt --samples 0 --at ramp_vpms=R`).** 250 and 10 V/ms: RDY
+(about 210 us after the bias has headroom) is not up before the storage node reaches 1.32 V and
+falls again, so PGOOD and SWON never rise (largest SWON 69 mV, at VSTOR = 0.30 V, 0 C; VLOAD at
+most 28 mV): no closing, so no closing below vfall; popra.measure reports 'PGOOD rose 0 and fell
+0 times'. 1 V/ms: vrise 1.143-1.158 V, hyst 79-81 mV, close_margin 78.8-81.2 mV at 0/27/70 C.
+
+**Not done this round.** Falling delay (0.46 us at tt, 0.25 V/us, round one) and the comparator
+current (52.6 nA against 40): both are circuit changes, and each would have to be proven again
+against the trip-step failures over the 99 runs, which did not fit in the time. What they need:
+the falling delay is mostly Y slewing from 0 V to the Schmitt's trip (about 0.6 V) on the 10 nA
+stage-2 load (a few fF: 0.2-0.3 us); a lower rising trip of the Schmitt (stronger nMOS input
+pair) or a 20 nA load would cut it. The current: the tail (two units on the l=8u local diode,
+measured well over 2 x 10 nA) to one unit, and the local copy's 5 nA branches at the unit length.
