@@ -98,6 +98,28 @@ closing and reopening voltages by the transition-window rule above). Overshoot a
 charges 100 pF faster than the 0.25 V/us of the budget); undershoot below vfall is 50 to 80 mV (the
 monitor's falling delay, popra_mon notes).
 
+### 2026-12-24: whole run (CI)
+First whole run, `bash .ci/run` in a fresh clone with an empty HOME (the CI command): SIGNOFF ERROR
+after 24 min 6 s (76 min of CPU on 8 cores): the three own rows no_early_close_fast, vclose_max and
+vopen_min were refused before any simulation, because their benches drive the storage node
+themselves and never use {vdd}, and the rows gave no reason saying so. Every other row ran: 16 of
+20 items passed, model_pce failed as listed in signoff/pending. Fix: each of the three rows states
+its reason, as the locked rows on the same benches do. The slowest run is the chain at ss_cold
+(about 22 min alone); the rest of the run finishes within its time.
+
+Also seen in that run (a note, not a failure): the startup bench's operating point at ss_cold
+converged only through ngspice's transient fallback (gmin and source stepping failed), with one
+popra_bias ramped from 0 V and the other forced by .ic; both then run 2.6 ms before the figure is
+read over the last 50 us, and both gave 6.97 nA (bias_ratio 1.000). Open: a cleaner forced start
+(.nodeset, or a start-up kick released before the window).
+
+Second whole run, the same way, on the tree of commit cf79cd2 ("Reasons for the own rows..."):
+SIGNOFF OPEN, 19 of 20 items passed, the only failure model_pce (pending, not built); `make test`
+took 1436 s (24 min: pytest 2 s, signoff 1432 s), 82 min of CPU on 8 cores; the chain at ss_cold
+is the last run to finish. Its figures are README's results table (written from that run's
+spec/table.md by scripts/results_table.py) and docs/chain_tt.png (from that run's chain.txt at
+tt). On a 2-core machine the same run would take about 45 min, inside CI's 120.
+
 ## popra_rect
 
 Rectifier block: design/popra_rect.spice, benches/lmatch.sp, benches/rect.sp, benches/irev.sp.
