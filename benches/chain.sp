@@ -9,7 +9,7 @@
 *     then the bench switch opens (the release) and the harvester runs alone for 2.4 us.
 * Accuracy: reltol 1e-3 in this deck (the other benches keep 1e-4): with rfmode=1 the rectifier
 * needs steps near 4 ps at 1e-4, which made this run take over 20 minutes a corner; see
-* docs/design-notes.md, 2026-12-24, chain run time.
+* docs/design-notes.md, "the chain bench took over 20 minutes at tt".
 * Written from the release on: chain.txt (storage, SWON, VLOAD, PGOOD, rectifier output current);
 * popra.measure counts cycles and qback from it.
 .include lmatch.sp
@@ -32,8 +32,9 @@ VAM vrect vstor 0
 * storage: 100 pF (specification)
 CSTOR vstor 0 100p
 * radio load: 18 kohm draws 64 uA at 1.15 V, more than the rectifier gives into the storage node
-* at -10 dBm at every corner (42 to 46 uA at tt, docs/design-notes.md), for a net discharge under
-* 0.25 V/us on 100 pF; 2 pF of rail capacitance
+* at -10 dBm (42 to 46 uA at tt, docs/design-notes.md; the storage node fell while closed at all
+* three corners), for a net discharge of 0.12 to 0.2 V/us at tt on 100 pF, under the 0.25 V/us
+* bound; 2 pF of rail capacitance
 RRADIO vload 0 18k
 CRADIO vload 0 2p
 * PGOOD's next stage: a kit inverter supplied from the storage node

@@ -53,14 +53,17 @@ XCIN INP VSS cap_cmim w=8.2u l=8.2u
 * popra_bias's IBP has ~30 fF to VSS, so on a falling 0.25 V/us slope its diode lost ~8 of its
 * 10 nA and the comparator starved (falling delay 1.15 us). NB is referred to VSS and held by
 * 1 pF (tau = C/gm ~ 3 us), so the local pMOS diode LB, with only a small drain to VSS, carries a
-* steady 5 nA through a fast slope: falling delay 0.35 us. 5 nA branches (l=8u, half the unit W/L).
+* steady current through a fast slope: falling delay 0.35 us. Drawn as 5 nA branches (l=8u, half
+* the unit W/L); the lv threshold is lower at 8 um than at 4 um, so they and the units mirrored
+* from LB carry more than drawn: comparator, local bias and drivers take 52.6 nA at 1.2 V, tt,
+* against a 40 nA budget (open, design-notes: popra_mon).
 XMB1 NB IBP VSTOR VSTOR sg13_lv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMB2 NB NB VSS VSS sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XCNB NB VSS cap_cmim w=25u l=25u
 XMB3 LB NB VSS VSS sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMB4 LB LB VSTOR VSTOR sg13_lv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* ---- comparator, stage 1: pMOS pair (the inputs sit near 0.33 V), nMOS mirror load ----
-* tail: two unit devices (1u/4u) on LB, 2 x 10 nA; separate instances.
+* ---- comparator, stage 1: pMOS pair (the inputs sit near 0.37 V), nMOS mirror load ----
+* tail: two unit devices (1u/4u) on LB, drawn as 2 x 10 nA (more in fact, above); separate instances.
 XMT1 CS LB VSTOR VSTOR sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMT2 CS LB VSTOR VSTOR sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * pair: 1u/4u in weak inversion (10 nA each); 4 um2 gives 1.6 mV sigma of dVt (about 5 mV at

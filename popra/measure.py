@@ -17,7 +17,8 @@ Definitions (architecture, "Benches"):
 - chain: counted from the release (the file starts there). cycles = open-closed-open sequences
   closing at VSTOR <= 1.32 V and reopening at VSTOR >= 0.9 V, 0 if closed at release; qback = sum,
   over whole RF cycles while the switch is open, of the negative part of each cycle's mean current
-  out of VRECT, times the period.
+  out of VRECT, times the period. vclose and vopen are the highest closing and the lowest
+  reopening after the release, each read at the extreme of its transition.
 """
 import math
 import os
@@ -229,12 +230,13 @@ def chain_figures(w, f=F_RF):
         "vstor_max_v": float(np.max(vs)),
         "closed_at_release": float(state[0]),
     }
+    # the worst over the run: the highest closing and the lowest reopening after the release
     if closes:
-        a = transition_start(vs, sw, vl, closes[0], closing=True)
-        out["vclose_v"] = float(np.max(vs[a:closes[0] + 1]))
+        out["vclose_v"] = float(max(
+            np.max(vs[transition_start(vs, sw, vl, c, closing=True):c + 1]) for c in closes))
     if opens:
-        a = transition_start(vs, sw, vl, opens[0], closing=False)
-        out["vopen_v"] = float(np.min(vs[a:opens[0] + 1]))
+        out["vopen_v"] = float(min(
+            np.min(vs[transition_start(vs, sw, vl, o, closing=False):o + 1]) for o in opens))
     return out
 
 

@@ -190,6 +190,17 @@ def test_chain_closing_voltage_is_the_peak_of_the_transition():
     assert figs["vopen_v"] == pytest.approx(1.08 - 0.02, abs=0.004)
 
 
+@pytest.mark.parametrize("worse_first", [True, False])
+def test_chain_worst_closing_and_reopening_in_either_order(worse_first):
+    worse = [(1.25, True), (1.02, False)]
+    milder = [(1.15, True), (1.08, False)]
+    plan = (worse + milder if worse_first else milder + worse) + [(1.10, False)]
+    figs = m.chain_figures(chain_waves(plan))
+    assert figs["cycles"] == 2
+    assert figs["vclose_v"] == pytest.approx(1.25, abs=0.003)
+    assert figs["vopen_v"] == pytest.approx(1.02, abs=0.003)
+
+
 def test_chain_undershooting_cycle_not_counted():
     plan = [(1.15, True), (0.85, False), (1.10, False)]
     assert m.chain_figures(chain_waves(plan))["cycles"] == 0
