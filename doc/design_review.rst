@@ -76,5 +76,8 @@ close above 1.32 V or reopen below 0.9 V; the chain rows run without mismatch an
 *Fix.* The monitor's aim is tighter than the row: vrise within 1.05 to 1.26 V with corners,
 temperature and 3 sigma mismatch together. Status: met on the schematic: vrise 1.116 to 1.154 V over the three corners at 0, 27 and 70 C, and 1.101 to 1.190 V at 3 sigma over 30 mismatch seeds at tt (monitor bench, all 99 runs); the undershoot is larger than planned (falling delay 0.46 us at 0.25 V/us against 0.25 us), which is open in the popra_mon notes.
 
-*Rows.* ``vclose_max`` and ``vopen_min`` hold the chain's first closing and reopening inside the
-span at every corner. Status: met on the schematic at the three corners: first closing at 1.184 to 1.245 V, first reopening at 1.008 to 1.036 V (chain runs, docs/design-notes.md). Corners and mismatch together in the chain are not run (the chain is not a mismatch row).
+*Rows.* ``vclose_max`` and ``vopen_min`` hold the chain's highest closing and lowest reopening
+after the release inside the span at every corner. Status: met on the schematic at the three
+corners: closings up to 1.266 V, reopenings down to 1.008 V, both at ss_cold (whole run on the
+tree of commit 8c290ea, docs/design-notes.md). Corners and mismatch together in the chain are not
+run (the chain is not a mismatch row).

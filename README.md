@@ -46,7 +46,7 @@ shows where the design stands. Figures are from the schematic (with estimated wi
 the rectifier core is drawn. The open rows and parts are in `signoff/pending`, which CI prints.
 
 <!-- results:begin -->
-Made by `signoff run signoff/popra.toml` on the tree of commit cf79cd2, 2026-12-24 06:43 UTC; written into this file by scripts/results_table.py.
+Made by `signoff run signoff/popra.toml` on the tree of commit 8c290ea, 2026-12-24 07:07 UTC; written into this file by scripts/results_table.py.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -70,8 +70,8 @@ Made by `signoff run signoff/popra.toml` on the tree of commit cf79cd2, 2026-12-
 | invariant on fast storage ramps from 0 V (1, 10, 250 V/ms): lowest storage voltage at any closing, less the falling threshold; RDY must not rise before VREF has settled (review case 2) | at least 0 | 76.492 | mV | ff_hot ramp_vpms=1 | 76.492 | 398.5 | met on the schematic |
 | the switch stays closed when the storage node turns back to midway between the thresholds within 1 us of closing, at 0.25 V/us (review case 1) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | largest current from the radio rail (held at vdd) into the storage node through the open switch while the storage node collapses from vdd to 0 V, bias and monitor running from it (review case 3) | at most 15 | 8.4175 | nA | ff_hot | 0.13527 | 8.4175 | met on the schematic |
-| storage voltage at the chain's first closing, overshoot included: inside the 0.9 to 1.32 V span (review case 4) | at most 1.32 | 1.2458 | V | ss_cold | 1.1836 | 1.2458 | met on the schematic |
-| storage voltage at the chain's first reopening, undershoot included: inside the 0.9 to 1.32 V span (review case 4) | at least 0.9 | 1.008 | V | ss_cold | 1.008 | 1.0359 | met on the schematic |
+| highest storage voltage at any closing of the switch after the chain's release, overshoot included: inside the 0.9 to 1.32 V span (review case 4) | at most 1.32 | 1.2655 | V | ss_cold | 1.1926 | 1.2655 | met on the schematic |
+| lowest storage voltage at any reopening of the switch after the chain's release, undershoot included: inside the 0.9 to 1.32 V span (review case 4) | at least 0.9 | 1.008 | V | ss_cold | 1.008 | 1.0359 | met on the schematic |
 <!-- results:end -->
 
 ## Quick start

@@ -120,6 +120,23 @@ is the last run to finish. Its figures are README's results table (written from 
 spec/table.md by scripts/results_table.py) and docs/chain_tt.png (from that run's chain.txt at
 tt). On a 2-core machine the same run would take about 45 min, inside CI's 120.
 
+### 2026-12-24: review of the change before submitting
+Read: `git diff` from the skeleton commit of design/popra_mon.spice, design/popra_bias.spice,
+benches/chain.sp, benches/startup.sp, benches/rect.sp, benches/lmatch.sp, popra/measure.py and
+signoff/popra.toml (and benches/hold.sp, swrev.sp, irev.sp, iq.sp, monitor.sp in full). Mended:
+vclose_v and vopen_v took the chain's first closing and reopening only, while the second cycle at
+tt closes higher (1.246 against 1.237 V); they are now the highest closing and the lowest
+reopening over the whole run after the release (tests in both orders), and the rows' wording says
+so. popra_mon's comments claimed 5 nA and 10 nA branches that in fact carry more (the 52.6 nA
+budget miss); they now say so. Not mended (in the closing note): the rect bench's per-row start
+values are tt's; the monitor-side decks keep rshunt=1e12 and the tightened chgtol/trtol; the chain
+deck runs at reltol 1e-3.
+
+Third whole run, `bash .ci/run` in a fresh clone with an empty HOME, on the tree of commit
+8c290ea: SIGNOFF OPEN, 19 of 20 items passed (model_pce pending); pytest 33 passed; `make test`
+took 1156 s (19 min 18 s). Highest closing 1.266 V and lowest reopening 1.008 V, both at ss_cold.
+README's results table and docs/chain_tt.png are from this run.
+
 ## popra_rect
 
 Rectifier block: design/popra_rect.spice, benches/lmatch.sp, benches/rect.sp, benches/irev.sp.
