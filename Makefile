@@ -4,13 +4,16 @@
 CONFIG  := signoff/popra.toml
 CORNER  ?= tt
 PYTHON  ?= python3
+# the kit's PCells load in a Python that has the klayout module
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all test unit signoff chain bench sweeps table clean
+.PHONY: all test unit signoff chain bench sweeps table clean layout drc-magic layout-png
 
 all: test
 
-## make test: the README's test command: known-answer tests, then the whole sign-off.
-test: unit signoff
+## make test: the README's test command: the drawn core's GDS, known-answer tests, then the whole sign-off.
+test: layout unit signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -31,6 +34,20 @@ bench:
 ## make table: README's results table from signoff's spec/table.md of the last whole run.
 table:
 	$(PYTHON) scripts/results_table.py build/signoff/popra/spec/table.md README.md
+
+## make layout: the rectifier core's GDS (build/gds/popra_rect.gds) from layout/popra_rect.py.
+layout:
+	$(LAYOUT_PYTHON) layout/popra_rect.py build/gds/popra_rect.gds
+
+## make drc-magic: Magic's full DRC of that GDS with the kit's tech file; prints magic_drc_errors.
+drc-magic: layout
+	$(MAGIC) layout/drc_magic.tcl </dev/null >build/drc_magic.log 2>&1
+	sed -n '/^[0-9]*\t/p;/^magic_drc/p' build/drc_magic.log
+	grep -q '^magic_drc_errors = ' build/drc_magic.log
+
+## make layout-png: docs/popra_rect_layout.png from the GDS.
+layout-png: layout
+	klayout -zz -r layout/plot_layout.py -rd gds=build/gds/popra_rect.gds -rd png=docs/popra_rect_layout.png
 
 clean:
 	rm -rf build spec

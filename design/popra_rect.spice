@@ -4,23 +4,17 @@
 * gate/drain nodes Ak, Bk are driven from RFP, RFN through cap_cmim; cmim hold capacitors on V1, V2, VRECT.
 * Budgets: PCE >= 25% at -10 dBm into 50 kohm (tt), port C <= 0.5 pF differential, latched off-current
 * <= 60 nA at ff_hot with 1.32 V on VRECT, on-chip C <= 40 pF (here 16.9 pF). Sizes chosen by the sweeps in
-* docs/design-notes.md (popra_rect); at tt this cut gives 58.6% PCE and a 141 fF port.
+* docs/design-notes.md (popra_rect); drawn by layout/popra_rect.py.
 .subckt popra_rect RFP RFN VRECT VSS
-
-* RF feeds from the pads to the six coupling capacitors: about 150 um of 2 um Metal5 a side (wire load estimate).
-XPFP RFP VSS cparasitic c=10f
-XPFN RFN VSS cparasitic c=10f
 
 * ---- stage 1: VSS -> V1 ----
 * L = 0.2 um, W = 8 / 16 um in every stage (notes, sweeps 1-5): the longer lv channel's lower threshold
 * loses at 880 MHz to its weaker drive and larger gate load (0.5 um: -10 pp, 1 um: -40 pp PCE at tt);
 * 0.13 um is 1 pp better at tt but stalled the ss_cold transient; at 0.2 um rfmode 0 and 1 agree within 0.4 pp.
 * coupling: 25 x 25 um cmim (0.94 pF), >> node capacitance, so the nodes see most of the RF swing;
-* top plate on the RF feed, bottom plate (Metal5) on the stage node with 7.2 fF to substrate (7.1 aF/um2, 27.5 aF/um).
+* top plate on the RF feed, bottom plate (Metal5) on the stage node.
 XCC1a RFP A1 cap_cmim w=25u l=25u
 XCC1b RFN B1 cap_cmim w=25u l=25u
-XPB1a A1 VSS cparasitic c=7.21f
-XPB1b B1 VSS cparasitic c=7.21f
 * nMOS: bulk VSS (no isolated p-well in the kit); 8 um in 4 fingers of 2 um: twice 4 um gave +6 pp PCE, three times -1 pp at 0.2 um for +50 fF of port C.
 XMN1a A1 B1 VSS VSS sg13_lv_nmos w=8u l=0.2u ng=4 rfmode=1 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 XMN1b B1 A1 VSS VSS sg13_lv_nmos w=8u l=0.2u ng=4 rfmode=1 as=2.12p ad=1.52p ps=14.12u pd=9.52u
@@ -30,11 +24,9 @@ XMP1b B1 A1 V1 V1 sg13_lv_pmos w=16u l=0.2u ng=8 rfmode=1 as=3.64p ad=3.04p ps=2
 
 * ---- stage 2: V1 -> V2 ----
 * coupling: 25 x 25 um cmim (0.94 pF), >> node capacitance, so the nodes see most of the RF swing;
-* top plate on the RF feed, bottom plate (Metal5) on the stage node with 7.2 fF to substrate (7.1 aF/um2, 27.5 aF/um).
+* top plate on the RF feed, bottom plate (Metal5) on the stage node.
 XCC2a RFP A2 cap_cmim w=25u l=25u
 XCC2b RFN B2 cap_cmim w=25u l=25u
-XPB2a A2 VSS cparasitic c=7.21f
-XPB2b B2 VSS cparasitic c=7.21f
 * nMOS: bulk VSS (no isolated p-well in the kit); source on V1 above the substrate: body effect raises its threshold; 8 um in 4 fingers as stage 1.
 XMN2a A2 B2 V1 VSS sg13_lv_nmos w=8u l=0.2u ng=4 rfmode=1 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 XMN2b B2 A2 V1 VSS sg13_lv_nmos w=8u l=0.2u ng=4 rfmode=1 as=2.12p ad=1.52p ps=14.12u pd=9.52u
@@ -44,11 +36,9 @@ XMP2b B2 A2 V2 V2 sg13_lv_pmos w=16u l=0.2u ng=8 rfmode=1 as=3.64p ad=3.04p ps=2
 
 * ---- stage 3: V2 -> VRECT ----
 * coupling: 25 x 25 um cmim (0.94 pF), >> node capacitance, so the nodes see most of the RF swing;
-* top plate on the RF feed, bottom plate (Metal5) on the stage node with 7.2 fF to substrate (7.1 aF/um2, 27.5 aF/um).
+* top plate on the RF feed, bottom plate (Metal5) on the stage node.
 XCC3a RFP A3 cap_cmim w=25u l=25u
 XCC3b RFN B3 cap_cmim w=25u l=25u
-XPB3a A3 VSS cparasitic c=7.21f
-XPB3b B3 VSS cparasitic c=7.21f
 * nMOS: bulk VSS (no isolated p-well in the kit); source on V2, the largest body effect; same size as stages 1-2 (0.5 um in stages 2-3 lost 7 pp against 0.3 um throughout, sweep 3).
 XMN3a A3 B3 V2 VSS sg13_lv_nmos w=8u l=0.2u ng=4 rfmode=1 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 XMN3b B3 A3 V2 VSS sg13_lv_nmos w=8u l=0.2u ng=4 rfmode=1 as=2.12p ad=1.52p ps=14.12u pd=9.52u
