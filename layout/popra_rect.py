@@ -178,7 +178,7 @@ def stage(d, cells, k, nets):
     for side in (-1, 1):
         yc = y + CROSS_Y[side]
         d.box(METAL[3], -1.35, yc - 0.15, STRAP_X[1], yc + 0.15, side)
-        d.via(2, -1.1, yc, side)
+        d.via(2, -1.1, yc, side)   # lands on the far half's gate stub
         d.stack(2, 5, strap, yc, side)
         # drain to the coupling capacitor's bottom plate (Metal5)
         d.box(METAL[5], strap - 0.4, yc - 0.4, CAP_X + 0.2, yc + 0.4, side)

@@ -310,6 +310,119 @@ signoff wrote them) was repeated in a scratch folder with every `rfmode=1` of po
 netlist (which carries no rfmode) once the core is drawn. The rfmode=1 run takes about 70 s, the
 rfmode=0 run 8 s.
 
+## Layout of popra_rect
+
+The core is drawn by layout/popra_rect.py (klayout.db with the kit's SG13_dev PCells: nmos, pmos,
+ntap1, cmim; `make layout` writes build/gds/popra_rect.gds) and judged by signoff/popra_rect.toml
+(kind analog: the kit's KLayout DRC, Magic extraction, netgen LVS, one row on the extracted core).
+signoff/popra.toml gives popra_rect its layout key, so the rect and irev rows simulate the
+extracted core. docs/popra_rect_layout.png (`make layout-png`) shows it.
+
+### 2026-12-24: floorplan
+
+- Symmetry. Every stage is two inverters, each the mirror image of the other about the axis
+  x = 0: the "a" half (drain A, gate B) on the left, the "b" half on the right. Each coupling pair
+  CCka/CCkb is a mirrored pair beside its stage, top plates fed by TopMetal1 strips from RFP (left
+  edge) and RFN (right edge) that are mirror images, 4 um wide and of equal length, so the published
+  design's loss to an asymmetric feed has no counterpart here. The six drain-to-gate Metal3
+  cross-coupling wires have equal lengths; the A and B wires of a stage run 0.8 um apart in y, the
+  only departure from the mirror.
+- Stack. Stage k sits at y = 28 (k - 1) um, nMOS (8 um, 4 fingers of 2 um) below, pMOS (16 um,
+  8 fingers) above, the fingers of both joined in poly between them and contacted there (0.16 um
+  Cont with 0.11 um or more of poly around it, Metal1 pad to a Metal2 stub at the axis). The lower
+  rail V(k-1) and upper rail Vk are Metal1 bars across both halves, so stage k's upper rail and
+  stage k+1's lower rail are the same net and are joined by one Metal4 riser each (V1, V2), which
+  carries the net on to its hold capacitor. Each pMOS n-well holds its own 1 um ntap1 on its own
+  source rail Vk, as in the schematic.
+- Substrate. Each stage, both halves, sits inside its own p+ guard ring (0.6 um Activ, pSD,
+  contacts at 0.5 um pitch, Metal1), the first stage included; the three rings are joined by Metal1
+  columns on both sides, which also take VSS up to the joined Metal5 bottom plates of the hold
+  capacitors. Every nMOS is within about 10 um of a ring (LU.b: 20 um).
+- Hold capacitors. The three 50 x 50 um cmim (bottom plate VSS, top plate V1, V2, VRECT) stand in
+  a row above stage 3, their Metal5 bottom plates joined into one plate; the Metal4 risers reach
+  the top plates through TopVia1 pads below the row.
+- Area: 157.2 x 143.6 um = 22 574 um2 (CELL.area_um2 of the lvs check), inside the 0.05 mm2 budget;
+  the hold row sets the width, the stage column with its coupling pairs is 91 um wide.
+
+### 2026-12-24: DRC and LVS
+
+Runs: `signoff run signoff/popra_rect.toml --only drc,lvs`, then the whole `signoff run
+signoff/popra_rect.toml -j 1`.
+- The kit's KLayout deck reported zero errors on the first GDS (density rules are not run on a
+  block without density = true, antenna rules are not run).
+- LVS first failed before any layout question: "the schematic holds ideal elements, which can't be
+  drawn: XPFP, XPFN, XPB1a, XPB1b, ...". Cause: the schematic still carried its eight estimated
+  wire loads (cparasitic). Fix: they are taken out of design/popra_rect.spice, which stays the LVS
+  reference with the same nets and devices. LVS then matched at once: 12 MOS drawn as 72 fingers
+  of 2 um, 9 cap_cmim.
+
+### 2026-12-24: Magic DRC (`make drc-magic`)
+
+Magic's full DRC of the same GDS with the kit's tech file (read after `gds readonly true`,
+layout/drc_magic.tcl) counts 51 error areas, none of which the kit's KLayout deck reports:
+- 36 x MIM.e, "MiM cap spacing to unrelated metal6 < 0.6um": four on each of the nine cmim, the
+  band inside each MIM edge. Cause: the kit's cmim PCell draws its TopMetal1 plate 0.53 um inside
+  the MIM edge, which Magic reads as unrelated Metal6 at less than 0.6 um. A lone 25 x 25 um cmim
+  PCell in a scratch GDS gives the same four errors and nothing else, so they belong to the PCell,
+  not to the wiring.
+- 15 x Slt.c, "Metal6 maximum width without slots < 30": on the three 50 x 50 um hold capacitors,
+  whose PCell draws a solid 48.9 um TopMetal1 top plate; the 25 um coupling capacitors are under
+  the limit. Magic applies its wide-metal slot rule to the MIM top plate; the kit's deck, which
+  signoff runs, does not. Splitting each hold capacitor into smaller cmim in parallel would clear it
+  at the cost of a schematic change; not done in this cut.
+Count: magic_drc_errors = 51, all of these two kinds.
+
+### 2026-12-24: extracted wiring capacitance
+
+`signoff extract signoff/popra_rect.toml popra_rect` (capacitance only): 178 fF of wiring
+capacitance in all (130 fF of it to VSS, mostly the hold capacitors' risers, rails and rings).
+The two halves agree: RFP 18.07 fF and RFN 18.07 fF in all (11.53 fF each to VSS, about 2 fF to
+each of its three stage nodes); A1/B1 17.81/17.81 fF, A2/B2 18.17/18.13 fF, A3/B3 17.94/17.89 fF.
+The schematic's estimates were 10 fF on each feed and 7.2 fF on each coupling plate. The extracted
+netlist keeps rfmode=1 on each of its 72 fingers, so it is no faster than the schematic: a rect
+run took 387 s at tt and 966 s for two at ss_cold on a machine loaded by other runs.
+
+### 2026-12-24: L-match retuned on the extracted core (review R6)
+
+Runs: `signoff sim signoff/popra.toml rect --corner tt --at pin_dbm=-10 --at rload=50e3` (tt,
+-10 dBm, 50 kohm), before and after the retune. The new values come from the extracted port's
+Zin (L-match formula with the inductor's Q_L = 40 loss, as for the schematic).
+
+| netlist | L a leg (nH) | shunt C (pF) | PCE (%) | S11 (dB) | Zin (ohm) |
+|---|---|---|---|---|---|
+| schematic, wire-load estimates (entry "L-match tuning" above) | 36.3 | 0.305 | 58.6 | -42.1 | 361 - j1169 |
+| extracted core, match unchanged | 36.3 | 0.305 | 59.04 | -38.9 | 367 - j1179 |
+| extracted core, retuned (benches/lmatch.sp now) | 36.6 | 0.302 | 59.10 | -52.1 | 367 - j1178 |
+
+The extracted port is within 2% of the schematic's, so the match hardly moves; the S11 aim of
+-15 dB at tt holds with either set.
+
+### 2026-12-24: extracted figures at the corners
+
+Runs (match as retuned): `signoff sim signoff/popra.toml rect --corner ss_cold --at pin_dbm=-10
+--at rload=50e3,100e3 -j 1`, the same at ff_hot, and `signoff sim signoff/popra.toml irev
+--corner ff_hot` (popra_sw still its schematic).
+
+| figure | tt | ss_cold | ff_hot | schematic (tt / ss_cold / ff_hot) |
+|---|---|---|---|---|
+| pce_50k (%, -10 dBm, 50 kohm) | 59.10 | 60.07 | 53.09 | 58.6 / 59.6 / 52.7 |
+| vout_100k (V, -10 dBm, 100 kohm) | not run | 2.141 | 1.863 | 2.02 / 2.13 / 1.86 |
+| s11 (dB, 50 kohm) | -52.1 | -22.0 | -20.7 | -42.1 / -23.9 / -21.2 |
+| irev (nA, 1.32 V; rectifier share) | | | 15.07 (13.58) | 14.5 (13.6) at ff_hot |
+
+Every binding rectifier row holds on the extracted core with a wide margin (pce_50k at least 18%,
+vout_100k at least 1.0 V, s11 at most -10 dB, irev at most 100 nA). vout_100k at tt and the
+stretch rows were not run on the extracted core here.
+
+### 2026-12-24: planted layout fault
+
+tests/faults/near_gate_landing.patch (a [[fault]] of signoff/popra_rect.toml, build `make layout`,
+fails `lvs`): the landing via of each cross-coupling wire takes the wrong sign of x, so each drain
+wire lands on its own half's gate stub, every inverter's gate is its own drain and no stage is
+cross-coupled, with the same devices and sizes. On a copy of the tree with the patch applied,
+`make layout` and `signoff run signoff/popra_rect.toml --only drc,lvs` gave DRC pass and LVS fail
+("devices wired differently in the layout: sg13_lv_pmos on a3 a3 vrect, ...").
+
 ## popra_bias
 
 Block: `design/popra_bias.spice` (ports VSTOR VSS VREF IBP RDY); bench: `benches/startup.sp`.
