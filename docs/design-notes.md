@@ -406,13 +406,14 @@ Runs (match as retuned): `signoff sim signoff/popra.toml rect --corner ss_cold -
 | figure | tt | ss_cold | ff_hot | schematic (tt / ss_cold / ff_hot) |
 |---|---|---|---|---|
 | pce_50k (%, -10 dBm, 50 kohm) | 59.10 | 60.07 | 53.09 | 58.6 / 59.6 / 52.7 |
-| vout_100k (V, -10 dBm, 100 kohm) | not run | 2.141 | 1.863 | 2.02 / 2.13 / 1.86 |
+| vout_100k (V, -10 dBm, 100 kohm) | 2.032 | 2.141 | 1.863 | 2.02 / 2.13 / 1.86 |
 | s11 (dB, 50 kohm) | -52.1 | -22.0 | -20.7 | -42.1 / -23.9 / -21.2 |
 | irev (nA, 1.32 V; rectifier share) | | | 15.07 (13.58) | 14.5 (13.6) at ff_hot |
 
 Every binding rectifier row holds on the extracted core with a wide margin (pce_50k at least 18%,
-vout_100k at least 1.0 V, s11 at most -10 dB, irev at most 100 nA). vout_100k at tt and the
-stretch rows were not run on the extracted core here.
+vout_100k at least 1.0 V, s11 at most -10 dB, irev at most 100 nA). The tt figure at 100 kohm is
+from `signoff sim signoff/popra.toml rect --corner tt --at pin_dbm=-10 --at rload=100e3` (429 s);
+the stretch rows were not run on the extracted core here.
 
 ### 2026-12-24: planted layout fault
 
