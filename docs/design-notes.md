@@ -424,6 +424,14 @@ cross-coupled, with the same devices and sizes. On a copy of the tree with the p
 `make layout` and `signoff run signoff/popra_rect.toml --only drc,lvs` gave DRC pass and LVS fail
 ("devices wired differently in the layout: sg13_lv_pmos on a3 a3 vrect, ...").
 
+### 2026-12-24: whole run of signoff/popra_rect.toml
+
+`signoff run signoff/popra_rect.toml -j 1` (1390 s on a loaded machine) ended in `SIGNOFF PASS
+popra_rect`: lock (with the note "this configuration includes no locked *.limits.toml, so its
+limits are its own"), drc, lvs, pex (popra_rect.wiring_fF = 178.0), spec (pce_50k_core worst
+53.09% at ff_hot, best 60.07%, at least 18%; mismatch not simulated) and the planted fault (caught
+by lvs) passed; lef, rebuilt and goals had nothing to judge. popra_rect.area_um2 = 22 574.
+
 ## popra_bias
 
 Block: `design/popra_bias.spice` (ports VSTOR VSS VREF IBP RDY); bench: `benches/startup.sp`.
