@@ -18,9 +18,11 @@ test: layout unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-## make signoff: every row at every corner; the last line is the verdict.
+## make signoff: every configuration in signoff/: the whole IP's rows at every corner, then the drawn
+## core's DRC, LVS, extraction and its own row; each last line is that configuration's verdict.
 signoff:
 	signoff run $(CONFIG)
+	signoff run signoff/popra_rect.toml
 
 ## make chain: the main job: the whole chain at typical, its figures and a PNG of VSTOR, SWON, PGOOD.
 chain:

@@ -81,3 +81,40 @@ after the release inside the span at every corner. Status: met on the schematic 
 corners: closings up to 1.266 V, reopenings down to 1.008 V, both at ss_cold (whole run on the
 tree of commit 8c290ea, docs/design-notes.md). Corners and mismatch together in the chain are not
 run (the chain is not a mismatch row).
+
+Second review of the design: D1 to D3, B1 to B5
+================================================
+
+Cases from the second review (the landed schematics, then the plan with the reverse blocker).
+Severity: high breaks a binding row or an invariant; medium leaves the part outside its stated
+environment or leaves a bench blind. Status as of the tree this file is committed with; the
+open items are in ``signoff/pending``.
+
++------+-------------------------------------------+----------+------------------------------------------------+----------------------------------------------+
+| case | failing case                              | severity | fix, or reason for none                        | run or test that covers it, and status       |
++======+===========================================+==========+================================================+==============================================+
+| D1   | at -20 dBm the stack drains the storage   | high     | popra_rb: replica stack, comparator with a     | fade at every corner, -20 and -25 dBm. Open: |
+|      | node (-0.42 uA tt, -2.7 uA ff_hot)        |          | margin, anti-series hv pass pair               | built on a work branch, not merged (pending  |
+|      |                                           |          |                                                | popra_rb; figures in the design notes)       |
++------+-------------------------------------------+----------+------------------------------------------------+----------------------------------------------+
+| D2   | nothing holds VSTOR under 1.32 V with a   | medium   | none inside the specification's blocks: a      | rect at -10 dBm into 1 Mohm. Open: pending   |
+|      | light load (2.27 V into 1 Mohm, tt)       |          | shunt limiter is the first block beyond it     | limiter                                      |
++------+-------------------------------------------+----------+------------------------------------------------+----------------------------------------------+
+| D3   | a cold start on 100 pF passes 1.32 V long | medium   | the datasheet's least storage capacitance,     | the model's cold-start figure. Open: the     |
+|      | before RDY                                |          | from the model, and the limiter of D2          | model is not built (pending model)           |
++------+-------------------------------------------+----------+------------------------------------------------+----------------------------------------------+
+| B1   | a comparator across the closed pair sees  | high     | decide on VREP, the replica's output, against  | fade; on the work branch only (pending       |
+|      | 63 uV: it cannot sense the return         |          | the storage voltage with a ~45 mV margin       | popra_rb)                                    |
++------+-------------------------------------------+----------+------------------------------------------------+----------------------------------------------+
+| B2   | a bench starting at -20 dBm finds the     | medium   | the fade bench settles closed at -10 dBm, then | fade; on the work branch only                |
+|      | blocker open and measures leakage only    |          | steps the source                               |                                              |
++------+-------------------------------------------+----------+------------------------------------------------+----------------------------------------------+
+| B3   | the chain could release with the blocker  | high     | VRECT starts at VCHG; the run fails if the     | chain; met at tt and ss_cold on the work     |
+|      | open (+48 mV on 100 pF)                   |          | blocker is open at release                     | branch, ff_hot stopped (pending popra_rb)    |
++------+-------------------------------------------+----------+------------------------------------------------+----------------------------------------------+
+| B4   | irev could not set the blocker's state    | medium   | bias and blocker supply from a second source,  | irev at ff_hot: 2.89 nA on the work branch   |
+|      | without counting the bias                 |          | ammeters in VCHG and the switch's storage pin  |                                              |
++------+-------------------------------------------+----------+------------------------------------------------+----------------------------------------------+
+| B5   | a blocker held closed while RDY is low    | high     | with RDY low the storage-side device is a      | fade with RDY low: 0.008 pC tt, 0.016 pC     |
+|      | drains up to 350 pC                       |          | diode (gate on its own source and well)        | ff_hot at -20 dBm, on the work branch only   |
++------+-------------------------------------------+----------+------------------------------------------------+----------------------------------------------+

@@ -756,3 +756,26 @@ the falling delay is mostly Y slewing from 0 V to the Schmitt's trip (about 0.6 
 stage-2 load (a few fF: 0.2-0.3 us); a lower rising trip of the Schmitt (stronger nMOS input
 pair) or a 20 nA load would cut it. The current: the tail (two units on the l=8u local diode,
 measured well over 2 x 10 nA) to one unit, and the local copy's 5 nA branches at the unit length.
+
+## Status of the second-review work (2026-12-24)
+
+What is in the product now: the drawn and extracted rectifier core (section "Layout of popra_rect"
+above), with its own configuration signoff/popra_rect.toml, which `make signoff` now runs after
+signoff/popra.toml. The rect bench's time-out was raised from 10 to 30 minutes: Magic writes
+rfmode=1 on each of the core's 72 fingers, so an extracted rect run takes 6.5 to 8 minutes alone
+(about 1.5 minutes on the schematic), not the seconds that a netlist without rfmode would take.
+
+What was built but not merged, and why (each open item is in signoff/pending):
+- popra_rb and the fade bench. Runs made on the work tree (`signoff sim signoff/popra.toml fade
+  --corner C --at pin_to_dbm=P --at rdy_low=R`): qreturn_pc 0.0018 (tt, -20 dBm), 0.021 (tt,
+  -25 dBm), 0.0094 (ss_cold, -20 dBm), 0.031 (ff_hot, -20 dBm), 0.100 (ff_hot, -25 dBm); with RDY
+  held low 0.0079 (tt, -20 dBm) and 0.016 (ff_hot, -20 dBm); limit 1 pC. Not run: ss_cold at
+  -25 dBm, ss_cold with RDY low, -25 dBm with RDY low. The chain with the blocker: tt 1 cycle,
+  closing 1.244 V, reopening 1.034 V, qback 0 pC; ss_cold 1 cycle, 1.263 V, 1.007 V, 0 pC; ff_hot
+  stopped at 157 us in the slow first analysis ('timestep too small', node xlm.lpm) with the
+  rectifier's latches near 0 V behind the open blocker, after that analysis had been moved to
+  reltol 1e-4 for the same stop at tt. irev at ff_hot with the blocker: 2.89 nA (the schematic
+  core). Until the chain runs at every corner the blocker stays out of popra_top.
+- Crossings, corners with mismatch, and the rect drift row: a crossings configuration and a
+  two-analysis rect deck were started on a work tree and not run to the end; nothing of them is
+  merged, and no figure of them is quoted here.
