@@ -41,7 +41,7 @@ high only once VREF has settled), SWON (monitor to switch: high closes it).
 
 ## Results
 
-Only `SIGNOFF PASS`, the last line of `signoff run signoff/popra.toml`, is signed off; this table
+Only `SIGNOFF PASS`, the last line of `signoff run signoff/popra.toml` and of `signoff run signoff/popra_rect.toml`, is signed off; this table
 shows where the design stands. The table below was made before the rectifier core was drawn, so its
 rectifier figures are from the schematic with estimated wire loads; the rect and irev rows now
 simulate the extracted core (its figures at tt, ss_cold and ff_hot are in docs/design-notes.md,
