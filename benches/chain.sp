@@ -6,11 +6,15 @@
 *     the falling threshold, so the monitor can only be open), then ramps it to vrise - 30 mV by
 *     150 ns and holds it there until 400 ns (220 RF cycles) so that the match, the rectifier's
 *     coupling and hold capacitors and the monitor settle with the switch open (reviews R2, R3);
-*     then the bench switch opens (the release) and the harvester runs alone for 2.4 us.
+*     then the bench switch opens (the release) and the harvester runs alone for 2.4 us. The
+*     rectifier's output VRECT (inside popra_top, behind the reverse blocker) starts at VCHG's
+*     level at t = 0 (.ic, with V1 and V2 at its thirds); the blocker's replica closes the pass
+*     pair within the hold. The run fails if the blocker is open at release (MB's gate above half
+*     the storage voltage): rb_closed_at_release = 0 and no chain.txt, so no figure.
 * Accuracy: reltol 1e-3 in this deck (the other benches keep 1e-4): with rfmode=1 the rectifier
 * needs steps near 4 ps at 1e-4, which made this run take over 20 minutes a corner; see
 * docs/design-notes.md, "the chain bench took over 20 minutes at tt".
-* Written from the release on: chain.txt (storage, SWON, VLOAD, PGOOD, rectifier output current);
+* Written from the release on: chain.txt (storage, SWON, VLOAD, PGOOD, current out of VCHG);
 * popra.measure counts cycles and qback from it.
 .include lmatch.sp
 .include design/popra_top.spice
@@ -22,13 +26,16 @@
 .param rfon=0
 .param h0=0 ta=100u h1=1.0 tb=200u tc=520u h2=1.32
 .param trel=1
+* VRECT's start: 0 V in analysis 1, the hold level in analysis 2
+.param vic=0
 
 * source and L-match at tt values (benches/lmatch.sp)
 XSRC sp sn source50 pin_dbm={pin_dbm} on={rfon}
 XLM sp sn rfp rfn lmatch
-* the harvester; VRECT joined to VSTOR through a 0 V ammeter (a wire with no function, review R9)
-XTOP rfp rfn vrect vstor vload pgood 0 popra_top
-VAM vrect vstor 0
+* the harvester; VCHG joined to VSTOR through a 0 V ammeter (a wire with no function, review R9)
+XTOP rfp rfn vchg vstor vload pgood 0 popra_top
+VAM vchg vstor 0
+.ic v(xtop.vrect)={vic} v(xtop.xrect.v1)={vic/3} v(xtop.xrect.v2)={2*vic/3}
 * storage: 100 pF (specification)
 CSTOR vstor 0 100p
 * radio load: 18 kohm draws 64 uA at 1.15 V, more than the rectifier gives into the storage node
@@ -74,17 +81,27 @@ alterparam ta = 20n
 alterparam tb = 50n
 alterparam tc = 150n
 alterparam trel = 400n
+alterparam vic = $&hlo
 reset
 option chgtol=1e-14 trtol=7
-save v(vstor) v(pgood) v(xtop.swon) v(vload) i(vam)
+save v(vstor) v(pgood) v(xtop.swon) v(vload) v(xtop.xrb.gb) i(vam)
 * fixed maximum step of period/40; written from the release on
 tran 28.41p 2.8u 400n 28.41p
+* the blocker at release: closed while MB's gate is below half the storage voltage
+meas tran gbrel find v(xtop.xrb.gb) at=400n
+meas tran vsrel find v(vstor) at=400n
+let rbclosed = gbrel lt 0.5*vsrel
+echo "rb_closed_at_release = $&rbclosed"
+if rbclosed > 0.5
 let vstor = v(vstor)
 let swon = v(xtop.swon)
 let vload = v(vload)
 let pgood = v(pgood)
 let irect = i(vam)
 wrdata chain.txt vstor swon vload pgood irect
+else
+echo "chain: the reverse blocker is open at release; no chain.txt"
+end
 else
 echo "chain: PGOOD never rose on the slow ramp; no release analysis"
 end

@@ -3,7 +3,7 @@
 Each bench writes its waveforms with ngspice's `wrdata` (`set wr_singlescale`, `set wr_vecnames`),
 one time column and one column a named vector, into its run folder; signoff runs
 
-    python3 -m popra.measure rect|monitor|chain [FILE]
+    python3 -m popra.measure rect|monitor|chain|fade [FILE]
 
 as the bench's `post` step, from the project's root with SIGNOFF_DIR set. It prints each figure as
 `name = number`. A missing, truncated or garbled file raises MeasureError and prints no figure.
@@ -19,6 +19,9 @@ Definitions (architecture, "Benches"):
   over whole RF cycles while the switch is open, of the negative part of each cycle's mean current
   out of VRECT, times the period. vclose and vopen are the highest closing and the lowest
   reopening after the release, each read at the extreme of its transition.
+- fade: qreturn = sum, over whole RF cycles from the source's step, of the negative part of each
+  cycle's mean current out of VCHG, times the period (the RF ripple through the closed pair is
+  no return of charge).
 """
 import math
 import os
@@ -254,6 +257,32 @@ def transition_start(vs, sw, vl, k, closing):
     return a
 
 
+def fade_figures(w, f=F_RF):
+    """Charge returned from the storage node after the source's step, in pC: the sum, over whole RF
+    cycles from the step, of the negative part of each cycle's mean current out of VCHG, times the
+    period. The step is the last sample at which the envelope is still 1."""
+    t, ichg, env = w["time"], w["ichg"], w["env"]
+    if env[0] < 0.999:
+        raise MeasureError("the envelope is not 1 at the start: no -10 dBm settling before the step")
+    after = np.nonzero(env < 0.999)[0]
+    if len(after) == 0:
+        raise MeasureError("the envelope never falls: the source did not step")
+    k0 = after[0] - 1
+    if np.any(env[after[0]:] >= 0.999):
+        raise MeasureError("the envelope rises again after the step")
+    period = 1.0 / f
+    t0 = t[k0]
+    n = int(math.floor((t[-1] - t0) / period))
+    if n < 1:
+        raise MeasureError("run after the step is shorter than one RF cycle")
+    q = 0.0
+    for k in range(n):
+        m = mean_over(t, ichg, t0 + k * period, t0 + (k + 1) * period)
+        if m < 0:
+            q += -m * period
+    return {"qreturn_pc": q * 1e12, "cycles_after_step": float(n)}
+
+
 def env_float(name):
     value = os.environ.get(name)
     if value is None:
@@ -268,6 +297,7 @@ COLUMNS = {
     "rect": ["vin", "iin", "vport", "iport", "vout", "iout"],
     "monitor": ["v(vstor)", "v(pgood)", "v(swon)", "v(vload)"],
     "chain": ["vstor", "swon", "vload", "irect"],
+    "fade": ["ichg", "env"],
 }
 
 
@@ -278,7 +308,7 @@ def plain(w):
 
 def main(argv):
     if len(argv) not in (2, 3) or argv[1] not in COLUMNS:
-        print("usage: python3 -m popra.measure rect|monitor|chain [FILE]", file=sys.stderr)
+        print("usage: python3 -m popra.measure rect|monitor|chain|fade [FILE]", file=sys.stderr)
         return 2
     kind = argv[1]
     try:
@@ -294,6 +324,8 @@ def main(argv):
             figs = rect_figures(w, env_float("SIGNOFF_PIN_DBM"))
         elif kind == "monitor":
             figs = monitor_figures(w)
+        elif kind == "fade":
+            figs = fade_figures(w)
         else:
             figs = chain_figures(w)
     except MeasureError as e:

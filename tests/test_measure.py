@@ -292,3 +292,71 @@ def test_cli_without_power_fails(tmp_path):
     r = subprocess.run([sys.executable, "-m", "popra.measure", "rect"], cwd=ROOT, env=env,
                        capture_output=True, text=True)
     assert r.returncode != 0 and "SIGNOFF_PIN_DBM" in r.stderr
+
+
+def fade_waves(settle=176, after=1000, i_before=40e-6, i_back=-0.5e-6, back_cycles=100, ripple=100e-6):
+    """Charging current before the step, then i_back for back_cycles RF cycles and 0 after;
+    a ripple at twice the carrier, whose mean over each cycle is zero, rides on it throughout."""
+    spc = 50
+    n = (settle + after) * spc
+    t = np.arange(n + 1) / (spc * F)
+    tstep = settle / F
+    env = np.clip(1.0 - (t - tstep) / 1e-9, 0.0, 1.0)
+    dc = np.where(t <= tstep, i_before, np.where(t < tstep + back_cycles / F, i_back, 0.0))
+    return {"time": t, "ichg": dc + ripple * np.sin(2 * W * t), "env": env}
+
+
+def test_fade_known_return_charge():
+    figs = m.fade_figures(fade_waves())
+    assert figs["qreturn_pc"] == pytest.approx(0.5e-6 * 100 / F * 1e12, rel=0.02)   # 56.8 fC
+    assert figs["cycles_after_step"] == 1000
+
+
+def test_fade_charging_after_the_step_returns_nothing():
+    figs = m.fade_figures(fade_waves(i_back=+0.5e-6))
+    assert figs["qreturn_pc"] < 1e-6
+
+
+def test_fade_ripple_alone_is_not_return():
+    # the negative half-waves of the ripple carry about 100 uA * T/pi a cycle: far above the answer
+    figs = m.fade_figures(fade_waves(i_back=0.0))
+    assert figs["qreturn_pc"] < 1e-3
+
+
+def test_fade_return_before_the_step_not_counted():
+    figs = m.fade_figures(fade_waves(i_before=-5e-6))
+    assert figs["qreturn_pc"] == pytest.approx(0.0568, rel=0.02)
+
+
+def test_fade_without_step_fails():
+    w = fade_waves()
+    w["env"] = np.ones_like(w["env"])
+    with pytest.raises(m.MeasureError, match="never falls"):
+        m.fade_figures(w)
+
+
+def test_fade_without_settling_fails():
+    w = fade_waves()
+    w["env"] = np.zeros_like(w["env"])
+    with pytest.raises(m.MeasureError, match="not 1 at the start"):
+        m.fade_figures(w)
+
+
+def test_fade_cli_needs_the_envelope(tmp_path):
+    w = fade_waves()
+    del w["env"]
+    write(tmp_path / "fade.txt", w)
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    r = subprocess.run([sys.executable, "-m", "popra.measure", "fade"], cwd=ROOT, env=env,
+                       capture_output=True, text=True)
+    assert r.returncode != 0 and "=" not in r.stdout and "env" in r.stderr
+
+
+def test_fade_cli_prints_charge(tmp_path):
+    write(tmp_path / "fade.txt", fade_waves(i_back=-1e-6))
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    r = subprocess.run([sys.executable, "-m", "popra.measure", "fade"], cwd=ROOT, env=env,
+                       capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    lines = dict(ln.split(" = ") for ln in r.stdout.splitlines())
+    assert float(lines["qreturn_pc"]) == pytest.approx(0.1136, rel=0.02)

@@ -1,0 +1,92 @@
+* fade: charge returned from the storage node (held at 1.15 V) after the RF source steps from -10 dBm to {pin_to_dbm}; popra_rect + popra_rb, RDY from popra_bias or held low ({rdy_low})
+* The 50 ohm differential source and the L-match of benches/lmatch.sp feed popra_rect and
+* popra_rb's replica; the source's amplitude steps within one RF cycle at tstep (200 ns, 176 RF
+* cycles) from -10 dBm to the row's level. The storage node is a bench source at 1.15 V (between
+* the monitor's thresholds) behind 10 ohm; VCHG joins it through the 0 V ammeter VAM (positive:
+* charge into the storage node). popra_bias biases the blocker as in the chain, loaded by
+* popra_mon; its operating point is forced (.ic) so that RDY is high from t = 0, as after a start.
+* rdy_low = 1: the blocker's RDY pin is held at VSS through 1 kohm instead (B5 case).
+* VRECT starts near VCHG (a little above it; one diode drop above with RDY low); V1, V2 at the
+* thirds. The run lasts 2 us after the step: the opening budget (1 us) plus 1 us. Written from
+* t = 0: fade.txt (ichg, the current out of VCHG, and env, the source's envelope, which marks the
+* step); popra.measure prints qreturn_pc from the step on.
+.include benches/lmatch.sp
+* reltol 1e-3 as in the chain deck: with rfmode=1 the rectifier and the replica need steps near
+* 4 ps at 1e-4 (16.5 min for this run at tt)
+.option reltol=1e-3
+
+* source: the amplitude steps at tstep through a 1 ns envelope edge
+.param tstep=200n tend={tstep+2u}
+.csparam tstep={tstep}
+.csparam tend={tend}
+.param ahi={10*sqrt(1e-3*10**(-10/10))} alo={10*sqrt(1e-3*10**(pin_to_dbm/10))}
+.param w0={2*3.14159265358979*880e6}
+VENV env 0 PWL(0 1 {tstep} 1 {tstep+1n} 0)
+BSP spi 0 V = ({alo} + ({ahi}-{alo})*v(env)) * sin({w0}*time)
+BSN sni 0 V = -({alo} + ({ahi}-{alo})*v(env)) * sin({w0}*time)
+RSP spi sp 25
+RSN sni sn 25
+XLM sp sn rfp rfn lmatch
+
+* the IP: rectifier and blocker; VRECT is the blocker's input
+XDUT rfp rfn vrect 0 popra_rect
+XRB rfp rfn vrect vchg vstor ibp rdyx 0 popra_rb
+VAM vchg vstor 0
+
+* storage node: 1.15 V behind 10 ohm
+VST vs0 0 1.15
+RST vs0 vstor 10
+
+* bias as in the chain (loaded by popra_mon); RDY reaches the blocker, or is held low
+XB vstor 0 vref ibp rdy popra_bias
+XM vstor 0 vref ibp rdy pgood swon popra_mon
+RRA rdy rdyx {rdy_low > 0.5 ? 1e12 : 1}
+RRB rdyx 0 {rdy_low > 0.5 ? 1k : 1e12}
+
+* forced operating point: the running bias (IBP and N1 per corner, from 1.5 ms runs at 1.15 V),
+* RDY's latch high, the monitor's local bias; the rectifier near its settled state
+.param ibp0={vdd > 1.25 ? 0.912 : (vdd < 1.0 ? 0.785 : 0.844)}
+.param n10={vdd > 1.25 ? 0.079 : (vdd < 1.0 ? 0.180 : 0.132)}
+.param vr0={rdy_low > 0.5 ? 1.60 : 1.16}
+.ic v(ibp)={ibp0} v(xb.n1)={n10} v(xb.x)=0 v(xb.r)=1.15 v(xb.rb)=0 v(rdy)=1.15
++ v(xb.z)=0.03 v(xb.zb)=1.15 v(xb.zd)=0 v(vref)=0.375 v(xm.nb)={n10+0.02}
++ v(vrect)={vr0} v(xdut.v1)={vr0/3} v(xdut.v2)={2*vr0/3}
+
+.control
+set num_threads=1
+save v(vstor) v(xrb.gb) v(xrb.vrep) v(vrect) v(env) i(vam)
+* fixed maximum step of period/40; written from the step on
+tran 28.41p $&tend 0 28.41p
+let ichg = i(vam)
+* state at the step: 1 = closed (MB's gate below half the storage voltage)
+meas tran gb_step find v(xrb.gb) at=$&tstep
+meas tran vs_step find v(vstor) at=$&tstep
+let rb_closed_at_step = gb_step lt 0.5*vs_step
+echo "rb_closed_at_step = $&rb_closed_at_step"
+meas tran gb_end find v(xrb.gb) at=$&tend
+meas tran vs_end find v(vstor) at=$&tend
+let rb_open_end = gb_end gt 0.5*vs_end
+echo "rb_open_end = $&rb_open_end"
+meas tran vrep_step find v(xrb.vrep) at=$&tstep
+echo "vrep_step_v = $&vrep_step"
+* opening delay: MB's gate crosses half the storage voltage after the step
+let gbm = v(xrb.gb) - 0.5*v(vstor)
+if rb_closed_at_step > 0.5 & rb_open_end > 0.5
+  meas tran t_open when gbm=0 rise=1 from=$&tstep
+  let t_open_ns = 1e9*(t_open - tstep)
+  echo "t_open_ns = $&t_open_ns"
+end
+* closing delay at the start: VREP rises past the storage voltage, then MB's gate falls
+if rb_closed_at_step > 0.5
+  let vrm = v(xrb.vrep) - v(vstor)
+  meas tran t_vrep when vrm=0 rise=1
+  meas tran t_gbf when gbm=0 fall=1
+  let t_close_ns = 1e9*(t_gbf - t_vrep)
+  echo "t_close_ns = $&t_close_ns"
+end
+let env = v(env)
+set wr_singlescale
+set wr_vecnames
+wrdata fade.txt ichg env
+.endc
+.end
