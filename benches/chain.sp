@@ -62,8 +62,10 @@ save v(vstor) v(pgood) v(xtop.swon) v(vload) i(vam)
 * 1. RF off: 0 -> 1.0 V in 100 us, held to 200 us (bias settles), then 1 mV/us to 1.32 V.
 * chgtol and trtol as in the monitor bench: on a slow ramp the comparator's snap must not fall
 * inside one long step (popra_mon notes, 'timestep too small' at the trip); analysis 2's steps are
-* set by the 880 MHz carrier, so it goes back to the defaults.
-option chgtol=1e-17 trtol=1
+* set by the 880 MHz carrier, so it goes back to the defaults. Analysis 1 runs at reltol 1e-4 (it
+* has no RF, so it costs seconds): at 1e-3 it stopped at 57 us ('timestep too small' at the
+* L-match) once the rectifier sat behind the open blocker, its latches near 0 V.
+option chgtol=1e-17 trtol=1 reltol=1e-4
 tran 0.2u 520u 0 0.5u
 * a failed meas keeps its old value and prints an error, which voids the run: analysis 2 then is skipped
 let vrise_ramp = 0
@@ -83,7 +85,7 @@ alterparam tc = 150n
 alterparam trel = 400n
 alterparam vic = $&hlo
 reset
-option chgtol=1e-14 trtol=7
+option chgtol=1e-14 trtol=7 reltol=1e-3
 save v(vstor) v(pgood) v(xtop.swon) v(vload) v(xtop.xrb.gb) i(vam)
 * fixed maximum step of period/40; written from the release on
 tran 28.41p 2.8u 400n 28.41p

@@ -634,3 +634,79 @@ the falling delay is mostly Y slewing from 0 V to the Schmitt's trip (about 0.6 
 stage-2 load (a few fF: 0.2-0.3 us); a lower rising trip of the Schmitt (stronger nMOS input
 pair) or a 20 nA load would cut it. The current: the tail (two units on the l=8u local diode,
 measured well over 2 x 10 nA) to one unit, and the local copy's 5 nA branches at the unit length.
+
+## popra_rb
+
+The reverse blocker between the rectifier output VRECT and the charge pin VCHG (architecture,
+popra_rb; review D1, B1 to B5). Figures are from the schematic with estimated wire loads; runs
+are `signoff sim signoff/popra.toml BENCH --corner C [--at ...] --out DIR` on this tree, or
+scratch ngspice decks on the same kit models (one thread), as each entry says.
+
+### 2026-12-24: the circuit chosen
+- Replica: popra_rect at 1/20 (nMOS 0.4u, pMOS 0.8u, both l=0.2u, rfmode=1; 5.6 um square
+  coupling cmim of 48 fF) on the same RFP/RFN feeds. Its hold capacitors are 20 fF, not 1/20 of
+  3.76 pF: unloaded, with 1/20 hold capacitors, VREP fell from 1.65 V to only 1.21 V in 1.5 us
+  after a step from -10 to -20 dBm at tt (scratch, replica beside popra_rect with VRECT held at
+  1.15 V), while popra_rect already returned -0.3 uA 20 ns after the step. Ripple on VREP with
+  20 fF: 11 mV peak to peak at -10 dBm.
+- Replica load: 100 nA (20 copies of the 5 nA bias diode ND, hv-cascoded), drawn from VREP, not
+  from the storage node. With it VREP crossed 1.19 V 190 ns after the step (same scratch run;
+  unloaded: not within 1.5 us). It moves the crossing to where popra_rect would give about 2 uA
+  at 1.19 V, a fraction of a dB above where its current changes sign (between -18 and -17 dBm).
+- Protection of lv gates: nothing but hv devices touches VREP or the comparator node C (the
+  replica's output reaches about 1.6 V loaded at -10 dBm, tt, and more unloaded): M2 (hv pMOS,
+  well and source on VREP), the hv cascodes of the two sinks on VREP and C (gates on VSTOR, so the
+  lv sinks below them stay under VSTOR less an hv threshold), and the hv inverter on C. Every lv
+  gate sees 0 to VSTOR only.
+- Comparator: common gate. An hv pMOS diode MR from VSTOR at I1 = 2.5 nA sets G; M2 (twice MR's
+  width) from VREP with gate G pulls C up against I2 = 20 nA (8 x I1), so C rises once VREP
+  exceeds VSTOR by n UT ln 4, about 45 mV. The storage node supplies only ND (5 nA) and I1; I2
+  and the replica load come from VREP, i.e. from RF.
+- Pass pair: two hv pMOS of 400 um (l=0.45u, 40 fingers) in anti-series, MA's well on VRECT, MB's
+  on VCHG, as popra_sw. Gates: GB = NAND(RDY, CL), GA = NOR(not RDY, CL), both lv CMOS from
+  VSTOR. With RDY low (or the storage node at 0 V) GA is low (MA on) and GB is on VSTOR = VCHG:
+  MB's gate on its own source and well, so it conducts from X to VCHG through one threshold and
+  blocks the other way. The gate drivers are supplied from the VSTOR pin, not VCHG, so that the
+  1.5 pF gate charge of an opening is the blocker's supply current, not charge through VCHG.
+
+### 2026-12-24: VREP's steps kicked the comparator's reference (first cut)
+Seen: comparator alone (scratch: the blocker without its replica, VREP from a PWL source, bias
+from popra_bias forced by .ic, tt): with MR and M2 at w=2u l=2u and a class-A second stage
+(an hv nMOS against a 5 nA IBP copy), a 0 -> 1.8 V step of VREP lifted G from 0.61 to 1.33 V
+through M2's gate capacitance, and the pass pair was still open 0.4 us later; after VREP fell
+from 1.8 to 1.0 V in 1 us the pair opened only 0.5 to 0.9 us after VREP had crossed VSTOR; and
+the first full fade run at tt (16.5 min at reltol 1e-4) stayed open at the step with VREP at
+1.77 V. Cause: G is held by I1 (2.5 nA) alone, so a kick upward decays in microseconds; the
+5 nA pull-up of the second stage slewed Y through 0.6 V in about 0.4 us. Fix: MR w=0.5u l=0.5u,
+M2 w=1u l=0.5u (a quarter of the gate area), 50 fF cmim from G to VSTOR (G follows VSTOR and
+divides the kick), I2 raised to 20 nA (from VREP, free for the storage node), and an hv CMOS
+inverter as second stage. Figure after (same scratch deck): closed within 0.1 us of the step,
+opened about 0.15 us after VREP crossed VSTOR on a 0.8 V/us fall; the comparator supply went
+from 12.5 to 7.5 nA drawn (ND and I1).
+
+### 2026-12-24: the fade bench
+The source steps within 1 ns at 200 ns (176 RF cycles at -10 dBm, the replica and the pass pair
+having closed from an operating point with no RF) to `{pin_to_dbm}`; the run lasts 2 us after
+the step (the 1 us opening budget plus 1 us). The bench's source is a behavioural amplitude step
+(two B sources behind 25 ohm a leg), a stimulus on the bench side of the L-match. popra_bias is
+started by .ic (IBP and N1 per corner, from 1.5 ms scratch runs at 1.15 V; RDY's latch high) and
+loaded by popra_mon. qreturn_pc is the sum over RF cycles of the negative part of each cycle's
+mean current out of VCHG: the closed pair carries the rectifier's RF ripple into the 10 ohm
+storage source, whose negative half-waves would count as return if the current were integrated
+sample by sample (test `test_fade_ripple_alone_is_not_return`). The deck sets reltol 1e-3, as the
+chain deck does (16.5 min at 1e-4, 9 min at 1e-3 at tt). rdy_low = 1 holds the blocker's RDY
+pin at VSS through 1 kohm (the B5 case); VRECT then starts at 1.6 V, a diode drop above VCHG.
+
+### 2026-12-24: chain analysis 1 stopped behind the open blocker
+Seen: the first chain run with popra_rb (`chain --corner tt`) stopped in analysis 1 (RF off,
+slow ramp) at 57 us, VSTOR 0.57 V: 'timestep too small', trouble with node xlm.lpm. Cause: the
+rectifier now sits behind the blocker with its latches near 0 V (VRECT 12 mV) instead of being
+carried up by VSTOR, and at the deck's reltol 1e-3 the solver did not get through it; a scratch
+copy of analysis 1 ran through at reltol 1e-4 (9 s for the 520 us) and at a 0.2 us maximum step.
+Fix: analysis 1 runs at reltol 1e-4 and analysis 2 is set back to 1e-3 after the reset.
+
+### 2026-12-24: iq stopped on the bias start with the blocker on IBP
+Seen: `iq --corner tt` with popra_rb added stopped at 0.71 ms ('timestep too small', node ibp)
+while the bias started on the 1 ms ramp. Fix: chgtol 1e-17 and trtol 1, as in the monitor,
+hold and swrev benches; a scratch copy of the deck with them gave iq_na 123.9 (123.84 before the
+blocker was added, the same deck without it), iq_rb_na 9.94, iq_all_na 133.9.
