@@ -710,3 +710,41 @@ Seen: `iq --corner tt` with popra_rb added stopped at 0.71 ms ('timestep too sma
 while the bias started on the 1 ms ramp. Fix: chgtol 1e-17 and trtol 1, as in the monitor,
 hold and swrev benches; a scratch copy of the deck with them gave iq_na 123.9 (123.84 before the
 blocker was added, the same deck without it), iq_rb_na 9.94, iq_all_na 133.9.
+
+### 2026-12-24: figures (schematic)
+Fade (`signoff sim signoff/popra.toml fade --corner C --at pin_to_dbm=P --at rdy_low=R --out DIR`):
+
+| corner | to | RDY | qreturn | open at end | opening delay | closing delay | run time |
+|---|---|---|---|---|---|---|---|
+| tt | -20 dBm | from bias | 0.0018 pC | 1 | 95 ns | 34 ns | 9 min 8 s |
+| tt | -25 dBm | from bias | 0.021 pC | 1 | 86 ns | 34 ns | 6 min 9 s |
+| ss_cold | -20 dBm | from bias | 0.0094 pC | 1 | 106 ns | 45 ns | 15 min 10 s |
+| ff_hot | -20 dBm | from bias | 0.031 pC | 1 | 62 ns | 30 ns | 6 min 42 s |
+| ff_hot | -25 dBm | from bias | 0.100 pC | 1 | 53 ns | 30 ns | 4 min 2 s |
+| tt | -20 dBm | held low | 0.0079 pC | (diode) | - | - | 8 min 50 s |
+| ff_hot | -20 dBm | held low | 0.016 pC | (diode) | - | - | 6 min 55 s |
+
+The closing delay is from VREP passing VSTOR to MB's gate passing half of VSTOR, at the start of
+each run (RF on from an operating point with no RF); the opening delay is from the step.
+
+Chain (`signoff sim signoff/popra.toml chain --corner C --out DIR`): tt: blocker closed at
+release, cycles 1, qback 0 pC, vclose 1.244 V, vopen 1.034 V, 16 min 29 s (9 min 42 s before the
+blocker). ss_cold: closed at release, cycles 1, qback 0 pC, vclose 1.263 V, vopen 1.007 V,
+26 min 8 s (22 min before; analysis 1 at a 0.5 us maximum step, the deck before the ff_hot fix
+above; a scratch copy of analysis 1 with the 0.2 us step gave the same vrise at tt, 1.1550 V, and
+1.2043 V at ss_cold against 1.2021 V in this run). ff_hot: stopped in analysis 1 (entry above);
+not run again after the fix.
+
+irev (`irev --corner ff_hot`): irev_na 2.89 (15.08 before: the rectifier's latched leakage no
+longer reaches the storage node), irect_na 1.41 (through VCHG), blocker ready and open at the end.
+iq at tt: scratch copy of the deck (entry above): iq_na 123.9, iq_rb_na 9.94, iq_all_na 133.9.
+Scratch, the blocker without its replica and VREP from a source: pass-pair resistance at 50 uA
+136 ohm at ss_cold (VCHG = VSTOR = 1.05 V), 90 ohm at tt (1.15 V), 63 ohm at ff_hot (1.32 V);
+current from VCHG at 1.32 V into the open pair with VRECT at 0 V, ff_hot: 1.4 nA. Replica port
+load, small-signal at 880 MHz from the operating point (scratch ac, tt): 10.2 fF differential,
+7% of the core's 141 fF.
+
+Not run: fade at ss_cold to -25 dBm, at tt and ss_cold with RDY held low to -25 dBm, at ss_cold
+with RDY low, at ff_hot with RDY low to -25 dBm; chain at ff_hot with the final deck; iq through
+signoff with the final deck; mismatch of the comparator (MR and M2 are 0.25 and 0.5 um2 hv
+devices: their offset against the 45 mV margin is open).
