@@ -5,7 +5,7 @@ CONFIG  := signoff/popra.toml
 CORNER  ?= tt
 PYTHON  ?= python3
 
-.PHONY: all test unit signoff chain bench sweeps table clean
+.PHONY: all test unit signoff chain bench crossings sweeps table clean
 
 all: test
 
@@ -27,6 +27,14 @@ chain:
 ## make bench B=rect [CORNER=tt]: one bench at one corner.
 bench:
 	signoff sim $(CONFIG) $(B) --corner $(CORNER)
+
+## make crossings: each block's shortest bench once at the crossing corners (not in CI: the
+## configuration is outside signoff/); results in docs/design-notes.md, "Corners closed".
+XCONFIG  := crossings/popra.crossings.toml
+XCORNERS := ss_cold_typ,ff_hot_low,ss_bcs,ff_wcs
+crossings:
+	signoff sim $(XCONFIG) rect --corner $(XCORNERS) --at pin_dbm=-10 --at rload=50e3,100e3 -j 2 --out build/crossings/rect
+	signoff sim $(XCONFIG) startup monitor iq swrev --corner $(XCORNERS) --samples 0 -j 2 --out build/crossings/blocks
 
 ## make table: README's results table from signoff's spec/table.md of the last whole run.
 table:

@@ -1,10 +1,21 @@
-* rect: PCE, output voltage, S11 and Zin of popra_rect at 880 MHz, {pin_dbm} from 50 ohm through the L-match, into {rload}
+* rect: PCE, output voltage, S11, Zin and output drift of popra_rect at 880 MHz, {pin_dbm} from 50 ohm through the L-match, into {rload}
 * Source and L-match from benches/lmatch.sp; a 2 pF bench hold capacitor and the load on VRECT through
-* a 0 V ammeter. VRECT, V1 and V2 start near their settled values (.ic); the run lasts 450 RF cycles
-* and popra.measure takes the last 200 of them.
+* a 0 V ammeter. One deck, two analyses:
+*  1. start: from a first guess (.ic on VRECT, V1, V2), npre RF cycles; each node's mean over ten
+*     whole cycles ending at npre/2, 3 npre/4 and npre (after the first, faster transient) is
+*     extrapolated on an exponential to its settled value, which alterparam + reset hand to the .ic
+*     of analysis 2.
+*  2. measured: 450 RF cycles from there; popra.measure takes the last 200 of them (PCE, Zin, S11,
+*     and vout_drift_pct, the change of the output across that window).
 .include benches/lmatch.sp
-* settled output guess for the .ic: the four rows' settled outputs at tt (docs/design-notes.md (popra_rect))
-.param v0={pin_dbm < -15 ? 0.68 : (rload < 30e3 ? 0.51 : (rload < 75e3 ? 1.71 : 2.02))}
+* first guess, from no corner's figure: a source of 2.4 V open-circuit at -10 dBm (in proportion to the
+* input amplitude) behind 20 kohm; analysis 1 finds the settled value
+.param vg={2.4*sqrt(10**((pin_dbm+10)/10))*rload/(rload+20e3)}
+.param vs3={vg} vs2={2*vg/3} vs1={vg/3}
+* start analysis: window spacing npre/4 of the order of the output's time constant (about 200 cycles
+* into 50 kohm, 2200 into 1 Mohm at -20 dBm)
+.param npre={rload > 300e3 ? 720 : 240}
+.csparam tpre={npre/880e6}
 
 XSRC sp sn source50 pin_dbm={pin_dbm}
 VII sp inp 0
@@ -14,12 +25,80 @@ XDUT rfp rfn vrect 0 popra_rect
 VIO vrect vout 0
 CB vout 0 2p
 RL vout 0 {rload}
-.ic v(vrect)={v0} v(vout)={v0} v(xdut.v2)={2*v0/3} v(xdut.v1)={v0/3}
+.ic v(vrect)={vs3} v(vout)={vs3} v(xdut.v2)={vs2} v(xdut.v1)={vs1}
 
 .control
 set num_threads=1
+* 1. start: fixed maximum step of period/40, as analysis 2
+save v(vout) v(xdut.v2) v(xdut.v1)
+tran 28.41p $&tpre 0 28.41p
+let tw = 10/880e6
+let ta = tpre/2
+let tb = 3*tpre/4
+let tc = tpre
+let ka = ta - tw
+let kb = tb - tw
+let kc = tc - tw
+meas tran o1 avg v(vout) from=$&ka to=$&ta
+meas tran o2 avg v(vout) from=$&kb to=$&tb
+meas tran o3 avg v(vout) from=$&kc to=$&tc
+meas tran b1 avg v(xdut.v2) from=$&ka to=$&ta
+meas tran b2 avg v(xdut.v2) from=$&kb to=$&tb
+meas tran b3 avg v(xdut.v2) from=$&kc to=$&tc
+meas tran a1 avg v(xdut.v1) from=$&ka to=$&ta
+meas tran a2 avg v(xdut.v1) from=$&kb to=$&tb
+meas tran a3 avg v(xdut.v1) from=$&kc to=$&tc
+* settled value from three equally spaced means m1, m2, m3 of x(t) = xs + k r^n:
+* xs = m3 + d2 r / (1 - r), r = d2/d1; r is held to 0 .. 0.97 (no decay seen: at most 32 d2 on),
+* and the step to at most half of m3
+let m = vector(9)
+let m[0] = o1
+let m[1] = o2
+let m[2] = o3
+let m[3] = b1
+let m[4] = b2
+let m[5] = b3
+let m[6] = a1
+let m[7] = a2
+let m[8] = a3
+let xs = vector(3)
+let k = 0
+while k < 3
+  let d1 = m[3*k+1] - m[3*k]
+  let d2 = m[3*k+2] - m[3*k+1]
+  let r = 0
+  if abs(d1) > 1e-9
+    let r = d2/d1
+  end
+  if r < 0
+    let r = 0
+  end
+  if r > 0.97
+    let r = 0.97
+  end
+  let step = d2*r/(1 - r)
+  let cap = 0.5*abs(m[3*k+2])
+  if step > cap
+    let step = cap
+  end
+  if step < -cap
+    let step = -cap
+  end
+  let xs[k] = m[3*k+2] + step
+  let k = k + 1
+end
+let s3 = xs[0]
+let s2 = xs[1]
+let s1 = xs[2]
+echo "start_guess_v = $&o1"
+echo "start_v = $&s3"
+alterparam vs3 = $&s3
+alterparam vs2 = $&s2
+alterparam vs1 = $&s1
+reset
+
+* 2. measured: 450 cycles of 880 MHz at a fixed maximum step of period/40
 save v(inp) v(sn) v(rfp) v(rfn) v(vout) i(vii) i(vip) i(vio)
-* 450 cycles of 880 MHz at a fixed maximum step of period/40
 tran 28.41p 511.4n 0 28.41p
 set wr_singlescale
 set wr_vecnames

@@ -11,7 +11,8 @@ as the bench's `post` step, from the project's root with SIGNOFF_DIR set. It pri
 Definitions (architecture, "Benches"):
 - rect: PCE = mean DC power into the bench's hold capacitor and load (v_out * i_out) over the
   source's available power; Zin and S11 from the fundamental of voltage over current over the last
-  200 RF cycles; S11 against the 50 ohm differential source.
+  200 RF cycles; S11 against the 50 ohm differential source. vout_drift = 100 |mean of the window's
+  last 20 cycles - mean of its first 20 cycles| / mean over the window, in %.
 - monitor: vrise and vfall are VSTOR at PGOOD's rising and falling edge; PGOOD must rise once and
   fall once. close_margin = lowest VSTOR at any closing of the switch, less vfall.
 - chain: counted from the release (the file starts there). cycles = open-closed-open sequences
@@ -29,6 +30,7 @@ import numpy as np
 F_RF = 880e6          # carrier, Hz
 R_SOURCE = 50.0       # differential source resistance, ohm
 RECT_CYCLES = 200     # rectifier window: the last 200 RF cycles
+DRIFT_CYCLES = 20     # drift: the window's first and last 20 RF cycles
 SAMPLES_PER_CYCLE = 64  # uniform resampling for the fundamental (transient steps are not uniform)
 V_ALIVE = 0.3         # below this storage voltage a logic level means nothing
 V_CLOSE_MAX = 1.32    # a cycle counts only if it closes at or under this storage voltage...
@@ -100,8 +102,22 @@ def mean_over(t, x, t0, t1):
     return np.trapezoid(xx, tt) / (t1 - t0)
 
 
+def drift_pct(t, x, t0, t1, f, cycles=DRIFT_CYCLES):
+    """100 |mean of x over the last `cycles` periods before t1 - mean over the first `cycles` from
+    t0| / mean of x over [t0, t1], in %."""
+    span = cycles / f
+    if t0 + span > t1:
+        raise MeasureError(f"window of {(t1 - t0) * f:.0f} cycles is shorter than {cycles} cycles")
+    whole = mean_over(t, x, t0, t1)
+    if whole == 0:
+        raise MeasureError("mean output over the window is 0 V: no drift relative to it")
+    first = mean_over(t, x, t0, t0 + span)
+    last = mean_over(t, x, t1 - span, t1)
+    return 100.0 * abs(last - first) / abs(whole)
+
+
 def rect_figures(w, pin_dbm, f=F_RF, cycles=RECT_CYCLES):
-    """PCE, output voltage, S11 and Zin over the last `cycles` RF cycles."""
+    """PCE, output voltage, S11, Zin and output drift over the last `cycles` RF cycles."""
     t = w["time"]
     t1 = t[-1]
     t0 = t1 - cycles / f
@@ -125,6 +141,7 @@ def rect_figures(w, pin_dbm, f=F_RF, cycles=RECT_CYCLES):
         "s11_db": 20.0 * math.log10(max(abs(gamma), 1e-12)),
         "zin_re_ohm": z_port.real,
         "zin_im_ohm": z_port.imag,
+        "vout_drift_pct": drift_pct(t, w["vout"], t0, t1, f),
     }
 
 

@@ -82,6 +82,53 @@ def test_rect_short_run_fails():
         m.rect_figures(rect_waves(cycles=150), pin_dbm=-10)
 
 
+def drift_waves(rise, ripple=0.0):
+    """rect_waves whose output rises by `rise` volts, linearly, across the measured window from
+    1.0 V, with a ripple of whole RF cycles; before the window it sits at 0.5 V."""
+    w = rect_waves()
+    t = w["time"]
+    t0 = t[-1] - m.RECT_CYCLES / F
+    late = t >= t0
+    ramp = 1.0 + rise * (t - t0) / (m.RECT_CYCLES / F) + ripple * np.sin(W * t)
+    w["vout"] = np.where(late, ramp, 0.5)
+    return w
+
+
+@pytest.mark.parametrize("rise", [0.02, -0.02])
+def test_rect_drift_known_answer_either_sign(rise):
+    # first 20 cycles' mean 1 + rise*10/200, last 20 cycles' 1 + rise*190/200, window mean 1 + rise/2
+    figs = m.rect_figures(drift_waves(rise), pin_dbm=-10)
+    expected = 100 * abs(rise) * 180 / 200 / (1 + rise / 2)
+    assert figs["vout_drift_pct"] == pytest.approx(expected, rel=1e-3)   # 1.782% rising, 1.818% falling
+
+
+def test_rect_drift_ignores_ripple_and_the_time_before_the_window():
+    figs = m.rect_figures(drift_waves(0.0, ripple=0.05), pin_dbm=-10)
+    assert figs["vout_drift_pct"] < 1e-3     # flat in the window; 0.5 V before it is not seen
+    assert m.rect_figures(rect_waves(), pin_dbm=-10)["vout_drift_pct"] < 1e-9
+
+
+def test_rect_drift_nonuniform_steps():
+    w = drift_waves(0.01)
+    rng = np.random.default_rng(3)
+    keep = np.unique(np.concatenate(([0, len(w["time"]) - 1],
+                                     rng.choice(len(w["time"]), size=len(w["time"]) // 3, replace=False))))
+    figs = m.rect_figures({k: v[keep] for k, v in w.items()}, pin_dbm=-10)
+    assert figs["vout_drift_pct"] == pytest.approx(100 * 0.01 * 0.9 / 1.005, rel=0.01)
+
+
+def test_rect_drift_of_a_zero_output_fails():
+    w = rect_waves(vout=0.0, iout=0.0)
+    with pytest.raises(m.MeasureError, match="0 V"):
+        m.rect_figures(w, pin_dbm=-10)
+
+
+def test_drift_window_too_short_fails():
+    t = np.linspace(0, 10 / F, 1001)
+    with pytest.raises(m.MeasureError, match="shorter"):
+        m.drift_pct(t, np.ones_like(t), 0.0, t[-1], F)
+
+
 def ramp_waves(vrise=1.15, vfall=1.08, glitch_at=None, n=20001):
     """VSTOR 0 -> 1.32 -> 0 V; PGOOD and SWON high between the thresholds; VLOAD follows SWON.
 
