@@ -634,3 +634,131 @@ the falling delay is mostly Y slewing from 0 V to the Schmitt's trip (about 0.6 
 stage-2 load (a few fF: 0.2-0.3 us); a lower rising trip of the Schmitt (stronger nMOS input
 pair) or a 20 nA load would cut it. The current: the tail (two units on the l=8u local diode,
 measured well over 2 x 10 nA) to one unit, and the local copy's 5 nA branches at the unit length.
+
+## Corners closed
+
+Runs below are on the tree of this section's commit (circuits as in commit 8c290ea), schematic with
+estimated wire loads, one thread a run, at most two runs at once. Folders are under build/ (not
+committed).
+
+### 2026-12-24: the crossings configuration and what signoff says of it
+Choice: crossings/popra.crossings.toml includes the locked signoff/popra.limits.toml, so its limits
+are the locked ones; it adds four crossing corners, the five shortest benches and own rows
+(irev_load, rect drift). `signoff validate crossings/popra.crossings.toml` says "The keys, types and
+limits are valid. No check was run." with or without the include; `signoff run ... --only lock`
+passes both ways, and without the include notes "this configuration includes no locked
+*.limits.toml, so its limits are its own". A whole `signoff run` on it would run every locked row
+(the chain too) at all seven corners, so `make crossings` runs `signoff sim` bench by bench with
+`--corner` (which replaces each row's corners). With `--at` on rect, every rect row is judged against
+every run: only a row whose conditions are the run's own means anything in that table.
+
+Corners: (a) ss_cold_typ: ss, 0.9 V, 0 C, typical passives (with wcs passives (a) as written is
+the locked ss_cold itself); (b) ff_hot_low: ff, 0.9 V, 70 C, bcs; (c) ss_bcs: ss, 0.9 V, 0 C, bcs
+(slow devices at their least headroom and highest threshold, against the low rhigh that raises the
+reference's and divider's currents and the smaller cmim that weakens the rectifier's coupling);
+(d) ff_wcs: ff, 1.32 V, 70 C, wcs (fast devices at their most leakage and reverse current, against
+the high rhigh that starves the reference and the divider).
+
+### 2026-12-24: crossings table (`make crossings`)
+Rect rows from `signoff sim crossings/popra.crossings.toml rect --corner ss_cold_typ,ff_hot_low,ss_bcs,ff_wcs
+--at pin_dbm=-10 --at rload=50e3,100e3` with the final rect deck (build/crossings/rect, 869 s on
+one thread); the rest from `signoff sim crossings/popra.crossings.toml startup monitor iq swrev
+--corner ... --samples 0 -j 2` (build/crossings/blocks, 431 s). Monitor figures are at 0/27/70 C
+(the rows' temperatures) at each corner.
+
+| block, bench | ss_cold_typ | ff_hot_low | ss_bcs | ff_wcs | row |
+|---|---|---|---|---|---|
+| popra_rect, rect -10 dBm 50 kohm: PCE / Vout / drift | 59.8% / 1.728 V / 0.036% | 52.6% / 1.620 V / 0.018% | 59.3% / 1.721 V / 0.025% | 52.3% / 1.615 V / 0.007% | pce_50k >= 18: met |
+| popra_rect, rect -10 dBm 100 kohm: Vout / drift | 2.145 V / 0.010% | 1.852 V / 0.013% | 2.140 V / 0.001% | 1.846 V / 0.006% | vout_100k >= 1: met |
+| popra_bias, startup: bias_ratio | **no value: ngspice stopped** ('timestep too small', node vsb, 59 us) | 1.000 (15.6 nA) | 1.000 (11.7 nA) | **no value: ngspice stopped** (node vsa, 1.65 ms) | bias_start: not measured at 2 of 4 |
+| popra_mon, monitor 0.1 V/ms: vrise (0/27/70 C) | 1.1544 V at 0 C (as ss_cold) .. | 1.1400 / 1.1379 / 1.1159 V | 1.1675 / 1.1657 / 1.1576 V | 1.1292 / 1.1240 / 1.0894 V | vrise 1.012-1.288: met (12 runs, 1.0894-1.1675) |
+| popra_mon, monitor: hyst, close_margin | | 70.8-71.6 mV, >= 70.6 mV | 72.6-73.3 mV, >= 72.5 mV | 70.4-71.3 mV, >= 70.3 mV | hyst 40-100, no_early_close >= 0: met (hyst 70.4-73.3 mV) |
+| popra_bias + popra_mon, iq at vdd | 86.4 nA | **175.3 nA** | 114.7 nA | **155.8 nA** | iq 150 is stated at tt, 1.2 V, 27 C only: not binding here |
+| popra_sw, swrev: irev_load_na | 0.15 (never closed) | 1.57 (never closed) | 0.16 (never closed) | 8.44 (opened at 1.015 V) | irev_load <= 15: met |
+
+Failures, to the integrator: the startup bench (popra_bias) stopped at ss_cold_typ (at 59 us, on the
+held instance's node vsb) and ff_wcs (1.65 ms, on the ramped node vsa, where the ramp passes the
+monitor's vrise 1.089 V at that corner); both are the numerical stops already met in this bench and
+in the monitor bench (popra_bias notes, "start-up bench stopped at the RDY edge", and popra_mon round
+two). Proposed fix, not tried: the monitor bench's `.option chgtol=1e-17 trtol=1` in
+benches/startup.sp, and a defined level on popra_mon's node NN. The deck also echoes
+`ibias_ramped_na = 0` after the failed measures (the run is voided by the ngspice error, but the
+line rests on a failed measure). iq at ff_hot_low (0.9 V, 70 C) is higher than at 1.32 V: not
+explained here.
+
+### 2026-12-24: the monitor's thresholds with corners and mismatch together
+Signoff runs mismatch at a non-typical corner with `--corner`: `signoff sim signoff/popra.toml
+monitor --corner ss_cold --samples 30 --at temp=0 -j 1` ran the vrise_mc and hyst_mc rows' 30 fixed
+seeds at ss_cold (432 s); the same at ff_hot, temp=70 (395 s) and ss_cold, temp=70 (465 s).
+ff_hot at 0 and 27 C and ss_cold at 27 C were not run. In a whole `signoff run` the rows' samples
+run at tt only (the rows list no corners).
+
+| corner, T | vrise mean, sigma | vrise mean +- 3 sigma | vfall mean, sigma | vfall mean - 3 sigma | hyst 3 sigma bounds |
+|---|---|---|---|---|---|
+| ss_cold, 0 C | 1.15374 V, 12.5 mV | 1.11635-1.19113 V | 1.08093 V, 11.7 mV | 1.04585 V | 70.3-75.3 mV |
+| ss_cold, 70 C | 1.13798 V, 12.4 mV | 1.10069-1.17528 V | 1.06632 V, 11.7 mV | 1.03128 V | |
+| ff_hot, 70 C | 1.11353 V, 13.1 mV | 1.07411-1.15295 V | 1.04266 V, 12.7 mV | 1.00459 V | 68.2-73.5 mV |
+
+Overshoot and undershoot in the chain, from the nominal thresholds of the same corner (monitor bench)
+and the chain's highest closing and lowest reopening: ss_cold (whole run on commit 8c290ea): closing
+1.2655 V less vrise 1.15444 V = 111.1 mV; vfall 1.08168 V less reopening 1.008 V = 73.7 mV. ff_hot
+(`signoff sim signoff/popra.toml chain --corner ff_hot`, 422 s): closing 1.19257 V less vrise
+1.11591 V = 76.7 mV; vfall 1.04512 V less reopening 1.02434 V = 20.8 mV.
+
+Highest closing = vrise(mean + 3 sigma) + overshoot; lowest reopening = vfall(mean - 3 sigma) - undershoot:
+- ss_cold, 0 C: 1.19113 + 0.11106 = 1.3022 V (inside 1.32 V by 17.8 mV); 1.04585 - 0.07368 = 0.9722 V (above 0.9 V by 72 mV).
+- ff_hot, 70 C: 1.15295 + 0.07666 = 1.2296 V; 1.00459 - 0.02078 = 0.9838 V.
+Both stay inside 0.9 to 1.32 V (review case 4). The sum takes the delay of the nominal part; the
+delay's own mismatch and the chain at other temperatures are not run. The ss_cold closing bound is
+the tightest margin in the chain (18 mV).
+
+### 2026-12-24: rect starts near its settled output at its own corner
+Seen: `signoff sim signoff/popra.toml rect --corner ss_cold --at pin_dbm=-10 --at rload=50e3,100e3`
+with the deck of commit 8c290ea (every row started at its tt value): at 100 kohm the output rose
+from 2.027 V to 2.137 V over the run and moved 0.84% across the measured window (vout_v 2.1308 V);
+at 50 kohm 0.38%. Cause: the start values were tt's. Fix: analysis 1 runs 240 RF cycles (720 into
+1 Mohm) from a first guess that uses no corner's figure (2.4 V open-circuit at -10 dBm behind
+20 kohm), takes each of VRECT, V1 and V2 over ten cycles at half, three quarters and the end of it,
+extrapolates each on an exponential (ratio held to 0..0.97, step to half the value), and hands the
+values by alterparam + reset to analysis 2, the measured 450 cycles. popra/measure.py prints
+vout_drift_pct = 100 |mean of the window's last 20 cycles - mean of its first 20| / mean over the
+window (tests: test_rect_drift_*). Own rows rect_drift_50k, rect_drift_100k (every corner),
+rect_drift_10k, rect_drift_1meg_m20 (tt) hold it under 0.5%.
+After (`signoff sim signoff/popra.toml rect --corner tt`, 424 s for four runs;
+`--corner ss_cold,ff_hot --at pin_dbm=-10 --at rload=50e3,100e3`, 387 s for four):
+
+| corner, row | start | vout_v | PCE | drift |
+|---|---|---|---|---|
+| tt, -10 dBm 50 kohm | 1.7114 V | 1.7113 V | 58.62% | 0.009% |
+| tt, -10 dBm 100 kohm | 2.0232 V | 2.0231 V | 40.98% | 0.009% |
+| tt, -10 dBm 10 kohm | 0.5063 V | 0.5027 V | 25.29% | 0.074% |
+| tt, -20 dBm 1 Mohm | 0.6836 V | 0.7023 V | 4.88% | 0.130% |
+| ss_cold, -10 dBm 50 kohm | 1.7321 V | 1.7330 V | 60.08% | 0.047% |
+| ss_cold, -10 dBm 100 kohm | 2.1490 V | 2.1473 V | 46.13% | 0.019% |
+| ff_hot, -10 dBm 50 kohm | 1.6201 V | 1.6197 V | 52.56% | 0.018% |
+| ff_hot, -10 dBm 100 kohm | 1.8527 V | 1.8523 V | 34.40% | 0.013% |
+
+A run at ss_cold takes about 90-110 s (was 73 s). Open: at -20 dBm into 1 Mohm the extrapolation
+sets VRECT but leaves V1 and V2 high: the output rises from 0.684 V to 0.703 V in the first 300
+cycles and turns down (0.7016 V at the end), so vout_v 0.702 V reads about 2% above the 0.681 V of
+the earlier long run, and the 20-cycle drift (0.13%) does not see a hump. The method relies on the
+internal nodes V1 and V2 keeping those names in the extracted netlist.
+
+### 2026-12-24: light load (review D2)
+`signoff sim signoff/popra.toml rect --corner tt,ss_cold,ff_hot --at pin_dbm=-10 --at rload=1e6`
+(560 s) and `... --at pin_dbm=-5 --at rload=50e3` (420 s), the rect deck above:
+
+| condition | corner | vout_v | PCE | drift |
+|---|---|---|---|---|
+| -10 dBm, 1 Mohm | tt | 2.270 V | 5.2% | 0.005% |
+| -10 dBm, 1 Mohm | ss_cold | 2.451 V | 6.0% | 0.003% |
+| -10 dBm, 1 Mohm | ff_hot | 2.049 V | 4.3% | 0.009% |
+| -5 dBm, 50 kohm | tt | 2.474 V | 38.7% | 0.004% |
+| -5 dBm, 50 kohm | ss_cold | 2.629 V | 43.7% | 0.003% |
+| -5 dBm, 50 kohm | ff_hot | 2.285 V | 33.0% | 0.003% |
+
+With VRECT joined to VSTOR, the storage node would sit at 2.05 to 2.63 V: the 1.2 V thin-oxide
+gates of popra_bias and popra_mon on VSTOR see 1.7 to 2.2 times their nominal supply and well above
+the 1.32 V top of the storage span. The rectifier's own devices split this over three stages
+(about 0.7-0.9 V of DC a stage plus the RF swing); their peak terminal voltages were not measured
+(the bench saves no stage node). The limiter is listed in signoff/pending, not built.
