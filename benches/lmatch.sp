@@ -5,7 +5,8 @@
 * lmatch    INP INN RFP RFN : lumped L-match from 50 ohm up to the rectifier's large-signal input:
 *                        a series inductor in each leg (Q_L = 40 at 880 MHz, as a series resistance
 *                        w*L/40) and one shunt capacitor across the chip port.
-* Tuned on the extracted core at tt, -10 dBm, 50 kohm (docs/design-notes.md, "Layout of popra_rect").
+* Tuned on the extracted core (kit default MOS card) at tt, -10 dBm, 50 kohm (docs/design-notes.md,
+* "The RF card on the extracted core").
 .subckt source50 SP SN pin_dbm=-10 on=1
 .param vleg={on*10*sqrt(1e-3*10**(pin_dbm/10))}
 VSP spi 0 sin(0 {vleg} 880e6)
@@ -14,7 +15,7 @@ RSP spi SP 25
 RSN sni SN 25
 .ends source50
 
-.subckt lmatch INP INN RFP RFN ls=36.6n csh=0.302p
+.subckt lmatch INP INN RFP RFN ls=35.93n csh=0.315p
 .param ql=40 w0={2*3.14159265358979*880e6}
 * series arms: ls a leg, each with its loss w0*ls/Q_L in series
 LP INP lpm {ls}

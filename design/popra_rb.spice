@@ -1,25 +1,25 @@
 .subckt popra_rb RFP RFN VRECT VCHG VSTOR IBP RDY VSS
 
-* replica stack: popra_rect at 1/20 (w 0.4u / 0.8u, l 0.2u, rfmode=1), output VREP
+* replica stack: popra_rect at 1/20 (w 0.4u / 0.8u, l 0.2u, the core's card), output VREP
 * coupling 5.6 x 5.6 um cmim (48 fF): 1/20 of the core's 0.94 pF
 XRC1a RFP RA1 cap_cmim w=5.6u l=5.6u
 XRC1b RFN RB1 cap_cmim w=5.6u l=5.6u
-XRN1a RA1 RB1 VSS VSS sg13_lv_nmos w=0.4u l=0.2u rfmode=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XRN1b RB1 RA1 VSS VSS sg13_lv_nmos w=0.4u l=0.2u rfmode=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XRP1a RA1 RB1 RV1 RV1 sg13_lv_pmos w=0.8u l=0.2u rfmode=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-XRP1b RB1 RA1 RV1 RV1 sg13_lv_pmos w=0.8u l=0.2u rfmode=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XRN1a RA1 RB1 VSS VSS sg13_lv_nmos w=0.4u l=0.2u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XRN1b RB1 RA1 VSS VSS sg13_lv_nmos w=0.4u l=0.2u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XRP1a RA1 RB1 RV1 RV1 sg13_lv_pmos w=0.8u l=0.2u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XRP1b RB1 RA1 RV1 RV1 sg13_lv_pmos w=0.8u l=0.2u as=0.272p ad=0.272p ps=2.28u pd=2.28u
 XRC2a RFP RA2 cap_cmim w=5.6u l=5.6u
 XRC2b RFN RB2 cap_cmim w=5.6u l=5.6u
-XRN2a RA2 RB2 RV1 VSS sg13_lv_nmos w=0.4u l=0.2u rfmode=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XRN2b RB2 RA2 RV1 VSS sg13_lv_nmos w=0.4u l=0.2u rfmode=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XRP2a RA2 RB2 RV2 RV2 sg13_lv_pmos w=0.8u l=0.2u rfmode=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-XRP2b RB2 RA2 RV2 RV2 sg13_lv_pmos w=0.8u l=0.2u rfmode=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XRN2a RA2 RB2 RV1 VSS sg13_lv_nmos w=0.4u l=0.2u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XRN2b RB2 RA2 RV1 VSS sg13_lv_nmos w=0.4u l=0.2u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XRP2a RA2 RB2 RV2 RV2 sg13_lv_pmos w=0.8u l=0.2u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XRP2b RB2 RA2 RV2 RV2 sg13_lv_pmos w=0.8u l=0.2u as=0.272p ad=0.272p ps=2.28u pd=2.28u
 XRC3a RFP RA3 cap_cmim w=5.6u l=5.6u
 XRC3b RFN RB3 cap_cmim w=5.6u l=5.6u
-XRN3a RA3 RB3 RV2 VSS sg13_lv_nmos w=0.4u l=0.2u rfmode=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XRN3b RB3 RA3 RV2 VSS sg13_lv_nmos w=0.4u l=0.2u rfmode=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XRP3a RA3 RB3 VREP VREP sg13_lv_pmos w=0.8u l=0.2u rfmode=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-XRP3b RB3 RA3 VREP VREP sg13_lv_pmos w=0.8u l=0.2u rfmode=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XRN3a RA3 RB3 RV2 VSS sg13_lv_nmos w=0.4u l=0.2u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XRN3b RB3 RA3 RV2 VSS sg13_lv_nmos w=0.4u l=0.2u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XRP3a RA3 RB3 VREP VREP sg13_lv_pmos w=0.8u l=0.2u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XRP3b RB3 RA3 VREP VREP sg13_lv_pmos w=0.8u l=0.2u as=0.272p ad=0.272p ps=2.28u pd=2.28u
 * hold: 20 fF (3.65 um square), not 1/20 of 3.76 pF, so that VREP falls within the opening budget
 XRH1 RV1 VSS cap_cmim w=3.65u l=3.65u
 XRH2 RV2 VSS cap_cmim w=3.65u l=3.65u
