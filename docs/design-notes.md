@@ -415,6 +415,43 @@ vout_100k at least 1.0 V, s11 at most -10 dB, irev at most 100 nA). The tt figur
 from `signoff sim signoff/popra.toml rect --corner tt --at pin_dbm=-10 --at rload=100e3` (429 s);
 the stretch rows were not run on the extracted core here.
 
+### 2026-12-24: The RF card on the extracted core (review R8)
+
+Seen: a whole run of signoff/popra.toml on the drawn core (CI of the tree at 905764b) ended SIGNOFF
+FAIL after 3213 s; each extracted rect run took 6.5 to 9 minutes, and the chain, with about six
+times the RF cycles of a rect run, runs on the same extracted core at every corner. Cause:
+signoff's extraction copies the schematic's `rfmode=1` onto each of the 72 extracted fingers
+(the schematic has 12 multi-finger devices), and the RF card's internal gate and substrate nodes
+make each finger a stiff sub-network. The drawn core with `rfmode` removed from the schematic
+extracts with no rfmode (`signoff extract signoff/popra.toml popra_rect`, scratch copy).
+
+Runs, `signoff sim signoff/popra.toml rect --corner tt --at pin_dbm=-10 --at rload=50e3` on
+scratch copies of the tree (one-analysis deck of that tree unless said):
+
+| netlist, card | L a leg (nH) | shunt C (pF) | PCE (%) | Vout (V) | S11 (dB) | Zin (ohm) | run time |
+|---|---|---|---|---|---|---|---|
+| extracted, rfmode=1 a finger (entry above) | 36.6 | 0.302 | 59.10 | 1.717 | -52.1 | 367 - j1178 | 6.5-9 min |
+| extracted, default card | 36.6 | 0.302 | 59.105 | 1.719 | -26.8 | 422 - j1243 | 24 s |
+| extracted, default card, two-analysis deck, retuned (benches/lmatch.sp now) | 35.93 | 0.315 | 58.88 | 1.717 | -53.7 | 423 - j1246 | 40 s |
+| schematic, rfmode=1, ng=1 (one finger a device; `--schematic`) | 36.6 | 0.302 | 56.71 | 1.684 | -31.3 | 358 - j1153 | 87 s |
+| schematic, rfmode=1, ng=4 / 8 (as drawn; `--schematic`) | 36.6 | 0.302 | 58.74 | 1.713 | -18.9 | 438 - j1265 | 79 s |
+
+Choice: the rectifier MOS (and the blocker's replica, which must track them) use the kit's
+default card. R8 asked for the RF card at lengths where the two cards agree within 1 pp of PCE:
+at the drawn 0.2 um they agree within 0.34 pp on the schematic (sweep 5 above) and within
+0.01 pp on the extracted core, and the chain with the blocker on 72 RF fingers would take hours
+a corner. Drawing fewer, wider fingers (12 extracted devices) was tried on the schematic and
+lost 2 pp of PCE for no gain in schematic run time; it was not drawn. What the cards do not
+agree on is the port: the RF card reads about 55 ohm less resistance and 65 ohm less reactance,
+so the L-match is tuned on the card that the sign-off simulates, and the RF card's S11 with the
+new values is recorded below as a cross-check.
+
+The retune: the lumped L-match formula on the measured port Zin gave 36.33 nH and 0.315 pF, but
+the bench read S11 -26.8 dB with them: the source-side impedance that the bench measures was
+0.16 + j5.23 ohm off the formula's, the series inductors' phase error at the bench's fixed step of
+a fortieth of a period. Solving the formula for the measured value less that offset gave 35.93 nH
+and 0.315 pF: S11 -53.7 dB.
+
 ### 2026-12-24: planted layout fault
 
 tests/faults/near_gate_landing.patch (a [[fault]] of signoff/popra_rect.toml, build `make layout`,
