@@ -50,9 +50,10 @@ XMN3b B3 A3 V2 VSS sg13_lv_nmos w=8u l=0.2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=
 XMP3a A3 B3 VRECT VRECT sg13_lv_pmos w=16u l=0.2u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
 XMP3b B3 A3 VRECT VRECT sg13_lv_pmos w=16u l=0.2u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
 
-* hold capacitors, 50 x 50 um cmim (3.76 pF) each, bottom plate on VSS: ripple of the 34 uA
+* hold capacitors, 25 x 100 um cmim (3.76 pF) each, bottom plate on VSS: ripple of the 34 uA
 * into 50 kohm over one 1.14 ns period is about 7 mV with the bench's 2 pF beside VRECT.
-XCHV1 V1 VSS cap_cmim w=50u l=50u
-XCHV2 V2 VSS cap_cmim w=50u l=50u
-XCHVRECT VRECT VSS cap_cmim w=50u l=50u
+* 25 um wide: top plate 23.9 um, under the 30 um TopMetal1 width without slots (Slt.c); one cmim, not four.
+XCHV1 V1 VSS cap_cmim w=25u l=100u
+XCHV2 V2 VSS cap_cmim w=25u l=100u
+XCHVRECT VRECT VSS cap_cmim w=25u l=100u
 .ends popra_rect

@@ -5,7 +5,7 @@ Floorplan (um, origin on the symmetry axis): the "a" half of every stage (RFP si
 image about x = 0 of the "b" half (RFN side). Stage k sits at y = 28 (k - 1), nMOS below, pMOS
 above, inside its own p+ guard ring; its two coupling capacitors flank it at equal distance, their
 top plates fed from RFP (left) and RFN (right) by TopMetal1 strips that are mirror images. The
-three hold capacitors (bottom plate VSS) stand in a row above stage 3.
+three hold capacitors (bottom plate VSS), each one 25 x 100 um cmim, stand in a row above stage 3.
 """
 import os
 import sys
@@ -32,7 +32,8 @@ CAP_Y = -9.0             # coupling MIM bottom (stage frame)
 FEED_X = (41.5, 45.5)    # TopMetal1 RF feed, right side
 FEED_BOTTOM = -14.0
 HOLD_Y = 79.0            # hold MIM bottom
-HOLD_X = {"V1": -53.0, "V2": 0.0, "VRECT": 53.0}   # hold capacitor centres
+HOLD_W, HOLD_L = 25.0, 100.0   # hold MIM: 2500 um2 as 50 x 50, top plate 23.9 um wide (Slt.c: 30)
+HOLD_X = {"V1": -28.0, "V2": 0.0, "VRECT": 28.0}   # hold capacitor centres, 3 um between MIMs
 SPINE_X = {"V1": -1.8, "V2": 0.0, "VRECT": 1.8}    # Metal4 risers to the hold capacitors
 ROUTE_Y = 75.0           # Metal4 run from the risers to the hold capacitors
 CROSS_Y = {-1: 2.6, 1: 3.4}  # Metal3 cross-coupling wire of the left (A) and right (B) drain
@@ -84,7 +85,7 @@ def pcells(layout):
         "pmos": layout.create_cell("pmos", "SG13_dev", {"w": "16u", "l": "0.2u", "ng": "8"}),
         "ntap": layout.create_cell("ntap1", "SG13_dev", {"w": "1u", "l": "1u"}),
         "coupling": layout.create_cell("cmim", "SG13_dev", {"w": "25u", "l": "25u"}),
-        "hold": layout.create_cell("cmim", "SG13_dev", {"w": "50u", "l": "50u"}),
+        "hold": layout.create_cell("cmim", "SG13_dev", {"w": f"{HOLD_W:g}u", "l": f"{HOLD_L:g}u"}),
     }
 
 
@@ -190,14 +191,15 @@ def stage(d, cells, k, nets):
 def hold(d, cells):
     """Hold capacitors on V1, V2, VRECT: bottom plates joined on VSS, top plates to the risers."""
     for net, xc in HOLD_X.items():
-        d.place(cells["hold"], xc - 25.0, HOLD_Y)
+        d.place(cells["hold"], xc - HOLD_W / 2, HOLD_Y)
         d.box(METAL[6], xc - 1.5, ROUTE_Y - 0.8, xc + 1.5, HOLD_Y + 0.6)
         d.box(METAL[5], xc - 0.8, ROUTE_Y - 0.8, xc + 0.8, ROUTE_Y + 1.0)
         d.via(5, xc, ROUTE_Y + 0.1)
         d.via(4, xc, ROUTE_Y)
         xs = SPINE_X[net]
         d.box(METAL[4], min(xs, xc) - 0.3, ROUTE_Y - 0.3, max(xs, xc) + 0.3, ROUTE_Y + 0.3)
-    d.box(METAL[5], HOLD_X["V1"] - 25.6, HOLD_Y - 0.6, HOLD_X["VRECT"] + 25.6, HOLD_Y + 50.6)
+    grow = HOLD_W / 2 + 0.6
+    d.box(METAL[5], HOLD_X["V1"] - grow, HOLD_Y - 0.6, HOLD_X["VRECT"] + grow, HOLD_Y + HOLD_L + 0.6)
 
 
 def risers(d):
@@ -228,7 +230,7 @@ def labels(d):
     d.label(TEXT[6], "RFN", xf, FEED_BOTTOM + 1.0)
     d.label(TEXT[1], "VSS", RING_IN[0] + RING_W / 2, 14.0)
     for net, xc in HOLD_X.items():
-        d.label(TEXT[6], net, xc, HOLD_Y + 25.0)
+        d.label(TEXT[6], net, xc, HOLD_Y + HOLD_L / 2)
     for k in (1, 2, 3):
         y = (k - 1) * STAGE_PITCH + CAP_Y + 12.5
         d.label(TEXT[5], f"A{k}", -(CAP_X + 12.5), y)
