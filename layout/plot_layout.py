@@ -1,6 +1,6 @@
 """PNG of the drawn core for the docs: klayout -zz -r layout/plot_layout.py -rd gds=... -rd png=...
 
-Draws the GDS with the kit's layer colours (sg13g2.lyp), all hierarchy levels, at a fixed size.
+Draws the GDS with the kit's layer colours (sg13g2.lyp), all hierarchy levels, 900 px on its longer side.
 """
 import os
 
@@ -18,5 +18,8 @@ view.set_config("grid-visible", "false")
 view.set_config("text-visible", "true")
 view.max_hier()
 view.zoom_fit()
-view.save_image(png, 900, 820)
+# 900 px on the longer side, the other side in proportion to the cell
+box = view.cellview(0).layout().top_cell().dbbox()
+scale = 900 / max(box.width(), box.height())
+view.save_image(png, round(box.width() * scale) + 20, round(box.height() * scale) + 20)
 print(f"wrote {png}")

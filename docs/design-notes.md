@@ -432,6 +432,48 @@ limits are its own"), drc, lvs, pex (popra_rect.wiring_fF = 178.0), spec (pce_50
 53.09% at ff_hot, best 60.07%, at least 18%; mismatch not simulated) and the planted fault (caught
 by lvs) passed; lef, rebuilt and goals had nothing to judge. popra_rect.area_um2 = 22 574.
 
+### 2026-12-24: hold capacitors reshaped to 25 x 100 um (Magic's Slt.c)
+
+- Seen: `make drc-magic` on commit 538c47b counted magic_drc_errors = 51: 36 MIM.e and 15 Slt.c
+  ("Metal6 maximum width without slots < 30"), the Slt.c on the 48.9 um TopMetal1 top plates of
+  the three 50 x 50 um hold capacitors XCHV1, XCHV2, XCHVRECT (entry "Magic DRC" above).
+- Cause: Magic's tech file applies `maxwidth *m6 30000 bend_ok` to the cmim top plate, which
+  the kit's KLayout deck does not; bend_ok judges the narrower side, so a plate over 30 um in both
+  directions fails.
+- Choice: one cmim of the same area (2500 um2) per hold capacitor, 25 um wide and 100 um long,
+  instead of four 25 x 25 um in parallel. MIM.e is four error areas per cmim, whatever its size:
+  a scratch GDS of four 25 x 25 um PCell cmim on one Metal5 plate gave magic_drc_errors = 16, all
+  MIM.e (layout/drc_magic.tcl on it). Four-way splits would have taken the count to 72 (36 more
+  MIM.e); one long cmim keeps it at 36. The PCell draws its top plate 23.94 x 99.54 um, under 30 um
+  on its narrow side. Capacitance: 1.5 fF/um2 over the same area plus 40 aF/um over 250 um of
+  perimeter instead of 200 um, 3.76 pF each as before (+2 fF). The row of three (x = -28, 0, 28 um,
+  3 um between MIMs, one joined Metal5 bottom plate on VSS) is 82.2 um wide, inside the stage
+  column's 91 um, so the core is now 91.0 x 193.6 um = 17 618 um2 (was 157.2 x 143.6 um =
+  22 574 um2); the stages, their mirrored halves and the equal-length RF feeds are unchanged.
+  design/popra_rect.spice: `cap_cmim w=25u l=100u` on XCHV1, XCHV2, XCHVRECT.
+- After: `make drc-magic` counts magic_drc_errors = 36, all MIM.e (four on each of the nine cmim,
+  drawn by the PCell). tests/faults/near_gate_landing.patch was regenerated (its hunk moved one
+  line; the same slip) and applies with `patch -p1 --dry-run` to a copy of the tree.
+- `signoff run signoff/popra_rect.toml -j 2` ended in `SIGNOFF PASS popra_rect`: drc, lvs (21
+  devices and 4 ports match), pex, spec, faults (near_gate_landing caught by lvs); area_um2 =
+  17 618, wiring_fF = 182.4. The same run on a copy of commit 538c47b gave area_um2 = 22 574,
+  wiring_fF = 178.0.
+
+Extracted core at -10 dBm into 50 kohm, before (copy of 538c47b) and after. tt from `signoff sim
+signoff/popra.toml rect --corner tt --at pin_dbm=-10 --at rload=50e3`; ss_cold and ff_hot from the
+pce_50k_core row of `signoff run signoff/popra_rect.toml -j 2` (its post.log of each corner).
+
+| corner | PCE before (%) | PCE after (%) | vout before (V) | vout after (V) | S11 before (dB) | S11 after (dB) |
+|---|---|---|---|---|---|---|
+| tt | 58.877 | 58.877 | 1.7166 | 1.7166 | -53.70 | -53.16 |
+| ss_cold | 60.247 | 60.248 | 1.7364 | 1.7364 | -24.75 | -24.77 |
+| ff_hot | 52.869 | 52.868 | 1.6268 | 1.6268 | -21.93 | -21.91 |
+
+The hold capacitance did not change, so the figures hold within 0.002 pp; the tt S11 moves 0.5 dB
+at the bottom of its notch (Zin 422.77 - j1246.0 ohm before, 422.64 - j1245.9 ohm after), with
+the match unchanged. Not run after the change: the whole signoff/popra.toml (rect at 100 kohm,
+irev, the chain), crossings, mismatch.
+
 ## popra_bias
 
 Block: `design/popra_bias.spice` (ports VSTOR VSS VREF IBP RDY); bench: `benches/startup.sp`.
