@@ -238,11 +238,12 @@ rf0 and the corners are not re-matched.
 
 | stage | between | nMOS (each of 2) | pMOS (each of 2) | pMOS n-well | coupling (each of 2) | hold |
 |---|---|---|---|---|---|---|
-| 1 | VSS - V1 | 8 um / 0.2 um, ng = 4 | 16 um / 0.2 um, ng = 8 | V1 | 25 x 25 um cmim, 0.94 pF, top plate on RFP/RFN | V1: 50 x 50 um, 3.76 pF |
-| 2 | V1 - V2 | 8 um / 0.2 um, ng = 4 | 16 um / 0.2 um, ng = 8 | V2 | 25 x 25 um cmim, 0.94 pF | V2: 50 x 50 um, 3.76 pF |
-| 3 | V2 - VRECT | 8 um / 0.2 um, ng = 4 | 16 um / 0.2 um, ng = 8 | VRECT | 25 x 25 um cmim, 0.94 pF | VRECT: 50 x 50 um, 3.76 pF |
+| 1 | VSS - V1 | 8 um / 0.2 um, ng = 4 | 16 um / 0.2 um, ng = 8 | V1 | 25 x 25 um cmim, 0.94 pF, top plate on RFP/RFN | V1: 50 x 50 um (25 x 100 um once drawn), 3.76 pF |
+| 2 | V1 - V2 | 8 um / 0.2 um, ng = 4 | 16 um / 0.2 um, ng = 8 | V2 | 25 x 25 um cmim, 0.94 pF | V2: 50 x 50 um (25 x 100 um once drawn), 3.76 pF |
+| 3 | V2 - VRECT | 8 um / 0.2 um, ng = 4 | 16 um / 0.2 um, ng = 8 | VRECT | 25 x 25 um cmim, 0.94 pF | VRECT: 50 x 50 um (25 x 100 um once drawn), 3.76 pF |
 
-Every MOS carries rfmode=1 and explicit as, ad, ps, pd; every nMOS bulk is VSS. Wire loads
+Every MOS carried rfmode=1 in this first cut (the kit's default card since the core was drawn: entry
+"The RF card on the extracted core") and explicit as, ad, ps, pd; every nMOS bulk is VSS. Wire loads
 (cparasitic): 7.2 fF on each coupling capacitor's bottom plate (25 x 25 um of Metal5 at 7.1 aF/um2
 and 27.5 aF/um, the kit's Magic extraction figures), 10 fF on each RF feed (about 150 um of 2 um
 Metal5). On-chip capacitance 6 x 0.94 + 3 x 3.76 = 16.9 pF (budget 40 pF); capacitor area about
@@ -338,10 +339,10 @@ extracted core. docs/popra_rect_layout.png (`make layout-png`) shows it.
   contacts at 0.5 um pitch, Metal1), the first stage included; the three rings are joined by Metal1
   columns on both sides, which also take VSS up to the joined Metal5 bottom plates of the hold
   capacitors. Every nMOS is within about 10 um of a ring (LU.b: 20 um).
-- Hold capacitors. The three 50 x 50 um cmim (bottom plate VSS, top plate V1, V2, VRECT) stand in
+- Hold capacitors (first drawing; 25 x 100 um since, entry "hold capacitors reshaped" below). The three 50 x 50 um cmim (bottom plate VSS, top plate V1, V2, VRECT) stand in
   a row above stage 3, their Metal5 bottom plates joined into one plate; the Metal4 risers reach
   the top plates through TopVia1 pads below the row.
-- Area: 157.2 x 143.6 um = 22 574 um2 (CELL.area_um2 of the lvs check), inside the 0.05 mm2 budget;
+- Area (first drawing): 157.2 x 143.6 um = 22 574 um2 (CELL.area_um2 of the lvs check), inside the 0.05 mm2 budget;
   the hold row sets the width, the stage column with its coupling pairs is 91 um wide.
 
 ### 2026-12-24: DRC and LVS
