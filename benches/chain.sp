@@ -11,14 +11,13 @@
 *     level at t = 0 (.ic, with V1 and V2 at its thirds); the blocker's replica closes the pass
 *     pair within the hold. The run fails if the blocker is open at release (MB's gate above half
 *     the storage voltage): rb_closed_at_release = 0 and no chain.txt, so no figure.
-* Accuracy: reltol 1e-3 in this deck (the other benches keep 1e-4): with rfmode=1 the rectifier
-* needs steps near 4 ps at 1e-4, which made this run take over 20 minutes a corner; see
-* docs/design-notes.md, "the chain bench took over 20 minutes at tt".
+* Accuracy: reltol 1e-4, as every bench (it was 1e-3 here while the rectifier had the RF card;
+* docs/design-notes.md, "the chain bench took over 20 minutes at tt" and "The RF card on the
+* extracted core").
 * Written from the release on: chain.txt (storage, SWON, VLOAD, PGOOD, current out of VCHG);
 * popra.measure counts cycles and qback from it.
 .include lmatch.sp
 .include design/popra_top.spice
-.option reltol=1e-3
 
 * input power: -10 dBm, the specification's operating point
 .param pin_dbm=-10
@@ -86,7 +85,7 @@ alterparam tc = 150n
 alterparam trel = 400n
 alterparam vic = $&hlo
 reset
-option chgtol=1e-14 trtol=7 reltol=1e-3
+option chgtol=1e-14 trtol=7 reltol=1e-4
 save v(vstor) v(pgood) v(xtop.swon) v(vload) v(xtop.xrb.gb) i(vam)
 * fixed maximum step of period/40; written from the release on
 tran 28.41p 2.8u 400n 28.41p

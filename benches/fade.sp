@@ -11,9 +11,6 @@
 * t = 0: fade.txt (ichg, the current out of VCHG, and env, the source's envelope, which marks the
 * step); popra.measure prints qreturn_pc from the step on.
 .include benches/lmatch.sp
-* reltol 1e-3 as in the chain deck: with rfmode=1 the rectifier and the replica need steps near
-* 4 ps at 1e-4 (16.5 min for this run at tt)
-.option reltol=1e-3
 
 * source: the amplitude steps at tstep through a 1 ns envelope edge
 .param tstep=200n tend={tstep+2u}
