@@ -5,24 +5,25 @@ POPRA is the front end of a battery-free sensor radio: it turns a differential 8
 VSTOR, and hands that charge to the radio through a load switch once VSTOR has risen past 1.15 V,
 with a power-good flag. It has no battery and no supply: every block runs from VSTOR. It is a
 three-stage fully gate cross-coupled (FGCC) CMOS rectifier whose per-stage channel length replaces
-the published design's low-threshold devices, a nanoamp beta-multiplier reference with a
+the published design's low-threshold devices, a reverse blocker that stops the stack from pumping
+charge back out of the storage node when the RF fades, a nanoamp beta-multiplier reference with a
 threshold-difference VREF, a hysteretic continuous-time storage monitor on a compensated rhigh
 divider, and a thick-oxide pMOS load switch that blocks current both ways. Kit: IHP SG13G2 (open
 PDK, under `$PDK_ROOT`), simulator ngspice 45. All circuits are hand-written SPICE in `design/`.
 
 ```
       bench / application                       popra_top (one SPICE file each block)
- 50 ohm diff. source -10 dBm       +------------------------------------------------------------+
- ( ~ )--[ L-match, Q_L = 40 ]------|-RFP  popra_rect   VRECT-|------+                          |
-                                   |-RFN  3-stage FGCC       |      | (joined outside:         |
-                                   |      cmim coupling      |      |  bench ammeter, a wire)  |
-                                   |                  VSTOR -|------+--+-----------------------|-- VSTOR (100 pF
-                                   |   popra_bias             |         |  popra_sw             |    in the chain)
-                                   |   beta mult. + start-up  |         +- hv pMOS switch ------|-- VLOAD -> radio
-                                   |   VREF, IBP, RDY ------> popra_mon |  well, off-gate =     |
-                                   |                          divider + comparator -> SWON      |   max(VSTOR,VLOAD)
-                                   |                          ----------------------------------|-- PGOOD
-                                   +------------------------------------------------------------+
+ 50 ohm diff. source -10 dBm       +-------------------------------------------------------------+
+ ( ~ )--[ L-match, Q_L = 40 ]------|-RFP  popra_rect  VRECT---popra_rb---------------------------|-- VCHG
+                                   |-RFN  3-stage FGCC        replica stack on RFP/RFN,           |    | (joined outside:
+                                   |      cmim coupling,      comparator VREP vs VSTOR,           |    |  bench ammeter)
+                                   |      drawn core          anti-series hv pass pair            |    |
+                                   |                                                      VSTOR --|----+-- VSTOR (100 pF
+                                   |   popra_bias              popra_mon           popra_sw       |         in the chain)
+                                   |   beta mult. + start-up   divider +           hv pMOS pair --|-- VLOAD -> radio
+                                   |   VREF, IBP, RDY -------> comparator -> SWON                 |
+                                   |                           -----------------------------------|-- PGOOD
+                                   +-------------------------------------------------------------+
 ```
 
 ## Pins (popra_top)
@@ -30,14 +31,16 @@ PDK, under `$PDK_ROOT`), simulator ngspice 45. All circuits are hand-written SPI
 | pin | direction | domain | meaning |
 |---|---|---|---|
 | RFP, RFN | in | RF, 880 MHz differential | rectifier input, behind the off-chip L-match (benches/lmatch.sp) |
-| VRECT | out | 0 .. 1.6 V | rectifier output; the application joins it to VSTOR (benches do so through a 0 V ammeter) |
+| VCHG | out | 0 .. VSTOR + 50 mV | charge output, the reverse blocker's storage side; the application joins it to VSTOR (benches do so through a 0 V ammeter, which reads the charge in and any backflow) |
 | VSTOR | supply | 0 .. 1.32 V | storage node (100 pF in the chain bench) and the supply of every block |
 | VLOAD | out | 0 .. VSTOR | switched radio rail: joined to VSTOR once VSTOR passes the rising threshold, opened below the falling one |
 | PGOOD | out | VSTOR logic | high: storage good (gated by the reference's RDY) |
 | VSS | ground | 0 V | ground and p-substrate |
 
-Inner signals: VREF (threshold-difference reference), IBP (pMOS bias gate), RDY (reference ready,
-high only once VREF has settled), SWON (monitor to switch: high closes it).
+Inner signals: VRECT (rectifier output, the blocker's input), VREP (the blocker's replica output),
+VREF (threshold-difference reference), IBP (pMOS bias gate), RDY (reference ready, high only once
+VREF has settled; while it is low the blocker's storage-side device is a diode), SWON (monitor to
+switch: high closes it).
 
 ## Results
 
@@ -85,8 +88,10 @@ bench. Only its last line `SIGNOFF PASS` means signed off; `SIGNOFF OPEN` means 
 the pending list.
 
     make chain      # the main job: the whole chain at typical; prints its figures and writes docs/chain_tt.png
-    make test       # the test command: pytest (measurement code), then signoff run signoff/popra.toml
+    make test       # the test command: the drawn core's GDS, pytest (measurement code), then both sign-off configurations
     make bench B=rect CORNER=ss_cold   # one bench at one corner
+    make layout     # build/gds/popra_rect.gds from layout/popra_rect.py (make drc-magic: Magic's DRC of it)
+    make crossings  # each block's shortest bench at the four crossing corners (not in CI)
     make table      # this README's results table from the last whole run
 
 `.ci/run` installs the Python packages, checks the tools, prints `signoff/pending` and runs
@@ -97,8 +102,9 @@ the pending list.
 | path | what |
 |---|---|
 | layout/ | popra_rect.py (klayout.db script with the kit's PCells: the drawn rectifier core, `make layout`), drc_magic.tcl (`make drc-magic`), plot_layout.py (docs/popra_rect_layout.png, `make layout-png`) |
-| design/ | one hand-written subcircuit a block: popra_rect, popra_bias, popra_mon, popra_sw; popra_top joins them |
-| benches/ | plain ngspice decks, one a bench; lmatch.sp holds the 50 ohm source and L-match |
+| design/ | one hand-written subcircuit a block: popra_rect, popra_rb, popra_bias, popra_mon, popra_sw; popra_top joins them |
+| benches/ | plain ngspice decks, one a bench (rect, fade, irev, monitor, iq, startup, chain, hold, swrev); lmatch.sp holds the 50 ohm source and L-match |
+| crossings/ | popra.crossings.toml: each block's shortest bench at the crossings of process, passives, supply and temperature (`make crossings`; outside CI) |
 | popra/measure.py | waveform measurements (PCE, Zin, S11, thresholds, cycles, backflow), run by benches as `post` |
 | popra/plots.py | datasheet plots; docs/chain_tt.png (VSTOR, VLOAD, SWON, PGOOD after the release) is generated by it from the chain bench's waveform (`make chain`) |
 | signoff/ | popra.limits.toml (locked copy), popra.toml (cells and benches), popra_rect.toml (the drawn core: DRC, LVS, extraction, its own row and the planted layout fault), pending (open items) |
@@ -111,4 +117,5 @@ the pending list.
 ## What is open
 
 See `signoff/pending`: every unmet row with its figure and reason, and every part not built yet
-(the Python model and its bench, the drawn rectifier core, the planted faults, the datasheet).
+(the Python model and its bench, the two planted circuit faults, the project's own measurement of
+two kit rules on the layout, the datasheet, the shunt limiter).
