@@ -62,11 +62,12 @@ save v(vstor) v(pgood) v(xtop.swon) v(vload) i(vam)
 * chgtol and trtol as in the monitor bench: on a slow ramp the comparator's snap must not fall
 * inside one long step (popra_mon notes, 'timestep too small' at the trip); analysis 2's steps are
 * set by the 880 MHz carrier, so it goes back to the defaults. Analysis 1 runs at reltol 1e-4 (it
-* has no RF, so it costs seconds) with a 0.2 us maximum step: at 1e-3 it stopped at 57 us at tt,
-* and with 0.5 us steps at 157 us at ff_hot ('timestep too small' at the L-match), once the
-* rectifier sat behind the open blocker with its latches near 0 V.
+* has no RF, so it costs seconds) with a 0.1 us maximum step: at 1e-3 it stopped at 57 us at tt,
+* with 0.5 us steps at 157 us at ff_hot ('timestep too small' at the L-match), once the rectifier
+* sat behind the open blocker with its latches near 0 V, and with 0.2 us steps at the monitor's
+* trip (355 us, tt, the drawn core with 25 x 100 um hold capacitors).
 option chgtol=1e-17 trtol=1 reltol=1e-4
-tran 0.2u 520u 0 0.2u
+tran 0.1u 520u 0 0.1u
 * a failed meas keeps its old value and prints an error, which voids the run: analysis 2 then is skipped
 let vrise_ramp = 0
 meas tran vrise_ramp find v(vstor) when v(pgood)=0.55 rise=1
