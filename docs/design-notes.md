@@ -1034,6 +1034,13 @@ rectifier now sits behind the blocker with its latches near 0 V (VRECT 12 mV) in
 carried up by VSTOR, and at the deck's reltol 1e-3 the solver did not get through it; a scratch
 copy of analysis 1 ran through at reltol 1e-4 (9 s for the 520 us) and at a 0.2 us maximum step.
 Fix: analysis 1 runs at reltol 1e-4 and analysis 2 is set back to 1e-3 after the reset.
+Again on the drawn core (25 x 100 um hold capacitors, default card, both analyses at reltol
+1e-4): `signoff sim signoff/popra.toml chain --corner tt` stopped in analysis 1 at 355 us
+('timestep too small', trouble with node sp), which is the slow ramp's crossing of vrise (1.155 V):
+the monitor's snap. ss_cold and ff_hot ran through. A scratch copy of analysis 1 (run.sp and
+cells.spice as signoff wrote them) ran through with a 0.1 us or 0.05 us maximum step, with
+method=trap, or at reltol 1e-3, each giving vrise_ramp 1.154975 V. Fix: a 0.1 us maximum step in
+analysis 1 (it has no RF; seconds either way).
 
 ### 2026-12-24: iq stopped on the bias start with the blocker on IBP
 Seen: `iq --corner tt` with popra_rb added stopped at 0.71 ms ('timestep too small', node ibp)
