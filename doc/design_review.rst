@@ -88,33 +88,67 @@ Second review of the design: D1 to D3, B1 to B5
 Cases from the second review (the landed schematics, then the plan with the reverse blocker).
 Severity: high breaks a binding row or an invariant; medium leaves the part outside its stated
 environment or leaves a bench blind. Status as of the tree this file is committed with; the
-open items are in ``signoff/pending``.
+open items are in ``signoff/pending``. Figures are on the drawn and extracted rectifier core (the
+other blocks from their schematics), from ``signoff sim signoff/popra.toml BENCH --corner C``
+runs named in docs/design-notes.md ("popra_rb", "Drawn core with the blocker").
 
-+------+-------------------------------------------+----------+------------------------------------------------+----------------------------------------------+
-| case | failing case                              | severity | fix, or reason for none                        | run or test that covers it, and status       |
-+======+===========================================+==========+================================================+==============================================+
-| D1   | at -20 dBm the stack drains the storage   | high     | popra_rb: replica stack, comparator with a     | fade at every corner, -20 and -25 dBm. Open: |
-|      | node (-0.42 uA tt, -2.7 uA ff_hot)        |          | margin, anti-series hv pass pair               | built on a work branch, not merged (pending  |
-|      |                                           |          |                                                | popra_rb; figures in the design notes)       |
-+------+-------------------------------------------+----------+------------------------------------------------+----------------------------------------------+
-| D2   | nothing holds VSTOR under 1.32 V with a   | medium   | none inside the specification's blocks: a      | rect at -10 dBm into 1 Mohm. Open: pending   |
-|      | light load (2.27 V into 1 Mohm, tt)       |          | shunt limiter is the first block beyond it     | limiter                                      |
-+------+-------------------------------------------+----------+------------------------------------------------+----------------------------------------------+
-| D3   | a cold start on 100 pF passes 1.32 V long | medium   | the datasheet's least storage capacitance,     | the model's cold-start figure. Open: the     |
-|      | before RDY                                |          | from the model, and the limiter of D2          | model is not built (pending model)           |
-+------+-------------------------------------------+----------+------------------------------------------------+----------------------------------------------+
-| B1   | a comparator across the closed pair sees  | high     | decide on VREP, the replica's output, against  | fade; on the work branch only (pending       |
-|      | 63 uV: it cannot sense the return         |          | the storage voltage with a ~45 mV margin       | popra_rb)                                    |
-+------+-------------------------------------------+----------+------------------------------------------------+----------------------------------------------+
-| B2   | a bench starting at -20 dBm finds the     | medium   | the fade bench settles closed at -10 dBm, then | fade; on the work branch only                |
-|      | blocker open and measures leakage only    |          | steps the source                               |                                              |
-+------+-------------------------------------------+----------+------------------------------------------------+----------------------------------------------+
-| B3   | the chain could release with the blocker  | high     | VRECT starts at VCHG; the run fails if the     | chain; met at tt and ss_cold on the work     |
-|      | open (+48 mV on 100 pF)                   |          | blocker is open at release                     | branch, ff_hot stopped (pending popra_rb)    |
-+------+-------------------------------------------+----------+------------------------------------------------+----------------------------------------------+
-| B4   | irev could not set the blocker's state    | medium   | bias and blocker supply from a second source,  | irev at ff_hot: 2.89 nA on the work branch   |
-|      | without counting the bias                 |          | ammeters in VCHG and the switch's storage pin  |                                              |
-+------+-------------------------------------------+----------+------------------------------------------------+----------------------------------------------+
-| B5   | a blocker held closed while RDY is low    | high     | with RDY low the storage-side device is a      | fade with RDY low: 0.008 pC tt, 0.016 pC     |
-|      | drains up to 350 pC                       |          | diode (gate on its own source and well)        | ff_hot at -20 dBm, on the work branch only   |
-+------+-------------------------------------------+----------+------------------------------------------------+----------------------------------------------+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - case
+     - failing case
+     - severity
+     - fix, or reason for none
+     - run or test that covers it, and status
+   * - D1
+     - at -20 dBm the stack drains the storage node (-0.42 uA tt, -2.7 uA ff_hot, schematic)
+     - high
+     - popra_rb between VRECT and the new pin VCHG: a 1/20 replica stack on the same feeds (VREP),
+       a common-gate comparator of VREP against the storage voltage with a margin of about 45 mV,
+       and an anti-series hv pMOS pass pair
+     - rows ``fade_backflow`` (qreturn_pc at most 1 pC, -20 and -25 dBm, every corner): fixed;
+       0.003 / 0.024 pC tt, 0.018 / 0.004 pC ss_cold, 0.053 / 0.113 pC ff_hot; the blocker is
+       open at the end of every run. The comparator's mismatch: see the design notes (popra_rb)
+   * - D2
+     - nothing holds VSTOR under 1.32 V with a light load (2.27 V into 1 Mohm at -10 dBm, tt)
+     - medium
+     - none inside the specification's blocks: a shunt limiter is the first block beyond it
+     - rect at -10 dBm into 1 Mohm and at -5 dBm into 50 kohm, recorded (design notes, "light
+       load"). Open: pending ``limiter``
+   * - D3
+     - a cold start on 100 pF passes 1.32 V long before RDY
+     - medium
+     - the datasheet's least storage capacitance, from the model, and the limiter of D2
+     - the model's cold-start figure. Open: the model is not built (pending ``model``)
+   * - B1
+     - a comparator across the closed pair sees 63 uV: it cannot sense the return
+     - high
+     - decide on VREP, the replica's output, against the storage voltage with a ~45 mV margin
+     - ``fade_backflow``: fixed (figures at D1); opening 61-127 ns after the step, closing
+       24-39 ns
+   * - B2
+     - a bench starting at -20 dBm finds the blocker open and measures leakage only
+     - medium
+     - the fade bench settles closed at -10 dBm (it prints rb_closed_at_step), then steps the
+       source within one RF cycle
+     - fade: fixed; rb_closed_at_step = 1 in every run
+   * - B3
+     - the chain could release with the blocker open (+48 mV on 100 pF)
+     - high
+     - VRECT starts at VCHG's level; the run writes no waveform, so no figure, if the blocker is
+       open at release
+     - chain: fixed; closed at release, 1 cycle, qback 0 pC at tt, ss_cold and ff_hot; closing
+       1.244 / 1.263 / 1.191 V, reopening 1.035 / 1.007 / 1.023 V
+   * - B4
+     - irev could not set the blocker's state without counting the bias
+     - medium
+     - bias and blocker supplied from a second source at the same voltage; ammeters in VCHG and
+       in the switch's storage pin
+     - irev at ff_hot: fixed; 2.89 nA (1.41 nA through VCHG), blocker ready and open
+   * - B5
+     - a blocker held closed while RDY is low drains up to 350 pC
+     - high
+     - with RDY low the storage-side device is a diode (gate on its own source and well)
+     - ``fade_backflow_rdy_low`` (-20 and -25 dBm, every corner): fixed; 0.009 / 0 pC tt,
+       0 / 0 pC ss_cold, FFRDY pC ff_hot

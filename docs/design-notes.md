@@ -1086,25 +1086,63 @@ with RDY low, at ff_hot with RDY low to -25 dBm; chain at ff_hot with the final 
 signoff with the final deck; mismatch of the comparator (MR and M2 are 0.25 and 0.5 um2 hv
 devices: their offset against the 45 mV margin is open).
 
-## Status of the second-review work (2026-12-24)
+## Drawn core with the blocker (2026-12-24)
 
-What is in the product now: the drawn and extracted rectifier core (section "Layout of popra_rect"
-above), with its own configuration signoff/popra_rect.toml, which `make signoff` now runs after
-signoff/popra.toml. The rect bench's time-out was raised from 10 to 30 minutes: Magic writes
-rfmode=1 on each of the core's 72 fingers, so an extracted rect run takes 6.5 to 8 minutes alone
-(about 1.5 minutes on the schematic), not the seconds that a netlist without rfmode would take.
+The reverse blocker popra_rb, the corners work (two-analysis rect deck with its drift rows,
+crossings configuration) and the drawn core are in one tree. Every figure here is on the extracted
+rectifier core with the kit's default MOS card (entry "The RF card on the extracted core"), the
+other blocks from their schematics; runs are `signoff sim signoff/popra.toml BENCH [--corner C]
+--out DIR`, one thread a run.
 
-What was built but not merged, and why (each open item is in signoff/pending):
-- popra_rb and the fade bench. Runs made on the work tree (`signoff sim signoff/popra.toml fade
-  --corner C --at pin_to_dbm=P --at rdy_low=R`): qreturn_pc 0.0018 (tt, -20 dBm), 0.021 (tt,
-  -25 dBm), 0.0094 (ss_cold, -20 dBm), 0.031 (ff_hot, -20 dBm), 0.100 (ff_hot, -25 dBm); with RDY
-  held low 0.0079 (tt, -20 dBm) and 0.016 (ff_hot, -20 dBm); limit 1 pC. Not run: ss_cold at
-  -25 dBm, ss_cold with RDY low, -25 dBm with RDY low. The chain with the blocker: tt 1 cycle,
-  closing 1.244 V, reopening 1.034 V, qback 0 pC; ss_cold 1 cycle, 1.263 V, 1.007 V, 0 pC; ff_hot
-  stopped at 157 us in the slow first analysis ('timestep too small', node xlm.lpm) with the
-  rectifier's latches near 0 V behind the open blocker, after that analysis had been moved to
-  reltol 1e-4 for the same stop at tt. irev at ff_hot with the blocker: 2.89 nA (the schematic
-  core). Until the chain runs at every corner the blocker stays out of popra_top.
-- Crossings, corners with mismatch, and the rect drift row: a crossings configuration and a
-  two-analysis rect deck were started on a work tree and not run to the end; nothing of them is
-  merged, and no figure of them is quoted here.
+rect (`signoff sim signoff/popra.toml rect -j 2`, all rows, 169 s for eight runs; circuit of commit
+538c47b, before the hold capacitors were reshaped, which moved PCE by at most 0.002 pp):
+
+| corner, condition | PCE | vout_v | S11 | drift |
+|---|---|---|---|---|
+| tt, -10 dBm, 50 kohm | 58.88% | 1.717 V | -53.7 dB | 0.006% |
+| ss_cold, -10 dBm, 50 kohm | 60.25% | 1.736 V | -24.8 dB | 0.050% |
+| ff_hot, -10 dBm, 50 kohm | 52.87% | 1.627 V | -21.9 dB | 0.017% |
+| tt, -10 dBm, 100 kohm | 41.26% | 2.035 V | -16.7 dB | 0.008% |
+| ss_cold, -10 dBm, 100 kohm | 46.41% | 2.157 V | -16.0 dB | 0.022% |
+| ff_hot, -10 dBm, 100 kohm | 34.63% | 1.864 V | -15.6 dB | 0.014% |
+| tt, -10 dBm, 10 kohm (stretch pce_10k, 35%: missed) | 25.14% | 0.501 V | -14.0 dB | 0.074% |
+| tt, -20 dBm, 1 Mohm (stretch vout_1meg_m20) | 5.22% | 0.728 V | -3.5 dB | 0.146% |
+
+chain (`chain --corner C`, final deck: reltol 1e-4 in both analyses, 0.1 us maximum step in
+analysis 1): closed at release and 1 cycle at every corner, qback 0 pC.
+
+| corner | vrise_ramp | closing | reopening | run time |
+|---|---|---|---|---|
+| tt | 1.155 V | 1.2443 V | 1.0348 V | 5 min 8 s |
+| ss_cold | 1.2043 V | 1.2634 V | 1.0071 V | 6 min 5 s |
+| ff_hot | 1.1187 V | 1.1906 V | 1.0230 V | 5 min 54 s |
+
+At reltol 1e-3 (the deck's old setting) the same three runs gave 1.2442 / 1.0345, 1.2633 / 1.0068
+and 1.1904 / 1.0227 V in 5 min 30 s to 6 min; a tt run at 1e-4 on a scratch copy took 5 min 35 s,
+so the deck is back at the benches' common 1e-4. With the RF card on the schematic core the chain
+had taken 16 to 26 minutes a corner.
+
+fade (`signoff sim signoff/popra.toml fade -j 2`, all twelve runs, about 3.5 to 4 minutes each;
+limit 1 pC):
+
+| corner | to | RDY | qreturn | open at end | opening delay | closing delay |
+|---|---|---|---|---|---|---|
+| tt | -20 dBm | from bias | 0.0030 pC | 1 | 123 ns | 28 ns |
+| tt | -25 dBm | from bias | 0.0245 pC | 1 | 97 ns | 28 ns |
+| ss_cold | -20 dBm | from bias | 0.0183 pC | 1 | 127 ns | 39 ns |
+| ss_cold | -25 dBm | from bias | 0.0042 pC | 1 | 122 ns | 39 ns |
+| ff_hot | -20 dBm | from bias | 0.0529 pC | 1 | 81 ns | 24 ns |
+| ff_hot | -25 dBm | from bias | 0.1131 pC | 1 | 61 ns | 24 ns |
+| tt | -20 dBm | held low | 0.0089 pC | (diode) | - | - |
+| tt | -25 dBm | held low | 0 pC | (diode) | - | - |
+| ss_cold | -20 dBm | held low | 0 pC | (diode) | - | - |
+| ss_cold | -25 dBm | held low | 0 pC | (diode) | - | - |
+| ff_hot | -20 dBm | held low | FF20 | (diode) | - | - |
+| ff_hot | -25 dBm | held low | FF25 | (diode) | - | - |
+
+A qreturn of 0 pC: no RF cycle after the step had a negative mean current out of VCHG.
+
+irev (`irev --corner ff_hot`): 2.89 nA (1.41 nA through VCHG), the blocker ready and open at the
+end. iq (`iq --corner tt`): iq_na 123.9 (reference and monitor; row at most 150), iq_rb_na 9.94
+(the blocker), iq_all_na 133.9 (every block idle).
+
