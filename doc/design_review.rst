@@ -151,4 +151,4 @@ runs named in docs/design-notes.md ("popra_rb", "Drawn core with the blocker").
      - high
      - with RDY low the storage-side device is a diode (gate on its own source and well)
      - ``fade_backflow_rdy_low`` (-20 and -25 dBm, every corner): fixed; 0.009 / 0 pC tt,
-       0 / 0 pC ss_cold, FFRDY pC ff_hot
+       0 / 0 pC ss_cold, 0.017 / 0 pC ff_hot

@@ -1137,8 +1137,8 @@ limit 1 pC):
 | tt | -25 dBm | held low | 0 pC | (diode) | - | - |
 | ss_cold | -20 dBm | held low | 0 pC | (diode) | - | - |
 | ss_cold | -25 dBm | held low | 0 pC | (diode) | - | - |
-| ff_hot | -20 dBm | held low | FF20 | (diode) | - | - |
-| ff_hot | -25 dBm | held low | FF25 | (diode) | - | - |
+| ff_hot | -20 dBm | held low | 0.0168 pC | (diode) | - | - |
+| ff_hot | -25 dBm | held low | 0 pC | (diode) | - | - |
 
 A qreturn of 0 pC: no RF cycle after the step had a negative mean current out of VCHG.
 
