@@ -27,7 +27,7 @@ and, within 1 us of the closing, back to midway between vrise and vfall; the swi
 closed for 2 us. Status: fixed. ``held_closed = 1`` at tt, ss_cold and ff_hot (``signoff sim ... hold --corner C``); the deck reads vrise and vfall from a slow first analysis at each corner.
 
 2. RDY before VREF has charged (popra_bias, monitor bench)
----------------------------------------------------------
+----------------------------------------------------------
 
 *Case.* RDY watching only a replica of the mirror rises within microseconds of the bias starting,
 while a 2 pF VREF filter fed by ~10 nA needs tens of microseconds; on a fast storage ramp from 0 V
@@ -44,7 +44,7 @@ within 0.001% of its final value; on a 1 V/ms ramp at ff_hot VREF is within 1.1%
 ``ramp_vpms``). Status: fixed. At tt, 250 V/ms from 0 V: the switch first closes at the 1.32 V top once RDY has risen (close_margin 354 to 366 mV over 0/27/70 C); at 1 V/ms close_margin 78.8 to 81.2 mV. The 10 and 250 V/ms ramps hold the top for 1 ms so that the monitor meets both the starting and the running bias. Every corner: the results table.
 
 3. Backwards closing when VSTOR collapses below VLOAD (popra_mon, popra_sw)
--------------------------------------------------------------------------
+---------------------------------------------------------------------------
 
 *Case.* With an active-low SWB from a monitor supplied by a collapsing VSTOR, "open" is at most
 VSTOR; a switch driven by it, directly or through a buffer supplied from max(VSTOR, VLOAD), turns
@@ -65,7 +65,7 @@ swept from vdd to 0 V with bias and monitor running from it; at most 15 nA (the 
 off-current budget). Status: fixed. ``irev_load_na`` 5.6 nA at tt, 0.14 nA at ss_cold, 8.4 nA at ff_hot (``signoff sim ... swrev --corner C``, RDY from the real reference); the first switch gave 1274, 7628 and 14 nA.
 
 4. Thresholds plus delay leave the 0.9 to 1.32 V span (popra_mon budgets)
-------------------------------------------------------------------------
+-------------------------------------------------------------------------
 
 *Case.* The threshold rows allow vrise up to 1.288 V and down to 1.012 V with mismatch, and the
 budget adds up to 60 mV of overshoot and undershoot, so a part that passes every threshold row can
