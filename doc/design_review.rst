@@ -77,10 +77,12 @@ close above 1.32 V or reopen below 0.9 V; the chain rows run without mismatch an
 temperature and 3 sigma mismatch together. Status: met on the schematic: vrise 1.116 to 1.154 V over the three corners at 0, 27 and 70 C, and 1.101 to 1.190 V at 3 sigma over 30 mismatch seeds at tt (monitor bench, all 99 runs); the undershoot is larger than planned (falling delay 0.46 us at 0.25 V/us against 0.25 us), which is open in the popra_mon notes.
 
 *Rows.* ``vclose_max`` and ``vopen_min`` hold the chain's highest closing and lowest reopening
-after the release inside the span at every corner. Status: met on the schematic at the three
-corners: closings up to 1.266 V, reopenings down to 1.008 V, both at ss_cold (whole run on the
-tree of commit 8c290ea, docs/design-notes.md). Corners and mismatch together in the chain are not
-run (the chain is not a mismatch row).
+after the release inside the span at every corner. Status: met with the blocker on the drawn
+core: closings 1.191 to 1.263 V, reopenings 1.007 to 1.035 V (``signoff sim signoff/popra.toml
+chain --corner C``). Corners and mismatch together (30 fixed seeds of the monitor at ss_cold and
+ff_hot, 0, 27 and 70 C, with the chain's overshoot and undershoot at that corner added): highest
+closing 1.300 V (ss_cold, 0 C), lowest reopening 0.957 V (ss_cold, 70 C); docs/design-notes.md,
+"Corners closed". The chain itself is not a mismatch row.
 
 Second review of the design: D1 to D3, B1 to B5
 ================================================

@@ -914,6 +914,32 @@ Both stay inside 0.9 to 1.32 V (review case 4). The sum takes the delay of the n
 delay's own mismatch and the chain at other temperatures are not run. The ss_cold closing bound is
 the tightest margin in the chain (18 mV).
 
+### 2026-12-24: the bound again, with the blocker on the drawn core, at every temperature
+The three runs left out above were made: `signoff sim signoff/popra.toml monitor --corner ss_cold
+--samples 30 --at temp=27 -j 1` and the same at ff_hot, temp=0 and temp=27 (each about 7 minutes).
+Per-sample vrise and vfall were read from each sample's post.log (scratch script, not committed).
+The overshoot and undershoot now come from the chain with the blocker on the extracted core
+(section "Drawn core with the blocker"): ss_cold closing 1.2634 V less vrise 1.15444 V =
+108.96 mV, vfall 1.08168 V less reopening 1.0071 V = 74.58 mV; ff_hot closing 1.1906 V less vrise
+1.11591 V = 74.69 mV, vfall 1.04512 V less reopening 1.0230 V = 22.12 mV. The chain runs at the
+corner's own temperature (0 C at ss_cold, 70 C at ff_hot); at the other temperatures the same
+overshoot and undershoot are added, which is not run.
+
+| corner, T | vrise mean, sigma | vrise mean + 3 sigma | vfall mean, sigma | vfall mean - 3 sigma | highest closing | lowest reopening |
+|---|---|---|---|---|---|---|
+| ss_cold, 0 C | 1.15374 V, 12.5 mV | 1.19113 V | 1.08093 V, 11.7 mV | 1.04585 V | 1.3001 V | 0.9713 V |
+| ss_cold, 27 C | 1.14998 V, 12.5 mV | 1.18737 V | 1.07749 V, 11.7 mV | 1.04239 V | 1.2963 V | 0.9678 V |
+| ss_cold, 70 C | 1.13798 V, 12.4 mV | 1.17528 V | 1.06632 V, 11.7 mV | 1.03128 V | 1.2842 V | 0.9567 V |
+| ff_hot, 0 C | 1.13917 V, 12.1 mV | 1.17548 V | 1.06756 V, 11.3 mV | 1.03357 V | 1.2502 V | 1.0115 V |
+| ff_hot, 27 C | 1.13686 V, 12.1 mV | 1.17315 V | 1.06554 V, 11.4 mV | 1.03147 V | 1.2478 V | 1.0094 V |
+| ff_hot, 70 C | 1.11353 V, 13.1 mV | 1.15295 V | 1.04266 V, 12.7 mV | 1.00459 V | 1.2276 V | 0.9825 V |
+
+Highest closing 1.3001 V (ss_cold, 0 C: 19.9 mV under 1.32 V); lowest reopening 0.9567 V
+(ss_cold, 70 C: 56.7 mV above 0.9 V). Both stay inside 0.9 to 1.32 V (review case 4). The
+ss_cold closing is the tightest margin; its overshoot is mostly the chain's start, which holds the
+storage node at vrise_ramp - 30 mV, and vrise_ramp at ss_cold (1.2043 V) is set by RDY, not by the
+comparator, so the node starts above the comparator's vrise.
+
 ### 2026-12-24: rect starts near its settled output at its own corner
 Seen: `signoff sim signoff/popra.toml rect --corner ss_cold --at pin_dbm=-10 --at rload=50e3,100e3`
 with the deck of commit 8c290ea (every row started at its tt value): at 100 kohm the output rose
