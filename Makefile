@@ -40,6 +40,7 @@ XCORNERS := ss_cold_typ,ff_hot_low,ss_bcs,ff_wcs
 crossings:
 	signoff sim $(XCONFIG) rect --corner $(XCORNERS) --at pin_dbm=-10 --at rload=50e3,100e3 -j 2 --out build/crossings/rect
 	signoff sim $(XCONFIG) startup monitor iq swrev --corner $(XCORNERS) --samples 0 -j 2 --out build/crossings/blocks
+	signoff sim $(XCONFIG) fade --corner $(XCORNERS) --at pin_to_dbm=-20 --at rdy_low=0 -j 2 --out build/crossings/fade
 
 ## make table: README's results table from signoff's spec/table.md of the last whole run.
 table:

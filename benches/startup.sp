@@ -31,19 +31,27 @@ VPB db 0 {vdd/2}
 
 .control
 set num_threads=1
+* charge tolerance below the charge of the 1 fF nodes of popra_mon's Schmitt trigger (SP, SN):
+* at the default 1e-14 C the step control did not see them, and the step over the trigger's snap
+* failed ('timestep too small', ss_cold_typ and ff_wcs); as the monitor, hold, iq and swrev benches
+option chgtol=1e-17 trtol=1
 save v(vsa) v(vrefa) v(rdya) v(vrefb) i(vpa) i(vpb)
 tran 0.5u $&tendc
-meas tran ia avg i(vpa) from=$&t1c to=$&tendc
-meas tran ib avg i(vpb) from=$&t1c to=$&tendc
-meas tran vref_v find v(vrefa) at=$&tendc
-meas tran rdy_v find v(rdya) at=$&tendc
-let bias_ratio = ia/ib
-let ia_na = 1e9*ia
-let ib_na = 1e9*ib
-echo "bias_ratio = $&bias_ratio"
-echo "vref_v = $&vref_v"
-echo "rdy_v = $&rdy_v"
-echo "ibias_ramped_na = $&ia_na"
-echo "ibias_forced_na = $&ib_na"
+* figures only from a run that reached its end (an aborted run leaves the window empty)
+let tlast = time[length(time)-1]
+if tlast ge tendc*0.999999
+  meas tran ia avg i(vpa) from=$&t1c to=$&tendc
+  meas tran ib avg i(vpb) from=$&t1c to=$&tendc
+  meas tran vref_v find v(vrefa) at=$&tendc
+  meas tran rdy_v find v(rdya) at=$&tendc
+  let bias_ratio = ia/ib
+  let ia_na = 1e9*ia
+  let ib_na = 1e9*ib
+  echo "bias_ratio = $&bias_ratio"
+  echo "vref_v = $&vref_v"
+  echo "rdy_v = $&rdy_v"
+  echo "ibias_ramped_na = $&ia_na"
+  echo "ibias_forced_na = $&ib_na"
+end
 .endc
 .end
