@@ -808,6 +808,78 @@ benches/startup.sp, and a defined level on popra_mon's node NN. The deck also ec
 line rests on a failed measure). iq at ff_hot_low (0.9 V, 70 C) is higher than at 1.32 V: not
 explained here.
 
+### 2026-12-24: the startup stops at ss_cold_typ and ff_wcs were the Schmitt trigger's snap
+Seen: `signoff sim crossings/popra.crossings.toml startup --corner ss_cold_typ --samples 0 --out
+build/x/su1` stopped at 59.1 us, 'timestep too small', trouble with node vsb (the held instance B).
+A scratch copy of that run (same deck, `save all`, 3.5 s to the stop) shows what moved in its last
+steps: B's monitor had started from an operating point with GOOD high at 0.9 V, below vrise; its
+stage 2 output Y was rising (0.15 to 0.64 V in the last 3 us) and the Schmitt trigger was snapping
+GOOD low: SN fell from 0.75 to 0.30 V, SP was lifted to 0.906 V (above the 0.9 V storage node)
+through the gate capacitance of its pMOS, and VSTOR's 100 pF took the snap's current. The same
+scratch copy of the ff_wcs run stopped at 1.655 ms (node vsa, the ramped instance A) as the ramp
+passed that corner's vrise (1.089 V): there too GOOD was snapping (GOOD 1 to 54 mV and SN 0.5 to
+24 mV in the last 3 us, SP lifted to 0.912 V against VSTOR 1.09 V). NN held at 0.69 V through
+the ss_cold_typ stop: the floating NAND node was not the cause of these two stops.
+Cause: SP and SN carry 1 fF and their junctions, a charge of about 1e-15 C a volt; ngspice's
+default charge tolerance chgtol 1e-14 C is larger than that, so the step control did not follow
+those nodes and the step across the snap failed. Scratch copies, one option at a time: chgtol
+1e-17 alone finishes at both corners; trtol 1 alone finishes at ff_wcs and stops at ss_cold_typ
+(219.5 us).
+Fix (benches/startup.sp, no circuit change): `option chgtol=1e-17 trtol=1` before the analysis,
+as the monitor, hold, iq and swrev benches have; tighter tolerances only, so the bench judges
+what it judged. The deck now prints its figures only from a run that reached its end (before, an
+aborted run still echoed `ibias_ramped_na = 0` from an empty window); a scratch copy without the
+option, which stops at 59.1 us, prints none.
+After: `signoff sim crossings/popra.crossings.toml startup --corner ss_cold_typ,ff_wcs --samples 0
+-j 1 --out build/x/su2` (23 s): bias_ratio 1.000 at ss_cold_typ (8.72 nA) and ff_wcs (9.93 nA).
+Locked corners, `signoff sim signoff/popra.toml startup --corner tt,ss_cold,ff_hot -j 1 --out
+build/x/su_locked` (44 s): bias_ratio 1.000 at tt (9.97 nA), ss_cold (6.97 nA), ff_hot
+(16.36 nA), the figures of the runs before the change (popra_bias, "start-up bench stopped at the
+RDY edge"). The node NN of popra_mon still floats while GOOD and RDY are both low (not changed).
+
+### 2026-12-24: crossings table on the drawn core, with the blocker
+The crossings configuration now follows signoff/popra.toml: the popra_rect [[cell]] layout entry
+(rect, iq and fade run the core extracted from build/gds/popra_rect.gds by `make layout`; the
+cells.spice of each run says "popra_rect, extracted by Magic"), popra_rb among the library cells,
+and the fade bench with its post and the fade_backflow rows. Runs on the tree of the commit that
+adds this entry (circuits as in commit 538c47b: the rectifier and the blocker's replica on the
+kit's default MOS card; startup.sp with the entry above), one thread a run, at most two at once:
+- rect: `signoff sim crossings/popra.crossings.toml rect --corner ss_cold_typ,ff_hot_low,ss_bcs,ff_wcs
+  --at pin_dbm=-10 --at rload=50e3,100e3 -j 1 --out build/crossings/rect` (8 runs, 15:23:48 to
+  15:28:52, about 38 s a run);
+- `signoff sim crossings/popra.crossings.toml startup monitor iq swrev --corner ... --samples 0 -j 1
+  --out build/crossings/blocks` (3 min 23 s);
+- `signoff sim crossings/popra.crossings.toml fade --corner ... --at pin_to_dbm=-20 --at rdy_low=0
+  -j 1 --out build/crossings/fade` (14 min 41 s for four runs, 3.3 to 7 min a run).
+These are the three commands of `make crossings` at -j 1 (the make target runs them at -j 2, one
+after another). Monitor figures are at 0/27/70 C (the rows' temperatures) at each corner.
+
+| block, bench | ss_cold_typ | ff_hot_low | ss_bcs | ff_wcs | row |
+|---|---|---|---|---|---|
+| popra_rect (extracted), rect -10 dBm 50 kohm: PCE / Vout / drift / S11 | 59.98% / 1.7325 V / 0.040% / -23.4 dB | 52.87% / 1.6268 V / 0.017% / -21.9 dB | 59.63% / 1.7274 V / 0.028% / -22.0 dB | 52.96% / 1.6281 V / 0.008% / -20.0 dB | pce_50k >= 18, s11 <= -10, rect_drift_50k <= 0.5: met |
+| popra_rect (extracted), rect -10 dBm 100 kohm: Vout / PCE / drift | 2.1532 V / 46.24% / 0.013% | 1.8642 V / 34.63% / 0.014% | 2.1481 V / 46.01% / 0.004% | 1.8659 V / 34.71% / 0.007% | vout_100k >= 1, rect_drift_100k <= 0.5: met |
+| popra_bias, startup: bias_ratio (bias current) | 1.000 (8.72 nA) | 1.000 (15.64 nA) | 1.000 (11.65 nA) | 1.000 (9.93 nA) | bias_start 0.95-1.05: met at all four |
+| popra_mon, monitor 0.1 V/ms: vrise (0/27/70 C) | 1.1598 / 1.1569 / 1.1466 V | 1.1400 / 1.1379 / 1.1159 V | 1.1675 / 1.1657 / 1.1576 V | 1.1292 / 1.1240 / 1.0894 V | vrise 1.012-1.288: met (12 runs, 1.0894-1.1675 V) |
+| popra_mon, monitor: hyst, close_margin (0/27/70 C) | 72.00-72.95 mV, >= 71.89 mV | 70.79-71.57 mV, >= 70.65 mV | 72.56-73.28 mV, >= 72.45 mV | 70.42-71.27 mV, >= 70.28 mV | hyst 40-100, no_early_close >= 0: met |
+| popra_bias + popra_mon, iq at vdd: iq / blocker / all | 86.4 / 6.7 / 93.1 nA | **175.4** / 23.6 / 200.4 nA | 114.7 / 8.9 / 123.6 nA | **156.4** / 21.1 / 178.9 nA | iq <= 150 is stated at tt, 1.2 V, 27 C only: not binding here |
+| popra_sw, swrev: irev_load_na | 0.15 (never closed) | 1.57 (never closed) | 0.16 (never closed) | 8.44 (opened at 1.015 V) | irev_load <= 15: met |
+| popra_rb, fade -10 to -20 dBm, RDY from bias: qreturn / open at end / opening / closing delay / VREP at step | 0.0186 pC / 1 / 123 ns / 36 ns / 1.665 V | 0.0039 pC / 1 / 12 ns / 31 ns / 1.225 V | 0.0189 pC / 1 / 118 ns / 34 ns / 1.680 V | 0.0412 pC / 1 / 91 ns / 27 ns / 1.457 V | fade_backflow <= 1 pC: met at -20 dBm |
+
+Every row that these benches judge is met at all four crossings; startup, which stopped at
+ss_cold_typ and ff_wcs on the schematic table above, now gives bias_ratio 1.000 at all four.
+What signoff's own summary of these runs says and means: with `--at`, each bench's every row is
+judged against every run, so its lines "pce_10k missed: 34.63% at ff_hot_low, 100 kohm" and the
+rect rows' worst values at the other load, and "fade_backflow_rdy_low met" (judged on rdy_low = 0
+runs), are not figures of those rows; the rows' own conditions are the columns above. Its "iq
+missed: 175.4 nA at ff_hot_low" is the tt-only row judged at a crossing.
+The iq at ff_hot_low (0.9 V) above ff_wcs (1.32 V): the bias current is 15.64 nA at ff_hot_low
+against 9.93 nA at ff_wcs (startup, same runs): the bcs rhigh is the lower resistance, and the
+multiplier's current and the divider's are set by rhigh, so the passives' corner outweighs the
+supply. At ff_hot_low the replica stands only 75 mV above the 1.15 V storage node at -10 dBm
+(VREP 1.225 V against the comparator's 45 mV margin), so the blocker opens 12 ns after the step:
+the closest of the four to the margin.
+Not run at the crossings: fade at -25 dBm and with RDY held low; the chain; mismatch.
+
 ### 2026-12-24: the monitor's thresholds with corners and mismatch together
 Signoff runs mismatch at a non-typical corner with `--corner`: `signoff sim signoff/popra.toml
 monitor --corner ss_cold --samples 30 --at temp=0 -j 1` ran the vrise_mc and hyst_mc rows' 30 fixed
