@@ -37,10 +37,14 @@ bench:
 ## configuration is outside signoff/); results in docs/design-notes.md, "Corners closed".
 XCONFIG  := crossings/popra.crossings.toml
 XCORNERS := ss_cold_typ,ff_hot_low,ss_bcs,ff_wcs
+# All three benches run even when one reports a missed row (iq, stated at tt only, is judged at
+# the crossings too); the target then exits non-zero.
 crossings:
-	signoff sim $(XCONFIG) rect --corner $(XCORNERS) --at pin_dbm=-10 --at rload=50e3,100e3 -j 2 --out build/crossings/rect
-	signoff sim $(XCONFIG) startup monitor iq swrev --corner $(XCORNERS) --samples 0 -j 2 --out build/crossings/blocks
-	signoff sim $(XCONFIG) fade --corner $(XCORNERS) --at pin_to_dbm=-20 --at rdy_low=0 -j 2 --out build/crossings/fade
+	rc=0; \
+	signoff sim $(XCONFIG) rect --corner $(XCORNERS) --at pin_dbm=-10 --at rload=50e3,100e3 -j 2 --out build/crossings/rect || rc=1; \
+	signoff sim $(XCONFIG) startup monitor iq swrev --corner $(XCORNERS) --samples 0 -j 2 --out build/crossings/blocks || rc=1; \
+	signoff sim $(XCONFIG) fade --corner $(XCORNERS) --at pin_to_dbm=-20 --at rdy_low=0 -j 2 --out build/crossings/fade || rc=1; \
+	exit $$rc
 
 ## make table: README's results table from signoff's spec/table.md of the last whole run.
 table:

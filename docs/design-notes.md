@@ -851,8 +851,15 @@ kit's default MOS card; startup.sp with the entry above), one thread a run, at m
   --out build/crossings/blocks` (3 min 23 s);
 - `signoff sim crossings/popra.crossings.toml fade --corner ... --at pin_to_dbm=-20 --at rdy_low=0
   -j 1 --out build/crossings/fade` (14 min 41 s for four runs, 3.3 to 7 min a run).
-These are the three commands of `make crossings` at -j 1 (the make target runs them at -j 2, one
-after another). Monitor figures are at 0/27/70 C (the rows' temperatures) at each corner.
+These are the three commands of `make crossings` at -j 1. `make crossings` itself (the same three
+at -j 2, 11 min 39 s) gave the same values.csv for each of the three. Monitor figures are at
+0/27/70 C (the rows' temperatures) at each corner.
+Seen: the first `make crossings` stopped after the blocks line ("make: *** [Makefile:42:
+crossings] Error 1") and never ran fade. Cause: `signoff sim` exits non-zero on a missed row, and
+the iq row (stated at tt, 1.2 V, 27 C) is judged at the crossings too (175.4 nA at ff_hot_low);
+before the blocker the target had nothing after that line, so the stop went unseen. Fix: the target
+runs all three commands and exits non-zero at the end if any reported a missed row; it exits
+non-zero now, on iq alone.
 
 | block, bench | ss_cold_typ | ff_hot_low | ss_bcs | ff_wcs | row |
 |---|---|---|---|---|---|
