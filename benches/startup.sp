@@ -31,9 +31,8 @@ VPB db 0 {vdd/2}
 
 .control
 set num_threads=1
-* charge tolerance below the charge of the 1 fF nodes of popra_mon's Schmitt trigger (SP, SN):
-* at the default 1e-14 C the step control did not see them, and the step over the trigger's snap
-* failed ('timestep too small', ss_cold_typ and ff_wcs); as the monitor, hold, iq and swrev benches
+* charge tolerance below the charge of popra_mon's 1 fF Schmitt nodes (SP, SN), so that the step
+* control follows the trigger's snap; as the monitor, hold, iq and swrev benches
 option chgtol=1e-17 trtol=1
 save v(vsa) v(vrefa) v(rdya) v(vrefb) i(vpa) i(vpb)
 tran 0.5u $&tendc
