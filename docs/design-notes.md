@@ -885,7 +885,21 @@ multiplier's current and the divider's are set by rhigh, so the passives' corner
 supply. At ff_hot_low the replica stands only 75 mV above the 1.15 V storage node at -10 dBm
 (VREP 1.225 V against the comparator's 45 mV margin), so the blocker opens 12 ns after the step:
 the closest of the four to the margin.
-Not run at the crossings: fade at -25 dBm and with RDY held low; the chain; mismatch.
+Fade's other rows at the crossings, beyond `make crossings`: `signoff sim
+crossings/popra.crossings.toml fade --corner ss_cold_typ,ff_hot_low,ss_bcs,ff_wcs --at
+pin_to_dbm=-25 --at rdy_low=0 -j 1 --out build/crossings/fade_m25` (13 min 43 s) and the same at
+`--at pin_to_dbm=-20 --at rdy_low=1 -j 1 --out build/crossings/fade_rdylow` (14 min 9 s), the two at
+once:
+
+| fade | ss_cold_typ | ff_hot_low | ss_bcs | ff_wcs | row |
+|---|---|---|---|---|---|
+| -10 to -25 dBm, RDY from bias: qreturn / opening delay | 0.0040 pC / 118 ns | 0.0180 pC / 11 ns | 0.0043 pC / 114 ns | 0.1298 pC / 66 ns | fade_backflow <= 1 pC: met |
+| -10 to -20 dBm, RDY held low: qreturn / VREP at step | 0 pC / 1.871 V | 0.0167 pC / 1.425 V | 0 pC / 1.878 V | 0.0144 pC / 1.610 V | fade_backflow_rdy_low <= 1 pC: met |
+
+The largest return at the crossings, 0.130 pC at ff_wcs to -25 dBm, is 13% of the 1 pC limit and
+above the 0.100 pC of ff_hot on the schematic blocker (popra_rb, "figures"). With RDY held low MB's
+gate sat on the storage node (MB a diode) from the start at every corner, as the B5 case asks.
+Not run at the crossings: fade to -25 dBm with RDY held low; the chain; mismatch.
 
 ### 2026-12-24: the monitor's thresholds with corners and mismatch together
 Signoff runs mismatch at a non-typical corner with `--corner`: `signoff sim signoff/popra.toml
