@@ -889,7 +889,7 @@ the closest of the four to the margin. Scratch copies of that run (ff_hot_low, t
 (closing delay 44 ns); at 1.25 V VREP 1.291 V and the pair stayed open. So at this crossing and
 -10 dBm the blocker stops the charging between 1.20 and 1.25 V of storage, above the monitor's
 vrise there (1.140 V at 0 C; about 1.18 V at mean + 3 sigma of mismatch, from the ff_hot spread
-above) by 20 mV or more: met, with a thin margin. The chain at this crossing was not run.
+in the next entry) by 20 mV or more: met, with a thin margin. The chain at this crossing was not run.
 Fade's other rows at the crossings, beyond `make crossings`: `signoff sim
 crossings/popra.crossings.toml fade --corner ss_cold_typ,ff_hot_low,ss_bcs,ff_wcs --at
 pin_to_dbm=-25 --at rdy_low=0 -j 1 --out build/crossings/fade_m25` (13 min 43 s) and the same at
