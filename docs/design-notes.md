@@ -661,6 +661,10 @@ typical", `signoff sim signoff/popra.toml startup --corner C` finished at all th
 bias_ratio 1.000 at tt (9.97 nA), ss_cold (6.97 nA) and ff_hot (16.36 nA). The floating node NN
 was not changed; the run finishing is no proof that it cannot stop again, so NN stays on the list
 of popra_mon items below.
+Later (crossings, 2026-12-24): the bench stopped again at two crossings on the Schmitt trigger's
+snap; startup.sp now sets chgtol 1e-17 and trtol 1 as the monitor bench does, and finishes at all
+four crossings and the three corners ("Corners closed", entry "the startup stops at ss_cold_typ and
+ff_wcs were the Schmitt trigger's snap").
 
 ### 2026-12-24 - open
 
