@@ -453,6 +453,12 @@ the bench read S11 -26.8 dB with them: the source-side impedance that the bench 
 a fortieth of a period. Solving the formula for the measured value less that offset gave 35.93 nH
 and 0.315 pF: S11 -53.7 dB.
 
+Cross-check with the RF card: a scratch copy of commit 538c47b with `rfmode=1` put back on the
+twelve MOS of design/popra_rect.spice (`make layout`, then the same rect run; 10 min 56 s) gave
+PCE 58.66%, Vout 1.712 V, S11 -27.4 dB, Zin 368 - j1182 ohm with the new match: 0.22 pp of PCE
+from the default card's 58.88%, and S11 well under the -10 dB limit and the -15 dB aim with either
+card.
+
 ### 2026-12-24: planted layout fault
 
 tests/faults/near_gate_landing.patch (a [[fault]] of signoff/popra_rect.toml, build `make layout`,
