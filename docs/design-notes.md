@@ -1036,6 +1036,51 @@ with RDY low, at ff_hot with RDY low to -25 dBm; chain at ff_hot with the final 
 signoff with the final deck; mismatch of the comparator (MR and M2 are 0.25 and 0.5 um2 hv
 devices: their offset against the 45 mV margin is open).
 
+### 2026-12-24: the comparator under mismatch (fade_backflow_mc)
+Run: `signoff sim signoff/popra.toml fade --corner tt --samples 30 -j 2 --at pin_to_dbm=-20 --at
+rdy_low=0 --out build/mc/fade` (row fade_backflow_mc: 30 fixed seeds at tt, -20 dBm, RDY from
+the bias; the kit's mismatch on every device, the extracted rectifier core included). All 30
+samples met: qreturn 0.00084 to 0.0063 pC (worst: sample 18), mean 0.0028 pC, against 1 pC; the
+nominal run of the same invocation gave 0.0030 pC. Every sample was closed at the step
+(rb_closed_at_step 1, closing delay 25.8 to 33.4 ns) and open at the end (rb_open_end 1); opening
+delay 91 to 180 ns (worst: sample 29), inside the 1 us budget; VREP at the step 1.560 to 1.636 V.
+
+The fade bench does not print the comparator's trip point, so a scratch copy of each sample's
+deck (build/mc/fade/spec/fade/*/run.sp: same netlist and seed, hence the same draws; RF amplitude
+set to 0 and VREP forced by a ramp from 1.05 to 1.30 V and back at 12.5 mV/us; one thread) read
+VREP - VSTOR where MB's gate crosses half the storage voltage. Nominal: 66.6 mV rising (closing),
+50.8 mV falling (opening); at a quarter of the ramp rate 61.7 and 55.7 mV, so the static trip is
+about 59 mV, above the 45 mV of the n UT ln 4 estimate, and the rest is the comparator's delay.
+Over the 30 samples the trip (mean of the two crossings) is 59.8 mV mean, 12.9 mV sigma, 35.2 to
+89.1 mV; the opening crossing 28.4 to 80.9 mV (lowest: sample 5). The sigma agrees with the
+kit's mismatch cards: 4.5 mV um / sqrt(WL) for the hv pMOS gives 9.0 mV (MR, 0.25 um2) and
+6.4 mV (M2, 0.5 um2), 3.9 mV um for the lv nMOS gives 5.0 mV (MS1, 0.6 um2) and 1.8 mV (MS2),
+12.3 mV in quadrature. The sample 29 scratch copy stopped at reltol 1e-3 ('timestep too small',
+node sp, the source at 0 V) and was read at reltol 1e-4; sample 5 at 1e-4 gave the same trip
+within 0.2 mV.
+
+Choice: MR and M2 are not resized. At 3 sigma below the mean the static trip is still +21 mV
+(zero is 4.6 sigma away), and the return does not follow the trip: across the samples its
+correlation with the trip is -0.19, and the worst return is 160 times under the limit; the
+return is set by how fast VREP falls after the fade and by the opening delay, not by the
+offset. Four times the gate area would halve the hv pMOS part of the sigma (to about 7.5 mV with
+MS1) but put four times the gate capacitance on G, where VREP's steps kick it through M2 and
+CG (50 fF) divides them (the first-cut entry above): CG would have to grow with it.
+
+The other side: a high trip keeps the pass pair open while VREP is between VSTOR and VSTOR plus
+the trip, and that charge is lost. At -10 dBm every sample closed (VREP is about 0.45 V above
+VSTOR), so the fade bench does not reach this edge. Two scratch copies of the nominal deck,
+stepping from -10 dBm to -15 and to -17 dBm (tt, no mismatch), read VREP 2 us after the step:
+1.350 V at -15 dBm (pair closed at the end), 1.182 V at -17 dBm (32 mV above VSTOR, under the
+51 mV opening crossing: pair open at the end), about 84 mV a dB. The 3 sigma high trip (98.5 mV,
+39 mV above the mean) therefore moves the input level at which charging starts by about 0.5 dB,
+near -17 dBm where the rectifier's current at 1.15 V changes sign ("the circuit chosen").
+
+Cost: 31 runs (30 samples and the nominal, which fade_backflow shares) took 3 min 4 s to
+4 min 8 s each, 109 core-minutes in all, 57 min wall at -j 2 on a loaded machine: about
+13 minutes of the 30-minute CI on 8 cores for the row alone. The scratch trip deck takes 18 s a
+sample. Not run: the mismatch row at -25 dBm, with RDY low, or at ss_cold and ff_hot.
+
 ## Status of the second-review work (2026-12-24)
 
 What is in the product now: the drawn and extracted rectifier core (section "Layout of popra_rect"
