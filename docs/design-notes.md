@@ -1074,12 +1074,16 @@ stepping from -10 dBm to -15 and to -17 dBm (tt, no mismatch), read VREP 2 us af
 1.350 V at -15 dBm (pair closed at the end), 1.182 V at -17 dBm (32 mV above VSTOR, under the
 51 mV opening crossing: pair open at the end), about 84 mV a dB. The 3 sigma high trip (98.5 mV,
 39 mV above the mean) therefore moves the input level at which charging starts by about 0.5 dB,
-near -17 dBm where the rectifier's current at 1.15 V changes sign ("the circuit chosen").
+close to where the rectifier's current changes sign (between -18 and -17 dBm, "the circuit
+chosen").
 
 Cost: 31 runs (30 samples and the nominal, which fade_backflow shares) took 3 min 4 s to
 4 min 8 s each, 109 core-minutes in all, 57 min wall at -j 2 on a loaded machine: about
 13 minutes of the 30-minute CI on 8 cores for the row alone. The scratch trip deck takes 18 s a
-sample. Not run: the mismatch row at -25 dBm, with RDY low, or at ss_cold and ff_hot.
+sample. At -25 dBm, scratch copies of the two worst samples' decks (same seeds, pin_to_dbm -25):
+sample 5 (lowest trip) 0.021 pC, opening delay 80 ns; sample 29 (slowest opening at -20 dBm)
+0.030 pC, 125 ns; both closed at the step and open at the end. Not run: the whole mismatch set
+at -25 dBm, with RDY low, or at ss_cold and ff_hot.
 
 ## Status of the second-review work (2026-12-24)
 
