@@ -1063,7 +1063,7 @@ Choice: MR and M2 are not resized. At 3 sigma below the mean the static trip is 
 (zero is 4.6 sigma away), and the return does not follow the trip: across the samples its
 correlation with the trip is -0.19, and the worst return is 160 times under the limit; the
 return is set by how fast VREP falls after the fade and by the opening delay, not by the
-offset. Four times the gate area would halve the hv pMOS part of the sigma (to about 7.5 mV with
+offset. Four times the gate area would halve the hv pMOS part of the sigma (to about 7.7 mV with
 MS1) but put four times the gate capacitance on G, where VREP's steps kick it through M2 and
 CG (50 fF) divides them (the first-cut entry above): CG would have to grow with it.
 
