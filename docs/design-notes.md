@@ -979,7 +979,13 @@ the closest of the four to the margin. Scratch copies of that run (ff_hot_low, t
 (closing delay 44 ns); at 1.25 V VREP 1.291 V and the pair stayed open. So at this crossing and
 -10 dBm the blocker stops the charging between 1.20 and 1.25 V of storage, above the monitor's
 vrise there (1.140 V at 0 C; about 1.18 V at mean + 3 sigma of mismatch, from the ff_hot spread
-in the next entry) by 20 mV or more: met, with a thin margin. The chain at this crossing was not run.
+in the next entry) by 20 mV or more: met, with a thin margin. The chain at the four crossings
+(the chain bench added to the crossings configuration, not to `make crossings`: `signoff sim
+crossings/popra.crossings.toml chain --corner ss_cold_typ,ff_hot_low,ss_bcs,ff_wcs -j 4 --out
+build/crossings/chain`, 5 min 48 s) met: closed at release, 1 cycle and qback 0 pC at each;
+closing / reopening 1.2611 / 1.0271 V (ss_cold_typ), 1.1906 / 1.0230 V (ff_hot_low, the same as
+ff_hot: the chain drives the storage node itself, so the corner's vdd does not enter), 1.2591 /
+1.0481 V (ss_bcs), 1.1759 / 0.9869 V (ff_wcs).
 Fade's other rows at the crossings, beyond `make crossings`: `signoff sim
 crossings/popra.crossings.toml fade --corner ss_cold_typ,ff_hot_low,ss_bcs,ff_wcs --at
 pin_to_dbm=-25 --at rdy_low=0 -j 1 --out build/crossings/fade_m25` (13 min 43 s) and the same at
@@ -994,7 +1000,7 @@ once:
 The largest return at the crossings, 0.130 pC at ff_wcs to -25 dBm, is 13% of the 1 pC limit and
 above the 0.100 pC of ff_hot on the schematic blocker (popra_rb, "figures"). With RDY held low MB's
 gate sat on the storage node (MB a diode) from the start at every corner, as the B5 case asks.
-Not run at the crossings: fade to -25 dBm with RDY held low; the chain; mismatch.
+Not run at the crossings: fade to -25 dBm with RDY held low; mismatch.
 
 ### 2026-12-24: the monitor's thresholds with corners and mismatch together
 Signoff runs mismatch at a non-typical corner with `--corner`: `signoff sim signoff/popra.toml
