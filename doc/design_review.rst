@@ -112,7 +112,7 @@ runs named in docs/design-notes.md ("popra_rb", "Drawn core with the blocker").
      - rows ``fade_backflow`` (qreturn_pc at most 1 pC, -20 and -25 dBm, every corner): fixed;
        0.003 / 0.024 pC tt, 0.018 / 0.004 pC ss_cold, 0.053 / 0.113 pC ff_hot; the blocker is
        open at the end of every run. Mismatch: ``fade_backflow_mc`` (30 fixed seeds at tt,
-       -20 dBm): fixed; worst 0.0063 pC; the comparator's trip 59.8 mV mean, 12.9 mV sigma
+       -20 dBm): fixed; worst 0.0051 pC; the comparator's trip 59.8 mV mean, 12.9 mV sigma
    * - D2
      - nothing holds VSTOR under 1.32 V with a light load (2.27 V into 1 Mohm at -10 dBm, tt)
      - medium

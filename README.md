@@ -54,7 +54,7 @@ schematics). The last whole run ended `SIGNOFF OPEN popra` (model_pce, the one o
 layout fault). The open rows and parts are in `signoff/pending`, which CI prints.
 
 <!-- results:begin -->
-Made by `signoff run signoff/popra.toml` on the tree of commit ecb39c2, 2026-12-24 16:30 UTC; written into this file by scripts/results_table.py.
+Made by `signoff run signoff/popra.toml` on the tree of commit b0cddb8, 2026-12-24 17:21 UTC; written into this file by scripts/results_table.py.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -82,6 +82,7 @@ Made by `signoff run signoff/popra.toml` on the tree of commit ecb39c2, 2026-12-
 | lowest storage voltage at any reopening of the switch after the chain's release, undershoot included: inside the 0.9 to 1.32 V span (review case 4) | at least 0.9 | 1.0071 | V | ss_cold | 1.0071 | 1.0348 | met on the schematic |
 | charge returned from the storage node (1.15 V) into the rectifier path after the source fades from -10 dBm to -20 and -25 dBm, blocker closed at the step (review D1, B1, B2) | at most 1 | 0.11313 | pC | ff_hot pin_to_dbm=-25 rdy_low=0 | 0.0029641 | 0.11313 | met on the schematic |
 | as fade_backflow with the blocker's RDY held low: the storage-side device is a diode and must block the return (review B5) | at most 1 | 0.016799 | pC | ff_hot pin_to_dbm=-20 rdy_low=1 | 0 | 0.016799 | met on the schematic |
+| as fade_backflow, to -20 dBm, over fixed-seed mismatch: every sample of the blocker's comparator (MR, M2 against the 45 mV margin) must block the return | at most 1 | 0.0051067 | pC | tt pin_to_dbm=-20 rdy_low=0 sample 9 | 0.00079919 | 0.0051067 | met on the schematic |
 | output drift across the measured 200 RF cycles, -10 dBm into 50 kohm: the run starts near its settled output (conditions of pce_50k and s11) | at most 0.5 | 0.050251 | % | ss_cold pin_dbm=-10 rload=50000.0 | 0.0061201 | 0.050251 | met |
 | output drift across the measured 200 RF cycles, -10 dBm into 100 kohm (conditions of vout_100k) | at most 0.5 | 0.022249 | % | ss_cold pin_dbm=-10 rload=100000.0 | 0.0081648 | 0.022249 | met |
 | output drift across the measured 200 RF cycles, -10 dBm into 10 kohm (conditions of pce_10k) | at most 0.5 | 0.073495 | % | tt pin_dbm=-10 rload=10000.0 | 0.073495 | 0.073495 | met |

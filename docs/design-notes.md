@@ -1228,7 +1228,8 @@ mismatch: the entry below).
 
 ### 2026-12-24: the comparator under mismatch (fade_backflow_mc)
 Run: `signoff sim signoff/popra.toml fade --corner tt --samples 30 -j 2 --at pin_to_dbm=-20 --at
-rdy_low=0 --out build/mc/fade` (row fade_backflow_mc: 30 fixed seeds at tt, -20 dBm, RDY from
+rdy_low=0 --out build/mc/fade`, the fade deck still at reltol 1e-3 (the whole run of commit b0cddb8,
+at 1e-4, gave 0.0008 to 0.0051 pC, worst sample 9) (row fade_backflow_mc: 30 fixed seeds at tt, -20 dBm, RDY from
 the bias; the kit's mismatch on every device, the extracted rectifier core included). All 30
 samples met: qreturn 0.00084 to 0.0063 pC (worst: sample 18), mean 0.0028 pC, against 1 pC; the
 nominal run of the same invocation gave 0.0030 pC. Every sample was closed at the step
@@ -1330,6 +1331,12 @@ limit 1 pC):
 | ff_hot | -25 dBm | held low | 0 pC | (diode) | - | - |
 
 A qreturn of 0 pC: no RF cycle after the step had a negative mean current out of VCHG.
+
+Whole runs (`.ci/run` in a fresh clone with an empty HOME, on 8 cores): commit ecb39c2 (before
+fade_backflow_mc) `make test` 1236 s with two other workers' runs on the machine; commit b0cddb8
+(with fade_backflow_mc, 31 more fade runs) 1711 s alone, of which the popra.toml spec 1667 s and
+popra_rect.toml 45 s: SIGNOFF OPEN popra (26 of 27 spec items, model_pce open) and SIGNOFF PASS
+popra_rect.
 
 irev (`irev --corner ff_hot`): 2.89 nA (1.41 nA through VCHG), the blocker ready and open at the
 end. iq (`iq --corner tt`): iq_na 123.9 (reference and monitor; row at most 150), iq_rb_na 9.94
