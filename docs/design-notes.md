@@ -393,13 +393,15 @@ Zin (L-match formula with the inductor's Q_L = 40 loss, as for the schematic).
 |---|---|---|---|---|---|
 | schematic, wire-load estimates (entry "L-match tuning" above) | 36.3 | 0.305 | 58.6 | -42.1 | 361 - j1169 |
 | extracted core, match unchanged | 36.3 | 0.305 | 59.04 | -38.9 | 367 - j1179 |
-| extracted core, retuned (benches/lmatch.sp now) | 36.6 | 0.302 | 59.10 | -52.1 | 367 - j1178 |
+| extracted core (RF card), retuned (superseded: entry "The RF card on the extracted core") | 36.6 | 0.302 | 59.10 | -52.1 | 367 - j1178 |
 
 The extracted port is within 2% of the schematic's, so the match hardly moves; the S11 aim of
 -15 dB at tt holds with either set.
 
 ### 2026-12-24: extracted figures at the corners
 
+With the RF card on every extracted finger and the one-analysis rect deck of that tree; the
+figures of the product as it stands are in "Drawn core with the blocker" and the README table.
 Runs (match as retuned): `signoff sim signoff/popra.toml rect --corner ss_cold --at pin_dbm=-10
 --at rload=50e3,100e3 -j 1`, the same at ff_hot, and `signoff sim signoff/popra.toml irev
 --corner ff_hot` (popra_sw still its schematic).
