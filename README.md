@@ -31,7 +31,7 @@ PDK, under `$PDK_ROOT`), simulator ngspice 45. All circuits are hand-written SPI
 | pin | direction | domain | meaning |
 |---|---|---|---|
 | RFP, RFN | in | RF, 880 MHz differential | rectifier input, behind the off-chip L-match (benches/lmatch.sp) |
-| VCHG | out | 0 .. VSTOR + 50 mV | charge output, the reverse blocker's storage side; the application joins it to VSTOR (benches do so through a 0 V ammeter, which reads the charge in and any backflow) |
+| VCHG | out | 0 .. 1.32 V (joined to VSTOR) | charge output, the reverse blocker's storage side; the application joins it to VSTOR (benches do so through a 0 V ammeter, which reads the charge in and any backflow) |
 | VSTOR | supply | 0 .. 1.32 V | storage node (100 pF in the chain bench) and the supply of every block |
 | VLOAD | out | 0 .. VSTOR | switched radio rail: joined to VSTOR once VSTOR passes the rising threshold, opened below the falling one |
 | PGOOD | out | VSTOR logic | high: storage good (gated by the reference's RDY) |
