@@ -35,8 +35,9 @@ XMK3 VREP VSTOR K3 VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4
 
 * comparator: VREP against VSTOR, common gate, hv pMOS only on VREP
 * reference diode MR at I1 = ND/2; M2, twice as wide, needs I2 = 8 x I1 to pull C up, so C
-* rises once VREP exceeds VSTOR by n UT ln 4 (about 45 mV; 59 mV simulated at tt, sigma 13 mV): the margin. Small gates: VREP's
-* steps reach G only through M2's gate capacitance, which CG (50 fF to VSTOR) divides down
+* rises once VREP exceeds VSTOR by n UT ln 4 (about 45 mV; 59 mV simulated at tt, sigma 13 mV):
+* the margin. Small gates: VREP's steps reach G only through M2's gate capacitance, which CG
+* (50 fF to VSTOR) divides down
 XMR G G VSTOR VSTOR sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMS1 G ND VSS VSS sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XCG G VSTOR cap_cmim w=5.8u l=5.8u

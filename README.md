@@ -49,7 +49,9 @@ signoff/popra_rect.toml`, is signed off; this table shows where the design stand
 rows (PCE, output, S11, drift) simulate the drawn core's extracted netlist, and so does the
 rectifier inside every other bench; "met on the schematic" marks a row whose bench also holds
 blocks that are not drawn yet (the blocker, reference, monitor and switch are simulated from their
-schematics). The last whole run ended `SIGNOFF OPEN popra` (model_pce, the one open row, is in
+schematics). The last whole run (`.ci/run` in a fresh clone of commit 00eabe9, 1735 s on 8 cores; the
+table below is from the same configuration's run on commit b0cddb8, whose circuits and benches are the
+same) ended `SIGNOFF OPEN popra` (model_pce, the one open row, is in
 `signoff/pending`) and `SIGNOFF PASS popra_rect` (DRC, LVS, extraction, its own row and the planted
 layout fault). The open rows and parts are in `signoff/pending`, which CI prints.
 
