@@ -27,14 +27,14 @@ signoff:
 ## make chain: the main job: the whole chain at typical, its figures and a PNG of VSTOR, SWON, PGOOD.
 chain:
 	signoff sim $(CONFIG) chain --corner $(CORNER)
-	$(PYTHON) -m popra.plots chain build/signoff/popra.sim.chain/spec/chain/$(CORNER)/chain.txt docs/chain_$(CORNER).png
+	$(PYTHON) -m popra.plots chain build/signoff/popra.sim.chain/spec/chain/$(CORNER)/chain.txt doc/chain_$(CORNER).png
 
 ## make bench B=rect [CORNER=tt]: one bench at one corner.
 bench:
 	signoff sim $(CONFIG) $(B) --corner $(CORNER)
 
 ## make crossings: each block's shortest bench once at the crossing corners (not in CI: the
-## configuration is outside signoff/); results in docs/design-notes.md, "Corners closed".
+## configuration is outside signoff/); results in doc/design-notes.md, "Corners closed".
 XCONFIG  := crossings/popra.crossings.toml
 XCORNERS := ss_cold_typ,ff_hot_low,ss_bcs,ff_wcs
 # All three benches run even when one reports a missed row (iq, stated at tt only, is judged at
@@ -60,9 +60,9 @@ drc-magic: layout
 	sed -n '/^[0-9]*\t/p;/^magic_drc/p' build/drc_magic.log
 	grep -q '^magic_drc_errors = ' build/drc_magic.log
 
-## make layout-png: docs/popra_rect_layout.png from the GDS.
+## make layout-png: doc/popra_rect_layout.png from the GDS.
 layout-png: layout
-	klayout -zz -r layout/plot_layout.py -rd gds=build/gds/popra_rect.gds -rd png=docs/popra_rect_layout.png
+	klayout -zz -r layout/plot_layout.py -rd gds=build/gds/popra_rect.gds -rd png=doc/popra_rect_layout.png
 
 clean:
 	rm -rf build spec

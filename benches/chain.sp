@@ -12,7 +12,7 @@
 *     pair within the hold. The run fails if the blocker is open at release (MB's gate above half
 *     the storage voltage): rb_closed_at_release = 0 and no chain.txt, so no figure.
 * Accuracy: reltol 1e-4, as every bench (it was 1e-3 here while the rectifier had the RF card;
-* docs/design-notes.md, "the chain bench took over 20 minutes at tt" and "The RF card on the
+* doc/design-notes.md, "the chain bench took over 20 minutes at tt" and "The RF card on the
 * extracted core").
 * Written from the release on: chain.txt (storage, SWON, VLOAD, PGOOD, current out of VCHG);
 * popra.measure counts cycles and qback from it.
@@ -38,7 +38,7 @@ VAM vchg vstor 0
 * storage: 100 pF (specification)
 CSTOR vstor 0 100p
 * radio load: 18 kohm draws 64 uA at 1.15 V, more than the rectifier gives into the storage node
-* at -10 dBm (42 to 46 uA at tt, docs/design-notes.md; the storage node fell while closed at all
+* at -10 dBm (42 to 46 uA at tt, doc/design-notes.md; the storage node fell while closed at all
 * three corners), for a net discharge of 0.12 to 0.2 V/us at tt on 100 pF, under the 0.25 V/us
 * bound; 2 pF of rail capacitance
 RRADIO vload 0 18k

@@ -5,7 +5,7 @@
 * lmatch    INP INN RFP RFN : lumped L-match from 50 ohm up to the rectifier's large-signal input:
 *                        a series inductor in each leg (Q_L = 40 at 880 MHz, as a series resistance
 *                        w*L/40) and one shunt capacitor across the chip port.
-* Tuned on the extracted core (kit default MOS card) at tt, -10 dBm, 50 kohm (docs/design-notes.md,
+* Tuned on the extracted core (kit default MOS card) at tt, -10 dBm, 50 kohm (doc/design-notes.md,
 * "The RF card on the extracted core").
 .subckt source50 SP SN pin_dbm=-10 on=1
 .param vleg={on*10*sqrt(1e-3*10**(pin_dbm/10))}

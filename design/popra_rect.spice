@@ -2,13 +2,13 @@
 * Card: the kit's default (rfmode=0). At L = 0.2 um the RF card (rfmode=1) gives the same PCE within
 * 0.34 pp on this schematic and 0.01 pp on the extracted core (tt, -10 dBm, 50 kohm), but the extracted
 * netlist carries the schematic's rfmode onto each of its 72 fingers, which made a rect run 20 times
-* slower (docs/design-notes.md, 'The RF card on the extracted core'). The match is tuned on this card.
+* slower (doc/design-notes.md, 'The RF card on the extracted core'). The match is tuned on this card.
 * Ports: RFP RFN (differential RF from the L-match; AC-coupled), VRECT (DC output), VSS (ground and substrate).
 * Stage k runs between V(k-1) and Vk (V0 = VSS, V3 = VRECT); each is a latch of two inverters whose
 * gate/drain nodes Ak, Bk are driven from RFP, RFN through cap_cmim; cmim hold capacitors on V1, V2, VRECT.
 * Budgets: PCE >= 25% at -10 dBm into 50 kohm (tt), port C <= 0.5 pF differential, latched off-current
 * <= 60 nA at ff_hot with 1.32 V on VRECT, on-chip C <= 40 pF (here 16.9 pF). Sizes chosen by the sweeps in
-* docs/design-notes.md (popra_rect); drawn by layout/popra_rect.py.
+* doc/design-notes.md (popra_rect); drawn by layout/popra_rect.py.
 .subckt popra_rect RFP RFN VRECT VSS
 
 * ---- stage 1: VSS -> V1 ----

@@ -6,7 +6,7 @@
 * Vgs = 0 and its well diode points away from the other rail. No node floats between the rails.
 * Budgets: on-resistance <= 200 ohm at VSTOR = 1.05 V, ss_cold; off-current <= 15 nA at ff_hot,
 * 1.32 V across it. (A single pMOS with a cross-coupled well selector leaked 1.3 uA backwards at
-* tt with the rails within a threshold of each other: docs/design-notes.md.)
+* tt with the rails within a threshold of each other: doc/design-notes.md.)
 .subckt popra_sw VSTOR VLOAD SWON VSS
 * storage-side switch: hv pMOS (thick oxide, off-current three decades below lv), minimum hv L.
 * 400 um in 40 fingers of 10 um: 67 ohm at 1.05 V, ss_cold, so the pair stays near 135 ohm.

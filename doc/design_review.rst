@@ -81,7 +81,7 @@ after the release inside the span at every corner. Status: met with the blocker 
 core: closings 1.191 to 1.263 V, reopenings 1.007 to 1.035 V (``signoff sim signoff/popra.toml
 chain --corner C``). Corners and mismatch together (30 fixed seeds of the monitor at ss_cold and
 ff_hot, 0, 27 and 70 C, with the chain's overshoot and undershoot at that corner added): highest
-closing 1.300 V (ss_cold, 0 C), lowest reopening 0.957 V (ss_cold, 70 C); docs/design-notes.md,
+closing 1.300 V (ss_cold, 0 C), lowest reopening 0.957 V (ss_cold, 70 C); doc/design-notes.md,
 "Corners closed". The chain itself is not a mismatch row.
 
 Second review of the design: D1 to D3, B1 to B5
@@ -92,7 +92,7 @@ Severity: high breaks a binding row or an invariant; medium leaves the part outs
 environment or leaves a bench blind. Status as of the tree this file is committed with; the
 open items are in ``signoff/pending``. Figures are on the drawn and extracted rectifier core (the
 other blocks from their schematics), from ``signoff sim signoff/popra.toml BENCH --corner C``
-runs named in docs/design-notes.md ("popra_rb", "Drawn core with the blocker").
+runs named in doc/design-notes.md ("popra_rb", "Drawn core with the blocker").
 
 .. list-table::
    :header-rows: 1

@@ -7,7 +7,7 @@ import os
 import pya
 
 gds = globals().get("gds", "build/gds/popra_rect.gds")
-png = globals().get("png", "docs/popra_rect_layout.png")
+png = globals().get("png", "doc/popra_rect_layout.png")
 lyp = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 
 view = pya.LayoutView()

@@ -75,7 +75,7 @@ Cause: the rectifier gives far more than the plan's estimate: 37 to 46 uA into t
 near 1.15 V at tt (its PCE into 50 kohm is 58.6%, popra_rect notes), so the load was barely
 larger. Fix: 18 kohm (64 uA at 1.15 V): net discharge 0.12 to 0.2 V/us at tt, under the 0.25 V/us
 bound, and 2.4 us after the release. Figure after: chain at tt: cycles 1, closing at 1.237 V,
-reopening at 1.036 V, qback 0 pC (docs/chain_tt.png).
+reopening at 1.036 V, qback 0 pC (doc/chain_tt.png).
 
 ### 2026-12-24: closing and reopening voltages read at the transition's extreme
 Seen: the first chain figure gave vclose 1.2185 V while VSTOR had peaked at 1.237 V: the state
@@ -117,7 +117,7 @@ Second whole run, the same way, on the tree of commit cf79cd2 ("Reasons for the 
 SIGNOFF OPEN, 19 of 20 items passed, the only failure model_pce (pending, not built); `make test`
 took 1436 s (24 min: pytest 2 s, signoff 1432 s), 82 min of CPU on 8 cores; the chain at ss_cold
 is the last run to finish. Its figures are README's results table (written from that run's
-spec/table.md by scripts/results_table.py) and docs/chain_tt.png (from that run's chain.txt at
+spec/table.md by scripts/results_table.py) and doc/chain_tt.png (from that run's chain.txt at
 tt). On a 2-core machine the same run would take about 45 min, inside CI's 120.
 
 ### 2026-12-24: review of the change before submitting
@@ -135,7 +135,7 @@ deck runs at reltol 1e-3.
 Third whole run, `bash .ci/run` in a fresh clone with an empty HOME, on the tree of commit
 8c290ea: SIGNOFF OPEN, 19 of 20 items passed (model_pce pending); pytest 33 passed; `make test`
 took 1156 s (19 min 18 s). Highest closing 1.266 V and lowest reopening 1.008 V, both at ss_cold.
-README's results table and docs/chain_tt.png are from this run.
+README's results table and doc/chain_tt.png are from this run.
 
 ## popra_rect
 
@@ -317,7 +317,7 @@ The core is drawn by layout/popra_rect.py (klayout.db with the kit's SG13_dev PC
 ntap1, cmim; `make layout` writes build/gds/popra_rect.gds) and judged by signoff/popra_rect.toml
 (kind analog: the kit's KLayout DRC, Magic extraction, netgen LVS, one row on the extracted core).
 signoff/popra.toml gives popra_rect its layout key, so the rect and irev rows simulate the
-extracted core. docs/popra_rect_layout.png (`make layout-png`) shows it.
+extracted core. doc/popra_rect_layout.png (`make layout-png`) shows it.
 
 ### 2026-12-24: floorplan
 
