@@ -1,7 +1,7 @@
 .subckt popra_rb RFP RFN VRECT VCHG VSTOR IBP RDY VSS
 
-* replica stack: popra_rect at 1/20 (w 0.4u / 0.8u, l 0.2u, the core's card), output VREP
-* coupling 5.6 x 5.6 um cmim (48 fF): 1/20 of the core's 0.94 pF
+* replica stack
+* popra_rect at 1/20, the core's card; coupling 48 fF
 XRC1a RFP RA1 cap_cmim w=5.6u l=5.6u
 XRC1b RFN RB1 cap_cmim w=5.6u l=5.6u
 XRN1a RA1 RB1 VSS VSS sg13_lv_nmos w=0.4u l=0.2u as=0.136p ad=0.136p ps=1.48u pd=1.48u
@@ -20,54 +20,55 @@ XRN3a RA3 RB3 RV2 VSS sg13_lv_nmos w=0.4u l=0.2u as=0.136p ad=0.136p ps=1.48u pd
 XRN3b RB3 RA3 RV2 VSS sg13_lv_nmos w=0.4u l=0.2u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 XRP3a RA3 RB3 VREP VREP sg13_lv_pmos w=0.8u l=0.2u as=0.272p ad=0.272p ps=2.28u pd=2.28u
 XRP3b RB3 RA3 VREP VREP sg13_lv_pmos w=0.8u l=0.2u as=0.272p ad=0.272p ps=2.28u pd=2.28u
-* hold: 20 fF (3.65 um square), not 1/20 of 3.76 pF, so that VREP falls within the opening budget
+* hold 20 fF, not 1/20: VREP falls within the opening budget
 XRH1 RV1 VSS cap_cmim w=3.65u l=3.65u
 XRH2 RV2 VSS cap_cmim w=3.65u l=3.65u
 XRH3 VREP VSS cap_cmim w=3.65u l=3.65u
 
-* bias: IBP copy into the sink diode ND (about 5 nA)
+* sink bias
+* about 5 nA into ND
 XMB0 ND IBP VSTOR VSTOR sg13_lv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMND ND ND VSS VSS sg13_lv_nmos w=0.6u l=2u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-* replica load: 20 x ND (about 100 nA from VREP, 1/20 of 2 uA), cascoded by an hv device
-* so that VREP (up to 2.4 V) reaches no lv drain; it sets how fast VREP falls after a fade
+* replica load
+* 20 x ND (about 100 nA): sets how fast VREP falls after a fade
+* hv cascode: VREP (up to 2.4 V) reaches no lv drain
 XMS3 K3 ND VSS VSS sg13_lv_nmos w=12u l=2u ng=4 as=2.76p ad=2.04p ps=16.38u pd=11.02u
 XMK3 VREP VSTOR K3 VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* comparator: VREP against VSTOR, common gate, hv pMOS only on VREP
-* reference diode MR at I1 = ND/2; M2, twice as wide, needs I2 = 8 x I1 to pull C up, so C
-* rises once VREP exceeds VSTOR by n UT ln 4 (about 45 mV; 59 mV simulated at tt, sigma 13 mV):
-* the margin. Small gates: VREP's steps reach G only through M2's gate capacitance, which CG
-* (50 fF to VSTOR) divides down
+* common-gate comparator
+* M2 twice MR at I2 = 8 x I1: C rises at VREP - VSTOR = n UT ln 4 (about 45 mV)
+* small gates and CG: VREP's steps reach G divided down
 XMR G G VSTOR VSTOR sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMS1 G ND VSS VSS sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XCG G VSTOR cap_cmim w=5.8u l=5.8u
 XM2 C G VREP VREP sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* I2 (20 nA) is drawn from VREP, not from the storage node; hv cascode keeps C off the lv sink
+* I2 (20 nA) drawn from VREP, not the storage node; hv cascode
 XMS2 K2 ND VSS VSS sg13_lv_nmos w=2.4u l=2u ng=2 as=0.552p ad=0.408p ps=4.06u pd=2.88u
 XMK2 C VSTOR K2 VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* second stage: hv inverter (its gate C swings to VREP); Y high = open
+* second stage
+* hv: its gate C swings to VREP; Y high = open
 XMN2 Y C VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMP2 Y C VSTOR VSTOR sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* logic: CL high = close; RDY low leaves MA on and MB a diode
+* close logic
+* CL high = close; RDY low leaves MA on and MB a diode
 XI1P CL Y VSTOR VSTOR sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XI1N CL Y VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XI2P RDYB RDY VSTOR VSTOR sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XI2N RDYB RDY VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* GB = NAND(RDY, CL): MB on only when ready and closing, else on VSTOR (= VCHG): off, or a
-* diode from X; supplied from VSTOR, so its gate charge is not drawn through VCHG
+* GB = NAND(RDY, CL): else on VSTOR, MB off or a diode from X
 XNB1 GB CL NB VSS sg13_lv_nmos w=2u l=0.13u ng=2 as=0.46p ad=0.34p ps=3.38u pd=2.34u
 XNB2 NB RDY VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 as=0.46p ad=0.34p ps=3.38u pd=2.34u
 XPB1 GB CL VSTOR VSTOR sg13_lv_pmos w=2u l=0.13u ng=2 as=0.46p ad=0.34p ps=3.38u pd=2.34u
 XPB2 GB RDY VSTOR VSTOR sg13_lv_pmos w=2u l=0.13u ng=2 as=0.46p ad=0.34p ps=3.38u pd=2.34u
-* GA = NOR(RDYB, CL): MA off only when ready and open; low (MA on) with the storage node at 0 V
+* GA = NOR(RDYB, CL): MA on with the storage node at 0 V
 XPA1 NA RDYB VSTOR VSTOR sg13_lv_pmos w=2u l=0.13u ng=2 as=0.46p ad=0.34p ps=3.38u pd=2.34u
 XPA2 GA CL NA VSTOR sg13_lv_pmos w=2u l=0.13u ng=2 as=0.46p ad=0.34p ps=3.38u pd=2.34u
 XNA1 GA RDYB VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XNA2 GA CL VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* pass pair: anti-series hv pMOS (common drain X), each well on its own side, as popra_sw
-* 400 um in 40 fingers each: about 67 ohm a device at 1.05 V, ss_cold
+* anti-series pass pair
+* each well on its own side, as popra_sw; 67 ohm each at 1.05 V, ss_cold
 XMA X GA VRECT VRECT sg13_hv_pmos w=400u l=0.45u ng=40 as=68p ad=68p ps=476u pd=476u
 XMB X GB VCHG VCHG sg13_hv_pmos w=400u l=0.45u ng=40 as=68p ad=68p ps=476u pd=476u
 
