@@ -1,18 +1,8 @@
-* fade: charge returned from the storage node (held at 1.15 V) after the RF source steps from -10 dBm to {pin_to_dbm}; popra_rect + popra_rb, RDY from popra_bias or held low ({rdy_low})
-* The 50 ohm differential source and the L-match of benches/lmatch.sp feed popra_rect and
-* popra_rb's replica; the source's amplitude steps within one RF cycle at tstep (200 ns, 176 RF
-* cycles) from -10 dBm to the row's level. The storage node is a bench source at 1.15 V (between
-* the monitor's thresholds) behind 10 ohm; VCHG joins it through the 0 V ammeter VAM (positive:
-* charge into the storage node). popra_bias biases the blocker as in the chain, loaded by
-* popra_mon; its operating point is forced (.ic) so that RDY is high from t = 0, as after a start.
-* rdy_low = 1: the blocker's RDY pin is held at VSS through 1 kohm instead (B5 case).
-* VRECT starts near VCHG (a little above it; one diode drop above with RDY low); V1, V2 at the
-* thirds. The run lasts 2 us after the step: the opening budget (1 us) plus 1 us. Written from
-* t = 0: fade.txt (ichg, the current out of VCHG, and env, the source's envelope, which marks the
-* step); popra.measure prints qreturn_pc from the step on.
+* fade: charge returned from the storage node at 1.15 V after the source steps from -10 dBm to {pin_to_dbm}, popra_rect and popra_rb, RDY from popra_bias or held low ({rdy_low})
 .include benches/lmatch.sp
 
-* source: the amplitude steps at tstep through a 1 ns envelope edge
+* source, stepped at tstep
+* 1 ns envelope edge: the step within one RF cycle
 .param tstep=200n tend={tstep+2u}
 .csparam tstep={tstep}
 .csparam tend={tend}
@@ -25,23 +15,24 @@ RSP spi sp 25
 RSN sni sn 25
 XLM sp sn rfp rfn lmatch
 
-* the IP: rectifier and blocker; VRECT is the blocker's input
+* rectifier and blocker
 XDUT rfp rfn vrect 0 popra_rect
 XRB rfp rfn vrect vchg vstor ibp rdyx 0 popra_rb
 VAM vchg vstor 0
 
-* storage node: 1.15 V behind 10 ohm
+* storage node
 VST vs0 0 1.15
 RST vs0 vstor 10
 
-* bias as in the chain (loaded by popra_mon); RDY reaches the blocker, or is held low
+* bias, loaded by popra_mon
+* RDY reaches the blocker, or is held low
 XB vstor 0 vref ibp rdy popra_bias
 XM vstor 0 vref ibp rdy pgood swon popra_mon
 RRA rdy rdyx {rdy_low > 0.5 ? 1e12 : 1}
 RRB rdyx 0 {rdy_low > 0.5 ? 1k : 1e12}
 
-* forced operating point: the running bias (IBP and N1 per corner, from 1.5 ms runs at 1.15 V),
-* RDY's latch high, the monitor's local bias; the rectifier near its settled state
+* forced operating point
+* IBP and N1 per corner, from 1.5 ms runs at 1.15 V
 .param ibp0={vdd > 1.25 ? 0.912 : (vdd < 1.0 ? 0.785 : 0.844)}
 .param n10={vdd > 1.25 ? 0.079 : (vdd < 1.0 ? 0.180 : 0.132)}
 .param vr0={rdy_low > 0.5 ? 1.60 : 1.16}

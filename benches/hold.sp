@@ -1,40 +1,32 @@
-* hold: the load switch stays closed when the storage node turns back inside the hysteresis at the chain's speed
-* popra_bias + popra_mon + popra_sw, 100 pF storage through 100 ohm, VLOAD 1 Mohm and 2 pF.
-* One deck, two analyses (as benches/chain.sp):
-*  1. slow: the storage source rises to 1.0 V in 1 ms (the bias starts and settles), then ramps at
-*     0.2 V/ms to 1.32 V (vtop) and back to 0.95 V; vrise and vfall are read at PGOOD's edges, so the
-*     hold case below means the same at every corner and temperature.
-*  2. hold: the bias settles at vfall - 60 mV, then the source ramps up at 0.25 V/us through the
-*     rising threshold. When the switch has closed (SWON and VLOAD above VSTOR/2), a bench timer
-*     starts and the source turns down at 0.25 V/us to midway between vrise and vfall, where it
-*     holds for 2 us. held_closed = 1 if SWON stays high and VLOAD stays above VSTOR/2 from 20 ns
-*     after the closing to the end, else 0.
-* mode selects the analysis (alterparam); vrise_v/vfall_v are set from analysis 1.
+* hold: the load switch stays closed when the storage node turns back to mid-hysteresis within 1 us of closing, at 0.25 V/us, 100 pF through 100 ohm
+* held_closed: SWON high and VLOAD above VSTOR/2 from 20 ns after the closing to the end
+
+* analysis settings, changed by alterparam
 .param mode=0 vrise_v=1.15 vfall_v=1.08 vmid={(vrise_v+vfall_v)/2} vstart={vfall_v-0.06}
 .param tset=2m slope=0.25e6
-* top of the slow ramp: the storage node's highest level, 1.32 V, or vdd if a corner sets it higher
+* top of the slow ramp: 1.32 V, or vdd above it
 .param vtop={max(vdd,1.32)} ttop={1m+(vtop-1)/200}
 .csparam t1end={1m+(vtop-1)/200+(vtop-0.95)/200}
 
-* bench timer: TC rises at 1 V/us while the switch is closed (ideal, bench side)
+* bench timer: runs while the switch is closed
 BTC 0 tc I = (v(swon) > 0.5*v(vstor) && v(vload) > 0.5*v(vstor) && v(vstor) > 0.3) ? 1u : 0
 CTC tc 0 1p
-* storage source. mode 0: 1 V/ms to 1.0 V, 0.2 V/ms up to 1.32 V (2.6 ms) and down to 0.95 V.
-* mode 1: ramp to vstart, settle, rise at slope; after the closing, fall at slope to vmid.
+* storage source
+* mode 0: slow ramp up and down; mode 1: rise at slope, turn back to vmid
 BSRC src 0 V = {mode} < 0.5 ? min(min(1e3*time, 1.0 + 200*max(time-1m,0)), {vtop} - 200*max(time-{ttop},0))
 + : (v(tc) < 1m ? min(vstart*min(time/1m,1) + slope*max(time-{tset},0), {vrise_v+0.2})
 + : max({vmid}, min(vstart + slope*max(time-{tset},0), {vrise_v+0.2}) - 2*slope*1e-6*v(tc)))
 RSRC src vstor 100
 CSTOR vstor 0 100p
 
+* the IP and the radio's stand-in
 XB vstor 0 vref ibp rdy popra_bias
 XM vstor 0 vref ibp rdy pgood swon popra_mon
 XS vstor vload swon 0 popra_sw
 RLOAD vload 0 1meg
 CLOAD vload 0 2p
 
-* chgtol, trtol: see benches/monitor.sp (the comparator output Y, a few fF, was below the
-* default truncation tolerances, so the step was not shortened ahead of the snap; notes)
+* chgtol, trtol: see benches/monitor.sp
 .option abstol=1e-14 vntol=1e-7 rshunt=1e12 chgtol=1e-17 trtol=1
 .control
 set num_threads=1
@@ -57,7 +49,7 @@ if vr > 0.5 & vf > 0.5
   let tendc = 2m + (vr + 0.2 - (vf - 0.06))/0.25e6 + 3u
 * 2. hold case
   tran 10n $&tendc 0 1u
-* (vectors of analysis 1 are not seen from the new plot: the end time is taken again)
+* the end time, taken again in the new plot
   let tend = time[length(time)-1]
   let tclose = -1
   meas tran tclose when v(tc)=1m rise=1

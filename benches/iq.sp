@@ -1,13 +1,8 @@
-* iq: reference plus monitor current at {vdd} - storage ramped to vdd and held, supply current averaged from a transient; the blocker's comparator and the whole idle current beside it
-* popra_bias + popra_mon + popra_sw as in the chain, VLOAD open; popra_rb with popra_rect behind
-* it and the RF port terminated (the 50 ohm source at zero amplitude, the L-match), its supply pin
-* through the ammeter VRB and its storage side VCHG through VCH. The storage source ramps from 0 V
-* to vdd in 1 ms (the bias starts on a slow ramp), holds, and each current is averaged over the
-* last 1 ms of a 4 ms run, after the bias, its RDY delay, the divider (tau ~ 20 us) and the
-* rectifier's latches have settled. Figures: iq_na (reference plus monitor, the switch's leakage
-* included as before: the whole less VRB and VCH), iq_rb_na (the blocker's supply pin), iq_all_na
-* (everything the storage node feeds at idle).
+* iq: idle current at {vdd} of reference plus monitor, of the blocker and of everything on the storage node, RF port terminated
+* each current averaged over the last 1 ms of 4 ms; iq_na is the whole less VRB and VCH
 .include benches/lmatch.sp
+
+* storage ramp, reference, monitor, open switch
 .param tramp=1m tend=4m
 .csparam tendc={tend}
 .csparam t1c={tend-1m}
@@ -25,8 +20,7 @@ VRB vstor vrbs 0
 VCH vstor vchg 0
 .ic v(xdut.a1)=0 v(xdut.b1)=0.1 v(xdut.a2)=0.1 v(xdut.b2)=0.2 v(xdut.a3)=0.2 v(xdut.b3)=0.3
 
-* chgtol, trtol: see benches/monitor.sp; with the blocker on IBP the default tolerances stopped
-* this run at 0.71 ms ('timestep too small', node ibp) while the bias started on the ramp
+* chgtol, trtol: see benches/monitor.sp; the defaults stopped the bias start
 .option chgtol=1e-17 trtol=1
 .control
 set num_threads=1

@@ -1,23 +1,19 @@
-* irev: reverse current from the storage node {vdd} into popra_rect behind popra_rb and into the open popra_sw, RF port terminated, bias excluded
-* The RF port sees the L-match and the 50 ohm source at zero amplitude; popra_rect feeds popra_rb,
-* whose storage side VCHG joins VSTOR through the ammeter VIR; the switch's storage pin joins it
-* through VISW. SWON is held at VSS through 1 Mohm (switch open); VLOAD at 0 V through a 10 kohm
-* load. popra_bias and popra_rb's supply pin run from a second source VSUP at the same voltage, so
-* the blocker is in its ready state (RDY from popra_bias, open with no RF) and neither the bias
-* nor the blocker's comparator reaches the figure.
-* Every stage is a latch with no RF: the run starts each latch on one side (.ic) with VRECT at vdd
-* and V1, V2 at thirds of it, and lasts until the stack has shared out its leakage; irev_na is the
-* mean current through VIR and VISW together over the last 0.5 ms of 3 ms (irect_na: VIR alone),
-* and irev_drift_na its change from the 0.5 ms before.
+* irev: reverse current from the storage node at {vdd} into popra_rect behind popra_rb and into the open popra_sw, RF port terminated, bias excluded
+* irev_na: mean through VIR and VISW over the last 0.5 ms of 3 ms, irev_drift_na its change
 .include benches/lmatch.sp
 
+* terminated RF port, rectifier and blocker
 XSRC sp sn source50 pin_dbm=-10 on=0
 XLM sp sn rfp rfn lmatch
 XDUT rfp rfn vrect 0 popra_rect
 XRB rfp rfn vrect vchg vsup ibp rdy 0 popra_rb
+
+* storage node, ammeters into VCHG and the switch
 VST vstor 0 {vdd}
 VIR vstor vchg 0
 VISW vstor vsws 0
+
+* open switch, loaded rail
 XSW vsws vload swon 0 popra_sw
 RSW swon 0 1meg
 RLD vload 0 10k
@@ -26,6 +22,7 @@ RLD vload 0 10k
 VSUP vsup 0 {vdd}
 .csparam vddc={vdd}
 XB vsup 0 vref ibp rdy popra_bias
+* every latch started on one side
 .ic v(vrect)={vdd} v(xdut.v1)={vdd/3} v(xdut.v2)={2*vdd/3}
 + v(xdut.a1)=0 v(xdut.b1)={vdd/3} v(xdut.a2)={vdd/3} v(xdut.b2)={2*vdd/3} v(xdut.a3)={2*vdd/3} v(xdut.b3)={vdd}
 

@@ -1,22 +1,14 @@
 * rect: PCE, output voltage, S11, Zin and output drift of popra_rect at 880 MHz, {pin_dbm} from 50 ohm through the L-match, into {rload}
-* Source and L-match from benches/lmatch.sp; a 2 pF bench hold capacitor and the load on VRECT through
-* a 0 V ammeter. One deck, two analyses:
-*  1. start: from a first guess (.ic on VRECT, V1, V2), npre RF cycles; each node's mean over ten
-*     whole cycles ending at npre/2, 3 npre/4 and npre (after the first, faster transient) is
-*     extrapolated on an exponential to its settled value, which alterparam + reset hand to the .ic
-*     of analysis 2.
-*  2. measured: 450 RF cycles from there; popra.measure takes the last 200 of them (PCE, Zin, S11,
-*     and vout_drift_pct, the change of the output across that window).
+* analysis 1 extrapolates the start; popra.measure reads the last 200 of 450 RF cycles
 .include benches/lmatch.sp
-* first guess, from no corner's figure: a source of 2.4 V open-circuit at -10 dBm (in proportion to the
-* input amplitude) behind 20 kohm; analysis 1 finds the settled value
+* first guess: 2.4 V open-circuit at -10 dBm behind 20 kohm
 .param vg={2.4*sqrt(10**((pin_dbm+10)/10))*rload/(rload+20e3)}
 .param vs3={vg} vs2={2*vg/3} vs1={vg/3}
-* start analysis: window spacing npre/4 of the order of the output's time constant (about 200 cycles
-* into 50 kohm, 2200 into 1 Mohm at -20 dBm)
+* start analysis: window spacing near the output's time constant
 .param npre={rload > 300e3 ? 720 : 240}
 .csparam tpre={npre/880e6}
 
+* source, L-match, rectifier, ammeters, hold and load
 XSRC sp sn source50 pin_dbm={pin_dbm}
 VII sp inp 0
 XLM inp sn rfpm rfn lmatch
@@ -48,9 +40,8 @@ meas tran b3 avg v(xdut.v2) from=$&kc to=$&tc
 meas tran a1 avg v(xdut.v1) from=$&ka to=$&ta
 meas tran a2 avg v(xdut.v1) from=$&kb to=$&tb
 meas tran a3 avg v(xdut.v1) from=$&kc to=$&tc
-* settled value from three equally spaced means m1, m2, m3 of x(t) = xs + k r^n:
-* xs = m3 + d2 r / (1 - r), r = d2/d1; r is held to 0 .. 0.97 (no decay seen: at most 32 d2 on),
-* and the step to at most half of m3
+* settled value from three equally spaced means of x(t) = xs + k r^n:
+* xs = m3 + d2 r / (1 - r), r = d2/d1 held to 0 .. 0.97, step at most half of m3
 let m = vector(9)
 let m[0] = o1
 let m[1] = o2

@@ -1,16 +1,10 @@
-* startup: popra_bias start-up at {vdd} - bias current after a slow ramp of the storage node from 0 V, over that of a forced operating point
-* Two popra_bias, each loaded by a popra_mon. A: its storage node is ramped from 0 V to {vdd} in
-* 2 ms (about 0.5 V/ms) through 100 ohm onto 100 pF, then held 0.6 ms. B: held at {vdd}
-* throughout, its bias nodes forced to the running state for the initial operating point (.ic,
-* released at t = 0).
-* The bias current is read in a unit pMOS (sg13_lv_pmos w=1u l=4u, the device popra_mon mirrors)
-* whose gate is IBP, drain held at vdd/2 by an ammeter source. Figures: bias_ratio = A over B,
-* averaged over the last 50 us; vref_v and rdy_v of A at the end.
+* startup: popra_bias's current after a slow ramp of the storage node from 0 V to {vdd}, over that of a forced operating point
+* bias current read in a unit pMOS on IBP, drain at vdd/2; bias_ratio = A over B, last 50 us
 .param tramp=2m thold=0.6m
 .csparam tendc={tramp+thold}
 .csparam t1c={tramp+thold-50u}
 
-* A: slow ramp from 0 V through 100 ohm onto 100 pF of storage (as in the chain)
+* A: slow ramp from 0 V through 100 ohm onto 100 pF
 VRA ra 0 PWL(0 0 {tramp} {vdd})
 RSA ra vsa 100
 CSA vsa 0 100p
@@ -19,7 +13,7 @@ XMA vsa 0 vrefa ibpa rdya pga swa popra_mon
 XPA da ibpa vsa vsa sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 VPA da 0 {vdd/2}
 
-* B: held at vdd, operating point forced on the multiplier's nodes
+* B: held at vdd, multiplier's operating point forced
 VRB rb 0 {vdd}
 RSB rb vsb 100
 CSB vsb 0 100p
@@ -31,12 +25,11 @@ VPB db 0 {vdd/2}
 
 .control
 set num_threads=1
-* charge tolerance below the charge of popra_mon's 1 fF Schmitt nodes (SP, SN), so that the step
-* control follows the trigger's snap; as the monitor, hold, iq and swrev benches
+* chgtol, trtol: the step follows the Schmitt trigger's snap
 option chgtol=1e-17 trtol=1
 save v(vsa) v(vrefa) v(rdya) v(vrefb) i(vpa) i(vpb)
 tran 0.5u $&tendc
-* figures only from a run that reached its end (an aborted run leaves the window empty)
+* figures only from a run that reached its end
 let tlast = time[length(time)-1]
 if tlast ge tendc*0.999999
   meas tran ia avg i(vpa) from=$&t1c to=$&tendc

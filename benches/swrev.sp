@@ -1,13 +1,7 @@
-* swrev: reverse current from the radio rail into a collapsing storage node through the opened switch, VSTOR {vdd} -> 0 V
-* popra_bias + popra_mon + popra_sw, all supplied from the storage node as in the chain; RDY comes
-* from popra_bias. The radio rail VLOAD is held at vdd (1.2 V at tt) through 100 kohm with 2 pF.
-* The storage source holds vdd for 0.5 ms (the bias starts, RDY rises, and with vdd above vrise
-* the switch closes), then sweeps to 0 V at 1 V/ms and holds: the monitor opens the switch at
-* vfall, and the bias, the monitor and the switch's storage-side driver then run down with the
-* node. A 0 V ammeter between the rail and the switch pin reads the current into the switch;
-* irev_load_na = its largest value from 1 us after the opening (from the sweep's start if the
-* switch never closed) to the end, in nA. While the switch is closed, current from the rail into
-* the storage node is the switch's function, not a leak.
+* swrev: largest current from the radio rail (vdd through 100 kohm, 2 pF) into the storage node through the opened switch, storage swept from {vdd} to 0 V at 1 V/ms
+* irev_load_na: from 1 us after the opening (the sweep's start if never closed) to the end
+
+* storage source and radio rail
 .param vrail={vdd}
 .csparam tendc={0.8m+vdd*1m}
 VSTO vstor 0 PWL(0 {vrail} 0.5m {vrail} {0.5m+vdd*1m} 0)
@@ -16,11 +10,12 @@ RRAIL rail vl 100k
 CRAIL vl 0 2p
 VAM vl vload 0
 
+* the IP
 XB vstor 0 vref ibp rdy popra_bias
 XM vstor 0 vref ibp rdy pgood swon popra_mon
 XS vstor vload swon 0 popra_sw
 
-* chgtol, trtol: see benches/monitor.sp (the step is shortened ahead of the monitor's trips)
+* chgtol, trtol: see benches/monitor.sp
 .option abstol=1e-14 vntol=1e-7 rshunt=1e12 chgtol=1e-17 trtol=1
 .control
 set num_threads=1
