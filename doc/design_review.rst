@@ -1,157 +1,145 @@
-Second review of the plan: cases and where they stand
-=====================================================
+POPRA review table
+==================
 
-Four cases were raised by reading the plan and the specification, before anything was simulated.
-Each was checked with the shortest simulation that shows it; where it held, the circuit or bench
-was changed at the cause and the case became a row of the project's own configuration
-(``signoff/popra.toml``, after the locked rows). No limit was eased. Figures name the run that made
-them (``signoff sim signoff/popra.toml BENCH --corner C``).
-
-1. Hysteresis lost at the chain's speed (popra_mon)
----------------------------------------------------
-
-*Case.* A hysteresis made by shorting a segment of the compensated divider releases a capacitor
-that starts empty, so the threshold shift builds over the divider's time constant (about 20 us)
-while the chain's storage falls 70 mV in about 0.3 us; the switch would reopen near vrise and
-chatter.
-
-*Held for the plan:* yes, for a switched segment.
-
-*Fix.* popra_mon never switches the divider: it has two taps, each compensated as its own
-two-section divider (C_top : C_bot = R_bot : R_top), and the comparator output selects which tap
-the comparator sees through two pass gates. The falling threshold is a resistor ratio from the
-first instant.
-
-*Row.* ``held_closed`` (bench ``hold``): the storage node is driven up through vrise at 0.25 V/us
-and, within 1 us of the closing, back to midway between vrise and vfall; the switch must stay
-closed for 2 us. Status: fixed. ``held_closed = 1`` at tt, ss_cold and ff_hot (``signoff sim ... hold --corner C``); the deck reads vrise and vfall from a slow first analysis at each corner.
-
-2. RDY before VREF has charged (popra_bias, monitor bench)
-----------------------------------------------------------
-
-*Case.* RDY watching only a replica of the mirror rises within microseconds of the bias starting,
-while a 2 pF VREF filter fed by ~10 nA needs tens of microseconds; on a fast storage ramp from 0 V
-the comparator would see a low VREF and close the switch near 0.85 V.
-
-*Held for the plan:* yes, for a RDY that watches the mirror alone.
-
-*Fix.* popra_bias holds RDY low until a replica of the VREF feed has charged a 2 pF capacitor as
-large as the VREF filter, after a headroom detector on the VREF branch has released it: RDY rises
-about 210 us after a fast storage edge at tt (130 us at ff_hot, 290 us at ss_cold), with VREF
-within 0.001% of its final value; on a 1 V/ms ramp at ff_hot VREF is within 1.1%.
-
-*Row.* ``no_early_close_fast``: close_margin_mv from 0 V at 1, 10 and 250 V/ms (the monitor bench's
-``ramp_vpms``). Status: fixed. At tt, 250 V/ms from 0 V: the switch first closes at the 1.32 V top once RDY has risen (close_margin 354 to 366 mV over 0/27/70 C); at 1 V/ms close_margin 78.8 to 81.2 mV. The 10 and 250 V/ms ramps hold the top for 1 ms so that the monitor meets both the starting and the running bias. Every corner: the results table.
-
-3. Backwards closing when VSTOR collapses below VLOAD (popra_mon, popra_sw)
----------------------------------------------------------------------------
-
-*Case.* With an active-low SWB from a monitor supplied by a collapsing VSTOR, "open" is at most
-VSTOR; a switch driven by it, directly or through a buffer supplied from max(VSTOR, VLOAD), turns
-on and discharges the radio rail into the storage node.
-
-*Held for the plan:* yes. It also showed a second fault in the first switch: with a two-transistor
-well selector, the well and the off-gate float a junction below the higher rail whenever the rails
-are within a threshold of each other, and the "open" switch leaked 1.27 uA backwards at tt
-(swrev, first switch).
-
-*Fix.* The close command is active-high (SWON). popra_sw is two hv pMOS in anti-series, each with
-its n-well on its own rail and its own gate driver supplied from that rail, so with SWON low each
-device holds its gate on its own rail, whatever the other rail does; no node floats between the
-rails.
-
-*Row.* ``irev_load`` (bench ``swrev``): rail held at vdd through 100 kohm and 2 pF, storage node
-swept from vdd to 0 V with bias and monitor running from it; at most 15 nA (the switch's
-off-current budget). Status: fixed. ``irev_load_na`` 5.6 nA at tt, 0.14 nA at ss_cold, 8.4 nA at ff_hot (``signoff sim ... swrev --corner C``, RDY from the real reference); the first switch gave 1274, 7628 and 14 nA.
-
-4. Thresholds plus delay leave the 0.9 to 1.32 V span (popra_mon budgets)
--------------------------------------------------------------------------
-
-*Case.* The threshold rows allow vrise up to 1.288 V and down to 1.012 V with mismatch, and the
-budget adds up to 60 mV of overshoot and undershoot, so a part that passes every threshold row can
-close above 1.32 V or reopen below 0.9 V; the chain rows run without mismatch and would not see it.
-
-*Held for the plan:* yes, as arithmetic on the budgets.
-
-*Fix.* The monitor's aim is tighter than the row: vrise within 1.05 to 1.26 V with corners,
-temperature and 3 sigma mismatch together. Status: met on the schematic: vrise 1.116 to 1.154 V over the three corners at 0, 27 and 70 C, and 1.101 to 1.190 V at 3 sigma over 30 mismatch seeds at tt (monitor bench, all 99 runs); the undershoot is larger than planned (falling delay 0.46 us at 0.25 V/us against 0.25 us), which is open in the popra_mon notes.
-
-*Rows.* ``vclose_max`` and ``vopen_min`` hold the chain's highest closing and lowest reopening
-after the release inside the span at every corner. Status: met with the blocker on the drawn
-core: closings 1.191 to 1.263 V, reopenings 1.007 to 1.035 V (``signoff sim signoff/popra.toml
-chain --corner C``). Corners and mismatch together (30 fixed seeds of the monitor at ss_cold and
-ff_hot, 0, 27 and 70 C, with the chain's overshoot and undershoot at that corner added): highest
-closing 1.300 V (ss_cold, 0 C), lowest reopening 0.957 V (ss_cold, 70 C); doc/design-notes.md,
-"Corners closed". The chain itself is not a mismatch row.
-
-Second review of the design: D1 to D3, B1 to B5
-================================================
-
-Cases from the second review (the landed schematics, then the plan with the reverse blocker).
-Severity: high breaks a binding row or an invariant; medium leaves the part outside its stated
-environment or leaves a bench blind. Status as of the tree this file is committed with; the
-open items are in ``signoff/pending``. Figures are on the drawn and extracted rectifier core (the
-other blocks from their schematics), from ``signoff sim signoff/popra.toml BENCH --corner C``
-runs named in doc/design-notes.md ("popra_rb", "Drawn core with the blocker").
+One row for each case of the three reviews: the plan review (R1 to R9), the second review of the
+plan (cases 1 to 4) and the review of the landed design (D1 to D3, and B1 to B5 on the reverse
+blocker's first draft). High: a binding row or invariant would judge the part wrongly. Medium: the
+part leaves its stated environment, or a bench is blind. Rows are those of
+``signoff/popra.limits.toml`` and ``signoff/popra.toml``; tests are in ``tests/test_measure.py``;
+entries in quotes are headings of ``doc/design-notes.md``, which give the runs and figures. Open
+items are in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 30 8 28 28
+   :widths: 5 27 7 31 30
 
    * - case
      - failing case
      - severity
      - fix, or reason for none
-     - run or test that covers it, and status
+     - covered by
+   * - R1
+     - A slow monitor would close the switch far above 1.32 V and reopen it below 0.9 V, and
+       ``cycles >= 1`` would still pass.
+     - high
+     - Compensated divider; a cycle counts only if it closes at or under 1.32 V and reopens at or
+       above 0.9 V.
+     - Rows ``chain_tt``, ``chain_all``, ``vclose_max``, ``vopen_min``; ``tests/test_measure.py``.
+       The 0.25 us delay budget is not met (falling delay 0.46 us), open in "popra_mon".
+   * - R2
+     - ``qback`` counted the start-up transient and would fail at every corner.
+     - high
+     - The chain deck holds the storage node below vrise with RF on, then releases it; qback
+       counts from the release.
+     - Row ``no_backflow``; ``tests/test_measure.py`` (``test_chain_backflow_charge``).
+   * - R3
+     - The chain could start inside the hysteresis window in either state.
+     - medium
+     - The hold approaches vrise - 30 mV from vrise - 150 mV; a run closed at release counts
+       0 cycles.
+     - Rows ``chain_tt``, ``chain_all``; ``test_chain_closed_at_release_counts_zero``.
+   * - R4
+     - With a clipped VREF the switch could close near 0.5 V on power-up and on every fade.
+     - high
+     - RDY from popra_bias gates SWON and PGOOD; the monitor bench ramps 0 to 1.32 V and back.
+     - Row ``no_early_close``; ``test_monitor_early_closing_is_the_worst_in_either_order``.
+   * - R5
+     - The monitor bench's source resistance made the switch chatter.
+     - medium
+     - 100 pF through 100 ohm, VLOAD 1 Mohm and 2 pF; the measure fails unless PGOOD rises and
+       falls once.
+     - Bench ``monitor`` (rows ``vrise``, ``hyst``); ``test_monitor_two_rises_fail``.
+   * - R6
+     - A match tuned on the schematic detunes on the extracted core.
+     - medium
+     - The match is retuned on the extracted core (benches/lmatch.sp).
+     - Row ``s11`` on the extracted core; "L-match retuned on the extracted core (review R6)".
+       The datasheet's record of both tunings: open (signoff/pending).
+   * - R7
+     - No port-capacitance budget; a long channel would blow the match loss.
+     - medium
+     - At most 0.5 pF differential port capacitance; L = 0.2 um gives 141 fF.
+     - Rows ``pce_50k``, ``s11``; "first cut, sizes chosen by five sweeps". The datasheet's
+       device table: open (signoff/pending).
+   * - R8
+     - The default MOS card flatters long channels at 880 MHz.
+     - medium
+     - Deviation: the core uses the default card, since extraction copies rfmode=1 onto all 72
+       fingers (20 times the run time) and at 0.2 um the cards agree within 0.01 pp.
+     - "rfmode 0 against 1 on the bench itself (review R8)", "The RF card on the extracted core
+       (review R8)". No row compares the cards.
+   * - R9
+     - qback needed a current that the chain could not read.
+     - high
+     - popra_top brings out VCHG; the chain joins it to VSTOR through a 0 V ammeter.
+     - Row ``no_backflow`` (bench ``chain``).
+   * - 1
+     - Hysteresis made by switching a divider segment is lost at the chain's speed.
+     - high
+     - Two compensated taps, selected by the comparator's output; no segment is switched.
+     - Row ``held_closed`` (bench ``hold``).
+   * - 2
+     - RDY could rise before VREF has charged, so a fast ramp closes the switch near 0.85 V.
+     - high
+     - RDY waits for a replica of the VREF feed to charge a copy of its filter.
+     - Row ``no_early_close_fast`` (bench ``monitor``, 1, 10 and 250 V/ms).
+   * - 3
+     - A collapsing storage node turns the switch on backwards from the radio rail.
+     - high
+     - Active-high SWON; anti-series hv pMOS, each well and gate driver on its own rail.
+     - Row ``irev_load`` (bench ``swrev``); "the first switch leaked backwards with its rails close
+       together".
+   * - 4
+     - Thresholds plus delay could leave the 0.9 to 1.32 V span on a part that passes every
+       threshold row.
+     - high
+     - A tighter aim for vrise (1.05 to 1.26 V with corners and 3 sigma mismatch).
+     - Rows ``vclose_max``, ``vopen_min``; "the monitor's thresholds with corners and mismatch
+       together". The chain is not a mismatch row.
    * - D1
-     - at -20 dBm the stack drains the storage node (-0.42 uA tt, -2.7 uA ff_hot, schematic)
+     - At -20 dBm the stack drains the storage node (-0.42 uA tt, -2.7 uA ff_hot).
      - high
-     - popra_rb between VRECT and the new pin VCHG: a 1/20 replica stack on the same feeds (VREP),
-       a common-gate comparator of VREP against the storage voltage with a margin of about 45 mV,
-       and an anti-series hv pMOS pass pair
-     - rows ``fade_backflow`` (qreturn_pc at most 1 pC, -20 and -25 dBm, every corner): fixed;
-       0.003 / 0.024 pC tt, 0.018 / 0.004 pC ss_cold, 0.053 / 0.113 pC ff_hot; the blocker is
-       open at the end of every run. Mismatch: ``fade_backflow_mc`` (30 fixed seeds at tt,
-       -20 dBm): fixed; worst 0.0051 pC; the comparator's trip 59.8 mV mean, 12.9 mV sigma
+     - popra_rb: a 1/20 replica stack, a comparator of VREP against VSTOR with about 45 mV
+       margin, an anti-series hv pass pair.
+     - Rows ``fade_backflow``, ``fade_backflow_mc`` (bench ``fade``).
    * - D2
-     - nothing holds VSTOR under 1.32 V with a light load (2.27 V into 1 Mohm at -10 dBm, tt)
+     - Nothing holds VSTOR under 1.32 V with a light load (2.27 V into 1 Mohm at -10 dBm, tt).
      - medium
-     - none inside the specification's blocks: a shunt limiter is the first block beyond it
-     - rect at -10 dBm into 1 Mohm and at -5 dBm into 50 kohm, recorded (design notes, "light
-       load"). Open: pending ``limiter``
+     - None inside the specification's blocks: a shunt limiter is the first block beyond it.
+     - Not covered: no limiter, open (signoff/pending, ``limiter``). Recorded in "light load
+       (review D2)".
    * - D3
-     - a cold start on 100 pF passes 1.32 V long before RDY
+     - A cold start on 100 pF passes 1.32 V long before RDY.
      - medium
-     - the datasheet's least storage capacitance, from the model, and the limiter of D2
-     - the model's cold-start figure. Open: the model is not built (pending ``model``)
+     - The datasheet's least storage capacitance, from the model, and the limiter of D2.
+     - Not covered: ``model_pce`` and the model's cold-start figure, open (signoff/pending).
    * - B1
-     - a comparator across the closed pair sees 63 uV: it cannot sense the return
+     - A comparator across the closed pair sees 63 uV: it cannot sense the return.
      - high
-     - decide on VREP, the replica's output, against the storage voltage with a ~45 mV margin
-     - ``fade_backflow``: fixed (figures at D1); opening 61-127 ns after the step, closing
-       24-39 ns
+     - Decide on VREP, the replica's output, against the storage voltage.
+     - Row ``fade_backflow``.
    * - B2
-     - a bench starting at -20 dBm finds the blocker open and measures leakage only
+     - A bench that starts at -20 dBm finds the blocker open and sees only its leakage.
      - medium
-     - the fade bench settles closed at -10 dBm (it prints rb_closed_at_step), then steps the
-       source within one RF cycle
-     - fade: fixed; rb_closed_at_step = 1 in every run
+     - The fade bench settles closed at -10 dBm, then steps the source.
+     - Bench ``fade`` (``rb_closed_at_step``); ``test_fade_without_settling_fails``.
    * - B3
-     - the chain could release with the blocker open (+48 mV on 100 pF)
+     - The chain could release with the blocker open (+48 mV on 100 pF).
      - high
-     - VRECT starts at VCHG's level; the run writes no waveform, so no figure, if the blocker is
-       open at release
-     - chain: fixed; closed at release, 1 cycle, qback 0 pC at tt, ss_cold and ff_hot; closing
-       1.244 / 1.263 / 1.191 V, reopening 1.035 / 1.007 / 1.023 V
+     - VRECT starts at VCHG's level; the run writes no waveform if the blocker is open at release.
+     - Rows ``chain_tt``, ``chain_all`` (bench ``chain``, ``rb_closed_at_release``).
    * - B4
-     - irev could not set the blocker's state without counting the bias
+     - irev could not set the blocker's state without counting the bias.
      - medium
-     - bias and blocker supplied from a second source at the same voltage; ammeters in VCHG and
-       in the switch's storage pin
-     - irev at ff_hot: fixed; 2.89 nA (1.41 nA through VCHG), blocker ready and open
+     - Bias and blocker from a second source at the same voltage; ammeters in VCHG and the
+       switch's storage pin.
+     - Row ``irev`` (bench ``irev``, ``rb_ready_open``).
    * - B5
-     - a blocker held closed while RDY is low drains up to 350 pC
+     - A blocker held closed while RDY is low drains up to 350 pC.
      - high
-     - with RDY low the storage-side device is a diode (gate on its own source and well)
-     - ``fade_backflow_rdy_low`` (-20 and -25 dBm, every corner): fixed; 0.009 / 0 pC tt,
-       0 / 0 pC ss_cold, 0.017 / 0 pC ff_hot
+     - With RDY low the storage-side device is a diode.
+     - Row ``fade_backflow_rdy_low``.
+
+Three planted faults and a rules script cover no case above and are not built yet: the start-up
+slip ``fault_bias_start``, the model slip ``fault_rect_model`` and ``layout/rules.py``, each open
+(signoff/pending).

@@ -122,9 +122,15 @@ the pending list.
 | signoff/ | popra.limits.toml (locked copy), popra.toml (cells and benches), popra_rect.toml (the drawn core: DRC, LVS, extraction, its own row and the planted layout fault), pending (open items) |
 | tests/faults/ | planted faults, each a patch whose first lines say it is a deliberate test bug |
 | tests/ | pytest known-answer tests of the measurement code |
-| doc/ | design-notes.md (each failure and choice, with its run), review.md (plan review findings) |
-| doc/design_review.rst | cases from the second review of the plan, each with its status |
+| doc/ | [datasheet.md](doc/datasheet.md) (the datasheet), [design_review.rst](doc/design_review.rst) (the review table: each case, its fix and the run or test that covers it), design-notes.md (each failure and choice, with its run), the PNG plots |
 | scripts/results_table.py | writes the results table above from signoff's spec/table.md |
+
+## Documents
+
+The datasheet is [doc/datasheet.md](doc/datasheet.md); the review table, one row for each case of
+the reviews with its fix and the run or test that covers it, is
+[doc/design_review.rst](doc/design_review.rst); each failure and choice, with the run that showed
+it, is in [doc/design-notes.md](doc/design-notes.md).
 
 ## What is open
 

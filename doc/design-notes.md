@@ -1344,3 +1344,94 @@ irev (`irev --corner ff_hot`): 2.89 nA (1.41 nA through VCHG), the blocker ready
 end. iq (`iq --corner tt`): iq_na 123.9 (reference and monitor; row at most 150), iq_rb_na 9.94
 (the blocker), iq_all_na 133.9 (every block idle).
 
+
+## History moved from the netlists
+
+### 2026-12-24: History moved from the netlists
+
+The netlists and benches now carry short labels and a reason beside an unexpected size only; what
+they said of budgets, sweeps, failed tries and earlier figures is kept here, by file. Nothing in
+them changed but comments: each file, stripped of its comment lines, is identical to commit
+95d3077. The figures are those of the runs named in the entries above; none was run again.
+
+**design/popra_rect.spice.** The core uses the kit's default card (rfmode=0). At L = 0.2 um the
+RF card gives the same PCE within 0.34 pp on the schematic and 0.01 pp on the extracted core (tt,
+-10 dBm, 50 kohm), but the extracted netlist carries the schematic's rfmode onto each of its 72
+fingers, which made a rect run 20 times slower ("The RF card on the extracted core"); the match is
+tuned on the default card. Budgets: PCE at least 25% at -10 dBm into 50 kohm (tt), port
+capacitance at most 0.5 pF differential, latched off-current at most 60 nA at ff_hot with 1.32 V
+on VRECT, on-chip capacitance at most 40 pF (16.9 pF drawn). L = 0.2 um and W = 8 / 16 um in
+every stage (sweeps 1-5): 0.5 um cost 10 pp and 1 um 40 pp of PCE at tt; 0.13 um was 1 pp better
+at tt but stalled the ss_cold transient; at 0.2 um the two cards agree within 0.4 pp (0.5 um:
+6 pp). 0.5 um in stages 2 and 3 lost 7 pp against 0.3 um throughout (sweep 3). The nMOS as 4
+fingers of 2 um: two fingers of 4 um gave 6 pp less PCE, three times the width 1 pp less for
+50 fF more port capacitance. The pMOS is twice the nMOS for the hole mobility; its n-well on its
+own source, since a well on VRECT raised |Vth| by body effect and cost 3.3 pp of PCE (1 to 7 pp
+at other sizes) for about half the off-current (sweeps 2, 3, 6). Coupling capacitors of
+25 x 25 um (0.94 pF) are far above the node capacitance, with the top plate on the RF feed and
+the bottom plate (Metal5) on the stage node. Hold capacitors of 25 x 100 um (3.76 pF) keep the
+ripple of 34 uA into 50 kohm near 7 mV over one period with the bench's 2 pF; at 25 um wide the
+top plate (23.9 um) stays under the 30 um TopMetal1 width that needs slots ("hold capacitors
+reshaped").
+
+**design/popra_sw.spice.** Budgets: on-resistance at most 200 ohm at VSTOR = 1.05 V, ss_cold;
+off-current at most 15 nA at ff_hot with 1.32 V across. Each 400 um device (40 fingers of
+10 um) gives 67 ohm at 1.05 V, ss_cold, so the pair stays near 135 ohm; hv devices for an
+off-current three decades below lv. The 4 um pull-downs charge the 1.5 pF gates in tens of ns at
+ss_cold (SWON 1.05 V against an hv threshold near 0.8 V). A single pMOS with a cross-coupled well
+selector leaked 1.3 uA backwards at tt with the rails within a threshold of each other ("the first
+switch leaked backwards").
+
+**design/popra_mon.spice.** Budgets: divider at most 45 nA at 1.2 V (32 Mohm: 37 nA); comparator
+and drivers at most 40 nA; vrise 1.15 V within 9%, hysteresis 70 mV within 20 mV; tap, comparator
+and driver delay at most 0.25 us at 0.25 V/us. kcomp was set by the 250 V/ms run. The divider
+(11 mm of 0.5 um rhigh) is cut into segments of about 2 Mohm; the mid segment (about 0.6 Mohm)
+sets the hysteresis; ctap (3 pF a tap) is five times the rhigh body capacitance (about 0.75 pF).
+With only the pair's gate on INP the select gates' channel charge kicked INP by about 20 mV the
+wrong way, so the decision reversed and chattered; minimum select devices and 100 fF on INP brought
+the kick to about 1 mV, and INP follows its tap through about 50 kohm in ns. popra_bias's IBP has
+about 30 fF to VSS, so on a falling 0.25 V/us slope its diode lost about 8 of its 10 nA and the
+comparator starved (falling delay 1.15 us); the local bias, NB held by 1 pF on VSS, gave 0.35 us.
+The 5 nA branches are drawn at l = 8 um, where the lv threshold is lower than at 4 um, so they
+carry more than drawn: comparator, local bias and drivers take 52.6 nA at 1.2 V, tt, against the
+40 nA budget (open, "popra_mon"). The pair (1u/4u, 1.6 mV sigma of dVt, about 5 mV at VSTOR): a
+4u/2u pair was 0.2 us slower. The mirror (0.5u/8u) gives 2.8 mV sigma. The clamp on X took the
+falling delay from 0.47 to 0.33 us at 0.25 V/us. A plain inverter in place of the Schmitt trigger
+let the loop crawl through its linear region on a slow ramp until the switch closed half-way, and
+the run stopped with 'timestep too small'. Nodes with only a junction, under 1 fF, made ngspice
+stop at the comparator's edges far more often.
+
+**design/popra_rb.spice.** The replica's devices are 1/20 of the core's (0.4 / 0.8 um, l 0.2 um),
+its coupling 5.6 x 5.6 um (48 fF); its hold capacitors are 20 fF (3.65 um square), not 1/20 of
+3.76 pF, so that VREP falls within the opening budget. The replica load, 20 times ND, draws about
+100 nA from VREP (1/20 of 2 uA). The comparator's trip is 59.8 mV mean, 12.9 mV sigma at tt over 30
+seeds ("the comparator under mismatch"); CG is 50 fF to VSTOR. GB is supplied from VSTOR, so its
+gate charge is not drawn through VCHG.
+
+**design/popra_top.spice.** Its ports are those of architecture.md; it is included by the chain
+bench and never listed as a cell.
+
+**benches/chain.sp.** Analysis 1 (RF off) reads vrise on a slow ramp; analysis 2 holds the storage
+node from below at vrise - 150 mV, ramps it to vrise - 30 mV by 150 ns, holds to 400 ns (220 RF
+cycles; reviews R2, R3) and releases it for 2.4 us; the run writes no chain.txt if the blocker is
+open at release. reltol was 1e-3 while the rectifier had the RF card ("the chain bench took over
+20 minutes at tt"). Analysis 1 at reltol 1e-3 stopped at 57 us at tt; with 0.5 us steps it stopped
+at 157 us at ff_hot ('timestep too small' at the L-match) once the rectifier sat behind the open
+blocker, and with 0.2 us steps at the monitor's trip (355 us, tt, 25 x 100 um hold capacitors):
+hence 0.1 us. The radio load of 18 kohm draws 64 uA at 1.15 V against 42 to 46 uA from the
+rectifier at tt, so the storage node falls while closed at 0.12 to 0.2 V/us.
+
+**benches/monitor.sp, hold.sp, iq.sp, startup.sp, swrev.sp.** At a trip the comparator's output Y
+(a few fF) moved 0.1 to 0.6 V a step while the step stayed at its maximum (2.6 us): with the
+default chgtol (1e-14 C) its charge error was below the truncation tolerance, so the whole cascade
+switched inside one step, Newton diverged and every shorter retry failed ('timestep too small;
+trouble with node vstor'). chgtol 1e-17 left 5 of 99 runs failing; with trtol 1 (default 7), 0 of
+99 ("popra_mon, round two"). In iq, with the blocker on IBP, the default tolerances stopped the run
+at 0.71 ms ('timestep too small', node ibp) while the bias started. The monitor's top is held 1 ms,
+longer than RDY's delay after a fast edge (210 us tt, 290 us ss_cold).
+
+**benches/lmatch.sp, rect.sp, fade.sp, irev.sp.** Their headers described the decks (source
+amplitude from the available power, the two analyses of rect, the fade step at 200 ns, the second
+supply of irev); the title lines and labels now say the same in short. The first guess of rect
+comes from no corner's figure; the start window of 240 or 720 cycles is of the order of the output's
+time constant (about 200 cycles into 50 kohm, 2200 into 1 Mohm at -20 dBm).
