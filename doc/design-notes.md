@@ -1394,7 +1394,7 @@ about 30 fF to VSS, so on a falling 0.25 V/us slope its diode lost about 8 of it
 comparator starved (falling delay 1.15 us); the local bias, NB held by 1 pF on VSS, gave 0.35 us.
 The 5 nA branches are drawn at l = 8 um, where the lv threshold is lower than at 4 um, so they
 carry more than drawn: comparator, local bias and drivers take 52.6 nA at 1.2 V, tt, against the
-40 nA budget (open, "popra_mon"). The pair (1u/4u, 1.6 mV sigma of dVt, about 5 mV at VSTOR): a
+40 nA budget (open, "popra_mon"). The netlist no longer names branch currents. The pair (1u/4u, 1.6 mV sigma of dVt, about 5 mV at VSTOR): a
 4u/2u pair was 0.2 us slower. The mirror (0.5u/8u) gives 2.8 mV sigma. The clamp on X took the
 falling delay from 0.47 to 0.33 us at 0.25 V/us. A plain inverter in place of the Schmitt trigger
 let the loop crawl through its linear region on a slow ramp until the switch closed half-way, and
