@@ -8,7 +8,7 @@ PYTHON  ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all test unit signoff chain bench crossings sweeps table clean layout drc-magic layout-png
+.PHONY: all test unit signoff chain bench crossings sweeps table clean layout drc-magic layout-png datasheet
 
 all: test
 
@@ -49,6 +49,14 @@ crossings:
 ## make table: README's results table from signoff's spec/table.md of the last whole run.
 table:
 	$(PYTHON) scripts/results_table.py build/signoff/popra/spec/table.md README.md
+
+## make datasheet: the model bench at the three corners, then doc/datasheet.md's generated tables and
+## its PNG curves, from those runs and from the last whole run under RUN (default: this folder's
+## build/signoff/popra, left by `make test`).
+RUN ?= .
+datasheet: layout
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot -j 2 --out build/model
+	$(PYTHON) -m popra.datasheet $(RUN) build/model doc/datasheet.md
 
 ## make layout: the rectifier core's GDS (build/gds/popra_rect.gds) from layout/popra_rect.py.
 layout:

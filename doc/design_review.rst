@@ -54,13 +54,13 @@ items are in ``signoff/pending``.
      - medium
      - The match is retuned on the extracted core (benches/lmatch.sp).
      - Row ``s11`` on the extracted core; "L-match retuned on the extracted core (review R6)".
-       The datasheet's record of both tunings: open (signoff/pending).
+       Both tunings are recorded in ``doc/datasheet.md`` ("L-match").
    * - R7
      - No port-capacitance budget; a long channel would blow the match loss.
      - medium
      - At most 0.5 pF differential port capacitance; L = 0.2 um gives 141 fF.
-     - Rows ``pce_50k``, ``s11``; "first cut, sizes chosen by five sweeps". The datasheet's
-       device table: open (signoff/pending).
+     - Rows ``pce_50k``, ``s11``; "first cut, sizes chosen by five sweeps". The datasheet names
+       the sizes in "Operation"; it has no device table of its own.
    * - R8
      - The default MOS card flatters long channels at 880 MHz.
      - medium
@@ -111,8 +111,11 @@ items are in ``signoff/pending``.
    * - D3
      - A cold start on 100 pF passes 1.32 V long before RDY.
      - medium
-     - The datasheet's least storage capacitance, from the model, and the limiter of D2.
-     - Not covered: ``model_pce`` and the model's cold-start figure, open (signoff/pending).
+     - The datasheet states the least storage capacitance and the cold-start time from the model;
+       the limiter of D2 is not built.
+     - Row ``model_pce`` (the model against the extracted transistors); ``doc/datasheet.md``,
+       "Storage capacitance and radio draw" (model records, no row); ``tests/test_model.py``
+       (``test_cold_start_waits_for_rdy``).
    * - B1
      - A comparator across the closed pair sees 63 uV: it cannot sense the return.
      - high
@@ -140,6 +143,10 @@ items are in ``signoff/pending``.
      - With RDY low the storage-side device is a diode.
      - Row ``fade_backflow_rdy_low``.
 
-Three planted faults and a rules script cover no case above and are not built yet: the start-up
-slip ``fault_bias_start``, the model slip ``fault_rect_model`` and ``layout/rules.py``, each open
-(signoff/pending).
+The planted circuit faults guard the benches rather than a case above: ``fault_bias_start``
+(popra_bias's RDY feed replica with drain and gate swapped, caught by ``bias_start``) and
+``fault_rect_model`` (stage 1's RFP coupling capacitor at a tenth of its area, caught by
+``model_pce``), beside the layout fault of ``signoff/popra_rect.toml``; "Planted faults" gives their
+runs. A finding of that work, popra_bias's inert start-up injector, is open (signoff/pending,
+``bias_startup``). The kit rules LU.b and the wide-metal spacing are judged by signoff's DRC of the
+drawn core, so the project has no script of its own for them ("Kit rules on the drawn core").

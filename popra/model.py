@@ -46,6 +46,8 @@ class Characteristic:
 
 
 def output_current(ch, vo):
+    if ch.v_oc <= 0:
+        return 0.0 * np.asarray(vo, dtype=float)
     return ch.i_sc * (1 - (np.maximum(np.asarray(vo, dtype=float), 0.0) / ch.v_oc) ** ch.gamma)
 
 
@@ -216,7 +218,7 @@ def operating_point(rect, pin_dbm, load_ohm=None, vo=None, c_out=C_HOLD + C_BENC
         return abs(port_voltage(v_emf, y, l_match, c_shunt)) - vp
 
     # the first amplitude, from below, at which the port takes all that the source can drive
-    grid = np.geomspace(1e-3, 40 * v_emf, 241)
+    grid = np.geomspace(1e-3, 40 * v_emf, 81)
     above = [mismatch(vp) > 0 for vp in grid]
     k = next((i for i in range(1, grid.size) if above[i - 1] and not above[i]), None)
     if k is None:
@@ -278,7 +280,7 @@ def thresholds_from_values(path):
     return Thresholds(min(rise), max(rise), min(rise) - max(hyst), max(rise) - min(hyst), sigma)
 
 
-def charging_curve(rect, pin_dbm, r_blocker=0.0, points=60):
+def charging_curve(rect, pin_dbm, r_blocker=0.0, points=40):
     """(storage voltages, currents into the storage node) from 0 V up to the open-circuit output:
     the rectifier's output current at each voltage, behind the blocker's pass pair (resistance
     r_blocker, whose drop raises the rectifier's output by io r_blocker)."""

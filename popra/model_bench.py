@@ -9,6 +9,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -21,6 +22,7 @@ VP_GRID = (0.3, 0.45, 0.6, 0.7, 0.8, 1.0, 1.2, 1.5)
 VO_FRACTIONS = (0.1, 0.35, 0.6, 0.8)
 CYCLES = 150            # RF cycles a block run; the stage nodes settle within about 100
 WINDOW = 100            # the last cycles, measured
+WORKERS = 4             # simulations at once, one ngspice thread each: the 33 in about 1.5 min
 STEP = "28.41p"         # period/40, as the rect bench
 FAILED = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
                     r"no such command|unable to open|undefined parameter", re.I | re.M)
@@ -138,14 +140,17 @@ def main():
     try:
         env = environment()
         folder, header, netlist = env["SIGNOFF_DIR"], env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
-        runs = [block_run(folder, header, netlist, vp, round(k * guess_v_oc(vp), 4))
-                for vp in VP_GRID for k in VO_FRACTIONS]
+        points = [(vp, round(k * guess_v_oc(vp), 4)) for vp in VP_GRID for k in VO_FRACTIONS]
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            transistors = pool.submit(transistor_pce, folder, header, netlist, os.getcwd(),
+                                      env["SIGNOFF_PIN_DBM"])
+            runs = list(pool.map(lambda p: block_run(folder, header, netlist, *p), points))
+            tr = transistors.result()
         np.savetxt(os.path.join(folder, "block_runs.csv"), runs, delimiter=",",
                    header="vp_v,vo_v,io_a,p_in_w,c_in_f", comments="")
         rect = model.fit_rectifier(runs)
         model.save(rect, os.path.join(folder, "model_params.json"))
         op = model.operating_point(rect, env["SIGNOFF_PIN_DBM"], env["SIGNOFF_RLOAD"])
-        tr = transistor_pce(folder, header, netlist, os.getcwd(), env["SIGNOFF_PIN_DBM"])
     except model.ModelError as e:
         print(f"model bench: {e}", file=sys.stderr)
         return 1

@@ -1435,3 +1435,115 @@ amplitude from the available power, the two analyses of rect, the fade step at 2
 supply of irev); the title lines and labels now say the same in short. The first guess of rect
 comes from no corner's figure; the start window of 240 or 720 cycles is of the order of the output's
 time constant (about 200 cycles into 50 kohm, 2200 into 1 Mohm at -20 dBm).
+
+popra_bias (its own style pass, the same day; comments only, the netlist with comments stripped
+unchanged): the opening summary (about 10 nA a branch, VREF about 0.37 V on a 2 pF MIM; budgets 40 nA
+at 1.2 V, tt, and start from 0.9 V at ss_cold). Beta multiplier: unit pMOS Vsg 0.31 V at tt and
+0.36 V at ss_cold at 10 nA; delta-Vgs = n UT ln 8, about 70 mV; sigma Vth about 0.9 mV on MN1; the
+rhigh's -2300 ppm/K raises the current about 45% from 0 to 70 C. Start-up: X's pull-up leaks 0.1 nA
+at ff_hot against about 2.5 nA in MSD; an lv injector leaked 2 nA at ff_hot, hence the hv one. VREF
+branch: feed 5.1 nA at tt (sigma Vth 0.8 mV); VREF 0.3757 / 0.3749 / 0.3712 V at 0 / 27 / 70 C (tt);
+sigma Vth about 1.2 mV for the hv diode and for the follower; the cascode holds FD at 0.52-0.61 V
+(without it VREF moved 15 mV from 1.2 to 0.6 V); the sink carries 7.9 nA at tt (sigma Vth 0.6 mV);
+the 2.0 pF filter with the follower's 1/gm (about 7 Mohm) has its corner near 11 kHz. Z detector:
+Z falls once the diode carries 0.65 of the feed's saturated current; 0.8 left 1 of 60 mismatch
+samples with Z hung at mid-rail. RDY delay: about 5 nA charger; RDY 210 us after a fast edge at tt,
+130 us at ff_hot, 290 us at ss_cold; on a 1 V/ms ramp at ff_hot 0.49 pF let RDY rise at 0.54 V with
+VREF 2.7% low, 1.0 pF 2.0% low, 2.0 pF 1.1% low; MNR leaks 1.9 nA at ff_hot against the 9 nA
+charger; MFB was added when the startup bench stopped at ss_cold on a slow RDY edge into popra_mon.
+
+## Model, planted faults and datasheet (2026-12-24)
+
+### 2026-12-24: the model and its bench
+
+popra/model.py describes the extracted core at a port amplitude vp (differential peak) by its
+output characteristic io = i_sc (1 - (vo / v_oc)^gamma) and its port, p_in = p_0 + v_lift io and
+C_in = c_0 + tau io; the characteristics at the characterised amplitudes are interpolated (i_sc in
+log). The port admittance 2 p_in / vp^2 + j w C_in, the 50 ohm source and the L-match with Q_L = 40
+fix vp; the load fixes vo. The bench `model` (popra/model_bench.py, a command bench on cell
+popra_rect) makes 32 block runs at the row's corner: the port driven by two ideal sine sources of
+vp/2 each, the output held by a DC source at 0.1, 0.35, 0.6 and 0.8 of 2.2 vp + 0.35 V, 150 RF cycles
+at period/40, the last 100 measured, for vp = 0.3, 0.45, 0.6, 0.7, 0.8, 1.0, 1.2, 1.5 V. None of them is
+the compared point (a source-driven run at -10 dBm into 50 kohm, the rect deck itself, which the
+bench also runs). Four simulations run at once (one ngspice thread each): 80 s at tt alone
+(`signoff sim signoff/popra.toml model --corner tt`), 5 min when run one at a time.
+
+Fit and agreement (`signoff sim signoff/popra.toml model --corner tt,ss_cold,ff_hot -j 3 --out
+build/model`, this tree): model against extracted transistors at -10 dBm, 50 kohm: tt 59.76 / 58.88%
+(0.89 pp), ss_cold 59.40 / 60.25% (0.85 pp), ff_hot 53.30 / 52.87% (0.43 pp); Zin at tt 495 - j1306
+against 423 - j1246 ohm. The characteristics' output currents fit within 3.3% at every amplitude from
+0.45 V up (scratch fit of the first 48-run grid).
+
+Points that the fit never used (model from those runs; transistors from the whole run of commit
+00eabe9): pce_10k at tt 24.23 against 25.14% (-0.91 pp); vout_100k 2.043 / 2.035 V (tt), 2.180 /
+2.157 V (ss_cold), 1.872 / 1.864 V (ff_hot); vout_1meg_m20 at tt 0.714 against 0.728 V (-1.9%).
+
+### 2026-12-24: the first model form missed by 9.5 pp
+
+Seen: the first form, one EKV channel for all stages with six global parameters (open-circuit gain
+alpha vp + v0 a stage, drive kappa vp - v_t) and the port power as Voc io plus a parasitic
+conductance g vp^m, fitted to a scratch grid of 48 block runs at tt, gave 68.3% at -10 dBm, 50 kohm
+against the transistors' 58.9%; its currents missed by 20-30% and v_t sat on its bound. Cause: the
+open-circuit voltage a stage is not linear in vp (1.1 vp at 0.2 V, 0.73 vp at 1.6 V), and the power
+the port draws is not Voc io: the stages lift the charge through a voltage v_lift below Voc at high
+drive (p_in against io is a straight line at each amplitude: 2.21 V at vp = 1.0 V against Voc 2.35
+V). Fix: the characteristic at each amplitude, interpolated: 58.42% on the same scratch grid, then
+the bench's own grid as above.
+
+### 2026-12-24: no operating point on a damaged core
+
+Seen: the model bench on the extracted core with one coupling capacitor at a tenth (scratch copy of
+the netlist) stopped with "no port amplitude balances the source". Cause: below the lowest
+characterised amplitude the linear extension of p_0 and tau gave a port conductance of 1.5 S at
+1 mV, so the search's lower end was already past the balance. Fix: below and above the
+characterised amplitudes only v_oc, i_sc (in log) and p_0 (at least 0) are extended, the shape and
+the port's terms are held, and the search scans up from 1 mV for the first amplitude at which the
+port takes all that the source drives.
+
+### 2026-12-24: planted faults
+
+fault_rect_model (tests/faults/small_coupling_cap.patch, build `make layout`): stage 1's RFP
+coupling capacitor drawn and captured at 7.9 x 7.9 um. The model's block runs drive the port with
+its common mode held at ground, so they cannot see the unequal halves that the source and match
+see. Copy of the project with the patch, `signoff sim signoff/popra.toml model --corner tt`: model
+61.58%, transistors 50.47%, pce_err_pp 11.11 (limit 3): caught.
+
+fault_bias_start (tests/faults/bias_mpr_swapped.patch): MPR, the RDY delay's feed replica, with its
+drain and gate swapped; it holds IBP at VSTOR while R is low, so the mirror stays off and R has no
+charger. `signoff sim signoff/popra.toml startup --corner tt,ss_cold,ff_hot -j 2` on a patched copy:
+bias_ratio 8.8e-5 (tt), 7.6e-6 (ss_cold), 1.000 at ff_hot, where the forced instance's operating
+point also lands with R low (both dead); the clean tree gives 1.000 at all three (9.97, 6.97, 16.36
+nA). Caught by bias_start at two corners. Slips tried first and not caught (bias_ratio 1.000): the
+injector's drain on N1 (hv or lv), MSD or MS with drain and gate swapped, MSU's gate on VSS or as a
+diode, MNR's drain on N1, MP1's gate on N1 (both instances dead: a ratio cannot see it).
+
+The last one showed that bias_start passes a dead bias. Row bias_current (startup.ibias_ramped_na
+at least 5 nA, half the 10 nA design current) now stands beside it; the clean figures are 9.97 /
+6.97 / 16.36 nA.
+
+### 2026-12-24: Planted start-up fault: the start-up injector never turns on (open)
+
+Seen, while the slips above were tried: with the held instance of the startup deck forced off
+(scratch copy, .ic IBP = VSTOR, N1 = 0), X sat at 2.1 mV (tt), 154 mV (ss_cold) and 5.4 mV (ff_hot)
+at t = 0, and on the ramp X stayed under 2 mV; the multiplier left zero by itself through its lv
+pair, whose MN2 carries about 2.3 nA at tt with N1 at 0 V. Cause: the long lv MSD out-leaks the short
+lv pMOS MSU at zero gate voltage, so the hv injector MSI is never turned on; the entry "start-up:
+leakage-held X, hv injector" above says X is high while the multiplier is off, and the runs do not
+show that. Open (signoff/pending, bias_startup): the multiplier starts at every corner (bias_start,
+bias_current), but not by the circuit drawn for it.
+
+### 2026-12-24: Kit rules on the drawn core
+
+The kit's KLayout DRC deck, which signoff runs on build/gds/popra_rect.gds, executes LU.b, M1.e,
+M1.f, M2.e to M5.e, M2.f to M5.f and TM2.bR (its logs, `signoff run signoff/popra_rect.toml --only
+drc -v`) and finds no violation; the core has no TopMetal2. A script of the project's own measuring
+the same rules would repeat a check that signoff makes, so none is written; the pending row `rules`
+is removed.
+
+### 2026-12-24: CI time with the model and the faults
+
+The whole run of commit 00eabe9 spent 12,856 s of single-thread simulation in `spec` (fade 10,107 s,
+of which fade_backflow_mc about 6,900 s; monitor 1,288 s; chain 1,006 s; rect 385 s) in 1,693 s on 8
+cores. The model bench adds about 300 s of simulation; the two faults run after `spec`, the model
+fault with `make layout`, its extraction and the model bench (80 s), the bias fault with three
+startup runs of 25 s.

@@ -1,0 +1,231 @@
+# POPRA datasheet
+
+POPRA is the power front end of a battery-free sensor radio in IHP SG13G2. It takes a
+differential 880 MHz tone from a 50 ohm source through an off-chip L-match, rectifies it in a
+three-stage fully gate cross-coupled (FGCC) CMOS rectifier, and charges a storage capacitor on
+VSTOR through a reverse blocker. A nanoamp reference and a hysteretic monitor, both supplied from
+VSTOR, close a load switch onto the radio's rail VLOAD once VSTOR passes the rising threshold
+(1.15 V) and open it below the falling threshold, 72 mV lower. PGOOD follows the switch. Nothing
+in POPRA needs a battery or a supply of its own.
+
+Every figure below names the run that made it and what was simulated: the extracted core (the
+drawn rectifier, Magic extraction), the schematic (the blocks not drawn yet: blocker, reference,
+monitor, switch), or the model (popra/model.py, fitted to block runs of the extracted core).
+
+## Pins
+
+| pin | direction | domain | meaning |
+|---|---|---|---|
+| RFP, RFN | in | RF, 880 MHz differential | rectifier input, behind the off-chip L-match |
+| VCHG | out | 0 to 1.32 V | charge output, the blocker's storage side; joined to VSTOR in the application |
+| VSTOR | supply | 0 to 1.32 V | storage node and the supply of every block |
+| VLOAD | out | 0 to VSTOR | switched radio rail |
+| PGOOD | out | VSTOR logic | high while the storage is good, gated by the reference's RDY |
+| VSS | ground | 0 V | ground and p-substrate |
+
+## Operation
+
+The rectifier's three stages are stacked in DC between VSS and VRECT. Each is a cross-coupled
+pair of lv inverters whose gates are driven from RFP and RFN through 0.94 pF MIM capacitors, with
+a 3.76 pF MIM hold capacitor on each stage output. The blocker, popra_rb, passes VRECT to VCHG
+through two anti-series hv pMOS while a 1/20 replica of the rectifier (VREP) stays above VSTOR,
+and opens within a few RF cycles when the RF fades, so that the stack cannot pump the storage
+back out. Until the reference's RDY rises, the blocker's storage-side device is a diode.
+popra_bias is a subthreshold beta multiplier (about 10 nA a branch) with a threshold-difference
+VREF of 0.375 V and an RDY that rises about 210 us after a fast storage edge (130 us at ff_hot,
+290 us at ss_cold). popra_mon compares a compensated rhigh divider of VSTOR with VREF, selecting
+its divider tap with its own output for the hysteresis, and drives the switch popra_sw (two hv
+pMOS in anti-series, each well on its own rail) and PGOOD.
+
+The chain at typical, from the chain bench (extracted core, the other blocks from their
+schematics; `make chain`, tt): VSTOR charges on 100 pF, the switch closes at the rising threshold,
+the radio's draw pulls VSTOR down to the falling threshold, and the switch opens again.
+
+![chain at tt](chain_tt.png)
+
+## Results of the whole sign-off run
+
+Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is on the pending
+list. The table is signoff's own (spec/table.md).
+
+<!-- results:begin -->
+Made by `signoff run signoff/popra.toml` on commit 00eabe9, 2026-12-24 17:55 UTC; written by popra/datasheet.py.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| PCE from available source power to DC, 880 MHz, -10 dBm, 50 kohm (extracted once drawn) | at least 18 | 52.868 | % | ff_hot pin_dbm=-10 rload=50000.0 | 52.868 | 60.248 | met |
+| DC output into 100 kohm at -10 dBm (extracted once drawn) | at least 1 | 1.8641 | V | ff_hot pin_dbm=-10 rload=100000.0 | 1.8641 | 2.1572 | met |
+| large-signal S11 at 880 MHz, -10 dBm, into 50 kohm, through the stated L-match (extracted once drawn) | at most -10 | -53.159 | dB | tt pin_dbm=-10 rload=50000.0 | -53.159 | -53.159 | met |
+| stretch: PCE at -10 dBm into 10 kohm | at least 35 | 25.142 | % | tt pin_dbm=-10 rload=10000.0 | 25.142 | 25.142 | missed (stretch) |
+| stretch: DC output into 1 Mohm at -20 dBm | at least 0.5 | 0.72811 | V | tt pin_dbm=-20 rload=1000000.0 | 0.72811 | 0.72811 | met (stretch) |
+| reverse current into the rectifier and the open switch, storage at 1.32 V, RF port terminated, bias excluded (extracted once drawn) | at most 100 | 2.8916 | nA | ff_hot | 2.8916 | 2.8916 | met on the schematic |
+| rising threshold 1.15 V within 12%, untrimmed (schematic) | at least 1.012, at most 1.288 | 1.1159 | V | ff_hot temp=70 | 1.1159 | 1.1544 | met on the schematic |
+| rising threshold over fixed-seed mismatch, mean and 3 sigma (schematic) | at least 1.012, at most 1.288 | 1.1014 | V | tt temp=70, 3sigma of 30 samples | 1.1014 | 1.1898 | met on the schematic |
+| hysteresis, rising less falling threshold (schematic) | at least 40, at most 100 | 72.759 | mV | ss_cold temp=0 | 70.791 | 72.759 | met on the schematic |
+| hysteresis over fixed-seed mismatch, mean and 3 sigma (schematic) | at least 40, at most 100 | 75.104 | mV | tt temp=0, 3sigma of 30 samples | 69.011 | 75.104 | met on the schematic |
+| invariant: lowest storage voltage at which the load switch closes, less the falling threshold, over a ramp from 0 V to 1.32 V and back to 0 V | at least 0 | 70.649 | mV | ff_hot temp=70 | 70.649 | 72.655 | met on the schematic |
+| reference plus monitor current at 1.2 V, 27 C, from a transient (schematic) | at most 150 | 123.91 | nA | tt | 123.91 | 123.91 | met on the schematic |
+| invariant: bias current after a slow ramp of the storage node from 0 V to vdd, over that of its operating point | at least 0.95, at most 1.05 | 1 |  | ff_hot | 1 | 1 | met on the schematic |
+| main function at typical: complete open-closed-open cycles after release, closing with the storage at or under 1.32 V and reopening at or above 0.9 V | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| main function at every corner: complete open-closed-open cycles after release, closing at or under 1.32 V and reopening at or above 0.9 V | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| invariant: charge that flows from the storage node back into the rectifier output while the switch is open, after release: the sum over RF cycles of the negative part of each cycle's mean current | at most 0 | 0 | pC | tt | 0 | 0 | met on the schematic |
+| \|model PCE - transistor PCE\| at -10 dBm into 50 kohm, typical (extracted rectifier once drawn) | at most 3 |  | pp |  |  |  | not measured |
+| invariant on fast storage ramps from 0 V (1, 10, 250 V/ms): lowest storage voltage at any closing, less the falling threshold; RDY must not rise before VREF has settled (review case 2) | at least 0 | 76.492 | mV | ff_hot ramp_vpms=1 | 76.492 | 398.5 | met on the schematic |
+| the switch stays closed when the storage node turns back to midway between the thresholds within 1 us of closing, at 0.25 V/us (review case 1) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| largest current from the radio rail (held at vdd) into the storage node through the open switch while the storage node collapses from vdd to 0 V, bias and monitor running from it (review case 3) | at most 15 | 8.4175 | nA | ff_hot | 0.13527 | 8.4175 | met on the schematic |
+| highest storage voltage at any closing of the switch after the chain's release, overshoot included: inside the 0.9 to 1.32 V span (review case 4) | at most 1.32 | 1.2634 | V | ss_cold | 1.1906 | 1.2634 | met on the schematic |
+| lowest storage voltage at any reopening of the switch after the chain's release, undershoot included: inside the 0.9 to 1.32 V span (review case 4) | at least 0.9 | 1.0071 | V | ss_cold | 1.0071 | 1.0348 | met on the schematic |
+| charge returned from the storage node (1.15 V) into the rectifier path after the source fades from -10 dBm to -20 and -25 dBm, blocker closed at the step (review D1, B1, B2) | at most 1 | 0.11313 | pC | ff_hot pin_to_dbm=-25 rdy_low=0 | 0.0029641 | 0.11313 | met on the schematic |
+| as fade_backflow with the blocker's RDY held low: the storage-side device is a diode and must block the return (review B5) | at most 1 | 0.016799 | pC | ff_hot pin_to_dbm=-20 rdy_low=1 | 0 | 0.016799 | met on the schematic |
+| as fade_backflow, to -20 dBm, over fixed-seed mismatch: every sample of the blocker's comparator (MR, M2 against the 45 mV margin) must block the return | at most 1 | 0.0051067 | pC | tt pin_to_dbm=-20 rdy_low=0 sample 9 | 0.00079919 | 0.0051067 | met on the schematic |
+| output drift across the measured 200 RF cycles, -10 dBm into 50 kohm: the run starts near its settled output (conditions of pce_50k and s11) | at most 0.5 | 0.050251 | % | ss_cold pin_dbm=-10 rload=50000.0 | 0.0061201 | 0.050251 | met |
+| output drift across the measured 200 RF cycles, -10 dBm into 100 kohm (conditions of vout_100k) | at most 0.5 | 0.022249 | % | ss_cold pin_dbm=-10 rload=100000.0 | 0.0081648 | 0.022249 | met |
+| output drift across the measured 200 RF cycles, -10 dBm into 10 kohm (conditions of pce_10k) | at most 0.5 | 0.073495 | % | tt pin_dbm=-10 rload=10000.0 | 0.073495 | 0.073495 | met |
+| output drift across the measured 200 RF cycles, -20 dBm into 1 Mohm (conditions of vout_1meg_m20) | at most 0.5 | 0.14529 | % | tt pin_dbm=-20 rload=1000000.0 | 0.14529 | 0.14529 | met |
+<!-- results:end -->
+
+## Main curves
+
+PCE against input power for three loads (model, tt, with the extracted transistors' figures at
+-10 dBm), and against load at -10 dBm at the three corners:
+
+![PCE against input power](pce_vs_pin.png)
+
+![PCE against load](pce_vs_load.png)
+
+The monitor's thresholds over the corners and temperatures, with the 3 sigma spread of the
+rising threshold over 30 fixed mismatch seeds at tt (schematic, from the whole run above):
+
+![thresholds](thresholds.png)
+
+The drawn rectifier core, 91.00 x 193.60 um (17,618 um2; `make layout-png`):
+
+![drawn core](popra_rect_layout.png)
+
+## The model and its agreement with the transistors
+
+popra/model.py describes the rectifier core at each characterised port amplitude vp by its
+output characteristic io = i_sc (1 - (vo / v_oc)^gamma) and its port: the power drawn is
+p_0 + v_lift io and the capacitance c_0 + tau io. These are fitted to 32 block runs of the
+extracted core (eight amplitudes from 0.3 to 1.5 V, four held output voltages each), made by the
+model bench at the row's corner and never at the compared point. The source, the L-match with
+Q_L = 40 and the load then fix the operating point. The model bench compares the model's PCE with
+the extracted transistors' at -10 dBm into 50 kohm (row model_pce, at most 3 pp at tt).
+
+<!-- agreement:begin -->
+Model runs: `signoff sim signoff/popra.toml model --corner tt,ss_cold,ff_hot` on commit cd4ae2b.
+
+| corner | model PCE (%) | transistor PCE (%) | difference (pp) | model Zin (ohm) | transistor Zin (ohm) |
+| --- | --- | --- | --- | --- | --- |
+| tt | 59.76 | 58.88 | 0.89 | 495 -1306j | 423 -1246j |
+| ss_cold | 59.40 | 60.25 | 0.85 | 498 -1349j | 443 -1309j |
+| ff_hot | 53.30 | 52.87 | 0.43 | 485 -1235j | 398 -1169j |
+<!-- agreement:end -->
+
+PCE against input power and load (model):
+
+<!-- pce:begin -->
+Model, from the runs above (* : past the highest characterised port amplitude, 1.5 V, so extrapolated).
+
+| input (dBm) | load (kohm) | PCE tt (%) | PCE ss_cold (%) | PCE ff_hot (%) | VRECT tt (V) |
+| --- | --- | --- | --- | --- | --- |
+| -20 | 10 | 0.2 | 0.0 | 2.1 | 0.02 |
+| -20 | 50 | 1.1 | 0.1 | 8.3 | 0.07 |
+| -20 | 100 | 2.0 | 0.2 | 12.7 | 0.14 |
+| -20 | 1000 | 5.1 | 1.0 | 8.5 | 0.71 |
+| -15 | 10 | 7.3 | 3.7 | 13.7 | 0.15 |
+| -15 | 50 | 26.7 | 14.9 | 41.1 | 0.65 |
+| -15 | 100 | 36.2 | 22.5 | 42.6 | 1.07 |
+| -15 | 1000 | 9.7 | 10.0 | 7.6 | 1.75 |
+| -10 | 10 | 24.2 | 19.8 | 30.4 | 0.49 |
+| -10 | 50 | 59.8 | 59.4 | 53.3 | 1.73 |
+| -10 | 100 | 41.7 | 47.5 | 35.1 | 2.04 |
+| -10 | 1000 | 5.4 | 6.6 | 4.3 | 2.33 |
+| -5 | 10 | 40.2 | 36.3 | 42.8 | 1.13 |
+| -5 | 50 | 40.4 | 46.2 | 34.4 | 2.53 |
+| -5 | 100 | 23.7 | 26.9 | 20.1 | 2.74 |
+| -5 | 1000 | 2.6 | 3.0 | 2.3 | 2.89 |
+| 0 | 10 | 43.6 | 44.9 | 41.2 | 2.09 |
+| 0 | 50 | 23.0* | 26.1* | 19.8* | 3.39 |
+| 0 | 100 | 13.0* | 14.8* | 11.2* | 3.61 |
+| 0 | 1000 | 1.4* | 1.6* | 1.2* | 3.80 |
+<!-- pce:end -->
+
+## Storage capacitance and radio draw
+
+Nothing limits VSTOR from above but the radio's draw through the closed switch (the shunt limiter
+is not built). Two application limits follow. The storage capacitor must be large enough that
+VSTOR is still at or under 1.32 V when RDY rises after a cold start. With steady RF, the radio must
+draw at least the rectifier's output current at 1.32 V, or VSTOR rises past the span of the lv
+gates on it.
+
+Time from a cold start (0 V) to the first closing of the switch:
+
+<!-- coldstart:begin -->
+Model, tt, closing threshold 1.191 V (highest rising threshold over corners and temperature plus 3 sigma of mismatch, from the whole run of commit 00eabe9, 2026-12-24 17:55 UTC), RDY after 210 us, 134 nA idle draw.
+
+| C storage | -20 dBm | -15 dBm | -10 dBm | -5 dBm | 0 dBm |
+| --- | --- | --- | --- | --- | --- |
+| 0.1 nF | never | 0.21 ms at 1.82 V | 0.21 ms at 2.36 V | 0.21 ms at 2.90 V | 0.21 ms at 3.82 V |
+| 1 nF | never | 0.21 ms at 1.76 V | 0.21 ms at 2.36 V | 0.21 ms at 2.90 V | 0.21 ms at 3.82 V |
+| 10 nF | never | 0.933 ms at 1.19 V | 0.247 ms at 1.19 V | 0.21 ms at 2.23 V | 0.21 ms at 3.52 V |
+| 100 nF | never | 9.33 ms at 1.19 V | 2.47 ms at 1.19 V | 1.01 ms at 1.19 V | 0.486 ms at 1.19 V |
+| 1000 nF | never | 93.3 ms at 1.19 V | 24.7 ms at 1.19 V | 10.1 ms at 1.19 V | 4.86 ms at 1.19 V |
+<!-- coldstart:end -->
+
+Least storage capacitance and least steady radio draw:
+
+<!-- least:begin -->
+Model, every corner with its own RDY delay and blocker resistance; worst over the corners.
+
+| input (dBm) | least C tt | least C ss_cold | least C ff_hot | worst | least draw tt | least draw ss_cold | least draw ff_hot | worst |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| -20 | any | any | any | any (tt) | 0 uA | 0.0849 uA | 0 uA | 0.0849 uA (ss_cold) |
+| -15 | 1.96 nF | 1.86 nF | 1.55 nF | 1.96 nF (tt) | 8.75 uA | 5.71 uA | 8.7 uA | 8.75 uA (tt) |
+| -10 | 7.58 nF | 9.42 nF | 5.17 nF | 9.42 nF (ss_cold) | 42.3 uA | 38.8 uA | 43.6 uA | 43.6 uA (ff_hot) |
+| -5 | 18.6 nF | 24.2 nF | 12.1 nF | 24.2 nF (ss_cold) | 108 uA | 104 uA | 112 uA | 112 uA (ff_hot) |
+| 0 | 38.9 nF | 52.3 nF | 24.9 nF | 52.3 nF (ss_cold) | 238 uA | 232 uA | 240 uA | 240 uA (ff_hot) |
+<!-- least:end -->
+
+## L-match
+
+The match is the IP's stated environment: a series inductor in each leg with the loss of
+Q_L = 40 at 880 MHz, and a shunt capacitor across the chip port (benches/lmatch.sp).
+
+| netlist it was tuned on | L a leg | shunt C | PCE at tt, -10 dBm, 50 kohm | S11 |
+|---|---|---|---|---|
+| schematic with estimated wire loads, RF card (before extraction) | 36.3 nH | 0.305 pF | 58.6% | -42.1 dB |
+| extracted core, the kit's default card (after extraction, in use) | 35.93 nH | 0.315 pF | 58.88% | -53.2 dB |
+
+Both rows are signoff rect runs at tt recorded in the design notes ("L-match tuning" and "The RF card on
+the extracted core").
+
+## Known limits
+
+- No shunt limiter on VSTOR: with a load lighter than the rectifier's output, or a storage
+  capacitor below the least value above, VSTOR leaves the 0.9 to 1.32 V span of the lv gates
+  (pending row `limiter`).
+- PCE at -10 dBm into 10 kohm is 25.1% against the 35% stretch aim.
+- The reference, monitor, blocker and switch are simulated from their schematics; only the
+  rectifier core is drawn.
+- iq is 175 nA at ff, 0.9 V, 70 C (crossings run), above the 150 nA stated at tt only.
+- The start-up injector of popra_bias does not turn on in simulation; the multiplier starts from
+  the leakage of its lv pair at every corner (design notes, "Planted start-up fault").
+
+## Changes from the published design
+
+The published design is the thesis "Design and Development of an RF Power Harvester Operating in
+Subthreshold for Body Area Networks" (section 2.6.4, "Low Threshold Voltage", and its rectifier
+chapter).
+
+- Low-threshold devices in an isolated p-well become lv nMOS on the substrate. SG13G2 has neither
+  an isolated p-well nor a low-threshold device, so every nMOS bulk is VSS. The channel length is
+  the threshold knob instead: 0.2 um in every stage, where drive at 880 MHz outweighs the lower
+  threshold of longer channels.
+- Each pMOS n-well is tied to its own stage output. A well on VRECT cost 3.3 pp of PCE for half
+  the off-current.
+- The rectifier and the blocker's replica use the kit's default MOS card, not the RF card
+  (rfmode=1). The extraction copies rfmode onto all 72 fingers and made a rect run 20 times
+  slower, and at 0.2 um the two cards agree within 0.01 pp of PCE on the extracted core.
+- A reverse blocker with its own replica of the rectifier stands between the rectifier and the
+  storage node. Without it a latched stack returns charge from the storage node when the RF fades.
