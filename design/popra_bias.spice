@@ -14,7 +14,7 @@ XR3 R2 R3 VSS rhigh w=0.5u l=800u
 XR4 R3 VSS VSS rhigh w=0.5u l=800u
 
 * static start-up
-* X held high by off-leakage alone; pulled low by a mirror of the running bias
+* X meant to be held high by leakage, pulled low by a bias mirror; runs show it stays low (notes)
 XMSU X VSTOR VSTOR VSTOR sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMSD X N1 VSS VSS sg13_lv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * injector pulls IBP down while X is high; hv: its off-leakage is no load on IBP
