@@ -49,14 +49,10 @@ signoff/popra_rect.toml`, is signed off; this table shows where the design stand
 rows (PCE, output, S11, drift) simulate the drawn core's extracted netlist, and so does the
 rectifier inside every other bench; "met on the schematic" marks a row whose bench also holds
 blocks that are not drawn yet (the blocker, reference, monitor and switch are simulated from their
-schematics). The last whole run (`.ci/run` in a fresh clone of commit 00eabe9, 1735 s on 8 cores; the
-table below is from the same configuration's run on commit b0cddb8, whose circuits and benches are the
-same) ended `SIGNOFF OPEN popra` (model_pce, the one open row, is in
-`signoff/pending`) and `SIGNOFF PASS popra_rect` (DRC, LVS, extraction, its own row and the planted
-layout fault). The open rows and parts are in `signoff/pending`, which CI prints.
+schematics). The last whole run (`.ci/run` in a fresh clone of commit 3f36472 with an empty HOME, exit 0 after 2087 s on 8 cores, of which make test 2084 s) ended `SIGNOFF PASS popra` (28 of 28 rows met, both planted circuit faults caught) and `SIGNOFF PASS popra_rect` (DRC, LVS, extraction, its own row and the planted layout fault); the table below is from that run. The open rows and parts are in `signoff/pending`, which CI prints.
 
 <!-- results:begin -->
-Made by `signoff run signoff/popra.toml` on the tree of commit b0cddb8, 2026-12-24 17:21 UTC; written into this file by scripts/results_table.py.
+Made by `signoff run signoff/popra.toml` on the tree of commit 3f36472, 2026-12-24 20:57 UTC; written into this file by scripts/results_table.py.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -76,7 +72,7 @@ Made by `signoff run signoff/popra.toml` on the tree of commit b0cddb8, 2026-12-
 | main function at typical: complete open-closed-open cycles after release, closing with the storage at or under 1.32 V and reopening at or above 0.9 V | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | main function at every corner: complete open-closed-open cycles after release, closing at or under 1.32 V and reopening at or above 0.9 V | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | invariant: charge that flows from the storage node back into the rectifier output while the switch is open, after release: the sum over RF cycles of the negative part of each cycle's mean current | at most 0 | 0 | pC | tt | 0 | 0 | met on the schematic |
-| \|model PCE - transistor PCE\| at -10 dBm into 50 kohm, typical (extracted rectifier once drawn) | at most 3 |  | pp |  |  |  | not measured |
+| \|model PCE - transistor PCE\| at -10 dBm into 50 kohm, typical (extracted rectifier once drawn) | at most 3 | 0.88717 | pp | tt pin_dbm=-10 rload=50000.0 | 0.88717 | 0.88717 | met |
 | invariant on fast storage ramps from 0 V (1, 10, 250 V/ms): lowest storage voltage at any closing, less the falling threshold; RDY must not rise before VREF has settled (review case 2) | at least 0 | 76.492 | mV | ff_hot ramp_vpms=1 | 76.492 | 398.5 | met on the schematic |
 | the switch stays closed when the storage node turns back to midway between the thresholds within 1 us of closing, at 0.25 V/us (review case 1) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | largest current from the radio rail (held at vdd) into the storage node through the open switch while the storage node collapses from vdd to 0 V, bias and monitor running from it (review case 3) | at most 15 | 8.4175 | nA | ff_hot | 0.13527 | 8.4175 | met on the schematic |
@@ -89,6 +85,7 @@ Made by `signoff run signoff/popra.toml` on the tree of commit b0cddb8, 2026-12-
 | output drift across the measured 200 RF cycles, -10 dBm into 100 kohm (conditions of vout_100k) | at most 0.5 | 0.022249 | % | ss_cold pin_dbm=-10 rload=100000.0 | 0.0081648 | 0.022249 | met |
 | output drift across the measured 200 RF cycles, -10 dBm into 10 kohm (conditions of pce_10k) | at most 0.5 | 0.073495 | % | tt pin_dbm=-10 rload=10000.0 | 0.073495 | 0.073495 | met |
 | output drift across the measured 200 RF cycles, -20 dBm into 1 Mohm (conditions of vout_1meg_m20) | at most 0.5 | 0.14529 | % | tt pin_dbm=-20 rload=1000000.0 | 0.14529 | 0.14529 | met |
+| bias current of the unit pMOS after the slow ramp of the storage node from 0 V: half the 10 nA design current at least (bias_start, a ratio of two instances, also holds when both are dead) | at least 5 | 6.9668 | nA | ss_cold | 6.9668 | 16.356 | met on the schematic |
 <!-- results:end -->
 
 ## Quick start

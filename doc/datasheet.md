@@ -5,7 +5,8 @@ differential 880 MHz tone from a 50 ohm source through an off-chip L-match, rect
 three-stage fully gate cross-coupled (FGCC) CMOS rectifier, and charges a storage capacitor on
 VSTOR through a reverse blocker. A nanoamp reference and a hysteretic monitor, both supplied from
 VSTOR, close a load switch onto the radio's rail VLOAD once VSTOR passes the rising threshold
-(1.15 V) and open it below the falling threshold, 72 mV lower. PGOOD follows the switch. Nothing
+(1.15 V) and open it below the falling threshold, 71 to 73 mV lower (rows vrise and hyst in the
+results below). PGOOD follows the switch. Nothing
 in POPRA needs a battery or a supply of its own.
 
 Every figure below names the run that made it and what was simulated: the extracted core (the
@@ -32,8 +33,9 @@ through two anti-series hv pMOS while a 1/20 replica of the rectifier (VREP) sta
 and opens within a few RF cycles when the RF fades, so that the stack cannot pump the storage
 back out. Until the reference's RDY rises, the blocker's storage-side device is a diode.
 popra_bias is a subthreshold beta multiplier (about 10 nA a branch) with a threshold-difference
-VREF of 0.375 V and an RDY that rises about 210 us after a fast storage edge (130 us at ff_hot,
-290 us at ss_cold). popra_mon compares a compensated rhigh divider of VSTOR with VREF, selecting
+VREF of 0.375 V (startup bench, tt) and an RDY that rises about 210 us after a fast storage edge
+(130 us at ff_hot, 290 us at ss_cold; the popra_bias runs in the design notes, "RDY: headroom
+detector plus settling delay"). popra_mon compares a compensated rhigh divider of VSTOR with VREF, selecting
 its divider tap with its own output for the hysteresis, and drives the switch popra_sw (two hv
 pMOS in anti-series, each well on its own rail) and PGOOD.
 
@@ -49,7 +51,7 @@ Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is on
 list. The table is signoff's own (spec/table.md).
 
 <!-- results:begin -->
-Made by `signoff run signoff/popra.toml` on commit 00eabe9, 2026-12-24 17:55 UTC; written by popra/datasheet.py.
+Made by `signoff run signoff/popra.toml` on commit 3f36472, 2026-12-24 20:57 UTC; written by popra/datasheet.py.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -69,7 +71,7 @@ Made by `signoff run signoff/popra.toml` on commit 00eabe9, 2026-12-24 17:55 UTC
 | main function at typical: complete open-closed-open cycles after release, closing with the storage at or under 1.32 V and reopening at or above 0.9 V | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | main function at every corner: complete open-closed-open cycles after release, closing at or under 1.32 V and reopening at or above 0.9 V | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | invariant: charge that flows from the storage node back into the rectifier output while the switch is open, after release: the sum over RF cycles of the negative part of each cycle's mean current | at most 0 | 0 | pC | tt | 0 | 0 | met on the schematic |
-| \|model PCE - transistor PCE\| at -10 dBm into 50 kohm, typical (extracted rectifier once drawn) | at most 3 |  | pp |  |  |  | not measured |
+| \|model PCE - transistor PCE\| at -10 dBm into 50 kohm, typical (extracted rectifier once drawn) | at most 3 | 0.88717 | pp | tt pin_dbm=-10 rload=50000.0 | 0.88717 | 0.88717 | met |
 | invariant on fast storage ramps from 0 V (1, 10, 250 V/ms): lowest storage voltage at any closing, less the falling threshold; RDY must not rise before VREF has settled (review case 2) | at least 0 | 76.492 | mV | ff_hot ramp_vpms=1 | 76.492 | 398.5 | met on the schematic |
 | the switch stays closed when the storage node turns back to midway between the thresholds within 1 us of closing, at 0.25 V/us (review case 1) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | largest current from the radio rail (held at vdd) into the storage node through the open switch while the storage node collapses from vdd to 0 V, bias and monitor running from it (review case 3) | at most 15 | 8.4175 | nA | ff_hot | 0.13527 | 8.4175 | met on the schematic |
@@ -82,6 +84,7 @@ Made by `signoff run signoff/popra.toml` on commit 00eabe9, 2026-12-24 17:55 UTC
 | output drift across the measured 200 RF cycles, -10 dBm into 100 kohm (conditions of vout_100k) | at most 0.5 | 0.022249 | % | ss_cold pin_dbm=-10 rload=100000.0 | 0.0081648 | 0.022249 | met |
 | output drift across the measured 200 RF cycles, -10 dBm into 10 kohm (conditions of pce_10k) | at most 0.5 | 0.073495 | % | tt pin_dbm=-10 rload=10000.0 | 0.073495 | 0.073495 | met |
 | output drift across the measured 200 RF cycles, -20 dBm into 1 Mohm (conditions of vout_1meg_m20) | at most 0.5 | 0.14529 | % | tt pin_dbm=-20 rload=1000000.0 | 0.14529 | 0.14529 | met |
+| bias current of the unit pMOS after the slow ramp of the storage node from 0 V: half the 10 nA design current at least (bias_start, a ratio of two instances, also holds when both are dead) | at least 5 | 6.9668 | nA | ss_cold | 6.9668 | 16.356 | met on the schematic |
 <!-- results:end -->
 
 ## Main curves
@@ -113,7 +116,7 @@ Q_L = 40 and the load then fix the operating point. The model bench compares the
 the extracted transistors' at -10 dBm into 50 kohm (row model_pce, at most 3 pp at tt).
 
 <!-- agreement:begin -->
-Model runs: `signoff sim signoff/popra.toml model --corner tt,ss_cold,ff_hot` on commit cd4ae2b.
+Model runs: `signoff sim signoff/popra.toml model --corner tt,ss_cold,ff_hot` on commit 9417908.
 
 | corner | model PCE (%) | transistor PCE (%) | difference (pp) | model Zin (ohm) | transistor Zin (ohm) |
 | --- | --- | --- | --- | --- | --- |
@@ -162,7 +165,7 @@ gates on it.
 Time from a cold start (0 V) to the first closing of the switch:
 
 <!-- coldstart:begin -->
-Model, tt, closing threshold 1.191 V (highest rising threshold over corners and temperature plus 3 sigma of mismatch, from the whole run of commit 00eabe9, 2026-12-24 17:55 UTC), RDY after 210 us, 134 nA idle draw.
+Model, tt, closing threshold 1.191 V (highest rising threshold over corners and temperature plus 3 sigma of mismatch, from the whole run of commit 3f36472, 2026-12-24 20:57 UTC), RDY after 210 us, 134 nA idle draw.
 
 | C storage | -20 dBm | -15 dBm | -10 dBm | -5 dBm | 0 dBm |
 | --- | --- | --- | --- | --- | --- |
@@ -204,11 +207,12 @@ the extracted core").
 
 - No shunt limiter on VSTOR: with a load lighter than the rectifier's output, or a storage
   capacitor below the least value above, VSTOR leaves the 0.9 to 1.32 V span of the lv gates
-  (pending row `limiter`).
-- PCE at -10 dBm into 10 kohm is 25.1% against the 35% stretch aim.
+  (pending row `limiter`; 2.27 V into 1 Mohm at -10 dBm, tt, design notes "light load (review D2)").
+- PCE at -10 dBm into 10 kohm is 25.1% against the 35% stretch aim (row pce_10k above).
 - The reference, monitor, blocker and switch are simulated from their schematics; only the
   rectifier core is drawn.
-- iq is 175 nA at ff, 0.9 V, 70 C (crossings run), above the 150 nA stated at tt only.
+- iq is 175 nA at ff, 0.9 V, 70 C, above the 150 nA stated at tt only (`make crossings`, design
+  notes "crossings table on the drawn core, with the blocker").
 - The start-up injector of popra_bias does not turn on in simulation; the multiplier starts from
   the leakage of its lv pair at every corner (design notes, "Planted start-up fault").
 
@@ -221,11 +225,14 @@ chapter).
 - Low-threshold devices in an isolated p-well become lv nMOS on the substrate. SG13G2 has neither
   an isolated p-well nor a low-threshold device, so every nMOS bulk is VSS. The channel length is
   the threshold knob instead: 0.2 um in every stage, where drive at 880 MHz outweighs the lower
-  threshold of longer channels.
+  threshold of longer channels (0.5 um lost 10 pp and 1 um 40 pp of PCE at tt; the popra_rect
+  sweeps in the design notes).
 - Each pMOS n-well is tied to its own stage output. A well on VRECT cost 3.3 pp of PCE for half
-  the off-current.
+  the off-current (same sweeps).
 - The rectifier and the blocker's replica use the kit's default MOS card, not the RF card
   (rfmode=1). The extraction copies rfmode onto all 72 fingers and made a rect run 20 times
-  slower, and at 0.2 um the two cards agree within 0.01 pp of PCE on the extracted core.
+  slower, and at 0.2 um the two cards agree within 0.01 pp of PCE on the extracted core (design notes,
+  "The RF card on the extracted core").
 - A reverse blocker with its own replica of the rectifier stands between the rectifier and the
-  storage node. Without it a latched stack returns charge from the storage node when the RF fades.
+  storage node. Without it a latched stack returns charge from the storage node when the RF fades
+  (rows fade_backflow, fade_backflow_rdy_low and fade_backflow_mc above).

@@ -1547,3 +1547,12 @@ of which fade_backflow_mc about 6,900 s; monitor 1,288 s; chain 1,006 s; rect 38
 cores. The model bench adds about 300 s of simulation; the two faults run after `spec`, the model
 fault with `make layout`, its extraction and the model bench (80 s), the bias fault with three
 startup runs of 25 s.
+
+The whole run of commit 3f36472 (`.ci/run` in a fresh clone, empty HOME, nothing else on the
+machine): exit 0 after 2087 s, make test 2084 s, `spec` 1904 s (single-thread simulation about
+14,500 s: fade 10,896 s, monitor 1,498 s, chain 1,231 s, rect 317 s, the model bench about 360 s),
+`faults` 113 s; SIGNOFF PASS for both configurations. That is 34.8 min, over the 30-minute aim on 8
+cores. The same benches ran 8-16% slower a run than in the run of commit 00eabe9 (monitor 1,498
+against 1,288 s), and the last fade_backflow_mc samples started at 1,621 s, so the run ended on them.
+The lever is fade_backflow_mc (30 samples of 2.2 us of RF, about 7,000 s); fewer samples, or a shorter
+window after the step, would ease the row, so neither was done.
