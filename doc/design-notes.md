@@ -1556,3 +1556,10 @@ cores. The same benches ran 8-16% slower a run than in the run of commit 00eabe9
 against 1,288 s), and the last fade_backflow_mc samples started at 1,621 s, so the run ended on them.
 The lever is fade_backflow_mc (30 samples of 2.2 us of RF, about 7,000 s); fewer samples, or a shorter
 window after the step, would ease the row, so neither was done.
+
+Where a fade run's time goes (scratch copy of the deck with `rusage all`, `signoff sim
+signoff/popra.toml fade --corner tt --at pin_to_dbm=-20 --at rdy_low=0`): 240 s, 79,391 accepted and
+7,434 rejected time points (the 28.41 ps maximum step alone sets 77,400), 3.2 Newton iterations a
+point, 216 s of it loading the devices (the PSP models of about 150 MOS). The run is bound by its
+step and its device count, not by stalls, so no simulator setting short of a longer step would
+shorten it.
