@@ -39,9 +39,10 @@ detector plus settling delay"). popra_mon compares a compensated rhigh divider o
 its divider tap with its own output for the hysteresis, and drives the switch popra_sw (two hv
 pMOS in anti-series, each well on its own rail) and PGOOD.
 
-The chain at typical, from the chain bench (extracted core, the other blocks from their
-schematics; `make chain`, tt): VSTOR charges on 100 pF, the switch closes at the rising threshold,
-the radio's draw pulls VSTOR down to the falling threshold, and the switch opens again.
+The chain at typical, from the chain bench's tt run in the whole run of commit 3f36472 (extracted
+core, the other blocks from their schematics; plotted by popra/plots.py, as `make chain` does):
+VSTOR charges on 100 pF, the switch closes at the rising threshold (1.244 V with its overshoot),
+the radio's draw pulls VSTOR down to the falling threshold, and the switch opens again (1.035 V).
 
 ![chain at tt](chain_tt.png)
 
