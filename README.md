@@ -49,10 +49,10 @@ signoff/popra_rect.toml`, is signed off; this table shows where the design stand
 rows (PCE, output, S11, drift) simulate the drawn core's extracted netlist, and so does the
 rectifier inside every other bench; "met on the schematic" marks a row whose bench also holds
 blocks that are not drawn yet (the blocker, reference, monitor and switch are simulated from their
-schematics). The last whole run (`.ci/run` in a fresh clone of commit 3f36472 with an empty HOME, exit 0 after 2087 s on 8 cores, of which make test 2084 s) ended `SIGNOFF PASS popra` (28 of 28 rows met, both planted circuit faults caught) and `SIGNOFF PASS popra_rect` (DRC, LVS, extraction, its own row and the planted layout fault); the table below is from that run. The open rows and parts are in `signoff/pending`, which CI prints.
+schematics). The last whole run (`.ci/run` in a fresh clone of commit 5dd7813 with an empty HOME, exit 0 after 1993 s on 8 cores, of which make test 1992 s) ended `SIGNOFF PASS popra` (28 of 28 rows met, both planted circuit faults caught) and `SIGNOFF PASS popra_rect` (DRC, LVS, extraction, its own row and the planted layout fault); the table below is from that run. The open rows and parts are in `signoff/pending`, which CI prints.
 
 <!-- results:begin -->
-Made by `signoff run signoff/popra.toml` on the tree of commit 3f36472, 2026-12-24 20:57 UTC; written into this file by scripts/results_table.py.
+Made by `signoff run signoff/popra.toml` on the tree of commit 5dd7813, 2026-12-24 22:07 UTC; written into this file by scripts/results_table.py.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

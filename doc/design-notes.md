@@ -1563,3 +1563,7 @@ signoff/popra.toml fade --corner tt --at pin_to_dbm=-20 --at rdy_low=0`): 240 s,
 point, 216 s of it loading the devices (the PSP models of about 150 MOS). The run is bound by its
 step and its device count, not by stalls, so no simulator setting short of a longer step would
 shorten it.
+
+The whole run of commit 5dd7813 (after the review mends, the same circuits): exit 0 after 1993 s,
+make test 1992 s, `spec` 1851 s, `faults` 98 s, SIGNOFF PASS for both configurations; 33.2 min,
+still over the 30-minute aim.
