@@ -1,9 +1,9 @@
 * fade: charge returned from the storage node at 1.15 V after the source steps from -10 dBm to {pin_to_dbm}, popra_rect and popra_rb, RDY from popra_bias or held low ({rdy_low})
 .include benches/lmatch.sp
 
-* source, stepped at tstep
+* source, stepped at tstep; the run lasts after_ns from the step, at least the opening delay plus 1 us (measure.py)
 * 1 ns envelope edge: the step within one RF cycle
-.param tstep=200n tend={tstep+2u}
+.param tstep=200n tend={tstep+after_ns*1n}
 .csparam tstep={tstep}
 .csparam tend={tend}
 .param ahi={10*sqrt(1e-3*10**(-10/10))} alo={10*sqrt(1e-3*10**(pin_to_dbm/10))}
@@ -75,6 +75,6 @@ end
 let env = v(env)
 set wr_singlescale
 set wr_vecnames
-wrdata fade.txt ichg env
+wrdata fade.txt ichg env gbm
 .endc
 .end

@@ -22,7 +22,9 @@ Definitions (architecture, "Benches"):
   reopening after the release, each read at the extreme of its transition.
 - fade: qreturn = sum, over whole RF cycles from the source's step, of the negative part of each
   cycle's mean current out of VCHG, times the period (the RF ripple through the closed pair is
-  no return of charge).
+  no return of charge). The run must reach 1 us past the blocker's opening (MB's gate rising
+  through half the storage voltage after the step), or 1 us past the step where the blocker is
+  not closed at it: the window is the opening delay plus 1 us.
 """
 import math
 import os
@@ -34,6 +36,7 @@ F_RF = 880e6          # carrier, Hz
 R_SOURCE = 50.0       # differential source resistance, ohm
 RECT_CYCLES = 200     # rectifier window: the last 200 RF cycles
 DRIFT_CYCLES = 20     # drift: the window's first and last 20 RF cycles
+FADE_AFTER_OPEN = 1e-6  # fade window: the opening delay plus 1 us
 SAMPLES_PER_CYCLE = 64  # uniform resampling for the fundamental (transient steps are not uniform)
 V_ALIVE = 0.3         # below this storage voltage a logic level means nothing
 V_CLOSE_MAX = 1.32    # a cycle counts only if it closes at or under this storage voltage...
@@ -277,7 +280,9 @@ def transition_start(vs, sw, vl, k, closing):
 def fade_figures(w, f=F_RF):
     """Charge returned from the storage node after the source's step, in pC: the sum, over whole RF
     cycles from the step, of the negative part of each cycle's mean current out of VCHG, times the
-    period. The step is the last sample at which the envelope is still 1."""
+    period. The step is the last sample at which the envelope is still 1. gbm is MB's gate less half
+    the storage voltage: where it is below 0 at the step, its first rise through 0 is the opening,
+    and the run must reach 1 us past it (past the step where the blocker is not closed at it)."""
     t, ichg, env = w["time"], w["ichg"], w["env"]
     if env[0] < 0.999:
         raise MeasureError("the envelope is not 1 at the start: no -10 dBm settling before the step")
@@ -289,6 +294,16 @@ def fade_figures(w, f=F_RF):
         raise MeasureError("the envelope rises again after the step")
     period = 1.0 / f
     t0 = t[k0]
+    # the window: the opening delay plus 1 us
+    gbm = w["gbm"]
+    t_from = t0
+    if gbm[k0] < 0:
+        opened = np.nonzero(gbm[k0:] > 0)[0]
+        if len(opened):
+            t_from = t[k0 + opened[0]]
+    if t[-1] < t_from + FADE_AFTER_OPEN:
+        raise MeasureError(f"the run ends {1e9 * (t[-1] - t_from):.0f} ns after the blocker's opening "
+                           f"(or the step), short of the {1e9 * FADE_AFTER_OPEN:.0f} ns the window needs")
     n = int(math.floor((t[-1] - t0) / period))
     if n < 1:
         raise MeasureError("run after the step is shorter than one RF cycle")
@@ -297,7 +312,8 @@ def fade_figures(w, f=F_RF):
         m = mean_over(t, ichg, t0 + k * period, t0 + (k + 1) * period)
         if m < 0:
             q += -m * period
-    return {"qreturn_pc": q * 1e12, "cycles_after_step": float(n)}
+    return {"qreturn_pc": q * 1e12, "cycles_after_step": float(n),
+            "after_open_ns": 1e9 * (t[-1] - t_from)}
 
 
 def env_float(name):
@@ -314,7 +330,7 @@ COLUMNS = {
     "rect": ["vin", "iin", "vport", "iport", "vout", "iout"],
     "monitor": ["v(vstor)", "v(pgood)", "v(swon)", "v(vload)"],
     "chain": ["vstor", "swon", "vload", "irect"],
-    "fade": ["ichg", "env"],
+    "fade": ["ichg", "env", "gbm"],
 }
 
 

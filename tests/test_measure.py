@@ -341,16 +341,20 @@ def test_cli_without_power_fails(tmp_path):
     assert r.returncode != 0 and "SIGNOFF_PIN_DBM" in r.stderr
 
 
-def fade_waves(settle=176, after=1000, i_before=40e-6, i_back=-0.5e-6, back_cycles=100, ripple=100e-6):
+def fade_waves(settle=176, after=1000, i_before=40e-6, i_back=-0.5e-6, back_cycles=100, ripple=100e-6,
+               open_cycles=100, closed=True):
     """Charging current before the step, then i_back for back_cycles RF cycles and 0 after;
-    a ripple at twice the carrier, whose mean over each cycle is zero, rides on it throughout."""
+    a ripple at twice the carrier, whose mean over each cycle is zero, rides on it throughout.
+    gbm (MB's gate less half the storage voltage) is -0.5 V while closed and rises through 0
+    open_cycles RF cycles after the step; it stays at +0.5 V where the blocker is not closed."""
     spc = 50
     n = (settle + after) * spc
     t = np.arange(n + 1) / (spc * F)
     tstep = settle / F
     env = np.clip(1.0 - (t - tstep) / 1e-9, 0.0, 1.0)
     dc = np.where(t <= tstep, i_before, np.where(t < tstep + back_cycles / F, i_back, 0.0))
-    return {"time": t, "ichg": dc + ripple * np.sin(2 * W * t), "env": env}
+    gbm = np.where(t < tstep + open_cycles / F, -0.5, 0.5) if closed else np.full_like(t, 0.5)
+    return {"time": t, "ichg": dc + ripple * np.sin(2 * W * t), "env": env, "gbm": gbm}
 
 
 def test_fade_known_return_charge():
@@ -375,6 +379,33 @@ def test_fade_return_before_the_step_not_counted():
     assert figs["qreturn_pc"] == pytest.approx(0.0568, rel=0.02)
 
 
+def test_fade_window_reaches_1us_past_the_opening():
+    # 1000 cycles = 1.136 us after the step; opening 100 cycles (114 ns) in: 1.023 us past it
+    figs = m.fade_figures(fade_waves())
+    assert figs["after_open_ns"] == pytest.approx(900 / F * 1e9, abs=0.1)
+
+
+def test_fade_run_short_of_1us_past_a_late_opening_fails():
+    # opening 150 cycles (170 ns) in: the run ends 0.966 us past it
+    with pytest.raises(m.MeasureError, match="after the blocker's opening"):
+        m.fade_figures(fade_waves(open_cycles=150))
+
+
+def test_fade_window_counts_from_the_step_when_not_closed():
+    # not closed at the step: 1 us past the step is enough (1.136 us), 850 cycles (0.966 us) is not
+    figs = m.fade_figures(fade_waves(closed=False))
+    assert figs["after_open_ns"] == pytest.approx(1000 / F * 1e9, abs=0.1)
+    with pytest.raises(m.MeasureError, match="short of the 1000 ns"):
+        m.fade_figures(fade_waves(closed=False, after=850))
+
+
+def test_fade_never_opening_counts_the_whole_run():
+    # closed at the step and never open: the window is the whole run from the step; the return
+    # flows throughout and is all counted
+    figs = m.fade_figures(fade_waves(open_cycles=5000, back_cycles=5000))
+    assert figs["qreturn_pc"] == pytest.approx(0.5e-6 * 1000 / F * 1e12, rel=0.02)
+
+
 def test_fade_without_step_fails():
     w = fade_waves()
     w["env"] = np.ones_like(w["env"])
@@ -397,6 +428,16 @@ def test_fade_cli_needs_the_envelope(tmp_path):
     r = subprocess.run([sys.executable, "-m", "popra.measure", "fade"], cwd=ROOT, env=env,
                        capture_output=True, text=True)
     assert r.returncode != 0 and "=" not in r.stdout and "env" in r.stderr
+
+
+def test_fade_cli_needs_the_blocker_gate(tmp_path):
+    w = fade_waves()
+    del w["gbm"]
+    write(tmp_path / "fade.txt", w)
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    r = subprocess.run([sys.executable, "-m", "popra.measure", "fade"], cwd=ROOT, env=env,
+                       capture_output=True, text=True)
+    assert r.returncode != 0 and "=" not in r.stdout and "gbm" in r.stderr
 
 
 def test_fade_cli_prints_charge(tmp_path):
