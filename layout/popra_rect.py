@@ -6,6 +6,9 @@ image about x = 0 of the "b" half (RFN side). Stage k sits at y = 28 (k - 1), nM
 above, inside its own p+ guard ring; its two coupling capacitors flank it at equal distance, their
 top plates fed from RFP (left) and RFN (right) by TopMetal1 strips that are mirror images. The
 three hold capacitors (bottom plate VSS), each one 25 x 100 um cmim, stand in a row above stage 3.
+Every cmim is the kit's PCell copied into a cell of its own with the TopMetal1 plate 0.6 um inside
+the MIM edge, and each top plate is reached over that edge by a TopMetal2 bridge, so that no
+TopMetal1 lies within 0.6 um of a MIM outside its own plate (MIM.e, as Magic's DRC reads it).
 """
 import os
 import sys
@@ -19,6 +22,7 @@ import klayout.db as db  # noqa: E402
 ACTIV, GATPOLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
+TOPVIA2, TOPMETAL2 = (133, 0), (134, 0)
 TEXT = {1: (8, 25), 5: (67, 25), 6: (126, 25)}
 
 STAGE_PITCH = 28.0       # one coupling capacitor (25 um) plus spacing
@@ -37,6 +41,10 @@ HOLD_X = {"V1": -28.0, "V2": 0.0, "VRECT": 28.0}   # hold capacitor centres, 3 u
 SPINE_X = {"V1": -1.8, "V2": 0.0, "VRECT": 1.8}    # Metal4 risers to the hold capacitors
 ROUTE_Y = 75.0           # Metal4 run from the risers to the hold capacitors
 CROSS_Y = {-1: 2.6, 1: 3.4}  # Metal3 cross-coupling wire of the left (A) and right (B) drain
+PLATE_IN = 0.6           # TopMetal1 plate inside the MIM edge (MIM.e 0.6; the PCell draws 0.53)
+TV2, TV2_SPACE, TV2_ENC = 0.9, 1.06, 0.5   # TopVia2 size, space, TopMetal1/TopMetal2 enclosure
+BRIDGE_Y = (1.5, 6.5)    # TopMetal2 bridge from a coupling top plate to its feed (stage frame)
+HOLD_PAD_Y = (73.2, 77.6)   # TopMetal1 pad of a hold plate's bridge: TM1.b 1.64 from the plates
 
 
 class Drawing:
@@ -70,6 +78,14 @@ class Drawing:
         half = 0.21 if level == 5 else 0.095
         self.box(VIA[level], x - half, y - half, x + half, y + half, side)
 
+    def topvia2(self, x0, y0, columns, rows, side=1):
+        """TopVia2 array with its lower left via at (x0, y0), at the least pitch."""
+        pitch = TV2 + TV2_SPACE
+        for i in range(columns):
+            for j in range(rows):
+                x, y = x0 + i * pitch, y0 + j * pitch
+                self.box(TOPVIA2, x, y, x + TV2, y + TV2, side)
+
     def stack(self, low, high, x, y, side=1, pad=0.3):
         """Stacked vias from metal low to metal high at (x, y), with square landing pads."""
         for level in range(low, high):
@@ -78,15 +94,40 @@ class Drawing:
             self.box(METAL[level], x - pad, y - pad, x + pad, y + pad, side)
 
 
+def cmim(layout, w, l):
+    """A w x l um cmim cell of the project's own: the kit's PCell (MIM, Metal5, Vmim as drawn)
+    with its TopMetal1 plate PLATE_IN inside the MIM edge."""
+    pcell = layout.create_cell("cmim", "SG13_dev", {"w": f"{w:g}u", "l": f"{l:g}u"})
+    cell = layout.create_cell(f"popra_cmim_{w:g}x{l:g}".replace(".", "p"))
+    cell.copy_shapes(pcell)
+    layout.delete_cell(pcell.cell_index())
+    plate = cell.shapes(layout.layer(*METAL[6]))
+    plate.clear()
+    plate.insert(db.DBox(PLATE_IN, PLATE_IN, w - PLATE_IN, l - PLATE_IN))
+    return cell
+
+
 def pcells(layout):
     """The kit's PCells, each made once (one at a time, in this process)."""
     return {
         "nmos": layout.create_cell("nmos", "SG13_dev", {"w": "8u", "l": "0.2u", "ng": "4"}),
         "pmos": layout.create_cell("pmos", "SG13_dev", {"w": "16u", "l": "0.2u", "ng": "8"}),
         "ntap": layout.create_cell("ntap1", "SG13_dev", {"w": "1u", "l": "1u"}),
-        "coupling": layout.create_cell("cmim", "SG13_dev", {"w": "25u", "l": "25u"}),
-        "hold": layout.create_cell("cmim", "SG13_dev", {"w": f"{HOLD_W:g}u", "l": f"{HOLD_L:g}u"}),
+        "coupling": cmim(layout, 25.0, 25.0),
+        "hold": cmim(layout, HOLD_W, HOLD_L),
     }
+
+
+def feed_bridge(d, plate_right, y, side):
+    """A coupling top plate (right edge plate_right) to its RF feed strip over the MIM edge:
+    3 x 2 TopVia2 on the plate, a TopMetal2 bridge, 2 x 2 TopVia2 down onto the feed strip."""
+    pitch = TV2 + TV2_SPACE
+    rows_y = y + sum(BRIDGE_Y) / 2 - (TV2 + pitch) / 2
+    plate_x = plate_right - TV2_ENC - TV2 - 2 * pitch
+    d.topvia2(plate_x, rows_y, 3, 2, side)
+    d.topvia2(FEED_X[0] + TV2_ENC, rows_y, 2, 2, side)
+    feed_x = FEED_X[0] + TV2_ENC + TV2 + pitch + TV2 + TV2_ENC
+    d.box(TOPMETAL2, plate_x - TV2_ENC, y + BRIDGE_Y[0], feed_x, y + BRIDGE_Y[1], side)
 
 
 def columns(x0, fingers):
@@ -184,17 +225,24 @@ def stage(d, cells, k, nets):
         # drain to the coupling capacitor's bottom plate (Metal5)
         d.box(METAL[5], strap - 0.4, yc - 0.4, CAP_X + 0.2, yc + 0.4, side)
         d.place(cells["coupling"], CAP_X, y + CAP_Y, side)
-        # the capacitor's top plate to its RF feed (TopMetal1)
-        d.box(METAL[6], CAP_X + 24.0, y + 1.5, FEED_X[0], y + 6.5, side)
+        # the capacitor's top plate to its RF feed
+        feed_bridge(d, CAP_X + 25.0 - PLATE_IN, y, side)
 
 
 def hold(d, cells):
     """Hold capacitors on V1, V2, VRECT: bottom plates joined on VSS, top plates to the risers."""
     for net, xc in HOLD_X.items():
         d.place(cells["hold"], xc - HOLD_W / 2, HOLD_Y)
-        d.box(METAL[6], xc - 1.5, ROUTE_Y - 0.8, xc + 1.5, HOLD_Y + 0.6)
+        # TopVia1 onto a TopMetal1 pad below the MIM, bridged in TopMetal2 onto the top plate;
+        # the TopVia2 stand beside the TopVia1, not on it
         d.box(METAL[5], xc - 0.8, ROUTE_Y - 0.8, xc + 0.8, ROUTE_Y + 1.0)
         d.via(5, xc, ROUTE_Y + 0.1)
+        d.box(METAL[6], xc - 1.5, HOLD_PAD_Y[0], xc + 4.5, HOLD_PAD_Y[1])
+        x0 = xc + 4.5 - TV2_ENC - TV2 - (TV2 + TV2_SPACE)
+        d.topvia2(x0, HOLD_PAD_Y[0] + TV2_ENC, 2, 2)
+        d.topvia2(x0, HOLD_Y + PLATE_IN + TV2_ENC, 2, 2)
+        d.box(TOPMETAL2, x0 - TV2_ENC, HOLD_PAD_Y[0],
+              xc + 4.5, HOLD_Y + PLATE_IN + 2 * TV2 + TV2_SPACE + 2 * TV2_ENC)
         d.via(4, xc, ROUTE_Y)
         xs = SPINE_X[net]
         d.box(METAL[4], min(xs, xc) - 0.3, ROUTE_Y - 0.3, max(xs, xc) + 0.3, ROUTE_Y + 0.3)
