@@ -126,7 +126,7 @@ def feed_bridge(d, plate_right, y, side):
     plate_x = plate_right - TV2_ENC - TV2 - 2 * pitch
     d.topvia2(plate_x, rows_y, 3, 2, side)
     d.topvia2(FEED_X[0] + TV2_ENC, rows_y, 2, 2, side)
-    feed_x = FEED_X[0] + TV2_ENC + TV2 + pitch + TV2 + TV2_ENC
+    feed_x = FEED_X[0] + TV2_ENC + pitch + TV2 + TV2_ENC
     d.box(TOPMETAL2, plate_x - TV2_ENC, y + BRIDGE_Y[0], feed_x, y + BRIDGE_Y[1], side)
 
 
