@@ -520,6 +520,76 @@ at the bottom of its notch (Zin 422.77 - j1246.0 ohm before, 422.64 - j1245.9 oh
 the match unchanged. Not run after the change: the whole signoff/popra.toml (rect at 100 kohm,
 irev, the chain), crossings, mismatch.
 
+### 2026-12-24: MIM top plates 0.6 um inside, TopMetal2 bridges (Magic's MIM.e)
+
+- Seen: `make drc-magic` on commit 4e960b5 counted magic_drc_errors = 36, all "MiM cap spacing to
+  unrelated metal6 < 0.6um (MIM.e)", four on each of the nine cmim. The kit's KLayout deck (drc of
+  `signoff run signoff/popra_rect.toml`) found none.
+- Probes: scratch GDS of a lone 25 x 25 um kit cmim, flattened, its TopMetal1 plate replaced, each
+  checked with layout/drc_magic.tcl and the kit's run_drc.py --no_density. With the plate as the
+  PCell draws it (0.53 um inside the MIM edge), Magic counted 4 and KLayout none. With the plate
+  0.6, 0.8 or 0.95 um inside, Magic counted 0 (KLayout, run at 0.6 um, none). With the plate flush
+  with the MIM edge or 0.6 um beyond it, Magic counted 4. With the plate 0.6 um inside and a
+  TopMetal1 wire joined to it across the MIM edge, Magic counted 1, where the wire crosses.
+- Cause: the kit's Magic deck (ihp-sg13g2-drc.tech, its layers derived in ihp-sg13g2-cifout.tech)
+  grows by 0.6 um all plain TopMetal1 that it does not take for part of the MIM contact, and flags
+  where that meets the MIM. On GDS input, Magic makes the MIM contact from the Vmim array grown by
+  0.36 um (ihp-sg13g2-cifin.tech), which ends 0.59 um inside the MIM edge on the 25 um wide PCells.
+  A plate at 0.53 um leaves a 0.06 um ring of plain TopMetal1 over the MIM, and the probes show that
+  such metal is flagged even when it is joined to the plate. The kit's KLayout MIM.e is a
+  separation of TopMetal1 from MIM, which does not see metal that overlaps the MIM.
+- Fix (layout/popra_rect.py): each cmim is a cell of the project's own (popra_cmim_25x25,
+  popra_cmim_25x100), the kit's PCell copied with its MIM, Metal5 plate and Vmim array as drawn and
+  its TopMetal1 plate 0.6 um inside the MIM edge. No TopMetal1 crosses a MIM edge. Each coupling
+  plate reaches its RF feed strip by a TopMetal2 bridge 5 um wide, with 3 x 2 TopVia2 on the plate
+  and 2 x 2 on the feed strip; the six bridges are mirror images in pairs. Each hold plate reaches
+  its TopVia1 through a TopMetal1 pad below the MIM (1.64 um from both plates, TM1.b) and a
+  TopMetal2 bridge 3.86 um wide with 2 x 2 TopVia2 at each end. Sizes from the kit's KLayout deck:
+  TopVia2 0.9 um square (TV2.a), 1.06 um apart (TV2.b), enclosed by 0.5 um of TopMetal1 and of
+  TopMetal2 (TV2.c, TV2.d); TopMetal2 at least 2 um wide and 2 um apart (TM2.a, TM2.b). A scratch
+  GDS of one such cmim with its bridge gave Magic 0 and KLayout none, and Magic extracted it as
+  cap_cmim w=25u l=25u with the pad outside the MIM as its top plate.
+- Resistance: the kit's Magic extraction figures give 1.1 ohm a TopVia2 and 11 mohm/sq of
+  TopMetal2, so a coupling bridge puts about 0.5 ohm in series with its 0.94 pF (192 ohm at
+  880 MHz), where the TopMetal1 stub had about 0.01 ohm. Even with the port's whole current
+  (0.69 mA peak: 100 uW into 423 ohm) through one capacitor on each side, 0.5 ohm dissipates
+  0.23 uW, 0.23% of the input power. The extraction is capacitance only, so no run includes it.
+- Capacitance, from the netlists of `signoff extract signoff/popra_rect.toml popra_rect` on commit
+  4e960b5 and on a scratch copy with the 0.6 um plates and the old TopMetal1 straps, and signoff's
+  netlist of the run below: wiring 182.4 fF before, 206.1 fF with the plates alone, 214.1 fF with
+  the bridges. The plates add about 1.75 fF from each coupling top plate to its own bottom plate
+  (RFP to a1 2.04 fF before, 3.80 fF after) and 4.3 fF from each hold top plate to VSS, in parallel
+  with the capacitor (0.2% and 0.1% of it). The bridges add 1.8 fF from each feed to VSS (11.6 to
+  13.4 fF), 0.3 fF from RFP to V1 and from RFN to VRECT, 1.0 fF from each hold plate to VSS and
+  0.25 fF each on a3 to V1 and b3 to VRECT. RFP and RFN stay equal, 25.69 fF each in all (18.13 fF
+  before).
+- After: `make drc-magic` counts magic_drc_errors = 0. `signoff run signoff/popra_rect.toml -j 1`
+  on commit 1c1cad7 ended in `SIGNOFF PASS popra_rect`: drc (no violation), lvs (21 devices and 4
+  ports match, the nine cap_cmim at their old w and l), pex (wiring_fF = 214.1), spec and the
+  planted fault near_gate_landing (caught by lvs); area_um2 = 17 618 as before.
+
+Extracted core at -10 dBm into 50 kohm, before (entry "hold capacitors reshaped" above) and after.
+tt from `signoff sim signoff/popra.toml rect --corner tt --at pin_dbm=-10 --at rload=50000`;
+ss_cold and ff_hot from the pce_50k_core row of that signoff run (post.log of each corner).
+
+| corner | PCE before (%) | PCE after (%) | vout before (V) | vout after (V) | S11 before (dB) | S11 after (dB) |
+|---|---|---|---|---|---|---|
+| tt | 58.877 | 58.802 | 1.7166 | 1.7155 | -53.16 | -37.66 |
+| ss_cold | 60.248 | 60.240 | 1.7364 | 1.7363 | -24.77 | -26.55 |
+| ff_hot | 52.868 | 52.753 | 1.6268 | 1.6250 | -21.91 | -20.94 |
+
+The port moved from 422.6 - j1245.9 ohm to 415.5 - j1236.8 ohm at tt, off the bottom of the notch
+that the match was tuned to; the match was not retuned, and S11 stays under the -10 dB limit and
+the -15 dB aim at every corner.
+
+tests/faults/small_coupling_cap.patch was regenerated for the new script: stage 1's RFP capacitor
+is a 7.9 x 7.9 um cell of the same kind, bridged to its feed like the others, and the schematic
+hunk is unchanged. On a copy of commit 1c1cad7, `patch --dry-run -p1` and then the patch applied;
+`make drc-magic` counted 0, the extraction held `cap_cmim l=7.9u w=7.9u` from RFP to a1, and
+`signoff sim signoff/popra.toml model --corner tt` (on one core) missed model_pce with
+pce_err_pp = 11.45 (at most 3; 11.1 before), so the fault is still caught. Not run after the
+change: the whole signoff/popra.toml (rect at 100 kohm, irev, the chain), crossings, mismatch.
+
 ## popra_bias
 
 Block: `design/popra_bias.spice` (ports VSTOR VSS VREF IBP RDY); bench: `benches/startup.sp`.
