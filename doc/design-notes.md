@@ -1637,3 +1637,30 @@ shorten it.
 The whole run of commit 5dd7813 (after the review mends, the same circuits): exit 0 after 1993 s,
 make test 1992 s, `spec` 1851 s, `faults` 98 s, SIGNOFF PASS for both configurations; 33.2 min,
 still over the 30-minute aim.
+
+### 2026-12-24: fade_backflow_mc over the architecture's window
+
+The entry above says that a shorter window after the step would ease the row. Read again, the
+architecture's fade bench "runs for the opening delay plus 1 us"; the deck ran a fixed 2 us from
+the step, and the measure counted every whole RF cycle to the end of the run without checking that
+the run reached 1 us past the opening. What the extra 0.8 us held, from the 30 samples of the whole
+run of 5dd7813 (fade.txt of each, cycle sums as popra/measure.py makes them): openings from 91 to
+182 ns after the step (mean 124 ns, sigma 21 ns); the charge counted to 1.3 us after the step is
+short of the 2 us figure by 1.9e-5 to 5.5e-5 pC a sample (at most 1.1% of the figure; the worst
+sample, 9, reads 0.005081 against 0.005107 pC; the limit is 1 pC). That is the open blocker's
+leakage, which irev bounds on its own.
+
+Change (commit after 4e960b5):
+- The deck's run length is after_ns from the step, set by each row: 2000 for fade_backflow and
+  fade_backflow_rdy_low at every corner (unchanged), 1300 for the 30 samples of fade_backflow_mc.
+- The deck writes gbm (MB's gate less half the storage voltage) beside the current, and the measure
+  fails any run that ends less than 1 us after the blocker's opening (or after the step, where the
+  blocker is not closed at it), and prints after_open_ns. A sample whose opening came later than
+  0.3 us would fail the row, not shorten its window. Tests: tests/test_measure.py (opening inside
+  and outside the window, blocker not closed at the step, never opening, the column missing).
+
+Run: `signoff sim signoff/popra.toml fade --corner tt --at pin_to_dbm=-20 --at rdy_low=0 --at
+after_ns=1300 --samples 30 -j 6` (tree of 591b2c7, the core drawn before the Magic DRC mend): 30
+of 30 met, worst 0.005081 pC (sample 9), nominal 0.002937 pC; openings 91 to 182 ns, after_open_ns
+1118 to 1209 ns; 173 s a run on average with six at once (261 s in the whole run of 5dd7813 at 2 us).
+The row keeps its 30 samples and its limit; about 2,300 s of single-thread simulation leave CI.
