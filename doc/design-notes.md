@@ -1650,7 +1650,7 @@ short of the 2 us figure by 1.9e-5 to 5.5e-5 pC a sample (at most 1.1% of the fi
 sample, 9, reads 0.005081 against 0.005107 pC; the limit is 1 pC). That is the open blocker's
 leakage, which irev bounds on its own.
 
-Change (commit after 4e960b5):
+Change (commit 591b2c7):
 - The deck's run length is after_ns from the step, set by each row: 2000 for fade_backflow and
   fade_backflow_rdy_low at every corner (unchanged), 1300 for the 30 samples of fade_backflow_mc.
 - The deck writes gbm (MB's gate less half the storage voltage) beside the current, and the measure
