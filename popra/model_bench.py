@@ -22,7 +22,7 @@ VP_GRID = (0.3, 0.45, 0.6, 0.7, 0.8, 1.0, 1.2, 1.5)
 VO_FRACTIONS = (0.1, 0.35, 0.6, 0.8)
 CYCLES = 150            # RF cycles a block run; the stage nodes settle within about 100
 WINDOW = 100            # the last cycles, measured
-WORKERS = 4             # simulations at once, one ngspice thread each: the 33 in about 1.5 min
+WORKERS = 8             # simulations at once, one ngspice thread each (8 cores): the 33 in under 1 min
 STEP = "28.41p"         # period/40, as the rect bench
 FAILED = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
                     r"no such command|unable to open|undefined parameter", re.I | re.M)
