@@ -42,11 +42,15 @@ XSB TAPB GOODB INP VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u p
 XCIN INP VSS cap_cmim w=8.2u l=8.2u
 
 * local bias
-* NB held on VSS: steady bias through a falling slope
+* half the w/l of popra_bias's unit MP1 (1u/4u); l=8u for matching
 XMB1 NB IBP VSTOR VSTOR sg13_lv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* diode of MB3's 1:1 mirror; long for matching
 XMB2 NB NB VSS VSS sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* 0.94 pF holds NB on VSS: steady bias through a falling slope
 XCNB NB VSS cap_cmim w=25u l=25u
+* 1:1 with MB2
 XMB3 LB NB VSS VSS sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* half the w/l of MT1, MT2 and MP3 (1u/4u): each copies twice LB's current
 XMB4 LB LB VSTOR VSTOR sg13_lv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * comparator stage 1
