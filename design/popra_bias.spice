@@ -14,9 +14,14 @@ XR3 R2 R3 VSS rhigh w=0.5u l=800u
 XR4 R3 VSS VSS rhigh w=0.5u l=800u
 
 * static start-up
-* X meant to be held high by leakage, pulled low by a bias mirror; runs show it stays low (notes)
-XMSU X VSTOR VSTOR VSTOR sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSD X N1 VSS VSS sg13_lv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* y rises once the bias exceeds twice msl's current; x = not y turns the injector on
+* the feed's size: half the bias running, the feed's own leakage while off
+XMSM Y IBP VSTOR VSTOR sg13_lv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* lv at vgs = 0: over 20x msm's off-current at every corner; 0.3 nA at ff, 70 C running
+XMSL Y VSS VSS VSS sg13_lv_nmos w=0.3u l=40u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+* hv: no gate tunnelling into y
+XMXP X Y VSTOR VSTOR sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMXN X Y VSS VSS sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * injector pulls IBP down while X is high; hv: its off-leakage is no load on IBP
 XMSI IBP X VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 

@@ -685,6 +685,81 @@ ff_wcs were the Schmitt trigger's snap").
 - VREF is 0.37 V; popra_mon's taps follow it (its `vref_v` parameter).
 - RDY ramp runs load VREF with nothing but the 2 pF filter; the monitor's gates add tens of fF.
 
+### 2026-12-24 - start-up rebuilt: the bias against a zero-gate current, X at a rail
+
+Seen: with the held instance of the startup deck forced off (`.ic` IBP = VSTOR, N1 = 0), X sat at
+2.1 mV (tt), 154 mV (ss_cold) and 5.4 mV (ff_hot), so the injector MSI never turned on (entry
+"Planted start-up fault: the start-up injector never turns on", under "Model, planted faults and
+datasheet"). Cause: X compared the zero-gate currents of two device types, the long lv nMOS MSD
+against the short lv pMOS MSU, and the nMOS won at every corner.
+
+Tried first: MSD as an hv copy of the hv diode MH (gate A, a tenth of its w/l) and MSU an lv pMOS of
+the feed's size, so that while off MSU's leakage faced a tenth of the feed's (one device type, a w
+ratio). Forced off, X was 1.18 V at tt and 1.31 V at ff_hot; at ss_cold, with the default gmin,
+the operating point held neither IBP at VSTOR (0.62 V) nor X high (0.28 V), and with gmin at
+1e-16 S X was 0.88 V, carried by 7 fA of MSU leakage, less than a 1e-12 S gmin draws. Then, with
+an lv inverter after Y (below), its gate tunnelling held Y at 0.28 V while off (tt, ss_cold) and drew
+0.41 nA (tt) and 3.4 nA (ff, 70 C) through MSM while running. A 100 fF MIM capacitor on Y, against
+the inverter's gate coupling on a ramp, was not needed (the copy without the lv start path below
+started on 2 ms and 5 us ramps at tt, ss_cold and ff_hot without it) and would slow Y's fall after
+a collapse of the bias (100 fF discharged by MSL's 17 pA at tt: about 3 ms); it was left out.
+
+Fix: Y compares half the bias (MSM, the feed's size, gate IBP) with the current of a long narrow lv
+nMOS at zero gate voltage (MSL, 0.3u/40u). Y rises once the bias exceeds twice MSL's current
+(0.03 nA at tt, 0.6 nA at ff, 70 C, 2 pA at ss, 0 C, against 7 to 16 nA running). An hv inverter
+(no gate tunnelling into Y) makes X = not Y at a rail for MSI, unchanged, and for MNX, which now
+resets R while the bias is off. While off, MSL's current faces MSM's leakage at Vsg = 0 (a leakage
+of the other type, 23 to 88 times smaller over the nine points below); running, MSM in triode
+carries MSL's current, which is the start-up's draw. MSU and MSD are gone.
+
+After, scratch decks (popra_bias and its popra_mon, a unit pMOS probe with its drain at vdd/2,
+VSTOR from vdd through 100 ohm onto 100 pF, the kit's corner libraries, ngspice default gmin):
+forced off (`.ic` IBP = VSTOR, N1 = 0) for 2 ms. MSM off: MSM's current at t = 0; MSL running: its
+current at 2 ms; draw: MSM, the inverter and MSI at 2 ms. "No lv start" is a scratch copy with
+MN2's source through 100 Gohm, shorted by a scratch hv nMOS (10u/0.5u, gate Y) once Y is high, so
+that the copy has no start path but the injector while off and keeps its operating point once
+running; bias at 2 ms without MSI / with MSI.
+
+| process, T | X at t = 0 | Y at t = 0 | MSM off | MSL running | draw running | X below 0.3 V | bias at 2 ms | no lv start: without / with MSI |
+|---|---|---|---|---|---|---|---|---|
+| tt, 0 C | 1.200 V | 5.7 mV | 0.060 pA | 4.9 pA | 6.0 pA | 16 ns | 8.79 nA | 0.010 / 8.79 nA |
+| tt, 27 C | 1.200 V | 2.7 mV | 0.33 pA | 17.2 pA | 18.5 pA | 17 ns | 9.96 nA | 0.018 / 9.96 nA |
+| tt, 70 C | 1.200 V | 2.8 mV | 3.2 pA | 90.8 pA | 93.1 pA | 19 ns | 12.19 nA | 0.036 / 12.19 nA |
+| ss, 0 C, 0.9 V | 0.900 V | 3.6 mV | 0.012 pA | 1.0 pA | 1.4 pA | 50 ns | 6.96 nA | 0.0001 / 6.96 nA |
+| ss, 27 C, 0.9 V | 0.900 V | 1.7 mV | 0.070 pA | 4.1 pA | 4.5 pA | 50 ns | 7.87 nA | 0.0005 / 7.87 nA |
+| ss, 70 C, 0.9 V | 0.900 V | 3.3 mV | 0.82 pA | 26.0 pA | 26.7 pA | 51 ns | 9.55 nA | 0.006 / 9.55 nA |
+| ff, 0 C, 1.32 V | 1.320 V | 5.7 mV | 0.36 pA | 23.2 pA | 26.7 pA | 12 ns | 11.55 nA | left zero at 0.71 ms / 11.55 nA |
+| ff, 27 C, 1.32 V | 1.320 V | 3.2 mV | 1.7 pA | 71.1 pA | 75.6 pA | 13 ns | 13.15 nA | 0.089 / 13.15 nA |
+| ff, 70 C, 1.32 V | 1.320 V | 3.0 mV | 13.5 pA | 307 pA | 315 pA | 14 ns | 16.35 nA | 0.171 / 16.35 nA |
+
+The injector's pull is short and large: the probe peaks at 1.7 to 9.5 uA until Y rises; at tt,
+27 C the bias is within 5% after 4 us, VREF within 1% after 27 us, and RDY rises at 172 us. The
+draw running is 0.32 nA at ff, 70 C (the old start-up's was 0.11 nA). On a 2 ms ramp from 0 V the
+drawn circuit never needs the injector: X peaks at 25 to 70 mV, at VSTOR = 0.12 to 0.28 V, and
+falls as the lv pair's current lifts Y (nine points). The copy with no lv start, on the same ramp:
+X follows VSTOR to 0.27-0.51 V, MSI turns on and X falls at VSTOR = 0.29-0.52 V, and the bias ends
+at the values above, with RDY at the same times as the drawn circuit; without MSI six of the nine
+points stay at 0.17 nA or less with X at VSTOR, while at ss 0 C, ss 27 C and ff 0 C the copy
+leaves zero near or after the ramp's end; forced off without MSI, the ff 0 C copy leaves zero
+after 0.71 ms. With the 100 fF capacitor on Y (the trial above) all eighteen of these runs stayed
+off, so the likely path is Y's coupling through the inverter's gate into the copy's Y-gated
+bypass, a flaw of the copy, not of the block.
+
+Rows, on this tree (`signoff sim signoff/popra.toml startup --corner C --out /work/scratch/bias/runC
+-j 2`): bias_ratio 1.000 at tt (9.958 nA), ss_cold (6.960 nA) and ff_hot (16.352 nA). iq at tt
+123.91 nA. monitor at tt (`-j 2 --samples 0`): vrise 1.1389 to 1.1537 V, hyst 71.4 to 72.5 mV,
+no_early_close 71.3 mV, no_early_close_fast 80.5 mV. chain at tt: 1 cycle, qback 0 pC, vclose
+1.2442 V, vopen 1.0345 V. fault_bias_start (tests/faults/bias_mpr_swapped.patch on a copy of this
+tree, `--corner tt,ss_cold,ff_hot -j 1`): bias_ratio 0.998 at tt (both instances at 0.0009 nA),
+7.6e-6 at ss_cold, 0.751 at ff_hot (10.56 against 14.07 nA): caught at ss_cold and ff_hot. The
+injector and the swapped MPR now take turns on IBP: in a scratch copy of the tt run the ramped
+instance's X rose 15 times in 2.6 ms with MSI peaking at 40 uA, so each figure depends on where
+the last 50 us fall in that cycle, and the ff_hot run takes 8.5 min (tt 1 min, ss_cold 10 s)
+where it took about 25 s. fade at tt (`signoff sim signoff/popra.toml fade --corner tt --samples 0
+--at pin_to_dbm=-20 --at rdy_low=0`): qreturn 0.0030 pC, the blocker closed at the step and open
+at the end; its `.ic` needs no change (X is 0 V while the bias runs; the new node Y is left to the
+operating point).
+
 ## popra_mon
 
 Dated entries, newest last. Each says what was seen (bench, corner), the cause, the fix and the
