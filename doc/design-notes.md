@@ -759,6 +759,13 @@ where it took about 25 s. fade at tt (`signoff sim signoff/popra.toml fade --cor
 --at pin_to_dbm=-20 --at rdy_low=0`): qreturn 0.0030 pC, the blocker closed at the step and open
 at the end; its `.ic` needs no change (X is 0 V while the bias runs; the new node Y is left to the
 operating point).
+Also run on this tree: monitor at ss_cold and ff_hot (`--samples 0 -j 2`), every row met (vrise
+1.1159 to 1.1544 V, hyst 70.8 to 72.8 mV, no_early_close 70.6 mV, no_early_close_fast 76.5 mV);
+chain at ss_cold and ff_hot, 1 cycle each, qback 0 pC, vclose 1.2632 / 1.1904 V, vopen 1.0066 /
+1.0227 V; `signoff sim crossings/popra.crossings.toml startup iq --corner
+ss_cold_typ,ff_hot_low,ss_bcs,ff_wcs --samples 0 -j 2`: bias_ratio 1.000 at all four (8.72, 15.63,
+11.65, 9.93 nA), iq 86.4 / 175.6 / 114.7 / 156.6 nA (0.2 nA above the old start-up's at
+ff_hot_low). Not run: mismatch of the new devices, and the whole `signoff run`.
 
 ## popra_mon
 
