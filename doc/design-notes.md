@@ -765,7 +765,18 @@ chain at ss_cold and ff_hot, 1 cycle each, qback 0 pC, vclose 1.2632 / 1.1904 V,
 1.0227 V; `signoff sim crossings/popra.crossings.toml startup iq --corner
 ss_cold_typ,ff_hot_low,ss_bcs,ff_wcs --samples 0 -j 2`: bias_ratio 1.000 at all four (8.72, 15.63,
 11.65, 9.93 nA), iq 86.4 / 175.6 / 114.7 / 156.6 nA (0.2 nA above the old start-up's at
-ff_hot_low). Not run: mismatch of the new devices, and the whole `signoff run`.
+ff_hot_low). monitor at tt with its 30 seeds (`signoff sim signoff/popra.toml monitor --corner tt -j 2`):
+every row met, vrise_mc 1.1084 to 1.1930 V and hyst_mc 69.2 to 75.3 mV (mean less and plus 3
+sigma), all 90 seeded runs finished. Not run: the whole `signoff run`.
+
+Seen after, open: `signoff sim signoff/popra.toml startup --corner tt --samples 10 -j 2` (a probe;
+the startup rows have no samples) lost sample 9 at the operating point ("Transient op failed,
+timestep too small", a node of the held instance's popra_mon), where the old start-up's ten ran. A
+scratch check of that operating point (the startup deck, mismatch libraries, seeds 1 to 100) fails
+at seed 9 alone, and with the old start-up at seeds 71 and 88: the search is as fragile as before,
+at other seeds. The fade deck's forced operating point passes seeds 1 to 30. Adding
+`v(xbb.y)={vdd}` (Y's running value) to benches/startup.sp's `.ic` clears seed 9, and so does
+giving the ramped instance's Y and X 0 V; that file is not this block's, so it is not changed here.
 
 ## popra_mon
 
