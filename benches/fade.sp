@@ -36,7 +36,7 @@ RRB rdyx 0 {rdy_low > 0.5 ? 1k : 1e12}
 .param ibp0={vdd > 1.25 ? 0.912 : (vdd < 1.0 ? 0.785 : 0.844)}
 .param n10={vdd > 1.25 ? 0.079 : (vdd < 1.0 ? 0.180 : 0.132)}
 .param vr0={rdy_low > 0.5 ? 1.60 : 1.16}
-.ic v(ibp)={ibp0} v(xb.n1)={n10} v(xb.x)=0 v(xb.r)=1.15 v(xb.rb)=0 v(rdy)=1.15
+.ic v(ibp)={ibp0} v(xb.n1)={n10} v(xb.y)=1.15 v(xb.x)=0 v(xb.r)=1.15 v(xb.rb)=0 v(rdy)=1.15
 + v(xb.z)=0.03 v(xb.zb)=1.15 v(xb.zd)=0 v(vref)=0.375 v(xm.nb)={n10+0.02}
 + v(vrect)={vr0} v(xdut.v1)={vr0/3} v(xdut.v2)={2*vr0/3}
 

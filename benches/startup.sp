@@ -21,7 +21,7 @@ XBB vsb 0 vrefb ibpb rdyb popra_bias
 XMB vsb 0 vrefb ibpb rdyb pgb swb popra_mon
 XPB db ibpb vsb vsb sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 VPB db 0 {vdd/2}
-.ic v(ibpb)={vdd-0.33} v(xbb.n1)=0.14
+.ic v(ibpb)={vdd-0.33} v(xbb.n1)=0.14 v(xbb.y)={vdd}
 
 .control
 set num_threads=1
