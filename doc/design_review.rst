@@ -147,6 +147,7 @@ The planted circuit faults guard the benches rather than a case above: ``fault_b
 (popra_bias's RDY feed replica with drain and gate swapped, caught by ``bias_start``) and
 ``fault_rect_model`` (stage 1's RFP coupling capacitor at a tenth of its area, caught by
 ``model_pce``), beside the layout fault of ``signoff/popra_rect.toml``; "Planted faults" gives their
-runs. A finding of that work, popra_bias's inert start-up injector, is open (signoff/pending,
-``bias_startup``). The kit rules LU.b and the wide-metal spacing are judged by signoff's DRC of the
+runs. A finding of that work, popra_bias's inert start-up injector, is fixed: the start-up now
+compares the bias with a zero-gate leak (design notes, "start-up rebuilt: the bias against a
+zero-gate current, X at a rail"; row ``bias_start``). The kit rules LU.b and the wide-metal spacing are judged by signoff's DRC of the
 drawn core, so the project has no script of its own for them ("Kit rules on the drawn core").

@@ -136,5 +136,4 @@ it, is in [doc/design-notes.md](doc/design-notes.md).
 ## What is open
 
 See `signoff/pending`, which CI prints: the shunt limiter on VSTOR (beyond the specification, not
-built), Magic's MIM.e count on the kit's own cmim PCell, and popra_bias's start-up injector, which
-does not turn on in simulation (the multiplier starts from its own leakage at every corner).
+built).

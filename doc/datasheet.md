@@ -214,8 +214,11 @@ the extracted core").
   rectifier core is drawn.
 - iq is 175 nA at ff, 0.9 V, 70 C, above the 150 nA stated at tt only (`make crossings`, design
   notes "crossings table on the drawn core, with the blocker").
-- The start-up injector of popra_bias does not turn on in simulation; the multiplier starts from
-  the leakage of its lv pair at every corner (design notes, "Planted start-up fault").
+- popra_bias starts from the leakage of its lv pair on a slow ramp; its start-up (node Y against a
+  zero-gate leak, injector MSI) starts it from a forced-off state at every corner and
+  temperature, and draws 0.32 nA once running at ff, 70 C (scratch runs, design notes "start-up
+  rebuilt: the bias against a zero-gate current, X at a rail"). The block's own mismatch is
+  run only through the monitor's and the blocker's 30 seeds.
 
 ## Changes from the published design
 
