@@ -1757,3 +1757,31 @@ after_ns=1300 --samples 30 -j 6` (tree of 591b2c7, the core drawn before the Mag
 of 30 met, worst 0.005081 pC (sample 9), nominal 0.002937 pC; openings 91 to 182 ns, after_open_ns
 1118 to 1209 ns; 173 s a run on average with six at once (261 s in the whole run of 5dd7813 at 2 us).
 The row keeps its 30 samples and its limit; about 2,300 s of single-thread simulation leave CI.
+
+### 2026-12-25: the planted start-up fault against the rebuilt start-up
+
+With the start-up rebuilt (popra_bias section, "start-up rebuilt"), the block has two start paths
+that do not share a device: its lv pair's own current at zero gate voltage, and the injector MSI
+fired from Y. A slip that leaves a stable zero state has to stop both, and to do that with one
+device it has to clamp IBP to VSTOR while the bias is off and keep X low at the same time.
+
+Tried: MXP's drain on IBP in place of X (a wrong net). It should cut X's pull-up and leave MXP as a
+clamp gated by Y. `signoff sim signoff/popra.toml startup --corner tt,ss_cold,ff_hot -j 3` on a
+patched copy gave bias_ratio 1.000 at all three corners (9.97, 6.96 and 16.35 nA). The hv clamp is
+off at the 0.1 to 0.3 V where the lv pair already starts the bias on the ramp, so the block runs. It
+is not a fault that bias_start can catch.
+
+Kept: MPR with drain and gate swapped (tests/faults/bias_mpr_swapped.patch). MPR then clamps IBP
+while R is low, and R has no charger left. The injector wins against it and starts the bias, and
+once X falls MPR pulls IBP back up, so the block takes turns between the two. The startup deck's
+forced instance now also holds Y at VSTOR (.ic), the value that the running bias gives it. On a
+patched copy (`signoff sim signoff/popra.toml startup --corner ff_hot,tt,ss_cold -j 3`, commit
+after 3814501, the machine otherwise idle) bias_ratio was:
+- 8.9e-5 at tt: ramped instance 0.0009 nA against 9.96 nA, a 25 s run;
+- 7.6e-6 at ss_cold: 5e-5 against 6.96 nA, 10 s;
+- 0.751 at ff_hot: 10.50 against 13.99 nA, 10 min 18 s.
+
+The slip is caught at all three corners. The ff_hot run is ten times as long as before because the
+turns go on for the whole run, and `signoff run` reruns the row at every corner after `spec`. The
+faults stage therefore grows from about 100 s to about 10 min. Going back to the inert start-up to
+make the fault cheap would weaken the design so that a fault gets caught, so it is not done.
