@@ -1776,7 +1776,7 @@ while R is low, and R has no charger left. The injector wins against it and star
 once X falls MPR pulls IBP back up, so the block takes turns between the two. The startup deck's
 forced instance now also holds Y at VSTOR (.ic), the value that the running bias gives it. On a
 patched copy (`signoff sim signoff/popra.toml startup --corner ff_hot,tt,ss_cold -j 3`, commit
-after 3814501, the machine otherwise idle) bias_ratio was:
+ecbccf3, the machine otherwise idle) bias_ratio was:
 - 8.9e-5 at tt: ramped instance 0.0009 nA against 9.96 nA, a 25 s run;
 - 7.6e-6 at ss_cold: 5e-5 against 6.96 nA, 10 s;
 - 0.751 at ff_hot: 10.50 against 13.99 nA, 10 min 18 s.
