@@ -1758,6 +1758,12 @@ of 30 met, worst 0.005081 pC (sample 9), nominal 0.002937 pC; openings 91 to 182
 1118 to 1209 ns; 173 s a run on average with six at once (261 s in the whole run of 5dd7813 at 2 us).
 The row keeps its 30 samples and its limit; about 2,300 s of single-thread simulation leave CI.
 
+The same row on the tree with the rebuilt start-up, the Magic-clean core and Y in the forced
+operating point (commit ecbccf3; `signoff sim signoff/popra.toml fade --corner tt --at
+pin_to_dbm=-20 --at rdy_low=0 --at after_ns=1300 --samples 30 -j 8`): 30 of 30 met, worst 0.004782
+pC (sample 9), nominal 0.002397 pC; openings 91 to 182 ns, after_open_ns 1118 to 1209 ns; 170 s a
+run on average with eight at once.
+
 ### 2026-12-25: the planted start-up fault against the rebuilt start-up
 
 With the start-up rebuilt (popra_bias section, "start-up rebuilt"), the block has two start paths
