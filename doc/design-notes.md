@@ -1791,3 +1791,14 @@ The slip is caught at all three corners. The ff_hot run is ten times as long as 
 turns go on for the whole run, and `signoff run` reruns the row at every corner after `spec`. The
 faults stage therefore grows from about 100 s to about 10 min. Going back to the inert start-up to
 make the fault cheap would weaken the design so that a fault gets caught, so it is not done.
+
+### 2026-12-25: the startup bench under mismatch with the rebuilt start-up (open)
+
+`signoff sim signoff/popra.toml startup --corner tt --samples 10 -j 6` (commit ecbccf3, forced
+instance with Y at VSTOR): nine samples ran, bias_ratio 0.923 to 1.078 (the two instances carry
+their own mismatch; bias_start is judged at the nominal run, 1.000); sample 4 stopped at 1.93 ms on
+'timestep too small' at node vsa, the ramped instance's storage node, as its RDY rises. The same
+command on the tree of 5dd7813 (the old start-up) ran all ten (0.910 to 1.113). No CI row runs this
+bench with mismatch, so CI does not see it; the monitor's 30 seeds and fade_backflow_mc's 30 seeds,
+which carry the same popra_bias, all ran. Not fixed: the stop is the kind met at the RDY edge
+before ("start-up bench stopped at the RDY edge"), now on another seed.
