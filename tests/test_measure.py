@@ -420,24 +420,16 @@ def test_fade_without_settling_fails():
         m.fade_figures(w)
 
 
-def test_fade_cli_needs_the_envelope(tmp_path):
+@pytest.mark.parametrize("column", ["env", "gbm"])
+def test_fade_cli_needs_every_column(tmp_path, column):
+    # the envelope finds the step, MB's gate the opening: without either the file is refused
     w = fade_waves()
-    del w["env"]
+    del w[column]
     write(tmp_path / "fade.txt", w)
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
     r = subprocess.run([sys.executable, "-m", "popra.measure", "fade"], cwd=ROOT, env=env,
                        capture_output=True, text=True)
-    assert r.returncode != 0 and "=" not in r.stdout and "env" in r.stderr
-
-
-def test_fade_cli_needs_the_blocker_gate(tmp_path):
-    w = fade_waves()
-    del w["gbm"]
-    write(tmp_path / "fade.txt", w)
-    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
-    r = subprocess.run([sys.executable, "-m", "popra.measure", "fade"], cwd=ROOT, env=env,
-                       capture_output=True, text=True)
-    assert r.returncode != 0 and "=" not in r.stdout and "gbm" in r.stderr
+    assert r.returncode != 0 and "=" not in r.stdout and column in r.stderr
 
 
 def test_fade_cli_prints_charge(tmp_path):
