@@ -19,7 +19,7 @@ XR4 R3 VSS VSS rhigh w=0.5u l=800u
 XMSM Y IBP VSTOR VSTOR sg13_lv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * lv at vgs = 0: over 20x msm's off-current at every corner; 0.3 nA at ff, 70 C running
 XMSL Y VSS VSS VSS sg13_lv_nmos w=0.3u l=40u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-* hv: no gate tunnelling into y
+* hv inverter: no gate tunnelling into y; 0.5u/1u each, a small load on y
 XMXP X Y VSTOR VSTOR sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMXN X Y VSS VSS sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * injector pulls IBP down while X is high; hv: its off-leakage is no load on IBP
