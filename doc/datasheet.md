@@ -102,7 +102,10 @@ rising threshold over 30 fixed mismatch seeds at tt (schematic, from the whole r
 
 ![thresholds](thresholds.png)
 
-The drawn rectifier core, 91.00 x 193.60 um (17,618 um2; `make layout-png`):
+The drawn rectifier core, 91.00 x 193.60 um (17,618 um2; `make layout-png`). Each MIM capacitor is
+the kit's cmim with its TopMetal1 plate 0.6 um inside the MIM edge, reached over that edge by a
+TopMetal2 bridge; the kit's KLayout deck (signoff's drc) and Magic's DRC (`make drc-magic`) find
+no error (design notes, "MIM top plates 0.6 um inside, TopMetal2 bridges"):
 
 ![drawn core](popra_rect_layout.png)
 
