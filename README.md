@@ -49,43 +49,43 @@ signoff/popra_rect.toml`, is signed off; this table shows where the design stand
 rows (PCE, output, S11, drift) simulate the drawn core's extracted netlist, and so does the
 rectifier inside every other bench; "met on the schematic" marks a row whose bench also holds
 blocks that are not drawn yet (the blocker, reference, monitor and switch are simulated from their
-schematics). The last whole run (`.ci/run` in a fresh clone of commit 5dd7813 with an empty HOME, exit 0 after 1993 s on 8 cores, of which make test 1992 s) ended `SIGNOFF PASS popra` (28 of 28 rows met, both planted circuit faults caught) and `SIGNOFF PASS popra_rect` (DRC, LVS, extraction, its own row and the planted layout fault); the table below is from that run. The open rows and parts are in `signoff/pending`, which CI prints.
+schematics). The last whole run (`.ci/run` in a fresh clone of commit 8ad6df1 with an empty HOME, exit 0 after 2091 s on 8 cores, of which make test 2089 s: `spec` 1405 s, `faults` 625 s) ended `SIGNOFF PASS popra` (28 of 28 rows met, both planted circuit faults caught) and `SIGNOFF PASS popra_rect` (DRC, LVS, extraction, its own row and the planted layout fault); the table below is from that run. The open rows and parts are in `signoff/pending`, which CI prints.
 
 <!-- results:begin -->
-Made by `signoff run signoff/popra.toml` on the tree of commit 5dd7813, 2026-12-24 22:07 UTC; written into this file by scripts/results_table.py.
+Made by `signoff run signoff/popra.toml` on the tree of commit 8ad6df1, 2026-12-25 01:02 UTC; written into this file by scripts/results_table.py.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| PCE from available source power to DC, 880 MHz, -10 dBm, 50 kohm (extracted once drawn) | at least 18 | 52.868 | % | ff_hot pin_dbm=-10 rload=50000.0 | 52.868 | 60.248 | met |
-| DC output into 100 kohm at -10 dBm (extracted once drawn) | at least 1 | 1.8641 | V | ff_hot pin_dbm=-10 rload=100000.0 | 1.8641 | 2.1572 | met |
-| large-signal S11 at 880 MHz, -10 dBm, into 50 kohm, through the stated L-match (extracted once drawn) | at most -10 | -53.159 | dB | tt pin_dbm=-10 rload=50000.0 | -53.159 | -53.159 | met |
-| stretch: PCE at -10 dBm into 10 kohm | at least 35 | 25.142 | % | tt pin_dbm=-10 rload=10000.0 | 25.142 | 25.142 | missed (stretch) |
-| stretch: DC output into 1 Mohm at -20 dBm | at least 0.5 | 0.72811 | V | tt pin_dbm=-20 rload=1000000.0 | 0.72811 | 0.72811 | met (stretch) |
+| PCE from available source power to DC, 880 MHz, -10 dBm, 50 kohm (extracted once drawn) | at least 18 | 52.753 | % | ff_hot pin_dbm=-10 rload=50000.0 | 52.753 | 60.24 | met |
+| DC output into 100 kohm at -10 dBm (extracted once drawn) | at least 1 | 1.8615 | V | ff_hot pin_dbm=-10 rload=100000.0 | 1.8615 | 2.1559 | met |
+| large-signal S11 at 880 MHz, -10 dBm, into 50 kohm, through the stated L-match (extracted once drawn) | at most -10 | -37.658 | dB | tt pin_dbm=-10 rload=50000.0 | -37.658 | -37.658 | met |
+| stretch: PCE at -10 dBm into 10 kohm | at least 35 | 25.12 | % | tt pin_dbm=-10 rload=10000.0 | 25.12 | 25.12 | missed (stretch) |
+| stretch: DC output into 1 Mohm at -20 dBm | at least 0.5 | 0.73372 | V | tt pin_dbm=-20 rload=1000000.0 | 0.73372 | 0.73372 | met (stretch) |
 | reverse current into the rectifier and the open switch, storage at 1.32 V, RF port terminated, bias excluded (extracted once drawn) | at most 100 | 2.8916 | nA | ff_hot | 2.8916 | 2.8916 | met on the schematic |
 | rising threshold 1.15 V within 12%, untrimmed (schematic) | at least 1.012, at most 1.288 | 1.1159 | V | ff_hot temp=70 | 1.1159 | 1.1544 | met on the schematic |
-| rising threshold over fixed-seed mismatch, mean and 3 sigma (schematic) | at least 1.012, at most 1.288 | 1.1014 | V | tt temp=70, 3sigma of 30 samples | 1.1014 | 1.1898 | met on the schematic |
-| hysteresis, rising less falling threshold (schematic) | at least 40, at most 100 | 72.759 | mV | ss_cold temp=0 | 70.791 | 72.759 | met on the schematic |
-| hysteresis over fixed-seed mismatch, mean and 3 sigma (schematic) | at least 40, at most 100 | 75.104 | mV | tt temp=0, 3sigma of 30 samples | 69.011 | 75.104 | met on the schematic |
-| invariant: lowest storage voltage at which the load switch closes, less the falling threshold, over a ramp from 0 V to 1.32 V and back to 0 V | at least 0 | 70.649 | mV | ff_hot temp=70 | 70.649 | 72.655 | met on the schematic |
+| rising threshold over fixed-seed mismatch, mean and 3 sigma (schematic) | at least 1.012, at most 1.288 | 1.193 | V | tt temp=0, 3sigma of 30 samples | 1.1084 | 1.193 | met on the schematic |
+| hysteresis, rising less falling threshold (schematic) | at least 40, at most 100 | 72.759 | mV | ss_cold temp=0 | 70.79 | 72.759 | met on the schematic |
+| hysteresis over fixed-seed mismatch, mean and 3 sigma (schematic) | at least 40, at most 100 | 75.301 | mV | tt temp=0, 3sigma of 30 samples | 69.178 | 75.301 | met on the schematic |
+| invariant: lowest storage voltage at which the load switch closes, less the falling threshold, over a ramp from 0 V to 1.32 V and back to 0 V | at least 0 | 70.65 | mV | ff_hot temp=70 | 70.65 | 72.654 | met on the schematic |
 | reference plus monitor current at 1.2 V, 27 C, from a transient (schematic) | at most 150 | 123.91 | nA | tt | 123.91 | 123.91 | met on the schematic |
-| invariant: bias current after a slow ramp of the storage node from 0 V to vdd, over that of its operating point | at least 0.95, at most 1.05 | 1 |  | ff_hot | 1 | 1 | met on the schematic |
+| invariant: bias current after a slow ramp of the storage node from 0 V to vdd, over that of its operating point | at least 0.95, at most 1.05 | 1 |  | tt | 1 | 1 | met on the schematic |
 | main function at typical: complete open-closed-open cycles after release, closing with the storage at or under 1.32 V and reopening at or above 0.9 V | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | main function at every corner: complete open-closed-open cycles after release, closing at or under 1.32 V and reopening at or above 0.9 V | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | invariant: charge that flows from the storage node back into the rectifier output while the switch is open, after release: the sum over RF cycles of the negative part of each cycle's mean current | at most 0 | 0 | pC | tt | 0 | 0 | met on the schematic |
-| \|model PCE - transistor PCE\| at -10 dBm into 50 kohm, typical (extracted rectifier once drawn) | at most 3 | 0.88717 | pp | tt pin_dbm=-10 rload=50000.0 | 0.88717 | 0.88717 | met |
-| invariant on fast storage ramps from 0 V (1, 10, 250 V/ms): lowest storage voltage at any closing, less the falling threshold; RDY must not rise before VREF has settled (review case 2) | at least 0 | 76.492 | mV | ff_hot ramp_vpms=1 | 76.492 | 398.5 | met on the schematic |
+| \|model PCE - transistor PCE\| at -10 dBm into 50 kohm, typical (extracted rectifier once drawn) | at most 3 | 1.0908 | pp | tt pin_dbm=-10 rload=50000.0 | 1.0908 | 1.0908 | met |
+| invariant on fast storage ramps from 0 V (1, 10, 250 V/ms): lowest storage voltage at any closing, less the falling threshold; RDY must not rise before VREF has settled (review case 2) | at least 0 | 76.487 | mV | ff_hot ramp_vpms=1 | 76.487 | 398.05 | met on the schematic |
 | the switch stays closed when the storage node turns back to midway between the thresholds within 1 us of closing, at 0.25 V/us (review case 1) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| largest current from the radio rail (held at vdd) into the storage node through the open switch while the storage node collapses from vdd to 0 V, bias and monitor running from it (review case 3) | at most 15 | 8.4175 | nA | ff_hot | 0.13527 | 8.4175 | met on the schematic |
-| highest storage voltage at any closing of the switch after the chain's release, overshoot included: inside the 0.9 to 1.32 V span (review case 4) | at most 1.32 | 1.2634 | V | ss_cold | 1.1906 | 1.2634 | met on the schematic |
-| lowest storage voltage at any reopening of the switch after the chain's release, undershoot included: inside the 0.9 to 1.32 V span (review case 4) | at least 0.9 | 1.0071 | V | ss_cold | 1.0071 | 1.0348 | met on the schematic |
-| charge returned from the storage node (1.15 V) into the rectifier path after the source fades from -10 dBm to -20 and -25 dBm, blocker closed at the step (review D1, B1, B2) | at most 1 | 0.11313 | pC | ff_hot pin_to_dbm=-25 rdy_low=0 | 0.0029641 | 0.11313 | met on the schematic |
-| as fade_backflow with the blocker's RDY held low: the storage-side device is a diode and must block the return (review B5) | at most 1 | 0.016799 | pC | ff_hot pin_to_dbm=-20 rdy_low=1 | 0 | 0.016799 | met on the schematic |
-| as fade_backflow, to -20 dBm, over fixed-seed mismatch: every sample of the blocker's comparator (MR, M2 against the 45 mV margin) must block the return | at most 1 | 0.0051067 | pC | tt pin_to_dbm=-20 rdy_low=0 sample 9 | 0.00079919 | 0.0051067 | met on the schematic |
-| output drift across the measured 200 RF cycles, -10 dBm into 50 kohm: the run starts near its settled output (conditions of pce_50k and s11) | at most 0.5 | 0.050251 | % | ss_cold pin_dbm=-10 rload=50000.0 | 0.0061201 | 0.050251 | met |
-| output drift across the measured 200 RF cycles, -10 dBm into 100 kohm (conditions of vout_100k) | at most 0.5 | 0.022249 | % | ss_cold pin_dbm=-10 rload=100000.0 | 0.0081648 | 0.022249 | met |
-| output drift across the measured 200 RF cycles, -10 dBm into 10 kohm (conditions of pce_10k) | at most 0.5 | 0.073495 | % | tt pin_dbm=-10 rload=10000.0 | 0.073495 | 0.073495 | met |
-| output drift across the measured 200 RF cycles, -20 dBm into 1 Mohm (conditions of vout_1meg_m20) | at most 0.5 | 0.14529 | % | tt pin_dbm=-20 rload=1000000.0 | 0.14529 | 0.14529 | met |
-| bias current of the unit pMOS after the slow ramp of the storage node from 0 V: half the 10 nA design current at least (bias_start, a ratio of two instances, also holds when both are dead) | at least 5 | 6.9668 | nA | ss_cold | 6.9668 | 16.356 | met on the schematic |
+| largest current from the radio rail (held at vdd) into the storage node through the open switch while the storage node collapses from vdd to 0 V, bias and monitor running from it (review case 3) | at most 15 | 8.474 | nA | ff_hot | 0.13523 | 8.474 | met on the schematic |
+| highest storage voltage at any closing of the switch after the chain's release, overshoot included: inside the 0.9 to 1.32 V span (review case 4) | at most 1.32 | 1.2631 | V | ss_cold | 1.1903 | 1.2631 | met on the schematic |
+| lowest storage voltage at any reopening of the switch after the chain's release, undershoot included: inside the 0.9 to 1.32 V span (review case 4) | at least 0.9 | 1.0064 | V | ss_cold | 1.0064 | 1.0343 | met on the schematic |
+| charge returned from the storage node (1.15 V) into the rectifier path after the source fades from -10 dBm to -20 and -25 dBm, blocker closed at the step (review D1, B1, B2) | at most 1 | 0.11337 | pC | ff_hot after_ns=2000 pin_to_dbm=-25 rdy_low=0 | 0.0024173 | 0.11337 | met on the schematic |
+| as fade_backflow with the blocker's RDY held low: the storage-side device is a diode and must block the return (review B5) | at most 1 | 0.016778 | pC | ff_hot after_ns=2000 pin_to_dbm=-20 rdy_low=1 | 0 | 0.016778 | met on the schematic |
+| as fade_backflow, to -20 dBm, over fixed-seed mismatch: every sample of the blocker's comparator (MR, M2 against the 45 mV margin) must block the return; each run lasts 1.3 us from the step: the opening delay (under 0.2 us in every sample of the whole run of 5dd7813) plus 1 us at least, which the measure checks in each sample | at most 1 | 0.0047816 | pC | tt after_ns=1300 pin_to_dbm=-20 rdy_low=0 sample 9 | 0.00055523 | 0.0047816 | met on the schematic |
+| output drift across the measured 200 RF cycles, -10 dBm into 50 kohm: the run starts near its settled output (conditions of pce_50k and s11) | at most 0.5 | 0.051102 | % | ss_cold pin_dbm=-10 rload=50000.0 | 0.0051855 | 0.051102 | met |
+| output drift across the measured 200 RF cycles, -10 dBm into 100 kohm (conditions of vout_100k) | at most 0.5 | 0.02223 | % | ss_cold pin_dbm=-10 rload=100000.0 | 0.0078593 | 0.02223 | met |
+| output drift across the measured 200 RF cycles, -10 dBm into 10 kohm (conditions of pce_10k) | at most 0.5 | 0.074955 | % | tt pin_dbm=-10 rload=10000.0 | 0.074955 | 0.074955 | met |
+| output drift across the measured 200 RF cycles, -20 dBm into 1 Mohm (conditions of vout_1meg_m20) | at most 0.5 | 0.13727 | % | tt pin_dbm=-20 rload=1000000.0 | 0.13727 | 0.13727 | met |
+| bias current of the unit pMOS after the slow ramp of the storage node from 0 V: half the 10 nA design current at least (bias_start, a ratio of two instances, also holds when both are dead) | at least 5 | 6.9671 | nA | ss_cold | 6.9671 | 16.352 | met on the schematic |
 <!-- results:end -->
 
 ## Quick start

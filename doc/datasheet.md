@@ -39,10 +39,10 @@ detector plus settling delay"). popra_mon compares a compensated rhigh divider o
 its divider tap with its own output for the hysteresis, and drives the switch popra_sw (two hv
 pMOS in anti-series, each well on its own rail) and PGOOD.
 
-The chain at typical, from the chain bench's tt run in the whole run of commit 3f36472 (extracted
+The chain at typical, from the chain bench's tt run in the whole run of commit 8ad6df1 (extracted
 core, the other blocks from their schematics; plotted by popra/plots.py, as `make chain` does):
 VSTOR charges on 100 pF, the switch closes at the rising threshold (1.244 V with its overshoot),
-the radio's draw pulls VSTOR down to the falling threshold, and the switch opens again (1.035 V).
+the radio's draw pulls VSTOR down to the falling threshold, and the switch opens again (1.034 V).
 
 ![chain at tt](chain_tt.png)
 
@@ -52,40 +52,40 @@ Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is on
 list. The table is signoff's own (spec/table.md).
 
 <!-- results:begin -->
-Made by `signoff run signoff/popra.toml` on commit 3f36472, 2026-12-24 20:57 UTC; written by popra/datasheet.py.
+Made by `signoff run signoff/popra.toml` on commit 8ad6df1, 2026-12-25 01:02 UTC; written by popra/datasheet.py.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| PCE from available source power to DC, 880 MHz, -10 dBm, 50 kohm (extracted once drawn) | at least 18 | 52.868 | % | ff_hot pin_dbm=-10 rload=50000.0 | 52.868 | 60.248 | met |
-| DC output into 100 kohm at -10 dBm (extracted once drawn) | at least 1 | 1.8641 | V | ff_hot pin_dbm=-10 rload=100000.0 | 1.8641 | 2.1572 | met |
-| large-signal S11 at 880 MHz, -10 dBm, into 50 kohm, through the stated L-match (extracted once drawn) | at most -10 | -53.159 | dB | tt pin_dbm=-10 rload=50000.0 | -53.159 | -53.159 | met |
-| stretch: PCE at -10 dBm into 10 kohm | at least 35 | 25.142 | % | tt pin_dbm=-10 rload=10000.0 | 25.142 | 25.142 | missed (stretch) |
-| stretch: DC output into 1 Mohm at -20 dBm | at least 0.5 | 0.72811 | V | tt pin_dbm=-20 rload=1000000.0 | 0.72811 | 0.72811 | met (stretch) |
+| PCE from available source power to DC, 880 MHz, -10 dBm, 50 kohm (extracted once drawn) | at least 18 | 52.753 | % | ff_hot pin_dbm=-10 rload=50000.0 | 52.753 | 60.24 | met |
+| DC output into 100 kohm at -10 dBm (extracted once drawn) | at least 1 | 1.8615 | V | ff_hot pin_dbm=-10 rload=100000.0 | 1.8615 | 2.1559 | met |
+| large-signal S11 at 880 MHz, -10 dBm, into 50 kohm, through the stated L-match (extracted once drawn) | at most -10 | -37.658 | dB | tt pin_dbm=-10 rload=50000.0 | -37.658 | -37.658 | met |
+| stretch: PCE at -10 dBm into 10 kohm | at least 35 | 25.12 | % | tt pin_dbm=-10 rload=10000.0 | 25.12 | 25.12 | missed (stretch) |
+| stretch: DC output into 1 Mohm at -20 dBm | at least 0.5 | 0.73372 | V | tt pin_dbm=-20 rload=1000000.0 | 0.73372 | 0.73372 | met (stretch) |
 | reverse current into the rectifier and the open switch, storage at 1.32 V, RF port terminated, bias excluded (extracted once drawn) | at most 100 | 2.8916 | nA | ff_hot | 2.8916 | 2.8916 | met on the schematic |
 | rising threshold 1.15 V within 12%, untrimmed (schematic) | at least 1.012, at most 1.288 | 1.1159 | V | ff_hot temp=70 | 1.1159 | 1.1544 | met on the schematic |
-| rising threshold over fixed-seed mismatch, mean and 3 sigma (schematic) | at least 1.012, at most 1.288 | 1.1014 | V | tt temp=70, 3sigma of 30 samples | 1.1014 | 1.1898 | met on the schematic |
-| hysteresis, rising less falling threshold (schematic) | at least 40, at most 100 | 72.759 | mV | ss_cold temp=0 | 70.791 | 72.759 | met on the schematic |
-| hysteresis over fixed-seed mismatch, mean and 3 sigma (schematic) | at least 40, at most 100 | 75.104 | mV | tt temp=0, 3sigma of 30 samples | 69.011 | 75.104 | met on the schematic |
-| invariant: lowest storage voltage at which the load switch closes, less the falling threshold, over a ramp from 0 V to 1.32 V and back to 0 V | at least 0 | 70.649 | mV | ff_hot temp=70 | 70.649 | 72.655 | met on the schematic |
+| rising threshold over fixed-seed mismatch, mean and 3 sigma (schematic) | at least 1.012, at most 1.288 | 1.193 | V | tt temp=0, 3sigma of 30 samples | 1.1084 | 1.193 | met on the schematic |
+| hysteresis, rising less falling threshold (schematic) | at least 40, at most 100 | 72.759 | mV | ss_cold temp=0 | 70.79 | 72.759 | met on the schematic |
+| hysteresis over fixed-seed mismatch, mean and 3 sigma (schematic) | at least 40, at most 100 | 75.301 | mV | tt temp=0, 3sigma of 30 samples | 69.178 | 75.301 | met on the schematic |
+| invariant: lowest storage voltage at which the load switch closes, less the falling threshold, over a ramp from 0 V to 1.32 V and back to 0 V | at least 0 | 70.65 | mV | ff_hot temp=70 | 70.65 | 72.654 | met on the schematic |
 | reference plus monitor current at 1.2 V, 27 C, from a transient (schematic) | at most 150 | 123.91 | nA | tt | 123.91 | 123.91 | met on the schematic |
-| invariant: bias current after a slow ramp of the storage node from 0 V to vdd, over that of its operating point | at least 0.95, at most 1.05 | 1 |  | ff_hot | 1 | 1 | met on the schematic |
+| invariant: bias current after a slow ramp of the storage node from 0 V to vdd, over that of its operating point | at least 0.95, at most 1.05 | 1 |  | tt | 1 | 1 | met on the schematic |
 | main function at typical: complete open-closed-open cycles after release, closing with the storage at or under 1.32 V and reopening at or above 0.9 V | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | main function at every corner: complete open-closed-open cycles after release, closing at or under 1.32 V and reopening at or above 0.9 V | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | invariant: charge that flows from the storage node back into the rectifier output while the switch is open, after release: the sum over RF cycles of the negative part of each cycle's mean current | at most 0 | 0 | pC | tt | 0 | 0 | met on the schematic |
-| \|model PCE - transistor PCE\| at -10 dBm into 50 kohm, typical (extracted rectifier once drawn) | at most 3 | 0.88717 | pp | tt pin_dbm=-10 rload=50000.0 | 0.88717 | 0.88717 | met |
-| invariant on fast storage ramps from 0 V (1, 10, 250 V/ms): lowest storage voltage at any closing, less the falling threshold; RDY must not rise before VREF has settled (review case 2) | at least 0 | 76.492 | mV | ff_hot ramp_vpms=1 | 76.492 | 398.5 | met on the schematic |
+| \|model PCE - transistor PCE\| at -10 dBm into 50 kohm, typical (extracted rectifier once drawn) | at most 3 | 1.0908 | pp | tt pin_dbm=-10 rload=50000.0 | 1.0908 | 1.0908 | met |
+| invariant on fast storage ramps from 0 V (1, 10, 250 V/ms): lowest storage voltage at any closing, less the falling threshold; RDY must not rise before VREF has settled (review case 2) | at least 0 | 76.487 | mV | ff_hot ramp_vpms=1 | 76.487 | 398.05 | met on the schematic |
 | the switch stays closed when the storage node turns back to midway between the thresholds within 1 us of closing, at 0.25 V/us (review case 1) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| largest current from the radio rail (held at vdd) into the storage node through the open switch while the storage node collapses from vdd to 0 V, bias and monitor running from it (review case 3) | at most 15 | 8.4175 | nA | ff_hot | 0.13527 | 8.4175 | met on the schematic |
-| highest storage voltage at any closing of the switch after the chain's release, overshoot included: inside the 0.9 to 1.32 V span (review case 4) | at most 1.32 | 1.2634 | V | ss_cold | 1.1906 | 1.2634 | met on the schematic |
-| lowest storage voltage at any reopening of the switch after the chain's release, undershoot included: inside the 0.9 to 1.32 V span (review case 4) | at least 0.9 | 1.0071 | V | ss_cold | 1.0071 | 1.0348 | met on the schematic |
-| charge returned from the storage node (1.15 V) into the rectifier path after the source fades from -10 dBm to -20 and -25 dBm, blocker closed at the step (review D1, B1, B2) | at most 1 | 0.11313 | pC | ff_hot pin_to_dbm=-25 rdy_low=0 | 0.0029641 | 0.11313 | met on the schematic |
-| as fade_backflow with the blocker's RDY held low: the storage-side device is a diode and must block the return (review B5) | at most 1 | 0.016799 | pC | ff_hot pin_to_dbm=-20 rdy_low=1 | 0 | 0.016799 | met on the schematic |
-| as fade_backflow, to -20 dBm, over fixed-seed mismatch: every sample of the blocker's comparator (MR, M2 against the 45 mV margin) must block the return | at most 1 | 0.0051067 | pC | tt pin_to_dbm=-20 rdy_low=0 sample 9 | 0.00079919 | 0.0051067 | met on the schematic |
-| output drift across the measured 200 RF cycles, -10 dBm into 50 kohm: the run starts near its settled output (conditions of pce_50k and s11) | at most 0.5 | 0.050251 | % | ss_cold pin_dbm=-10 rload=50000.0 | 0.0061201 | 0.050251 | met |
-| output drift across the measured 200 RF cycles, -10 dBm into 100 kohm (conditions of vout_100k) | at most 0.5 | 0.022249 | % | ss_cold pin_dbm=-10 rload=100000.0 | 0.0081648 | 0.022249 | met |
-| output drift across the measured 200 RF cycles, -10 dBm into 10 kohm (conditions of pce_10k) | at most 0.5 | 0.073495 | % | tt pin_dbm=-10 rload=10000.0 | 0.073495 | 0.073495 | met |
-| output drift across the measured 200 RF cycles, -20 dBm into 1 Mohm (conditions of vout_1meg_m20) | at most 0.5 | 0.14529 | % | tt pin_dbm=-20 rload=1000000.0 | 0.14529 | 0.14529 | met |
-| bias current of the unit pMOS after the slow ramp of the storage node from 0 V: half the 10 nA design current at least (bias_start, a ratio of two instances, also holds when both are dead) | at least 5 | 6.9668 | nA | ss_cold | 6.9668 | 16.356 | met on the schematic |
+| largest current from the radio rail (held at vdd) into the storage node through the open switch while the storage node collapses from vdd to 0 V, bias and monitor running from it (review case 3) | at most 15 | 8.474 | nA | ff_hot | 0.13523 | 8.474 | met on the schematic |
+| highest storage voltage at any closing of the switch after the chain's release, overshoot included: inside the 0.9 to 1.32 V span (review case 4) | at most 1.32 | 1.2631 | V | ss_cold | 1.1903 | 1.2631 | met on the schematic |
+| lowest storage voltage at any reopening of the switch after the chain's release, undershoot included: inside the 0.9 to 1.32 V span (review case 4) | at least 0.9 | 1.0064 | V | ss_cold | 1.0064 | 1.0343 | met on the schematic |
+| charge returned from the storage node (1.15 V) into the rectifier path after the source fades from -10 dBm to -20 and -25 dBm, blocker closed at the step (review D1, B1, B2) | at most 1 | 0.11337 | pC | ff_hot after_ns=2000 pin_to_dbm=-25 rdy_low=0 | 0.0024173 | 0.11337 | met on the schematic |
+| as fade_backflow with the blocker's RDY held low: the storage-side device is a diode and must block the return (review B5) | at most 1 | 0.016778 | pC | ff_hot after_ns=2000 pin_to_dbm=-20 rdy_low=1 | 0 | 0.016778 | met on the schematic |
+| as fade_backflow, to -20 dBm, over fixed-seed mismatch: every sample of the blocker's comparator (MR, M2 against the 45 mV margin) must block the return; each run lasts 1.3 us from the step: the opening delay (under 0.2 us in every sample of the whole run of 5dd7813) plus 1 us at least, which the measure checks in each sample | at most 1 | 0.0047816 | pC | tt after_ns=1300 pin_to_dbm=-20 rdy_low=0 sample 9 | 0.00055523 | 0.0047816 | met on the schematic |
+| output drift across the measured 200 RF cycles, -10 dBm into 50 kohm: the run starts near its settled output (conditions of pce_50k and s11) | at most 0.5 | 0.051102 | % | ss_cold pin_dbm=-10 rload=50000.0 | 0.0051855 | 0.051102 | met |
+| output drift across the measured 200 RF cycles, -10 dBm into 100 kohm (conditions of vout_100k) | at most 0.5 | 0.02223 | % | ss_cold pin_dbm=-10 rload=100000.0 | 0.0078593 | 0.02223 | met |
+| output drift across the measured 200 RF cycles, -10 dBm into 10 kohm (conditions of pce_10k) | at most 0.5 | 0.074955 | % | tt pin_dbm=-10 rload=10000.0 | 0.074955 | 0.074955 | met |
+| output drift across the measured 200 RF cycles, -20 dBm into 1 Mohm (conditions of vout_1meg_m20) | at most 0.5 | 0.13727 | % | tt pin_dbm=-20 rload=1000000.0 | 0.13727 | 0.13727 | met |
+| bias current of the unit pMOS after the slow ramp of the storage node from 0 V: half the 10 nA design current at least (bias_start, a ratio of two instances, also holds when both are dead) | at least 5 | 6.9671 | nA | ss_cold | 6.9671 | 16.352 | met on the schematic |
 <!-- results:end -->
 
 ## Main curves
@@ -120,13 +120,13 @@ Q_L = 40 and the load then fix the operating point. The model bench compares the
 the extracted transistors' at -10 dBm into 50 kohm (row model_pce, at most 3 pp at tt).
 
 <!-- agreement:begin -->
-Model runs: `signoff sim signoff/popra.toml model --corner tt,ss_cold,ff_hot` on commit 9417908.
+Model runs: `signoff sim signoff/popra.toml model --corner tt,ss_cold,ff_hot` on commit def82e8.
 
 | corner | model PCE (%) | transistor PCE (%) | difference (pp) | model Zin (ohm) | transistor Zin (ohm) |
 | --- | --- | --- | --- | --- | --- |
-| tt | 59.76 | 58.88 | 0.89 | 495 -1306j | 423 -1246j |
-| ss_cold | 59.40 | 60.25 | 0.85 | 498 -1349j | 443 -1309j |
-| ff_hot | 53.30 | 52.87 | 0.43 | 485 -1235j | 398 -1169j |
+| tt | 59.89 | 58.80 | 1.09 | 486 -1295j | 416 -1237j |
+| ss_cold | 59.54 | 60.24 | 0.71 | 489 -1338j | 435 -1299j |
+| ff_hot | 53.34 | 52.75 | 0.58 | 477 -1226j | 392 -1162j |
 <!-- agreement:end -->
 
 PCE against input power and load (model):
@@ -136,23 +136,23 @@ Model, from the runs above (* : past the highest characterised port amplitude, 1
 
 | input (dBm) | load (kohm) | PCE tt (%) | PCE ss_cold (%) | PCE ff_hot (%) | VRECT tt (V) |
 | --- | --- | --- | --- | --- | --- |
-| -20 | 10 | 0.2 | 0.0 | 2.1 | 0.02 |
-| -20 | 50 | 1.1 | 0.1 | 8.3 | 0.07 |
-| -20 | 100 | 2.0 | 0.2 | 12.7 | 0.14 |
-| -20 | 1000 | 5.1 | 1.0 | 8.5 | 0.71 |
-| -15 | 10 | 7.3 | 3.7 | 13.7 | 0.15 |
-| -15 | 50 | 26.7 | 14.9 | 41.1 | 0.65 |
-| -15 | 100 | 36.2 | 22.5 | 42.6 | 1.07 |
-| -15 | 1000 | 9.7 | 10.0 | 7.6 | 1.75 |
-| -10 | 10 | 24.2 | 19.8 | 30.4 | 0.49 |
-| -10 | 50 | 59.8 | 59.4 | 53.3 | 1.73 |
-| -10 | 100 | 41.7 | 47.5 | 35.1 | 2.04 |
-| -10 | 1000 | 5.4 | 6.6 | 4.3 | 2.33 |
-| -5 | 10 | 40.2 | 36.3 | 42.8 | 1.13 |
-| -5 | 50 | 40.4 | 46.2 | 34.4 | 2.53 |
-| -5 | 100 | 23.7 | 26.9 | 20.1 | 2.74 |
+| -20 | 10 | 0.3 | 0.0 | 2.1 | 0.02 |
+| -20 | 50 | 1.2 | 0.1 | 8.4 | 0.08 |
+| -20 | 100 | 2.1 | 0.2 | 13.0 | 0.14 |
+| -20 | 1000 | 5.2 | 1.1 | 8.6 | 0.72 |
+| -15 | 10 | 7.4 | 3.7 | 13.8 | 0.15 |
+| -15 | 50 | 26.9 | 15.1 | 41.3 | 0.65 |
+| -15 | 100 | 36.5 | 22.9 | 42.8 | 1.08 |
+| -15 | 1000 | 9.7 | 10.1 | 7.6 | 1.76 |
+| -10 | 10 | 24.2 | 19.8 | 30.3 | 0.49 |
+| -10 | 50 | 59.9 | 59.5 | 53.3 | 1.73 |
+| -10 | 100 | 41.8 | 47.7 | 35.1 | 2.05 |
+| -10 | 1000 | 5.5 | 6.7 | 4.3 | 2.34 |
+| -5 | 10 | 40.1 | 36.3 | 42.7 | 1.13 |
+| -5 | 50 | 40.4 | 46.3 | 34.5 | 2.53 |
+| -5 | 100 | 23.7 | 27.0 | 20.2 | 2.74 |
 | -5 | 1000 | 2.6 | 3.0 | 2.3 | 2.89 |
-| 0 | 10 | 43.6 | 44.9 | 41.2 | 2.09 |
+| 0 | 10 | 43.5 | 44.8 | 41.1 | 2.09 |
 | 0 | 50 | 23.0* | 26.1* | 19.8* | 3.39 |
 | 0 | 100 | 13.0* | 14.8* | 11.2* | 3.61 |
 | 0 | 1000 | 1.4* | 1.6* | 1.2* | 3.80 |
@@ -169,15 +169,15 @@ gates on it.
 Time from a cold start (0 V) to the first closing of the switch:
 
 <!-- coldstart:begin -->
-Model, tt, closing threshold 1.191 V (highest rising threshold over corners and temperature plus 3 sigma of mismatch, from the whole run of commit 3f36472, 2026-12-24 20:57 UTC), RDY after 210 us, 134 nA idle draw.
+Model, tt, closing threshold 1.189 V (highest rising threshold over corners and temperature plus 3 sigma of mismatch, from the whole run of commit 8ad6df1, 2026-12-25 01:02 UTC), RDY after 210 us, 134 nA idle draw.
 
 | C storage | -20 dBm | -15 dBm | -10 dBm | -5 dBm | 0 dBm |
 | --- | --- | --- | --- | --- | --- |
-| 0.1 nF | never | 0.21 ms at 1.82 V | 0.21 ms at 2.36 V | 0.21 ms at 2.90 V | 0.21 ms at 3.82 V |
-| 1 nF | never | 0.21 ms at 1.76 V | 0.21 ms at 2.36 V | 0.21 ms at 2.90 V | 0.21 ms at 3.82 V |
-| 10 nF | never | 0.933 ms at 1.19 V | 0.247 ms at 1.19 V | 0.21 ms at 2.23 V | 0.21 ms at 3.52 V |
-| 100 nF | never | 9.33 ms at 1.19 V | 2.47 ms at 1.19 V | 1.01 ms at 1.19 V | 0.486 ms at 1.19 V |
-| 1000 nF | never | 93.3 ms at 1.19 V | 24.7 ms at 1.19 V | 10.1 ms at 1.19 V | 4.86 ms at 1.19 V |
+| 0.1 nF | never | 0.21 ms at 1.82 V | 0.21 ms at 2.37 V | 0.21 ms at 2.90 V | 0.21 ms at 3.82 V |
+| 1 nF | never | 0.21 ms at 1.77 V | 0.21 ms at 2.37 V | 0.21 ms at 2.90 V | 0.21 ms at 3.82 V |
+| 10 nF | never | 0.926 ms at 1.19 V | 0.246 ms at 1.19 V | 0.21 ms at 2.23 V | 0.21 ms at 3.52 V |
+| 100 nF | never | 9.26 ms at 1.19 V | 2.46 ms at 1.19 V | 1.01 ms at 1.19 V | 0.485 ms at 1.19 V |
+| 1000 nF | never | 92.6 ms at 1.19 V | 24.6 ms at 1.19 V | 10.1 ms at 1.19 V | 4.85 ms at 1.19 V |
 <!-- coldstart:end -->
 
 Least storage capacitance and least steady radio draw:
@@ -187,11 +187,11 @@ Model, every corner with its own RDY delay and blocker resistance; worst over th
 
 | input (dBm) | least C tt | least C ss_cold | least C ff_hot | worst | least draw tt | least draw ss_cold | least draw ff_hot | worst |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| -20 | any | any | any | any (tt) | 0 uA | 0.0849 uA | 0 uA | 0.0849 uA (ss_cold) |
-| -15 | 1.96 nF | 1.86 nF | 1.55 nF | 1.96 nF (tt) | 8.75 uA | 5.71 uA | 8.7 uA | 8.75 uA (tt) |
-| -10 | 7.58 nF | 9.42 nF | 5.17 nF | 9.42 nF (ss_cold) | 42.3 uA | 38.8 uA | 43.6 uA | 43.6 uA (ff_hot) |
-| -5 | 18.6 nF | 24.2 nF | 12.1 nF | 24.2 nF (ss_cold) | 108 uA | 104 uA | 112 uA | 112 uA (ff_hot) |
-| 0 | 38.9 nF | 52.3 nF | 24.9 nF | 52.3 nF (ss_cold) | 238 uA | 232 uA | 240 uA | 240 uA (ff_hot) |
+| -20 | any | any | any | any (tt) | 0 uA | 0.0904 uA | 0 uA | 0.0904 uA (ss_cold) |
+| -15 | 1.97 nF | 1.88 nF | 1.55 nF | 1.97 nF (tt) | 8.84 uA | 5.82 uA | 8.78 uA | 8.84 uA (tt) |
+| -10 | 7.59 nF | 9.43 nF | 5.17 nF | 9.43 nF (ss_cold) | 42.3 uA | 38.9 uA | 43.6 uA | 43.6 uA (ff_hot) |
+| -5 | 18.5 nF | 24.2 nF | 12.1 nF | 24.2 nF (ss_cold) | 108 uA | 104 uA | 111 uA | 111 uA (ff_hot) |
+| 0 | 38.9 nF | 52.2 nF | 24.9 nF | 52.2 nF (ss_cold) | 237 uA | 231 uA | 240 uA | 240 uA (ff_hot) |
 <!-- least:end -->
 
 ## L-match
@@ -202,10 +202,12 @@ Q_L = 40 at 880 MHz, and a shunt capacitor across the chip port (benches/lmatch.
 | netlist it was tuned on | L a leg | shunt C | PCE at tt, -10 dBm, 50 kohm | S11 |
 |---|---|---|---|---|
 | schematic with estimated wire loads, RF card (before extraction) | 36.3 nH | 0.305 pF | 58.6% | -42.1 dB |
-| extracted core, the kit's default card (after extraction, in use) | 35.93 nH | 0.315 pF | 58.88% | -53.2 dB |
+| extracted core, the kit's default card (after extraction) | 35.93 nH | 0.315 pF | 58.88% | -53.2 dB |
+| extracted core with the TopMetal2 bridges to the MIM plates (in use; match not retuned) | 35.93 nH | 0.315 pF | 58.80% | -37.7 dB |
 
-Both rows are signoff rect runs at tt recorded in the design notes ("L-match tuning" and "The RF card on
-the extracted core").
+The first two rows are signoff rect runs at tt recorded in the design notes ("L-match tuning" and "The
+RF card on the extracted core"); the third is the whole run of commit 8ad6df1 (rows pce_50k and s11
+at tt). S11 stays under the -15 dB aim, so the match was not tuned again on the bridged core.
 
 ## Known limits
 
