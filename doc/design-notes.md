@@ -1802,3 +1802,16 @@ command on the tree of 5dd7813 (the old start-up) ran all ten (0.910 to 1.113). 
 bench with mismatch, so CI does not see it; the monitor's 30 seeds and fade_backflow_mc's 30 seeds,
 which carry the same popra_bias, all ran. Not fixed: the stop is the kind met at the RDY edge
 before ("start-up bench stopped at the RDY edge"), now on another seed.
+
+### 2026-12-25: CI time with the shorter mismatch window and the rebuilt start-up
+
+The whole run of commit 8ad6df1 (`.ci/run` in a fresh clone, empty HOME, nothing else on the
+machine): exit 0 after 2091 s; make test 2089 s; SIGNOFF PASS for both configurations.
+- `spec`: 1405 s, 28 of 28 rows met (1851 s in the run of 5dd7813). Single-thread simulation was
+  about 10,600 s. fade took 7,547 s, of which the 30 mismatch samples at 1.3 us took 4,932 s
+  (about 7,000 s at 2 us before). monitor took 1,554 s and chain 1,049 s.
+- `faults`: 625 s, 2 of 2 caught (98 s before). The bias fault's ff_hot startup run is the long
+  one (entry "the planted start-up fault against the rebuilt start-up").
+
+Without the faults stage's growth the run would have ended near 1,560 s (26 min). With it, it is
+34.9 min, over the 30-minute aim on 8 cores.
