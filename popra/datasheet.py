@@ -21,9 +21,10 @@ import numpy as np
 from popra import model
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
-# RDY's delay after a fast storage edge (popra_bias, design notes "popra_bias") and the blocker's
-# pass-pair resistance at 50 uA (design notes, "Drawn core with the blocker"), a corner each
-T_RDY = {"tt": 210e-6, "ss_cold": 290e-6, "ff_hot": 130e-6}
+# RDY's delay after a fast storage edge with the rebuilt start-up (design notes, "RDY's delay with
+# the rebuilt start-up") and the blocker's pass-pair resistance at 50 uA (design notes, "Drawn core
+# with the blocker"), a corner each
+T_RDY = {"tt": 213e-6, "ss_cold": 304e-6, "ff_hot": 129e-6}
 R_BLOCKER = {"tt": 90.0, "ss_cold": 136.0, "ff_hot": 63.0}
 I_IDLE = 134e-9        # every block idle from the storage node, tt (iq bench, iq_all_na)
 LOADS = (10e3, 50e3, 100e3, 1e6)

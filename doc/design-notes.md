@@ -1815,3 +1815,14 @@ machine): exit 0 after 2091 s; make test 2089 s; SIGNOFF PASS for both configura
 
 Without the faults stage's growth the run would have ended near 1,560 s (26 min). With it, it is
 34.9 min, over the 30-minute aim on 8 cores.
+
+### 2026-12-25: RDY's delay with the rebuilt start-up
+
+The datasheet's cold-start and least-storage figures use RDY's delay after a fast storage edge,
+which was 210 us (tt), 290 us (ss_cold) and 130 us (ff_hot) with the old start-up. Measured again
+on the rebuilt one: scratch decks (/work/scratch/rdy: popra_bias and popra_mon from the cells of a
+signoff startup run on commit 8ad6df1, the kit's corner libraries, VSTOR from 0 V to vdd in 1 us
+through 100 ohm onto 100 pF, RDY read at vdd/2, method=gear reltol=1e-4, chgtol=1e-17, trtol=1)
+give 212.7 us (tt), 304.2 us (ss_cold, 0.9 V, 0 C) and 129.2 us (ff_hot, 1.32 V, 70 C).
+popra/datasheet.py now uses these (T_RDY); ss_cold's longer delay raises the least storage
+capacitance there.
