@@ -149,5 +149,6 @@ The planted circuit faults guard the benches rather than a case above: ``fault_b
 ``model_pce``), beside the layout fault of ``signoff/popra_rect.toml``; "Planted faults" gives their
 runs. A finding of that work, popra_bias's inert start-up injector, is fixed: the start-up now
 compares the bias with a zero-gate leak (design notes, "start-up rebuilt: the bias against a
-zero-gate current, X at a rail"; row ``bias_start``). The kit rules LU.b and the wide-metal spacing are judged by signoff's DRC of the
-drawn core, so the project has no script of its own for them ("Kit rules on the drawn core").
+zero-gate current, X at a rail"; row ``bias_start``). The kit rules LU.b and the wide-metal
+spacing are judged by signoff's DRC of the drawn core, so the project has no script of its own for
+them ("Kit rules on the drawn core").

@@ -120,7 +120,7 @@ Q_L = 40 and the load then fix the operating point. The model bench compares the
 the extracted transistors' at -10 dBm into 50 kohm (row model_pce, at most 3 pp at tt).
 
 <!-- agreement:begin -->
-Model runs: `signoff sim signoff/popra.toml model --corner tt,ss_cold,ff_hot` on commit def82e8.
+Model runs: `signoff sim signoff/popra.toml model --corner tt,ss_cold,ff_hot` on commit 2b43204.
 
 | corner | model PCE (%) | transistor PCE (%) | difference (pp) | model Zin (ohm) | transistor Zin (ohm) |
 | --- | --- | --- | --- | --- | --- |
@@ -169,13 +169,13 @@ gates on it.
 Time from a cold start (0 V) to the first closing of the switch:
 
 <!-- coldstart:begin -->
-Model, tt, closing threshold 1.189 V (highest rising threshold over corners and temperature plus 3 sigma of mismatch, from the whole run of commit 8ad6df1, 2026-12-25 01:02 UTC), RDY after 210 us, 134 nA idle draw.
+Model, tt, closing threshold 1.189 V (highest rising threshold over corners and temperature plus 3 sigma of mismatch, from the whole run of commit 8ad6df1, 2026-12-25 01:02 UTC), RDY after 213 us, 134 nA idle draw.
 
 | C storage | -20 dBm | -15 dBm | -10 dBm | -5 dBm | 0 dBm |
 | --- | --- | --- | --- | --- | --- |
-| 0.1 nF | never | 0.21 ms at 1.82 V | 0.21 ms at 2.37 V | 0.21 ms at 2.90 V | 0.21 ms at 3.82 V |
-| 1 nF | never | 0.21 ms at 1.77 V | 0.21 ms at 2.37 V | 0.21 ms at 2.90 V | 0.21 ms at 3.82 V |
-| 10 nF | never | 0.926 ms at 1.19 V | 0.246 ms at 1.19 V | 0.21 ms at 2.23 V | 0.21 ms at 3.52 V |
+| 0.1 nF | never | 0.213 ms at 1.82 V | 0.213 ms at 2.37 V | 0.213 ms at 2.90 V | 0.213 ms at 3.82 V |
+| 1 nF | never | 0.213 ms at 1.77 V | 0.213 ms at 2.37 V | 0.213 ms at 2.90 V | 0.213 ms at 3.82 V |
+| 10 nF | never | 0.926 ms at 1.19 V | 0.246 ms at 1.19 V | 0.213 ms at 2.25 V | 0.213 ms at 3.53 V |
 | 100 nF | never | 9.26 ms at 1.19 V | 2.46 ms at 1.19 V | 1.01 ms at 1.19 V | 0.485 ms at 1.19 V |
 | 1000 nF | never | 92.6 ms at 1.19 V | 24.6 ms at 1.19 V | 10.1 ms at 1.19 V | 4.85 ms at 1.19 V |
 <!-- coldstart:end -->
@@ -188,10 +188,10 @@ Model, every corner with its own RDY delay and blocker resistance; worst over th
 | input (dBm) | least C tt | least C ss_cold | least C ff_hot | worst | least draw tt | least draw ss_cold | least draw ff_hot | worst |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | -20 | any | any | any | any (tt) | 0 uA | 0.0904 uA | 0 uA | 0.0904 uA (ss_cold) |
-| -15 | 1.97 nF | 1.88 nF | 1.55 nF | 1.97 nF (tt) | 8.84 uA | 5.82 uA | 8.78 uA | 8.84 uA (tt) |
-| -10 | 7.59 nF | 9.43 nF | 5.17 nF | 9.43 nF (ss_cold) | 42.3 uA | 38.9 uA | 43.6 uA | 43.6 uA (ff_hot) |
-| -5 | 18.5 nF | 24.2 nF | 12.1 nF | 24.2 nF (ss_cold) | 108 uA | 104 uA | 111 uA | 111 uA (ff_hot) |
-| 0 | 38.9 nF | 52.2 nF | 24.9 nF | 52.2 nF (ss_cold) | 237 uA | 231 uA | 240 uA | 240 uA (ff_hot) |
+| -15 | 2 nF | 1.97 nF | 1.54 nF | 2 nF (tt) | 8.84 uA | 5.82 uA | 8.78 uA | 8.84 uA (tt) |
+| -10 | 7.7 nF | 9.89 nF | 5.13 nF | 9.89 nF (ss_cold) | 42.3 uA | 38.9 uA | 43.6 uA | 43.6 uA (ff_hot) |
+| -5 | 18.8 nF | 25.4 nF | 12 nF | 25.4 nF (ss_cold) | 108 uA | 104 uA | 111 uA | 111 uA (ff_hot) |
+| 0 | 39.4 nF | 54.8 nF | 24.7 nF | 54.8 nF (ss_cold) | 237 uA | 231 uA | 240 uA | 240 uA (ff_hot) |
 <!-- least:end -->
 
 ## L-match
