@@ -49,10 +49,10 @@ signoff/popra_rect.toml`, is signed off; this table shows where the design stand
 rows (PCE, output, S11, drift) simulate the drawn core's extracted netlist, and so does the
 rectifier inside every other bench; "met on the schematic" marks a row whose bench also holds
 blocks that are not drawn yet (the blocker, reference, monitor and switch are simulated from their
-schematics). The last whole run (`.ci/run` in a fresh clone of commit 8ad6df1 with an empty HOME, exit 0 after 2091 s on 8 cores, of which make test 2089 s: `spec` 1405 s, `faults` 625 s) ended `SIGNOFF PASS popra` (28 of 28 rows met, both planted circuit faults caught) and `SIGNOFF PASS popra_rect` (DRC, LVS, extraction, its own row and the planted layout fault); the table below is from that run. The open rows and parts are in `signoff/pending`, which CI prints.
+schematics). The last whole run (`.ci/run` in a fresh clone of commit 00882ee with an empty HOME, exit 0 after 2078 s on 8 cores, of which make test 2076 s: `spec` 1470 s, `faults` 549 s) ended `SIGNOFF PASS popra` (28 of 28 rows met, both planted circuit faults caught) and `SIGNOFF PASS popra_rect` (DRC, LVS, extraction, its own row and the planted layout fault); the table below is from that run. The open rows and parts are in `signoff/pending`, which CI prints.
 
 <!-- results:begin -->
-Made by `signoff run signoff/popra.toml` on the tree of commit 8ad6df1, 2026-12-25 01:02 UTC; written into this file by scripts/results_table.py.
+Made by `signoff run signoff/popra.toml` on the tree of commit 00882ee, 2026-12-25 02:20 UTC; written into this file by scripts/results_table.py.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
