@@ -1827,6 +1827,8 @@ give 212.7 us (tt), 304.2 us (ss_cold, 0.9 V, 0 C) and 129.2 us (ff_hot, 1.32 V,
 popra/datasheet.py now uses these (T_RDY); ss_cold's longer delay raises the least storage
 capacitance there.
 
+### 2026-12-25: CI time after the review mends
+
 The whole run of commit 00882ee (after the review mends; the same circuits and benches, `.ci/run`
 in a fresh clone, empty HOME, nothing else on the machine): exit 0 after 2078 s, make test 2076 s,
 `spec` 1470 s (28 of 28), `faults` 549 s (2 of 2); SIGNOFF PASS for both configurations. 34.6 min.
