@@ -27,7 +27,7 @@ RST vs0 vstor 10
 * bias, loaded by popra_mon
 * RDY reaches the blocker, or is held low
 XB vstor 0 vref ibp rdy popra_bias
-XM vstor 0 vref ibp rdy pgood swon popra_mon
+XM vstor 0 vref ibp rdy pgood swon tapl popra_mon
 RRA rdy rdyx {rdy_low > 0.5 ? 1e12 : 1}
 RRB rdyx 0 {rdy_low > 0.5 ? 1k : 1e12}
 

@@ -21,7 +21,7 @@ CSTOR vstor 0 100p
 
 * the IP and the radio's stand-in
 XB vstor 0 vref ibp rdy popra_bias
-XM vstor 0 vref ibp rdy pgood swon popra_mon
+XM vstor 0 vref ibp rdy pgood swon tapl popra_mon
 XS vstor vload swon 0 popra_sw
 RLOAD vload 0 1meg
 CLOAD vload 0 2p

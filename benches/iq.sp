@@ -8,7 +8,7 @@
 .csparam t1c={tend-1m}
 VSRC vstor 0 PWL(0 0 {tramp} {vdd})
 XB vstor 0 vref ibp rdy popra_bias
-XM vstor 0 vref ibp rdy pgood swon popra_mon
+XM vstor 0 vref ibp rdy pgood swon tapl popra_mon
 XS vstor vload swon 0 popra_sw
 
 * the blocker on a terminated RF port, the rectifier behind it

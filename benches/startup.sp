@@ -9,7 +9,7 @@ VRA ra 0 PWL(0 0 {tramp} {vdd})
 RSA ra vsa 100
 CSA vsa 0 100p
 XBA vsa 0 vrefa ibpa rdya popra_bias
-XMA vsa 0 vrefa ibpa rdya pga swa popra_mon
+XMA vsa 0 vrefa ibpa rdya pga swa tapla popra_mon
 XPA da ibpa vsa vsa sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 VPA da 0 {vdd/2}
 
@@ -18,7 +18,7 @@ VRB rb 0 {vdd}
 RSB rb vsb 100
 CSB vsb 0 100p
 XBB vsb 0 vrefb ibpb rdyb popra_bias
-XMB vsb 0 vrefb ibpb rdyb pgb swb popra_mon
+XMB vsb 0 vrefb ibpb rdyb pgb swb taplb popra_mon
 XPB db ibpb vsb vsb sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 VPB db 0 {vdd/2}
 .ic v(ibpb)={vdd-0.33} v(xbb.n1)=0.14 v(xbb.y)={vdd}

@@ -12,7 +12,7 @@ VAM vl vload 0
 
 * the IP
 XB vstor 0 vref ibp rdy popra_bias
-XM vstor 0 vref ibp rdy pgood swon popra_mon
+XM vstor 0 vref ibp rdy pgood swon tapl popra_mon
 XS vstor vload swon 0 popra_sw
 
 * chgtol, trtol: see benches/monitor.sp

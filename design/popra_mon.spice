@@ -1,12 +1,14 @@
-.subckt popra_mon VSTOR VSS VREF IBP RDY PGOOD SWON
+.subckt popra_mon VSTOR VSS VREF IBP RDY PGOOD SWON TAPL
 
 * retuning
 * vref_v is popra_bias's VREF at tt, 27 C; the taps follow
 .param vref_v=0.375 vrise_v=1.15 vfall_v=1.08 rdiv=32e6 ctap=3p kcomp=1.1
-.param kb={vref_v/vrise_v} ka={vref_v/vfall_v}
+* the limiter's tap: its knee 90 mV above the rising threshold, tracking it through VREF
+.param dknee=0.09
+.param kb={vref_v/vrise_v} ka={vref_v/vfall_v} kl={vref_v/(vrise_v+dknee)}
 * rhigh: 1360 ohm/sq on w - 40 nm
 .param wr=0.5 ltot={rdiv*(wr-0.04)/1360}
-.param ltop={(1-ka)*ltot/10} lmid={(ka-kb)*ltot} lbot={kb*ltot/4}
+.param ltop={(1-ka)*ltot/10} lmid={(ka-kb)*ltot} lbot={kb*ltot/4} llim={(kb-kl)*ltot}
 
 * divider
 * separate segments: body capacitance and mismatch spread
@@ -21,7 +23,8 @@ XRT8  nt7   nt8  VSS rhigh w=0.5u l={ltop*1e-6}
 XRT9  nt8   nt9  VSS rhigh w=0.5u l={ltop*1e-6}
 XRT10 nt9   TAPA VSS rhigh w=0.5u l={ltop*1e-6}
 XRM   TAPA  TAPB VSS rhigh w=0.5u l={lmid*1e-6}
-XRB1  TAPB  nb1  VSS rhigh w=0.5u l={lbot*1e-6}
+XRL   TAPB  TAPL VSS rhigh w=0.5u l={llim*1e-6}
+XRB1  TAPL  nb1  VSS rhigh w=0.5u l={(lbot-llim)*1e-6}
 XRB2  nb1   nb2  VSS rhigh w=0.5u l={lbot*1e-6}
 XRB3  nb2   nb3  VSS rhigh w=0.5u l={lbot*1e-6}
 XRB4  nb3   VSS  VSS rhigh w=0.5u l={lbot*1e-6}
@@ -30,10 +33,13 @@ XRB4  nb3   VSS  VSS rhigh w=0.5u l={lbot*1e-6}
 * each tap: C_top : C_bot = R_bot : R_top
 * kcomp: comparator input and rhigh body capacitance on the tap
 .param cat={kcomp*ka*ctap} cab={(1-ka)*ctap} cbt={kcomp*kb*ctap} cbb={(1-kb)*ctap}
+.param clt={kcomp*kl*ctap} clb={(1-kl)*ctap}
 XCAT VSTOR TAPA cap_cmim w={sqrt(cat/1.5e-15)*1e-6} l={sqrt(cat/1.5e-15)*1e-6}
 XCAB TAPA  VSS  cap_cmim w={sqrt(cab/1.5e-15)*1e-6} l={sqrt(cab/1.5e-15)*1e-6}
 XCBT VSTOR TAPB cap_cmim w={sqrt(cbt/1.5e-15)*1e-6} l={sqrt(cbt/1.5e-15)*1e-6}
 XCBB TAPB  VSS  cap_cmim w={sqrt(cbb/1.5e-15)*1e-6} l={sqrt(cbb/1.5e-15)*1e-6}
+XCLT VSTOR TAPL cap_cmim w={sqrt(clt/1.5e-15)*1e-6} l={sqrt(clt/1.5e-15)*1e-6}
+XCLB TAPL  VSS  cap_cmim w={sqrt(clb/1.5e-15)*1e-6} l={sqrt(clb/1.5e-15)*1e-6}
 
 * tap select
 * minimum size and 100 fF on INP: select kick about 1 mV
@@ -102,6 +108,7 @@ XO2P SWON NG VSTOR VSTOR sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd
 * at least 1 fF a node: fewer timestep stops at the comparator's edges
 XWTA TAPA VSS cparasitic c=10f
 XWTB TAPB VSS cparasitic c=10f
+XWTL TAPL VSS cparasitic c=10f
 XWIN INP  VSS cparasitic c=2f
 XWX  X    VSS cparasitic c=1f
 XWY  Y    VSS cparasitic c=1f

@@ -38,6 +38,8 @@ RECT_CYCLES = 200     # rectifier window: the last 200 RF cycles
 DRIFT_CYCLES = 20     # drift: the window's first and last 20 RF cycles
 FADE_AFTER_OPEN = 1e-6  # fade window: the opening delay plus 1 us
 SAMPLES_PER_CYCLE = 64  # uniform resampling for the fundamental (transient steps are not uniform)
+KNEE_ABOVE_RISE = 0.020  # the limiter's knee row: its shunt current at vrise + 20 mV
+LIMIT_WINDOW = 100e-9  # limit: means over 100 ns (88 RF cycles) before the step and at the end
 V_ALIVE = 0.3         # below this storage voltage a logic level means nothing
 V_CLOSE_MAX = 1.32    # a cycle counts only if it closes at or under this storage voltage...
 V_OPEN_MIN = 0.9      # ...and reopens at or above this one
@@ -189,13 +191,26 @@ def monitor_figures(w):
     if not starts:
         raise MeasureError("the switch never closed over the ramp")
     lowest = min(vs[i] for i in starts)
-    return {
+    figs = {
         "vrise_v": vrise,
         "vfall_v": vfall,
         "hyst_mv": 1000.0 * (vrise - vfall),
         "close_margin_mv": 1000.0 * (lowest - vfall),
         "closings": float(len(starts)),
     }
+    figs["lim_knee_na"] = 1e9 * knee_current(vs, w["i(vsk)"], vrise + KNEE_ABOVE_RISE)
+    return figs
+
+
+def knee_current(vs, isink, vknee):
+    """Shunt current where the storage node first rises through vknee, before its highest point."""
+    top = int(np.argmax(vs))
+    above = np.nonzero(vs[: top + 1] >= vknee)[0]
+    if len(above) == 0 or above[0] == 0:
+        raise MeasureError(f"the storage node does not rise through {vknee:.4f} V on the ramp")
+    i = above[0]
+    r = (vknee - vs[i - 1]) / (vs[i] - vs[i - 1])
+    return isink[i - 1] + r * (isink[i] - isink[i - 1])
 
 
 def switch_states(vs, sw, vl):
@@ -316,6 +331,54 @@ def fade_figures(w, f=F_RF):
             "after_open_ns": 1e9 * (t[-1] - t_from)}
 
 
+def cycle_means(t, x, t0, f=F_RF):
+    """Mean of x over each whole RF cycle from t0 to the end: (cycle start times, means)."""
+    n = int(np.floor((t[-1] - t0) * f + 1e-9))
+    if n < 1:
+        raise MeasureError("no whole RF cycle after the start of the window")
+    edges = t0 + np.arange(n + 1) / f
+    return edges[:-1], np.array([mean_over(t, x, a, b) for a, b in zip(edges[:-1], edges[1:])])
+
+
+def limit_figures(w, f=F_RF, window=LIMIT_WINDOW):
+    """VSTOR's highest value after the radio's draw steps off, its settled value, the shunt
+    current's ringing. The run counts only with RDY high, the switch closed and the radio on
+    before the step."""
+    t, vs, vl, rdy, radio, isink = (w[k] for k in ("time", "vstor", "vload", "rdy", "radio", "isink"))
+    off = np.nonzero(radio < 0.5)[0]
+    if len(off) == 0 or off[0] == 0:
+        raise MeasureError("the radio's draw never steps off, or is off from the start")
+    t_step = t[off[0]]
+    if t_step - t[0] < window or t[-1] - t_step < 5 * window:
+        raise MeasureError("the run does not hold a window before the step and five after it")
+    before = (t >= t_step - window) & (t < t_step)
+    if not np.all(rdy[before] > 0.5 * vs[before]):
+        raise MeasureError("RDY is low before the step")
+    if not np.all(vl[before] > 0.5 * vs[before]):
+        raise MeasureError("the switch is open before the step: the radio draws nothing")
+    i_before = mean_over(t, isink, t_step - window, t_step)
+    t_end = t[-1]
+    i_end = mean_over(t, isink, t_end - window, t_end)
+    v_end = mean_over(t, vs, t_end - window, t_end)
+    v_prev = mean_over(t, vs, t_end - 2 * window, t_end - window)
+    step = i_end - i_before
+    if step <= 0:
+        raise MeasureError("the shunt current does not grow after the radio's draw steps off")
+    _, ic = cycle_means(t, isink, t_step, f)
+    k = int(np.argmax(ic))
+    undershoot = max(0.0, i_end - float(np.min(ic[k:])))
+    after = t > t_step
+    return {
+        "vmax_after_v": float(np.max(vs[after])),
+        "vend_v": v_end,
+        "vend_drift_mv": 1000.0 * (v_end - v_prev),
+        "isink_before_ua": 1e6 * i_before,
+        "isink_end_ua": 1e6 * i_end,
+        "ring_pct": 100.0 * undershoot / step,
+        "overshoot_pct": 100.0 * max(0.0, float(ic[k]) - i_end) / step,
+    }
+
+
 def env_float(name):
     value = os.environ.get(name)
     if value is None:
@@ -328,9 +391,10 @@ def env_float(name):
 
 COLUMNS = {
     "rect": ["vin", "iin", "vport", "iport", "vout", "iout"],
-    "monitor": ["v(vstor)", "v(pgood)", "v(swon)", "v(vload)"],
+    "monitor": ["v(vstor)", "v(pgood)", "v(swon)", "v(vload)", "i(vsk)"],
     "chain": ["vstor", "swon", "vload", "irect"],
     "fade": ["ichg", "env", "gbm"],
+    "limit": ["vstor", "vload", "rdy", "radio", "isink"],
 }
 
 
@@ -341,7 +405,7 @@ def plain(w):
 
 def main(argv):
     if len(argv) not in (2, 3) or argv[1] not in COLUMNS:
-        print("usage: python3 -m popra.measure rect|monitor|chain|fade [FILE]", file=sys.stderr)
+        print("usage: python3 -m popra.measure " + "|".join(COLUMNS) + " [FILE]", file=sys.stderr)
         return 2
     kind = argv[1]
     try:
@@ -359,6 +423,8 @@ def main(argv):
             figs = monitor_figures(w)
         elif kind == "fade":
             figs = fade_figures(w)
+        elif kind == "limit":
+            figs = limit_figures(w)
         else:
             figs = chain_figures(w)
     except MeasureError as e:
