@@ -1,4 +1,4 @@
-* rect: PCE, output voltage, S11, Zin and output drift of popra_rect at 880 MHz, {pin_dbm} from 50 ohm through the L-match, into {rload}
+* rect: PCE, output voltage, S11, Zin, output drift and device peaks of popra_rect at 880 MHz, {pin_dbm} from 50 ohm through the L-match, into {rload}
 * analysis 1 extrapolates the start; popra.measure reads the last 200 of 450 RF cycles
 .include benches/lmatch.sp
 * first guess: 2.4 V open-circuit at -10 dBm behind 20 kohm
@@ -89,7 +89,9 @@ alterparam vs1 = $&s1
 reset
 
 * 2. measured: 450 cycles of 880 MHz at a fixed maximum step of period/40
+* the core's stage nodes too, for its devices' peak terminal voltages
 save v(inp) v(sn) v(rfp) v(rfn) v(vout) i(vii) i(vip) i(vio)
+save v(xdut.a1) v(xdut.b1) v(xdut.a2) v(xdut.b2) v(xdut.a3) v(xdut.b3) v(xdut.v1) v(xdut.v2) v(vrect)
 tran 28.41p 511.4n 0 28.41p
 set wr_singlescale
 set wr_vecnames
@@ -99,6 +101,15 @@ let vport = v(rfp) - v(rfn)
 let iport = i(vip)
 let vout = v(vout)
 let iout = i(vio)
-wrdata rect.txt vin iin vport iport vout iout
+let a1 = v(xdut.a1)
+let b1 = v(xdut.b1)
+let a2 = v(xdut.a2)
+let b2 = v(xdut.b2)
+let a3 = v(xdut.a3)
+let b3 = v(xdut.b3)
+let v1 = v(xdut.v1)
+let v2 = v(xdut.v2)
+let vrect = v(vrect)
+wrdata rect.txt vin iin vport iport vout iout a1 b1 a2 b2 a3 b3 v1 v2 vrect
 .endc
 .end

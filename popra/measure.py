@@ -12,7 +12,9 @@ Definitions (architecture, "Benches"):
 - rect: PCE = mean DC power into the bench's hold capacitor and load (v_out * i_out) over the
   source's available power; Zin and S11 from the fundamental of voltage over current over the last
   200 RF cycles; S11 against the 50 ohm differential source. vout_drift = 100 |mean of the window's
-  last 20 cycles - mean of its first 20 cycles| / mean over the window, in %.
+  last 20 cycles - mean of its first 20 cycles| / mean over the window, in %. vgs_peak, vgd_peak,
+  vds_peak: the largest |Vgs|, |Vgd|, |Vds| of the core's 12 MOS (RECT_DEVICES) over the samples
+  of the window; the device that sets each is printed as "worst vgs: NAME" (no ' = ').
 - monitor: vrise and vfall are VSTOR at PGOOD's rising and falling edge; PGOOD must rise once and
   fall once. close_margin = lowest VSTOR at any closing of the switch, less vfall.
 - chain: counted from the release (the file starts there). cycles = open-closed-open sequences
@@ -149,6 +151,65 @@ def rect_figures(w, pin_dbm, f=F_RF, cycles=RECT_CYCLES):
         "zin_im_ohm": z_port.imag,
         "vout_drift_pct": drift_pct(t, w["vout"], t0, t1, f),
     }
+
+
+# the drawn core's lv MOS (design/popra_rect.spice): name, drain, gate, source; the nets are the
+# rect bench's columns, 0 is ground
+RECT_DEVICES = [
+    ("MN1a", "a1", "b1", 0), ("MN1b", "b1", "a1", 0),
+    ("MP1a", "a1", "b1", "v1"), ("MP1b", "b1", "a1", "v1"),
+    ("MN2a", "a2", "b2", "v1"), ("MN2b", "b2", "a2", "v1"),
+    ("MP2a", "a2", "b2", "v2"), ("MP2b", "b2", "a2", "v2"),
+    ("MN3a", "a3", "b3", "v2"), ("MN3b", "b3", "a3", "v2"),
+    ("MP3a", "a3", "b3", "vrect"), ("MP3b", "b3", "a3", "vrect"),
+]
+RECT_NETS = sorted({n for d in RECT_DEVICES for n in d[1:] if n != 0})
+
+
+def terminal_peaks(w, devices, t0=None, t1=None):
+    """{device: {"vgs": peak |Vgs|, "vgd": peak |Vgd|, "vds": peak |Vds|}} over the samples from t0
+    to t1 (default: the whole file). Each device is (name, drain, gate, source); a net is a column
+    of w, or 0 for ground. A net without its column raises MeasureError. |Vgd| is the gate oxide's
+    stress at the other end of the channel: a switching device's drain and source trade places."""
+    t = w["time"]
+    inside = np.ones(len(t), dtype=bool)
+    if t0 is not None:
+        inside &= t >= t0
+    if t1 is not None:
+        inside &= t <= t1
+    if not np.any(inside):
+        raise MeasureError("no sample in the window for the device peaks")
+
+    def volts(net):
+        if isinstance(net, (int, float)) and net == 0:
+            return np.zeros(int(np.sum(inside)))
+        if net not in w:
+            raise MeasureError(f"no column for net {net!r}")
+        return w[net][inside]
+
+    out = {}
+    for name, drain, gate, source in devices:
+        d, g, s = volts(drain), volts(gate), volts(source)
+        out[name] = {"vgs": float(np.max(np.abs(g - s))), "vgd": float(np.max(np.abs(g - d))),
+                     "vds": float(np.max(np.abs(d - s)))}
+    return out
+
+
+def worst(peaks, key):
+    """(device, value) with the largest peaks[device][key]; the first listed wins a tie."""
+    name = max(peaks, key=lambda n: peaks[n][key])
+    return name, peaks[name][key]
+
+
+def rect_peaks(w, f=F_RF, cycles=RECT_CYCLES, devices=RECT_DEVICES):
+    """({"vgs_peak_v", "vgd_peak_v", "vds_peak_v"}, {"vgs", "vgd", "vds": worst device}): the
+    peaks over the core's devices across the rect window."""
+    t1 = w["time"][-1]
+    peaks = terminal_peaks(w, devices, t1 - cycles / f, t1)
+    figs, names = {}, {}
+    for key in ("vgs", "vgd", "vds"):
+        names[key], figs[f"{key}_peak_v"] = worst(peaks, key)
+    return figs, names
 
 
 def crossing(y, i):
@@ -327,7 +388,7 @@ def env_float(name):
 
 
 COLUMNS = {
-    "rect": ["vin", "iin", "vport", "iport", "vout", "iout"],
+    "rect": ["vin", "iin", "vport", "iport", "vout", "iout"] + RECT_NETS,
     "monitor": ["v(vstor)", "v(pgood)", "v(swon)", "v(vload)"],
     "chain": ["vstor", "swon", "vload", "irect"],
     "fade": ["ichg", "env", "gbm"],
@@ -353,8 +414,11 @@ def main(argv):
                 raise MeasureError("SIGNOFF_DIR is not set and no file was given")
             path = os.path.join(run, f"{kind}.txt")
         w = plain(read_wrdata(path, COLUMNS[kind]))
+        worst_devices = {}
         if kind == "rect":
             figs = rect_figures(w, env_float("SIGNOFF_PIN_DBM"))
+            peaks, worst_devices = rect_peaks(w)
+            figs.update(peaks)
         elif kind == "monitor":
             figs = monitor_figures(w)
         elif kind == "fade":
@@ -366,6 +430,9 @@ def main(argv):
         return 1
     for name, value in figs.items():
         print(f"{name} = {value:.6g}")
+    # names carry no ' = ': signoff judges every 'name = number' line
+    for key, device in worst_devices.items():
+        print(f"worst {key}: {device}")
     return 0
 
 

@@ -43,7 +43,22 @@ def rect_waves(cycles=400, z_src=100 + 0j, z_port=1500 - 800j, vout=1.0, iout=20
     late = t >= t[-1] - m.RECT_CYCLES / F
     vo = np.where(late, vout, vout / 2)
     io = np.where(late, iout, iout / 2)
-    return {"time": t, "vin": v_in, "iin": i_in, "vport": v_p, "iport": i_p, "vout": vo, "iout": io}
+    w = {"time": t, "vin": v_in, "iin": i_in, "vport": v_p, "iport": i_p, "vout": vo, "iout": io}
+    w.update(stage_nodes(t, late))
+    return w
+
+
+def stage_nodes(t, late, swing=0.35):
+    """Stage rails at 0.6, 1.2, 1.8 V; each stage's A and B at its lower rail + 0.3 V, swinging
+    +-swing in antiphase in the window (+-0.5 V before it, so a wrong window shows): every device
+    has |Vgs| = |Vds| = 0.3 + swing and |Vgd| = 2 swing."""
+    amp = np.where(late, swing, 0.5) * np.cos(W * t)
+    rails = [0.0, 0.6, 1.2, 1.8]
+    nodes = {"v1": np.full(len(t), 0.6), "v2": np.full(len(t), 1.2), "vrect": np.full(len(t), 1.8)}
+    for k in (1, 2, 3):
+        nodes[f"a{k}"] = rails[k - 1] + 0.3 + amp
+        nodes[f"b{k}"] = rails[k - 1] + 0.3 - amp
+    return nodes
 
 
 def test_rect_known_answers():
@@ -278,6 +293,90 @@ def test_chain_backflow_while_closed_not_counted():
     assert figs["qback_pc"] == 0.0
 
 
+# ---- device peaks: peak |Vgs|, |Vgd|, |Vds| over a window ----
+
+def peak_waves():
+    """Two nMOS on ground and one on a 1 V rail over t = 0..1: the drain of N1 peaks at 1.5 V at
+    t = 0.25, its gate at 1.2 V; N2's drain holds 0.4 V, its gate peaks at 1.9 V at t = 0.75. Before
+    t = 0.1 every node sits at 3 V, outside the window [0.1, 1]."""
+    t = np.linspace(0, 1, 4001)
+    early = t < 0.1
+    d1 = np.where(early, 3.0, 1.5 * np.sin(2 * np.pi * t))
+    g1 = np.where(early, 3.0, 1.2 * np.cos(2 * np.pi * t))
+    g2 = np.where(early, 3.0, 0.6 - 1.3 * np.sin(2 * np.pi * t))
+    return {"time": t, "d1": d1, "g1": g1, "d2": np.full(len(t), 0.4), "g2": g2,
+            "rail": np.full(len(t), 1.0)}
+
+
+N1 = ("N1", "d1", "g1", 0)
+N2 = ("N2", "d2", "g2", "rail")
+
+
+def test_terminal_peaks_known_answer():
+    p = m.terminal_peaks(peak_waves(), [N1, N2], 0.1, 1.0)
+    assert p["N1"]["vds"] == pytest.approx(1.5, abs=1e-6)
+    assert p["N1"]["vgs"] == pytest.approx(1.2, abs=1e-6)
+    # g1 - d1 = 1.2 cos - 1.5 sin: amplitude sqrt(1.2^2 + 1.5^2)
+    assert p["N1"]["vgd"] == pytest.approx(math.hypot(1.2, 1.5), abs=1e-4)
+    # N2 on the 1 V rail: gate 0.6 - 1.3 sin, from -0.7 to 1.9; |Vgs| peaks at t = 0.75
+    assert p["N2"]["vgs"] == pytest.approx(1.7, abs=1e-6)
+    assert p["N2"]["vds"] == pytest.approx(0.6, abs=1e-9)
+    assert p["N2"]["vgd"] == pytest.approx(1.5, abs=1e-6)
+
+
+def test_terminal_peaks_whole_file_by_default():
+    p = m.terminal_peaks(peak_waves(), [N1])
+    assert p["N1"]["vds"] == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("devices", [[N1, N2], [N2, N1]])
+def test_worst_device_in_either_order(devices):
+    p = m.terminal_peaks(peak_waves(), devices, 0.1, 1.0)
+    assert m.worst(p, "vgs") == ("N2", pytest.approx(1.7, abs=1e-6))
+    assert m.worst(p, "vds") == ("N1", pytest.approx(1.5, abs=1e-6))
+    assert m.worst(p, "vgd")[0] == "N1"
+
+
+def test_terminal_peaks_missing_column_fails():
+    w = peak_waves()
+    del w["g2"]
+    with pytest.raises(m.MeasureError, match="g2"):
+        m.terminal_peaks(w, [N1, N2])
+
+
+def test_terminal_peaks_empty_window_fails():
+    with pytest.raises(m.MeasureError, match="no sample"):
+        m.terminal_peaks(peak_waves(), [N1], 2.0, 3.0)
+
+
+def test_rect_peaks_over_the_window():
+    figs, names = m.rect_peaks(rect_waves())
+    assert figs["vgs_peak_v"] == pytest.approx(0.65, abs=1e-3)
+    assert figs["vds_peak_v"] == pytest.approx(0.65, abs=1e-3)
+    assert figs["vgd_peak_v"] == pytest.approx(0.70, abs=1e-3)
+    assert set(names) == {"vgs", "vgd", "vds"}
+
+
+def test_rect_peaks_name_the_worst_stage():
+    w = rect_waves()
+    w["b3"] = w["b3"] + 0.4 * (w["time"] > w["time"][-1] - 1 / F)   # B3 up 0.4 V in the last cycle
+    figs, names = m.rect_peaks(w)
+    assert names["vgs"] == "MN3a" and figs["vgs_peak_v"] == pytest.approx(1.05, abs=1e-3)
+    assert names["vds"] == "MN3b"
+
+
+def test_rect_devices_are_the_schematic_s():
+    """RECT_DEVICES holds every MOS of design/popra_rect.spice with its drain, gate and source."""
+    found = []
+    with open(os.path.join(ROOT, "design", "popra_rect.spice")) as f:
+        for ln in f:
+            parts = ln.split()
+            if len(parts) > 5 and parts[5].startswith("sg13_") and "mos" in parts[5]:
+                d, g, s = (0 if n == "VSS" else n.lower() for n in parts[1:4])
+                found.append((parts[0][1:], d, g, s))
+    assert sorted(found, key=str) == sorted(m.RECT_DEVICES, key=str)
+
+
 # ---- the file reader: missing, truncated and garbled input must fail ----
 
 def test_reader_round_trip(tmp_path):
@@ -328,8 +427,14 @@ def test_cli_prints_figures(tmp_path):
     r = subprocess.run([sys.executable, "-m", "popra.measure", "rect"], cwd=ROOT, env=env,
                        capture_output=True, text=True)
     assert r.returncode == 0, r.stderr
-    lines = dict(ln.split(" = ") for ln in r.stdout.splitlines())
+    named = [ln for ln in r.stdout.splitlines() if " = " in ln]
+    lines = dict(ln.split(" = ") for ln in named)
+    for value in lines.values():
+        float(value)                     # signoff judges every 'name = number' line
     assert float(lines["pce_pct"]) == pytest.approx(20.0, rel=1e-3)
+    assert float(lines["vgs_peak_v"]) == pytest.approx(0.65, abs=1e-3)
+    assert float(lines["vgd_peak_v"]) == pytest.approx(0.70, abs=1e-3)
+    assert any(ln.startswith("worst vgd: M") for ln in r.stdout.splitlines())
 
 
 def test_cli_without_power_fails(tmp_path):

@@ -115,7 +115,7 @@ the pending list.
 | design/ | one hand-written subcircuit a block: popra_rect, popra_rb, popra_bias, popra_mon, popra_sw; popra_top joins them |
 | benches/ | plain ngspice decks, one a bench (rect, fade, irev, monitor, iq, startup, chain, hold, swrev); lmatch.sp holds the 50 ohm source and L-match |
 | crossings/ | popra.crossings.toml: each block's shortest bench at the crossings of process, passives, supply and temperature (`make crossings`; outside CI) |
-| popra/measure.py | waveform measurements (PCE, Zin, S11, thresholds, cycles, backflow), run by benches as `post` |
+| popra/measure.py | waveform measurements (PCE, Zin, S11, device peaks, thresholds, cycles, backflow), run by benches as `post` |
 | popra/model.py | the model: source and L-match, the rectifier core's characteristic at each port amplitude, the operating point, the storage node's cold start, the monitor's thresholds |
 | popra/model_bench.py | the `model` command bench: block runs of the extracted core at the row's corner, the fit, and the model's PCE against the transistors' (row model_pce) |
 | popra/datasheet.py | doc/datasheet.md's generated tables and PNG curves (`make datasheet`) |
