@@ -7,6 +7,11 @@ PYTHON  ?= python3
 # the kit's PCells load in a Python that has the klayout module
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+GDS     := build/gds/popra_rect.gds
+
+# Every target that simulates needs the drawn core's GDS (signoff extracts popra_rect from it):
+# add a new one here (the rule is under make layout).
+SIMULATES := signoff chain bench crossings datasheet
 
 .PHONY: all test unit signoff chain bench crossings sweeps table clean layout drc-magic layout-png datasheet
 
@@ -54,13 +59,19 @@ table:
 ## its PNG curves, from those runs and from the last whole run under RUN (default: this folder's
 ## build/signoff/popra, left by `make test`).
 RUN ?= .
-datasheet: layout
+datasheet:
 	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot -j 2 --out build/model
 	$(PYTHON) -m popra.datasheet $(RUN) build/model doc/datasheet.md
 
-## make layout: the rectifier core's GDS (build/gds/popra_rect.gds) from layout/popra_rect.py.
+## make layout: the rectifier core's GDS (build/gds/popra_rect.gds) from layout/popra_rect.py,
+## always; a simulating target builds it only when it is missing or older than the script.
 layout:
-	$(LAYOUT_PYTHON) layout/popra_rect.py build/gds/popra_rect.gds
+	$(LAYOUT_PYTHON) layout/popra_rect.py $(GDS)
+
+$(SIMULATES): $(GDS)
+
+$(GDS): layout/popra_rect.py
+	$(LAYOUT_PYTHON) layout/popra_rect.py $@
 
 ## make drc-magic: Magic's full DRC of that GDS with the kit's tech file; prints magic_drc_errors.
 drc-magic: layout
@@ -70,7 +81,7 @@ drc-magic: layout
 
 ## make layout-png: doc/popra_rect_layout.png from the GDS.
 layout-png: layout
-	klayout -zz -r layout/plot_layout.py -rd gds=build/gds/popra_rect.gds -rd png=doc/popra_rect_layout.png
+	klayout -zz -r layout/plot_layout.py -rd gds=$(GDS) -rd png=doc/popra_rect_layout.png
 
 clean:
 	rm -rf build spec
