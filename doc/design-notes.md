@@ -311,6 +311,53 @@ signoff wrote them) was repeated in a scratch folder with every `rfmode=1` of po
 netlist (which carries no rfmode) once the core is drawn. The rfmode=1 run takes about 70 s, the
 rfmode=0 run 8 s.
 
+### 2026-12-25: device peaks of the core against the lv ratings
+
+The architecture ("Device ratings") holds every lv MOS to |Vgs| <= 1.65 V and |Vds| <= 1.65 V, and
+the first-cut figures above left the core's devices "to be checked against the lv limits". The rect
+bench now also saves the stage nodes A1..A3, B1..B3, V1, V2 and VRECT (all labelled in the top cell,
+so they keep their names in the extracted netlist) and writes them into rect.txt;
+`popra.measure.terminal_peaks` takes the peak |Vgs|, |Vgd| and |Vds| of each device in a list over
+the 200-cycle window, and the rect post prints the largest over the core's 12 MOS as vgs_peak_v,
+vgd_peak_v and vds_peak_v, with the device that sets each on a line of its own (`worst vgd: MN3a`).
+|Vgd| is printed beside the two named ratings because each device's drain and source trade places
+every RF cycle: the gate sees the other end of the channel through the same oxide, and it is the
+largest of the three in every run. Figures on the extracted core, -10 dBm into 50 kohm, each
+`signoff sim signoff/popra.toml rect --corner C --at pin_dbm=-10 --at rload=50e3 --out
+build/peaks/rect` (tt 62 s; ss_cold 66 s and ff_hot 68 s, two at once, on a loaded machine):
+
+| corner | vgs_peak_v | vgd_peak_v | vds_peak_v | vout_v | PCE |
+|---|---|---|---|---|---|
+| tt | 0.660 (MN1b) | 0.721 (MN3a) | 0.660 (MN1a) | 1.716 V | 58.80% |
+| ss_cold | 0.687 (MN1b) | 0.747 (MN3a) | 0.687 (MN1a) | 1.736 V | 60.24% |
+| ff_hot | 0.622 (MN2a) | 0.686 (MN3a) | 0.622 (MN2b) | 1.625 V | 52.75% |
+
+Each stage's A and B swing about 0.72 V in antiphase around the stage's mid-rail, so every device
+sees close to the same peaks; the bare core holds about 0.9 V of margin at -10 dBm. At tt into
+100 kohm (vout_100k's conditions) the peaks are 0.752, 0.803 and 0.752 V (MN3a, MN3a, MN3b).
+Scratch, tt, 50 kohm, where the bare core would leave its rating without a limiter:
+
+| pin | vgs_peak_v | vgd_peak_v | vds_peak_v | vout_v | PCE | run |
+|---|---|---|---|---|---|---|
+| -5 dBm | 0.948 | 1.018 | 0.948 | 2.487 V | 39.3% | the bench as committed, 56 s |
+| 0 dBm | 1.229 | 1.319 | 1.229 | 3.168 V | 20.5% | scratch deck, first guess 3.3 V, 480-cycle start, 58 s |
+| +5 dBm | 1.573 | 1.697 | 1.573 | 3.983 V | 10.2% | scratch deck, first guess 3.75 V, 480-cycle start, 68 s |
+
+The worst device is MN3a (|Vgd|) and MN3b (|Vds|) at all three. |Vgd| crosses 1.65 V between
+0 and +5 dBm (about +4.4 dBm by linear interpolation); |Vgs| and |Vds| are still inside at +5 dBm.
+The bench as committed fails at 0 dBm: its first guess (2.4 V at -10 dBm scaled with the square
+root of the power, 5.4 V here) is far above the settled 3.17 V, the extrapolation caps each node's
+step on its own and hands over V2 at about 3.57 V, above VRECT at 1.23 V, and stage 3 stays latched with
+the output falling through the window (vout_v 0.50 V, drift 37%, PCE 0.4%). No row runs above
+-10 dBm; a bench for the absolute maximum input power needs a first guess that holds at 0 dBm.
+The scratch decks were benches/rect.sp with `.param vg=3.3` (3.75 at +5 dBm) and `.param npre=480`,
+each run as the rect bench of a scratch copy of signoff/popra.toml's library, cell and spice keys.
+
+Tests: test_terminal_peaks_*, test_worst_device_in_either_order, test_rect_peaks_*,
+test_rect_devices_are_the_schematic_s (RECT_DEVICES against design/popra_rect.spice).
+Guarded by: rows rect_vpeak_gs, rect_vpeak_gd, rect_vpeak_ds (max 1.65 V, -10 dBm into 50 kohm,
+every corner).
+
 ## Layout of popra_rect
 
 The core is drawn by layout/popra_rect.py (klayout.db with the kit's SG13_dev PCells: nmos, pmos,
