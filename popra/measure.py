@@ -169,7 +169,7 @@ RECT_NETS = sorted({n for d in RECT_DEVICES for n in d[1:] if n != 0})
 def terminal_peaks(w, devices, t0=None, t1=None):
     """{device: {"vgs": peak |Vgs|, "vgd": peak |Vgd|, "vds": peak |Vds|}} over the samples from t0
     to t1 (default: the whole file). Each device is (name, drain, gate, source); a net is a column
-    of w, or 0 for ground. A net without its column raises MeasureError. |Vgd| is the gate oxide's
+    of w, or 0 (or "0") for ground. A net without its column raises MeasureError. |Vgd| is the gate oxide's
     stress at the other end of the channel: a switching device's drain and source trade places."""
     t = w["time"]
     inside = np.ones(len(t), dtype=bool)
@@ -181,7 +181,7 @@ def terminal_peaks(w, devices, t0=None, t1=None):
         raise MeasureError("no sample in the window for the device peaks")
 
     def volts(net):
-        if isinstance(net, (int, float)) and net == 0:
+        if net in (0, "0"):
             return np.zeros(int(np.sum(inside)))
         if net not in w:
             raise MeasureError(f"no column for net {net!r}")

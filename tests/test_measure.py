@@ -324,6 +324,11 @@ def test_terminal_peaks_known_answer():
     assert p["N2"]["vgd"] == pytest.approx(1.5, abs=1e-6)
 
 
+def test_terminal_peaks_ground_as_text():
+    p = m.terminal_peaks(peak_waves(), [("N1", "d1", "g1", "0")], 0.1, 1.0)
+    assert p["N1"]["vds"] == pytest.approx(1.5, abs=1e-6)
+
+
 def test_terminal_peaks_whole_file_by_default():
     p = m.terminal_peaks(peak_waves(), [N1])
     assert p["N1"]["vds"] == pytest.approx(3.0)
