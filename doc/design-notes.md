@@ -1879,3 +1879,69 @@ capacitance there.
 The whole run of commit 00882ee (after the review mends; the same circuits and benches, `.ci/run`
 in a fresh clone, empty HOME, nothing else on the machine): exit 0 after 2078 s, make test 2076 s,
 `spec` 1470 s (28 of 28), `faults` 549 s (2 of 2); SIGNOFF PASS for both configurations. 34.6 min.
+
+## popra_lim
+
+The storage limiter (design/popra_lim.spice): a shunt on VSTOR sensed on popra_mon's third tap
+TAPL against VREF, its knee 90 mV above the rising threshold (`dknee`) so that knee and threshold
+move together with VREF and the divider. An nMOS pair with an hv pMOS mirror drives ERR; an hv pMOS
+(M3) turns ERR into a current into a diode-connected hv nMOS mirrored 1:20 into the 40 um shunt.
+The pair's tail is 3 nA at rest, grows with the shunt current (twice the diode's copy) and, on a
+fast rising edge, with the storage node's slope. While RDY is low the error stage is off and a
+bias-free coarse clamp (0.55 of VSTOR on an hv gate) drives the same shunt.
+
+Scratch runs (ngspice 45 on the kit's corner libraries, one thread; decks that force VSTOR or feed
+it from a current source through 100 pF, popra_bias and popra_mon beside the limiter; loop gain from
+an AC run of the storage node's admittance at a forced storage voltage, T = Y / (s C)) chose the
+topology. Each record below gives the figure that decided it.
+
+### 2026-12-25: a class-A error stage on the idle budget is too slow and rings (review L1)
+
+Seen: a first cut with a 5 nA nMOS pair, its output driving the shunt's diode through a pMOS, let
+the storage node reach 1.50 V when 40 uA began to charge 100 pF from 1.15 V (scratch, tt): ERR had
+to slew 0.4 V on 15 fF with 5 nA. With a tail that grows with the shunt current (the pair's
+bandwidth following the loop's crossover, review L1), the loop at 100 pF kept a phase margin of 11
+to 35 degrees between 20 and 100 uA of shunt current and relaxed at a steady surplus of 1 to 20 uA
+(17 to 45 mV peak to peak). Cause: ERR is an integrator whose pole sits below the crossover at
+100 pF. Fix: a zero on ERR (0.25 pF in series with 1.2 Mohm), switched in only while the shunt
+conducts so that ERR moves freely from rest; the tail twice the diode's copy. Figure after (loop
+gain, tt): phase margin 51 to 88 degrees at 100 pF from 0.5 to 430 uA, at least 60 degrees at
+1 nF to 1 uF above 50 uA; the lowest margin, 36 to 40 degrees, lies at the knee (0.5 uA) where the
+loop gain is small. Guarded by: row `lim_ring` (limit bench, every corner).
+
+### 2026-12-25: idle draw and the knee under mismatch
+
+Seen: a slope boost made from a diode-connected lv nMOS mirror (20 um) leaked 15 nA at tt and
+260 to 370 nA at ff_hot into the tail (scratch DC ramps); a boost diode with no standing current
+has a dead band of one threshold. Fix: X sits on a replica's gate voltage (VB, 2.5 nA, held by
+1 pF) and rises by Rx Cx dV/dt (1.2 Mohm, 0.2 pF) on an edge; the tail device is 1.2 times the
+replica. Figure after: the limiter's whole idle draw is 9.26 nA at 1.2 V, tt (iq bench), its shunt
+1 pA. With the knee 70 mV above vrise, sample 9 of the monitor's 30 seeds read 18 nA at its own
+vrise + 20 mV (vrise 1.178 V); the knee moved to 90 mV above vrise (`dknee = 0.09`). Guarded by:
+rows `lim_idle`, `lim_knee`, `lim_knee_mc`.
+
+### 2026-12-25: the limit bench (figures)
+
+`signoff sim signoff/popra.toml limit --corner tt,ss_cold,ff_hot --at pin_dbm=-10,0 --at asleep=0`
+(tree of this entry, the run ending 1.2 us after the step): the highest storage voltage after the
+radio's draw steps off is 1.260 / 1.258 / 1.261 V at -10 dBm and 1.271 / 1.281 / 1.261 V at 0 dBm
+(tt / ss_cold / ff_hot); settled at 0 dBm with no radio draw 1.266 / 1.276 / 1.251 V, the shunt
+taking 218 / 215 / 221 uA; ringing 4.5 / 0.9 / 1.3 % at -10 dBm and 0.1 / 0.4 / 0.0 % at 0 dBm.
+Guarded by: rows `lim_top_step`, `lim_top_settled`, `lim_ring`.
+
+### 2026-12-25: the idle-start case of review L1 (open)
+
+Seen: with the radio holding the node below the knee (25 kohm at -10 dBm) and then sleeping, the
+storage node reaches 1.388 V at tt (`limit --at pin_dbm=-10 --at asleep=1`) before the shunt takes
+the 41 uA; the limiter wakes after about 0.4 us. Cause: from rest ERR must move about 0.25 V (three
+decades of M3's current) on about 30 fF with the 3 nA tail; the slope boost multiplies the tail by
+about 20 only on edges of 0.42 V/us. Three attempts, each a scratch run of the same step from the
+knee (40 uA into 100 pF, tt):
+- 2026-12-25, attempt 1: a slope boost of 40 x Cx dV/dt into the tail from a bare diode mirror:
+  1.35 V at best, and 15 nA of idle leakage (over the 10 nA budget).
+- 2026-12-25, attempt 2: ERR clamped at rest one hv Vsg below VSTOR (M3 just under the bleed), the
+  zero switched out at rest: 1.351 V.
+- 2026-12-25, attempt 3: the tail doubled to 6 nA at rest: 1.335 V with 15.4 nA of idle draw at
+  1.2 V (over the budget).
+The row `lim_top_asleep` stays in signoff/pending with its figure. The same step with the limiter
+already conducting (row `lim_top_step`) is met at every corner.
