@@ -41,6 +41,7 @@ DRIFT_CYCLES = 20     # drift: the window's first and last 20 RF cycles
 FADE_AFTER_OPEN = 1e-6  # fade window: the opening delay plus 1 us
 SAMPLES_PER_CYCLE = 64  # uniform resampling for the fundamental (transient steps are not uniform)
 KNEE_ABOVE_RISE = 0.020  # the limiter's knee row: its shunt current at vrise + 20 mV
+KNEE_RAMP_MAX = 1.0e3    # V/s: the knee is read on ramps up to 1 V/ms
 LIMIT_WINDOW = 100e-9  # limit: means over 100 ns (88 RF cycles) before the step and at the end
 V_ALIVE = 0.3         # below this storage voltage a logic level means nothing
 V_CLOSE_MAX = 1.32    # a cycle counts only if it closes at or under this storage voltage...
@@ -259,7 +260,10 @@ def monitor_figures(w):
         "close_margin_mv": 1000.0 * (lowest - vfall),
         "closings": float(len(starts)),
     }
-    figs["lim_knee_na"] = 1e9 * knee_current(vs, w["i(vsk)"], vrise + KNEE_ABOVE_RISE)
+    # the knee is a static figure: read on the slow ramps only (on the fast ones RDY sets vrise)
+    top = int(np.argmax(vs))
+    if vs[top] / (w["time"][top] - w["time"][0]) <= KNEE_RAMP_MAX:
+        figs["lim_knee_na"] = 1e9 * knee_current(vs, w["i(vsk)"], vrise + KNEE_ABOVE_RISE)
     return figs
 
 

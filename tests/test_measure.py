@@ -179,6 +179,12 @@ def test_monitor_knee_current_on_the_rising_ramp():
     assert figs["lim_knee_na"] == pytest.approx(17.0, rel=0.01)
 
 
+def test_monitor_knee_not_read_on_a_fast_ramp():
+    w = ramp_waves()
+    w["time"] = w["time"] / 100          # 10 V/ms: vrise is RDY's there, not the comparator's
+    assert "lim_knee_na" not in m.monitor_figures(w)
+
+
 def test_knee_current_fails_when_the_ramp_stops_short():
     vs = np.linspace(0.0, 1.16, 100)
     with pytest.raises(m.MeasureError):
