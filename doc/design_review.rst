@@ -1,9 +1,10 @@
 POPRA review table
 ==================
 
-One row for each case of the three reviews: the plan review (R1 to R9), the second review of the
-plan (cases 1 to 4) and the review of the landed design (D1 to D3, and B1 to B5 on the reverse
-blocker's first draft). High: a binding row or invariant would judge the part wrongly. Medium: the
+One row for each case of the reviews: the plan review (R1 to R9), the second review of the plan
+(cases 1 to 4), the review of the landed design (D1 to D3, and B1 to B5 on the reverse blocker's
+first draft) and the third round's findings on the storage limiter and the blocker's budgets (L1
+to L4). High: a binding row or invariant would judge the part wrongly. Medium: the
 part leaves its stated environment, or a bench is blind. Rows are those of
 ``signoff/popra.limits.toml`` and ``signoff/popra.toml``; tests are in ``tests/test_measure.py``;
 entries in quotes are headings of ``doc/design-notes.md``, which give the runs and figures. Open
@@ -142,6 +143,43 @@ items are in ``signoff/pending``.
      - high
      - With RDY low the storage-side device is a diode.
      - Row ``fade_backflow_rdy_low``.
+   * - L1
+     - A class-A limiter on the idle budget could neither hold its top nor stay stable: a sleeping
+       radio at -10 dBm lets 100 pF rise at 0.42 V/us, and a 10 nA stage on the shunt's gate needs
+       microseconds.
+     - high
+     - popra_lim: an error stage whose tail grows with the shunt current and with the storage
+       node's slope, a zero on its output switched in while the shunt conducts, the shunt driven
+       through a diode-connected hv nMOS mirrored 1:20; the limit bench steps the radio's draw to
+       zero. With the limiter idle below its knee before the step the storage node still reaches
+       1.388 V at tt (open, three attempts recorded).
+     - Rows ``lim_top_step``, ``lim_top_settled``, ``lim_ring`` (bench ``limit``, every corner),
+       ``lim_idle`` (bench ``iq``); open row ``lim_top_asleep`` in ``signoff/pending``; design
+       notes, "popra_lim".
+   * - L2
+     - The blocker's first budgets contradicted each other: an opening threshold 15 mV above VSTOR
+       at 3 sigma never closes where a bare stack gives 3.5 uA.
+     - high
+     - The blocker's trip budgeted in the core's current (architecture, popra_rb); built in the
+       next piece of work, with review D4.
+     - Not covered yet: ``blocker_decision`` in ``signoff/pending``.
+   * - L3
+     - An absolute knee left no window once VREF's spread was counted (9 mV under the 1.31 V top at
+       3 sigma).
+     - high
+     - The knee sensed on a third compensated tap of popra_mon's divider against VREF, 90 mV above
+       the rising threshold, so that knee and threshold move together.
+     - Rows ``lim_knee`` (every corner at 0, 27 and 70 C), ``lim_knee_mc`` (every one of the 30
+       seeds), ``lim_top_settled``; ``test_monitor_knee_current_on_the_rising_ramp``.
+   * - L4
+     - A cold-start bench fed from a Thevenin source stood in for the rectifier, which the
+       specification forbids, and was not conservative.
+     - high
+     - The cold start runs the real chain (lmatch, extracted core, popra_top with the limiter and
+       its coarse clamp) from 0 V on 100 pF; its first microseconds in CI, through RDY as a make
+       target.
+     - Row ``coldstart_vmax`` (bench ``coldstart``, -10 and 0 dBm, every corner); ``make
+       coldstart`` (design notes, "popra_lim").
 
 The planted circuit faults guard the benches rather than a case above: ``fault_bias_start``
 (popra_bias's RDY feed replica with drain and gate swapped, caught by ``bias_start``) and
