@@ -51,9 +51,10 @@ XME ERR RDY VSTOR VSTOR sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=
 
 * coarse clamp while RDY is low, no bias needed
 XMCS CTOP RDY VSTOR VSTOR sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* 0.55 of VSTOR on the hv gate: the clamp holds about 1.0 V at ff_hot and 1.4 V at ss_cold
-XRC1 CTOP CDIV VSS rhigh w=0.5u l=360u
-XRC2 CDIV VSS VSS rhigh w=0.5u l=440u
+* 0.59 of VSTOR on the hv gate: with 40 uA in, the clamp holds about 0.85 V at ff_hot and
+* 1.22 V at ss_cold, above RDY's headroom and under the span's top
+XRC1 CTOP CDIV VSS rhigh w=0.5u l=328u
+XRC2 CDIV VSS VSS rhigh w=0.5u l=472u
 * speeds the divider on a 2.4 V/us edge
 XCC1 CTOP CDIV cap_cmim w=5.2u l=5.2u
 XMCD CDET CDIV VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
