@@ -15,7 +15,7 @@ XMXM TAIL X VSS VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMA TAIL GATE VSS VSS sg13_hv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * error pair
-* 4 um2 each: 1.6 mV sigma at the tap, 5 mV at VSTOR
+* 4 um2 each: larger devices slow ERR and the loop relaxes at 100 pF (design notes)
 XM1 MIR VREF TAIL VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM2 ERR TAPL TAIL VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * hv mirror, the same kind as the output device it sets
