@@ -143,8 +143,8 @@ items are in ``signoff/pending``.
      - With RDY low the storage-side device is a diode.
      - Row ``fade_backflow_rdy_low``.
 
-The planted circuit faults guard the benches rather than a case above: ``fault_bias_start``
-(popra_bias's RDY feed replica with drain and gate swapped, caught by ``bias_start``) and
+The planted circuit faults guard the benches rather than a case above: ``fault_bias_injector``
+(popra_bias's start-up injector with its gate on the inverter's input, caught by ``iq``) and
 ``fault_rect_model`` (stage 1's RFP coupling capacitor at a tenth of its area, caught by
 ``model_pce``), beside the layout fault of ``signoff/popra_rect.toml``; "Planted faults" gives their
 runs. A finding of that work, popra_bias's inert start-up injector, is fixed: the start-up now

@@ -1791,6 +1791,7 @@ The slip is caught at all three corners. The ff_hot run is ten times as long as 
 turns go on for the whole run, and `signoff run` reruns the row at every corner after `spec`. The
 faults stage therefore grows from about 100 s to about 10 min. Going back to the inert start-up to
 make the fault cheap would weaken the design so that a fault gets caught, so it is not done.
+Replaced by fault_bias_injector (entry "a planted start-up fault that a short bench catches").
 
 ### 2026-12-25: the startup bench under mismatch with the rebuilt start-up (open)
 
@@ -1832,3 +1833,35 @@ capacitance there.
 The whole run of commit 00882ee (after the review mends; the same circuits and benches, `.ci/run`
 in a fresh clone, empty HOME, nothing else on the machine): exit 0 after 2078 s, make test 2076 s,
 `spec` 1470 s (28 of 28), `faults` 549 s (2 of 2); SIGNOFF PASS for both configurations. 34.6 min.
+
+### 2026-12-25: a planted start-up fault that a short bench catches
+
+Seen: fault_bias_start (MPR with drain and gate swapped, entry "the planted start-up fault against
+the rebuilt start-up") costs a startup run of 10 min 18 s at ff_hot, and `signoff run` reruns
+bias_start at all three corners after `spec`; the faults stage took 549 to 625 s of the last whole
+runs. Row iq (at most 150 nA, tt only) reruns one iq run of about 5 s. So the fault was moved to a
+slip that iq catches.
+
+Tried: one-line slips in design/popra_bias.spice, each on a copy of the tree of commit d7c95f4,
+`signoff sim signoff/popra.toml iq --corner tt` and `signoff sim signoff/popra.toml startup
+--corner tt`, two runs at once. The clean tree gives iq_na 123.9 nA (5.6 s) and bias_ratio 1.000 at
+9.97 nA (11 s). Run times are wall times.
+
+| slip | iq_na, tt | iq run | startup, tt | caught by |
+|---|---|---|---|---|
+| MSI's gate on Y in place of X | 29,802 nA | 4.1 s | bias_ratio 1.000, 6,740 nA, 12 s | iq, 199 times the limit |
+| MXP and MXN with input and output swapped | 166.6 nA | 7.5 s | 1.475, 14.7 nA, 9.9 s | iq by 11%; bias_start |
+| XR3's far end on VSS (three of the four resistors) | 152.8 nA | 6.7 s | 1.000, 13.3 nA, 14 s | iq by 2% |
+| MN2 at w=1.6u (ratio 0.8 in place of 8) | 272.2 nA | 6.4 s | 1.001, 0.76 nA, 14.5 s | iq; bias_current |
+| MN2 at w=8u (ratio 4) | 95.4 nA | 5.2 s | not run | none |
+| MS at l=2u in place of 20u | 138.1 nA | 7.6 s | not run | none |
+
+Chosen: MSI's gate on Y, the start-up inverter's input, in place of X, its output
+(tests/faults/bias_injector_gate_y.patch, fault fault_bias_injector, fails spec:iq). The injector
+then conducts while the bias runs. On the iq bench Y rises with VSTOR (0.3 V at VSTOR = 0.30 V) and
+ends at 1.2 V, IBP sits at 39 mV, RDY stays low, and the block latches at microamps. The same patch
+reads 11,132 nA at ss_cold and 39,081 nA at ff_hot (4.2 and 5.3 s), which are not corners of the
+row. bias_start and bias_current pass it, because both startup instances latch alike, so iq is the
+row that guards it. The faults stage loses three startup runs (about 650 s of simulation, 10 min of
+wall time at ff_hot) and gains one iq run of about 5 s. The MPR slip is no longer planted, and its
+patch is removed; fault_rect_model, the circuit fault that moves a figure of the model, stays.
