@@ -1865,3 +1865,61 @@ row. bias_start and bias_current pass it, because both startup instances latch a
 row that guards it. The faults stage loses three startup runs (about 650 s of simulation, 10 min of
 wall time at ff_hot) and gains one iq run of about 5 s. The MPR slip is no longer planted, and its
 patch is removed; fault_rect_model, the circuit fault that moves a figure of the model, stays.
+
+### 2026-12-25: the fade bench's replica is still charging at the step
+
+Seen, while fade_backflow and fade_backflow_rdy_low were weighed for after_ns = 1300 in place of
+2000 (the argument of "fade_backflow_mc over the architecture's window"). Each of the 12 runs of
+the two rows ran at both lengths (`signoff sim signoff/popra.toml fade --samples 0 --corner C --at
+pin_to_dbm=P --at rdy_low=R --at after_ns=A`, commit cda89d2, two runs at once on a loaded
+machine). The table gives the opening delay (t_open_ns), the time from the opening to the end of the
+1300 ns run (after_open_ns), and qreturn_pc at 1300 and 2000 ns.
+
+| corner | to | RDY | t_open_ns | after_open_ns | qreturn 1300 | qreturn 2000 | CPU 1300 / 2000 |
+|---|---|---|---|---|---|---|---|
+| tt | -20 dBm | bias | 123.6 | 1176.4 | 0.00240 pC | 0.00242 pC | 134 / 196 s |
+| tt | -25 dBm | bias | 96.6 | 1203.3 | 0.0244 pC | 0.0244 pC | 135 / 195 s |
+| tt | -20 dBm | low | - | 1300 | 0.00502 pC | 0.00899 pC | 156 / 217 s |
+| tt | -25 dBm | low | - | 1300 | 0 | 0 | 122 / 169 s |
+| ss_cold | -20 dBm | bias | 126.9 | 1173.1 | 0.0181 pC | 0.0181 pC | 129 / 190 s |
+| ss_cold | -25 dBm | bias | 121.8 | 1178.2 | 0.00402 pC | 0.00402 pC | 125 / 187 s |
+| ss_cold | -20 and -25 dBm | low | - | 1300 | 0 | 0 | 130, 134 / 194, 190 s |
+| ff_hot | -20 dBm | bias | 80.7 | 1219.3 | 0.0508 pC | 0.0521 pC | 144 / 221 s |
+| ff_hot | -25 dBm | bias | 60.7 | 1239.3 | 0.113 pC | 0.113 pC | 122 / 171 s |
+| ff_hot | -20 dBm | low | - | 1300 | 0.0146 pC | 0.0168 pC | 113 / 172 s |
+| ff_hot | -25 dBm | low | - | 1300 | 0 | 0 | 116 / 164 s |
+
+With RDY held low the blocker is not closed at the step, so the window runs from the step. There
+the return through the diode goes on to the end of the run (at tt, -20 dBm, it starts about 600 ns
+after the step; at ff_hot about 150 ns after it and slows down), which is why the 1300 ns figure is
+44% lower at tt and 13% lower at ff_hot. The 12 runs took 1,561 s of CPU
+at 1300 ns against 2,266 s at 2000 ns.
+
+Cause found on copies of the deck with a longer time at -10 dBm before the step (tstep): 200 ns
+closes the blocker (from 60 ns at ff_hot, 77 ns at tt, 105 ns at ss_cold) but leaves the replica
+still charging, and the opening delay grows with VREP at the step. At -20 dBm, blocker from the
+bias, after_ns 1300:
+
+| tstep | tt: vrep_step_v, t_open_ns | ss_cold | ff_hot |
+|---|---|---|---|
+| 200 ns | 1.615 V, 123.6 | 1.648 V, 126.9 | 1.458 V, 80.7 |
+| 600 ns | 1.658 V, 216.0 | 1.797 V, 229.7 | 1.490 V, 114.6 |
+| 1000 ns | 1.667 V, 250.3 | 1.815 V, 274.7 | not run |
+| 2000 ns | 1.672 V, 268.8 | 1.824 V, 308.2 | not run |
+
+At -25 dBm with 600 ns: 151.0 ns (tt), 206.2 ns (ss_cold), 88.9 ns (ff_hot). With 2 us before the
+step, the ss_cold run ends 992 ns after the opening and the measure rejects it; qreturn_pc there
+is 0.036 (0.018 with 200 ns). The tt run keeps 1031 ns. In the 1000 ns runs VREP passes VSTOR
+140 to 150 ns after the step, and the blocker opens 100 to 135 ns later. Each 100 ns of tstep costs
+about 9 to 12 s of CPU a run. With RDY held low, VRECT settles within 1 mV by 150 ns at every corner.
+
+So after_ns = 1300 keeps the window only because the replica has not settled at the step, and the
+two rows stay at 2000. fade_backflow_mc runs at 1300 on the same start: its nominal opening at tt
+is 269 ns with a settled replica, and its samples opened up to 58 ns after the nominal in the 200 ns
+runs.
+
+A copy of popra_rb whose GB is pulled low while RDY is low (the blocker held closed, review B5)
+returns 0.19 pC (1300 ns) and 0.39 pC (2000 ns) at tt, -20 dBm; at ff_hot it returns 2.80 pC
+(1300 ns) and 4.40 pC (2000 ns) at -20 dBm, and 0.41 pC (2000 ns) at -25 dBm. The deck voids these
+runs because its t_close measure finds no fall of MB's gate when the blocker is closed from the
+start. So fade_backflow_rdy_low sees B5 as a run with no value, not as a figure.
