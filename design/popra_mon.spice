@@ -3,8 +3,8 @@
 * retuning
 * vref_v is popra_bias's VREF at tt, 27 C; the taps follow
 .param vref_v=0.375 vrise_v=1.15 vfall_v=1.08 rdiv=32e6 ctap=3p kcomp=1.1
-* the limiter's tap: its knee 100 mV above the rising threshold, tracking it through VREF
-.param dknee=0.10
+* the limiter's tap: its knee 105 mV above the rising threshold, tracking it through VREF
+.param dknee=0.105
 .param kb={vref_v/vrise_v} ka={vref_v/vfall_v} kl={vref_v/(vrise_v+dknee)}
 * rhigh: 1360 ohm/sq on w - 40 nm
 .param wr=0.5 ltot={rdiv*(wr-0.04)/1360}

@@ -26,7 +26,10 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 # with the blocker"), a corner each
 T_RDY = {"tt": 213e-6, "ss_cold": 304e-6, "ff_hot": 129e-6}
 R_BLOCKER = {"tt": 90.0, "ss_cold": 136.0, "ff_hot": 63.0}
-I_IDLE = 134e-9        # every block idle from the storage node, tt (iq bench, iq_all_na)
+I_IDLE = 143e-9        # every block idle from the storage node, tt (iq bench, iq_all_na)
+# the limiter's coarse clamp before RDY: the storage voltage it holds at -10 dBm on 100 pF, a
+# corner each (coldstart bench; design notes, "popra_lim")
+V_CLAMP = {"tt": 1.05, "ss_cold": 1.22, "ff_hot": 0.85}
 LOADS = (10e3, 50e3, 100e3, 1e6)
 PINS = (-20, -15, -10, -5, 0)
 C_STORE = (100e-12, 1e-9, 10e-9, 100e-9, 1e-6)
@@ -189,19 +192,21 @@ def storage_tables(models, thresholds):
     for c in C_STORE:
         cells = []
         for p in PINS:
-            t, v = model.cold_start(rect, p, c, T_RDY["tt"], v_close, i_draw=I_IDLE, curve=curves[p])
+            t, v = model.cold_start(rect, p, c, T_RDY["tt"], v_close, i_draw=I_IDLE, curve=curves[p],
+                                    v_clamp=V_CLAMP["tt"])
             cells.append("never" if math.isinf(t) else f"{t * 1e3:.3g} ms at {v:.2f} V")
         start.append(row(f"{c * 1e9:g} nF", *cells))
 
-    least = [row("input (dBm)", *[f"least C {c}" for c in CORNERS], "worst",
-                 *[f"least draw {c}" for c in CORNERS], "worst"), row(*["---"] * 9)]
+    least = [row("input (dBm)", *[f"without limiter {c}" for c in CORNERS], "worst",
+                 *[f"with limiter {c}" for c in CORNERS], "worst"), row(*["---"] * 9)]
     for p in PINS:
-        caps = [(c, model.least_storage(models[c][0], p, T_RDY[c], v_close, R_BLOCKER[c], I_IDLE)) for c in CORNERS]
-        draws = [(c, model.least_draw(models[c][0], p, R_BLOCKER[c])) for c in CORNERS]
-        worst_cap = model.worst(caps, key=lambda x: x[1])
-        worst_draw = model.worst(draws, key=lambda x: x[1])
-        least.append(row(p, *[nano(x[1]) for x in caps], f"{nano(worst_cap[1])} ({worst_cap[0]})",
-                         *[f"{x[1] * 1e6:.3g} uA" for x in draws], f"{worst_draw[1] * 1e6:.3g} uA ({worst_draw[0]})"))
+        bare = [(c, model.least_storage(models[c][0], p, T_RDY[c], v_close, R_BLOCKER[c], I_IDLE)) for c in CORNERS]
+        held = [(c, model.least_storage(models[c][0], p, T_RDY[c], v_close, R_BLOCKER[c], I_IDLE,
+                                        v_clamp=V_CLAMP[c])) for c in CORNERS]
+        worst_bare = model.worst(bare, key=lambda x: x[1])
+        worst_held = model.worst(held, key=lambda x: x[1])
+        least.append(row(p, *[nano(x[1]) for x in bare], f"{nano(worst_bare[1])} ({worst_bare[0]})",
+                         *[nano(x[1]) for x in held], f"{nano(worst_held[1])} ({worst_held[0]})"))
     return "\n".join(start), "\n".join(least), v_close
 
 
@@ -235,8 +240,10 @@ def main(run_root, model_folder, datasheet="doc/datasheet.md"):
     text = fill(text, "coldstart", f"Model, tt, closing threshold {v_close:.3f} V (highest rising threshold over "
                                    f"corners and temperature plus 3 sigma of mismatch, from the whole run of {run}), "
                                    f"RDY after {T_RDY['tt'] * 1e6:.0f} us, {I_IDLE * 1e9:.0f} nA idle draw.\n\n{start}")
-    text = fill(text, "least", f"Model, every corner with its own RDY delay and blocker resistance; worst over the "
-                               f"corners.\n\n{least}")
+    text = fill(text, "least", f"Model, every corner with its own RDY delay and blocker resistance, without the "
+                               f"limiter and with its coarse clamp at "
+                               + ", ".join(f"{V_CLAMP[c]:.2f} V ({c})" for c in CORNERS)
+                               + f" until RDY; worst over the corners.\n\n{least}")
     open(datasheet, "w").write(text)
 
 

@@ -296,14 +296,19 @@ def charging_curve(rect, pin_dbm, r_blocker=0.0, points=40):
 
 
 def cold_start(rect, pin_dbm, c_store, t_rdy, v_close, r_blocker=0.0, i_draw=0.0, t_max=1.0,
-               curve=None):
+               curve=None, v_clamp=math.inf):
     """(time of the first closing, storage voltage then), from 0 V: the monitor closes at v_close
     but not before RDY (t_rdy after the start); (inf, voltage at t_max) if it never closes.
-    The storage node charges as C dV/dt = I(V) - i_draw."""
+    The storage node charges as C dV/dt = I(V) - i_draw; until RDY the limiter's coarse clamp
+    takes the surplus at v_clamp (an ideal clamp: its overshoot on fast edges is the
+    transistors'), after RDY the precise limiter's knee lies above the closing threshold."""
     v_store, current = curve or charging_curve(rect, pin_dbm, r_blocker)
 
     def rate(t, v):
-        return [(np.interp(v[0], v_store, current) - i_draw) / c_store]
+        net = np.interp(v[0], v_store, current) - i_draw
+        if t < t_rdy and v[0] >= v_clamp and net > 0:
+            net = 0.0
+        return [net / c_store]
 
     def reach(t, v):
         return v[0] - v_close
@@ -324,13 +329,13 @@ def cold_start(rect, pin_dbm, c_store, t_rdy, v_close, r_blocker=0.0, i_draw=0.0
 
 
 def least_storage(rect, pin_dbm, t_rdy, v_close, r_blocker=0.0, i_draw=0.0,
-                  v_max=V_SPAN_MAX, c_range=(1e-12, 1e-3)):
+                  v_max=V_SPAN_MAX, c_range=(1e-12, 1e-3), v_clamp=math.inf):
     """Least storage capacitance whose first closing is at or under v_max, F."""
     curve = charging_curve(rect, pin_dbm, r_blocker)
 
     def excess(log_c):
         return cold_start(rect, pin_dbm, math.exp(log_c), t_rdy, v_close, i_draw=i_draw,
-                          curve=curve)[1] - v_max
+                          curve=curve, v_clamp=v_clamp)[1] - v_max
 
     lo, hi = (math.log(c) for c in c_range)
     if excess(lo) <= 0:

@@ -199,3 +199,19 @@ def test_cold_start_waits_for_rdy():
     c_min = model.least_storage(rect, -10, 210e-6, 1.15)
     assert model.cold_start(rect, -10, c_min * 1.01, 210e-6, 1.15)[1] <= model.V_SPAN_MAX
     assert model.cold_start(rect, -10, c_min * 0.9, 210e-6, 1.15)[1] > model.V_SPAN_MAX
+
+
+def test_cold_start_held_by_the_clamp_until_rdy():
+    rect = model.Rectifier(KNOWN)
+    # unclamped, 100 pF at -10 dBm passes 1.32 V before RDY; the clamp holds it at its level
+    assert model.cold_start(rect, -10, 100e-12, t_rdy=210e-6, v_close=1.15)[1] > model.V_SPAN_MAX
+    t, v = model.cold_start(rect, -10, 100e-12, t_rdy=210e-6, v_close=1.15, v_clamp=1.25)
+    assert t == pytest.approx(210e-6)
+    assert v == pytest.approx(1.25, abs=0.005)
+    # a clamp under the threshold: the node waits there for RDY, then rises to the threshold
+    t, v = model.cold_start(rect, -10, 100e-12, t_rdy=210e-6, v_close=1.15, v_clamp=1.05)
+    assert t > 210e-6 and v == 1.15
+    # a clamp under the span's top: any capacitor will do; above it, the unclamped least holds
+    assert model.least_storage(rect, -10, 210e-6, 1.15, v_clamp=1.25) == 1e-12
+    c_free = model.least_storage(rect, -10, 210e-6, 1.15)
+    assert model.least_storage(rect, -10, 210e-6, 1.15, v_clamp=1.6) == pytest.approx(c_free, rel=0.01)
