@@ -8,7 +8,7 @@ PYTHON  ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all test unit signoff chain bench crossings sweeps table clean layout drc-magic layout-png datasheet
+.PHONY: all test unit signoff chain bench crossings coldstart sweeps table clean layout drc-magic layout-png datasheet
 
 all: test
 
@@ -45,6 +45,14 @@ crossings:
 	signoff sim $(XCONFIG) startup monitor iq swrev --corner $(XCORNERS) --samples 0 -j 2 --out build/crossings/blocks || rc=1; \
 	signoff sim $(XCONFIG) fade --corner $(XCORNERS) --at pin_to_dbm=-20 --at rdy_low=0 -j 2 --out build/crossings/fade || rc=1; \
 	exit $$rc
+
+## make coldstart: the cold start from every node at 0 V, -10 and 0 dBm onto 100 pF, for COLD_US
+## (default 350: past RDY, 304 us after the supply at ss_cold, and the first closing) at CORNER (a
+## list such as CORNER=tt,ss_cold,ff_hot runs each); about 12 hours of CPU a run, two at once.
+## Results in doc/design-notes.md, "Storage limiter: cold start".
+COLD_US ?= 350
+coldstart:
+	signoff sim long/popra.long.toml coldstart --corner $(CORNER) --at pin_dbm=-10,0 --at run_us=$(COLD_US) -j 2 --out build/coldstart
 
 ## make table: README's results table from signoff's spec/table.md of the last whole run.
 table:

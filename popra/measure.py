@@ -3,7 +3,7 @@
 Each bench writes its waveforms with ngspice's `wrdata` (`set wr_singlescale`, `set wr_vecnames`),
 one time column and one column a named vector, into its run folder; signoff runs
 
-    python3 -m popra.measure rect|monitor|chain|fade [FILE]
+    python3 -m popra.measure rect|monitor|chain|fade|coldstart [FILE]
 
 as the bench's `post` step, from the project's root with SIGNOFF_DIR set. It prints each figure as
 `name = number`. A missing, truncated or garbled file raises MeasureError and prints no figure.
@@ -25,6 +25,16 @@ Definitions (architecture, "Benches"):
   no return of charge). The run must reach 1 us past the blocker's opening (MB's gate rising
   through half the storage voltage after the step), or 1 us past the step where the blocker is
   not closed at it: the window is the opening delay plus 1 us.
+- coldstart: from every node at 0 V (the file starts at the first step). vstor_max is the highest
+  VSTOR over the whole run and t_vmax its time; t_1v32 and t_1v65 are the first times VSTOR reaches
+  1.32 and 1.65 V, printed only if it does. The run must reach the row's run_us, and the charge into
+  the storage node through VCHG must reach c_node x 1.65 V, where c_node is the charge in at VSTOR's
+  first 1.0 V over 1.0 V (below the switch's threshold and any clamp's knee all of it is stored): a
+  run that delivered less could not have taken an unlimited node past 1.65 V, so it cannot show a
+  missing clamp. t_rdy is RDY's first rise through half of VSTOR with VSTOR above 0.3 V; the first
+  closing is VLOAD's first rise through half of VSTOR with VSTOR above 0.3 V, and vstor_close the
+  highest VSTOR from the first sample in which SWON or VLOAD says closed to that closing; each is
+  printed only if it happens.
 """
 import math
 import os
@@ -41,6 +51,9 @@ SAMPLES_PER_CYCLE = 64  # uniform resampling for the fundamental (transient step
 V_ALIVE = 0.3         # below this storage voltage a logic level means nothing
 V_CLOSE_MAX = 1.32    # a cycle counts only if it closes at or under this storage voltage...
 V_OPEN_MIN = 0.9      # ...and reopens at or above this one
+V_MAIN_SPAN = 1.32    # top of the storage span
+V_GATE_RATING = 1.65  # lv gate rating
+V_CAL = 1.0           # the storage node's capacitance is read at this voltage
 
 
 class MeasureError(Exception):
@@ -55,28 +68,37 @@ def read_wrdata(path, names):
     """
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: no waveform file")
+    # read line by line into blocks: a long run's file holds millions of rows
+    header, blocks, block = None, [], []
     with open(path) as f:
-        lines = [ln for ln in f.read().splitlines() if ln.strip()]
-    if not lines:
+        for k, ln in enumerate(f, start=1):
+            parts = ln.split()
+            if not parts:
+                continue
+            if header is None:
+                if parts[0] != "time":
+                    raise MeasureError(f"{path}: first line is no header starting with 'time': {ln[:80]!r}")
+                header = parts
+                missing = [n for n in names if n not in header]
+                if missing:
+                    raise MeasureError(f"{path}: header lacks {', '.join(missing)} (has {' '.join(header)})")
+                continue
+            if len(parts) != len(header):
+                raise MeasureError(f"{path}:{k}: {len(parts)} fields, header has {len(header)}")
+            try:
+                block.append([float(p) for p in parts])
+            except ValueError:
+                raise MeasureError(f"{path}:{k}: not a number in {ln[:80]!r}") from None
+            if len(block) == 65536:
+                blocks.append(np.array(block))
+                block = []
+    if header is None:
         raise MeasureError(f"{path}: empty waveform file")
-    header = lines[0].split()
-    if not header or header[0] != "time":
-        raise MeasureError(f"{path}: first line is no header starting with 'time': {lines[0][:80]!r}")
-    missing = [n for n in names if n not in header]
-    if missing:
-        raise MeasureError(f"{path}: header lacks {', '.join(missing)} (has {' '.join(header)})")
-    rows = []
-    for k, ln in enumerate(lines[1:], start=2):
-        parts = ln.split()
-        if len(parts) != len(header):
-            raise MeasureError(f"{path}:{k}: {len(parts)} fields, header has {len(header)}")
-        try:
-            rows.append([float(p) for p in parts])
-        except ValueError:
-            raise MeasureError(f"{path}:{k}: not a number in {ln[:80]!r}") from None
-    if len(rows) < 2:
+    if block:
+        blocks.append(np.array(block))
+    data = np.concatenate(blocks) if blocks else np.empty((0, len(header)))
+    if len(data) < 2:
         raise MeasureError(f"{path}: fewer than two samples")
-    data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: a value is not finite")
     t = data[:, 0]
@@ -316,6 +338,57 @@ def fade_figures(w, f=F_RF):
             "after_open_ns": 1e9 * (t[-1] - t_from)}
 
 
+def first_rise(t, y, alive):
+    """(index, time) of the first sample where y is above 0 and `alive` holds, the time taken
+    linearly where y crosses 0 just before it; (None, None) if there is none. Where y was already
+    above 0 in the sample before (alive only from this one, or the run's first sample), the time is
+    that sample's own."""
+    up = alive & (y > 0)
+    hits = np.nonzero(up)[0]
+    if len(hits) == 0:
+        return None, None
+    k = hits[0]
+    if k == 0 or y[k - 1] > 0:
+        return k, t[k]
+    return k, at_edge(t, y, k)
+
+
+def coldstart_figures(w, run_s):
+    """Highest VSTOR, its time, the times past 1.32 and 1.65 V, RDY's rise and the first closing."""
+    t, vs, rdy, sw, vl, ichg = w["time"], w["vstor"], w["rdy"], w["swon"], w["vload"], w["ichg"]
+    if t[0] > 0.1e-9:
+        raise MeasureError(f"the file starts at {1e9 * t[0]:.3g} ns, not at the cold start")
+    if t[-1] < run_s * (1 - 1e-6):
+        raise MeasureError(f"the run ends at {1e6 * t[-1]:.4g} us, short of the row's {1e6 * run_s:.4g} us")
+    everywhere = np.ones(len(t), dtype=bool)
+    _, t_cal = first_rise(t, vs - V_CAL, everywhere)
+    if t_cal is None:
+        raise MeasureError(f"VSTOR never reached {V_CAL} V: the run cannot show a missing clamp")
+    c_node = mean_over(t, ichg, t[0], t_cal) * (t_cal - t[0]) / V_CAL
+    q_in = mean_over(t, ichg, t[0], t[-1]) * (t[-1] - t[0])
+    q_need = c_node * V_GATE_RATING
+    if q_in < q_need:
+        raise MeasureError(f"{1e12 * q_in:.4g} pC reached the storage node, short of the {1e12 * q_need:.4g} pC "
+                           f"that take its {1e12 * c_node:.4g} pF past {V_GATE_RATING} V: the run cannot show "
+                           "a missing clamp")
+    k = int(np.argmax(vs))
+    out = {"vstor_max_v": float(vs[k]), "t_vmax_us": 1e6 * t[k], "q_in_pc": 1e12 * q_in,
+           "c_node_pf": 1e12 * c_node}
+    for name, level in (("t_1v32_us", V_MAIN_SPAN), ("t_1v65_us", V_GATE_RATING)):
+        _, tx = first_rise(t, vs - level, everywhere)
+        if tx is not None:
+            out[name] = 1e6 * tx
+    alive = vs > V_ALIVE
+    _, t_rdy = first_rise(t, rdy - 0.5 * vs, alive)
+    if t_rdy is not None:
+        out["t_rdy_us"] = 1e6 * t_rdy
+    k_close, t_close = first_rise(t, vl - 0.5 * vs, alive)
+    if k_close is not None:
+        out["t_close_us"] = 1e6 * t_close
+        out["vstor_close_v"] = float(np.max(vs[transition_start(vs, sw, vl, k_close, closing=True):k_close + 1]))
+    return out
+
+
 def env_float(name):
     value = os.environ.get(name)
     if value is None:
@@ -331,6 +404,7 @@ COLUMNS = {
     "monitor": ["v(vstor)", "v(pgood)", "v(swon)", "v(vload)"],
     "chain": ["vstor", "swon", "vload", "irect"],
     "fade": ["ichg", "env", "gbm"],
+    "coldstart": ["vstor", "rdy", "swon", "vload", "pgood", "ichg"],
 }
 
 
@@ -341,7 +415,7 @@ def plain(w):
 
 def main(argv):
     if len(argv) not in (2, 3) or argv[1] not in COLUMNS:
-        print("usage: python3 -m popra.measure rect|monitor|chain|fade [FILE]", file=sys.stderr)
+        print("usage: python3 -m popra.measure rect|monitor|chain|fade|coldstart [FILE]", file=sys.stderr)
         return 2
     kind = argv[1]
     try:
@@ -359,6 +433,8 @@ def main(argv):
             figs = monitor_figures(w)
         elif kind == "fade":
             figs = fade_figures(w)
+        elif kind == "coldstart":
+            figs = coldstart_figures(w, 1e-6 * env_float("SIGNOFF_RUN_US"))
         else:
             figs = chain_figures(w)
     except MeasureError as e:

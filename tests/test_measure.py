@@ -440,3 +440,148 @@ def test_fade_cli_prints_charge(tmp_path):
     assert r.returncode == 0, r.stderr
     lines = dict(ln.split(" = ") for ln in r.stdout.splitlines())
     assert float(lines["qreturn_pc"]) == pytest.approx(0.1136, rel=0.02)
+
+
+# ---- coldstart: from every node at 0 V ----
+
+def cold_waves(corners, t_rdy=None, t_close=None, run=5e-6, i_in=40e-6, n=50001):
+    """VSTOR from (time, volts) corners, linear between them, from 0 V at t = 0. RDY steps to VSTOR
+    at t_rdy; SWON steps to VSTOR at t_close, and VLOAD follows it 10 ns later (the radio rail
+    charges). ichg is a constant i_in into the storage node."""
+    t = np.linspace(0, run, n)
+    ts = [0.0] + [c[0] for c in corners]
+    vs = np.interp(t, ts, [0.0] + [c[1] for c in corners])
+    rdy = np.where(t >= t_rdy, vs, 0.0) if t_rdy is not None else np.zeros_like(t)
+    sw = np.where(t >= t_close, vs, 0.0) if t_close is not None else np.zeros_like(t)
+    vl = np.where(t >= t_close + 10e-9, vs, 0.0) if t_close is not None else np.zeros_like(t)
+    return {"time": t, "vstor": vs, "rdy": rdy, "swon": sw, "vload": vl, "pgood": sw.copy(),
+            "ichg": np.full_like(t, i_in)}
+
+
+def test_coldstart_unlimited_rise_known_answers():
+    # 0.44 V/us to 2.2 V at 5 us: 1.32 V at 3 us, 1.65 V at 3.75 us, the top at the end
+    figs = m.coldstart_figures(cold_waves([(5e-6, 2.2)]), 5e-6)
+    assert figs["vstor_max_v"] == pytest.approx(2.2, abs=1e-6)
+    assert figs["t_vmax_us"] == pytest.approx(5.0, abs=1e-3)
+    assert figs["t_1v32_us"] == pytest.approx(3.0, abs=2e-3)
+    assert figs["t_1v65_us"] == pytest.approx(3.75, abs=2e-3)
+    assert figs["q_in_pc"] == pytest.approx(200, rel=1e-3)        # 40 uA for 5 us
+    assert figs["c_node_pf"] == pytest.approx(90.91, rel=1e-3)    # 1.0 V at 2.273 us on 40 uA
+    for absent in ("t_rdy_us", "t_close_us", "vstor_close_v"):
+        assert absent not in figs
+
+
+def test_coldstart_clamped_prints_no_crossing_time():
+    # held at 1.54 V from 3.5 us: past 1.32 V at 3 us, never 1.65 V, so no 1.65 V time at all
+    figs = m.coldstart_figures(cold_waves([(3.5e-6, 1.54), (5e-6, 1.54)]), 5e-6)
+    assert figs["vstor_max_v"] == pytest.approx(1.54, abs=1e-6)
+    assert figs["t_1v32_us"] == pytest.approx(3.0, abs=2e-3)
+    assert "t_1v65_us" not in figs
+
+
+@pytest.mark.parametrize("early_peak", [True, False])
+def test_coldstart_highest_value_in_either_order(early_peak):
+    # a 1.7 V overshoot before a 1.5 V plateau, or a 1.5 V shelf before a 1.7 V peak
+    corners = ([(2e-6, 1.7), (3e-6, 1.5), (5e-6, 1.5)] if early_peak
+               else [(2e-6, 1.5), (3e-6, 1.5), (4e-6, 1.7), (5e-6, 1.6)])
+    figs = m.coldstart_figures(cold_waves(corners), 5e-6)
+    assert figs["vstor_max_v"] == pytest.approx(1.7, abs=1e-6)
+    assert figs["t_vmax_us"] == pytest.approx(2.0 if early_peak else 4.0, abs=1e-3)
+
+
+def test_coldstart_rdy_and_first_closing():
+    # RDY at 3.5 us, SWON at 4 us and VLOAD 10 ns later: the closing is read at VLOAD, the
+    # voltage at the transition's peak (a 30 mV dip as the rail charges comes after SWON)
+    w = cold_waves([(3.8e-6, 1.9), (5e-6, 1.9)], t_rdy=3.5e-6, t_close=4e-6)
+    t = w["time"]
+    dip = t >= 4.005e-6
+    w["vstor"] = np.where(dip, w["vstor"] - 0.03, w["vstor"])
+    w["swon"] = np.where(t >= 4e-6, w["vstor"], 0.0)
+    w["vload"] = np.where(t >= 4.01e-6, w["vstor"], 0.0)
+    figs = m.coldstart_figures(w, 5e-6)
+    assert figs["t_rdy_us"] == pytest.approx(3.5, abs=1e-3)
+    assert figs["t_close_us"] == pytest.approx(4.01, abs=1e-3)
+    assert figs["vstor_close_v"] == pytest.approx(1.9, abs=1e-3)
+
+
+def test_coldstart_logic_below_0v3_is_not_a_rise():
+    # RDY and VLOAD follow VSTOR from t = 0 (VSTOR reaches 0.3 V at 0.5 us): both count only from
+    # there, and a later real edge is not what is read
+    w = cold_waves([(5e-6, 3.0)])
+    w["rdy"] = w["vstor"].copy()
+    w["vload"] = w["vstor"].copy()
+    figs = m.coldstart_figures(w, 5e-6)
+    assert figs["t_rdy_us"] == pytest.approx(0.5, abs=2e-3)
+    assert figs["t_close_us"] == pytest.approx(0.5, abs=2e-3)
+
+
+def test_coldstart_short_run_fails():
+    with pytest.raises(m.MeasureError, match="short of the row's"):
+        m.coldstart_figures(cold_waves([(5e-6, 2.2)], run=4e-6), 5e-6)
+
+
+def test_coldstart_late_start_fails():
+    w = cold_waves([(5e-6, 2.2)])
+    w = {k: v[100:] for k, v in w.items()}      # from 10 ns
+    with pytest.raises(m.MeasureError, match="not at the cold start"):
+        m.coldstart_figures(w, 5e-6)
+
+
+@pytest.mark.parametrize("i_late, fails", [(10e-6, True), (25e-6, False)])
+def test_coldstart_too_little_charge_cannot_show_a_missing_clamp(i_late, fails):
+    # 40 uA while VSTOR climbs 0.44 V/us: 1.0 V at 2.273 us on 90.9 pC, so the node holds 90.9 pF and
+    # 1.65 V takes 150 pC; from 2.5 us the current falls to i_late: 125 pC in 5 us, or 162.5 pC
+    w = cold_waves([(3.5e-6, 1.54), (5e-6, 1.54)])
+    w["ichg"] = np.where(w["time"] < 2.5e-6, 40e-6, i_late)
+    if fails:
+        with pytest.raises(m.MeasureError, match="short of the 150 pC"):
+            m.coldstart_figures(w, 5e-6)
+    else:
+        figs = m.coldstart_figures(w, 5e-6)
+        assert figs["q_in_pc"] == pytest.approx(162.5, rel=1e-3)
+        assert figs["c_node_pf"] == pytest.approx(90.91, rel=1e-3)
+
+
+def test_coldstart_charge_out_of_the_node_counts_against_it():
+    # 40 uA in to 2.5 us, then 10 uA out: 100 - 25 = 75 pC in all, short of 150 pC
+    w = cold_waves([(3.5e-6, 1.54), (5e-6, 1.54)])
+    w["ichg"] = np.where(w["time"] < 2.5e-6, 40e-6, -10e-6)
+    with pytest.raises(m.MeasureError, match="75 pC reached"):
+        m.coldstart_figures(w, 5e-6)
+
+
+def test_coldstart_node_below_1v_fails():
+    with pytest.raises(m.MeasureError, match="never reached 1.0 V"):
+        m.coldstart_figures(cold_waves([(5e-6, 0.95)]), 5e-6)
+
+
+def test_coldstart_cli_needs_the_run_length(tmp_path):
+    write(tmp_path / "coldstart.txt", cold_waves([(5e-6, 2.2)]))
+    env = {k: v for k, v in os.environ.items() if k != "SIGNOFF_RUN_US"}
+    env["SIGNOFF_DIR"] = str(tmp_path)
+    r = subprocess.run([sys.executable, "-m", "popra.measure", "coldstart"], cwd=ROOT, env=env,
+                       capture_output=True, text=True)
+    assert r.returncode != 0 and "SIGNOFF_RUN_US" in r.stderr and "=" not in r.stdout
+
+
+@pytest.mark.parametrize("column", ["vstor", "rdy", "vload", "ichg"])
+def test_coldstart_cli_needs_every_column(tmp_path, column):
+    w = cold_waves([(5e-6, 2.2)])
+    del w[column]
+    write(tmp_path / "coldstart.txt", w)
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_RUN_US="5")
+    r = subprocess.run([sys.executable, "-m", "popra.measure", "coldstart"], cwd=ROOT, env=env,
+                       capture_output=True, text=True)
+    assert r.returncode != 0 and "=" not in r.stdout and column in r.stderr
+
+
+def test_coldstart_cli_prints_figures(tmp_path):
+    write(tmp_path / "coldstart.txt", cold_waves([(5e-6, 2.2)]))
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_RUN_US="5")
+    r = subprocess.run([sys.executable, "-m", "popra.measure", "coldstart"], cwd=ROOT, env=env,
+                       capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    lines = dict(ln.split(" = ") for ln in r.stdout.splitlines())
+    assert float(lines["vstor_max_v"]) == pytest.approx(2.2, abs=1e-5)
+    assert float(lines["t_1v65_us"]) == pytest.approx(3.75, abs=2e-3)
+    assert "t_rdy_us" not in lines
