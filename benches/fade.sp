@@ -24,10 +24,16 @@ VAM vchg vstor 0
 VST vs0 0 1.15
 RST vs0 vstor 10
 
-* bias, loaded by popra_mon
+* bias, loaded by popra_mon's two gates on it (its local-bias pMOS on IBP, its comparator's pMOS
+* on VREF): popra_mon drives nothing the blocker's return depends on, and its 45 devices cost a
+* quarter of the run (design notes, "the fade bench without popra_mon")
 * RDY reaches the blocker, or is held low
 XB vstor 0 vref ibp rdy popra_bias
-XM vstor 0 vref ibp rdy pgood swon tapl popra_mon
+XMIB mnb ibp vstor vstor sg13_lv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+RMNB mnb 0 1meg
+XMIV mx vref mcs mcs sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+VMCS mcs 0 0.7
+RMX mx 0 1meg
 RRA rdy rdyx {rdy_low > 0.5 ? 1e12 : 1}
 RRB rdyx 0 {rdy_low > 0.5 ? 1k : 1e12}
 
@@ -37,7 +43,7 @@ RRB rdyx 0 {rdy_low > 0.5 ? 1k : 1e12}
 .param n10={vdd > 1.25 ? 0.079 : (vdd < 1.0 ? 0.180 : 0.132)}
 .param vr0={rdy_low > 0.5 ? 1.60 : 1.16}
 .ic v(ibp)={ibp0} v(xb.n1)={n10} v(xb.y)=1.15 v(xb.x)=0 v(xb.r)=1.15 v(xb.rb)=0 v(rdy)=1.15
-+ v(xb.z)=0.03 v(xb.zb)=1.15 v(xb.zd)=0 v(vref)=0.375 v(xm.nb)={n10+0.02}
++ v(xb.z)=0.03 v(xb.zb)=1.15 v(xb.zd)=0 v(vref)=0.375
 + v(vrect)={vr0} v(xdut.v1)={vr0/3} v(xdut.v2)={2*vr0/3}
 
 .control
