@@ -2020,6 +2020,16 @@ radio's draw steps off is 1.260 / 1.258 / 1.261 V at -10 dBm and 1.271 / 1.281 /
 taking 218 / 215 / 221 uA; ringing 4.5 / 0.9 / 1.3 % at -10 dBm and 0.1 / 0.4 / 0.0 % at 0 dBm.
 Guarded by: rows `lim_top_step`, `lim_top_settled`, `lim_ring`.
 
+### 2026-12-25: the fade bench without popra_mon
+
+The fade bench loaded popra_bias with the whole popra_mon, whose 45 devices and divider drive
+nothing that the blocker's return depends on (VSTOR is held by a source). They now stand as the
+two gates popra_mon puts on the bias: its local-bias pMOS on IBP and its comparator's pMOS on
+VREF. `signoff sim` of the fade bench at tt, -20 dBm, RDY from the bias, after_ns = 1300, both
+decks on the same tree: qreturn 0.0023971 pC with popra_mon against 0.0023984 pC with its gates,
+the opening 123.6 ns after the step in both, 1176.4 ns after the opening in both; 150 s of CPU
+against 115 s. The fade rows (42 runs in a whole run) keep their conditions and limits.
+
 ### 2026-12-25: the idle-start case of review L1 (open)
 
 Seen: with the radio holding the node below the knee (25 kohm at -10 dBm) and then sleeping, the
