@@ -5,7 +5,7 @@
 * start above the knee (the limiter conducting), or below it with the radio drawing more than
 * the harvest; the radio's draw stepped off at tstep, the run ends at tend
 .param asleep=0
-.param vs0={asleep > 0.5 ? 1.20 : 1.26} tstep=0.8u tend=1.8u
+.param vs0={asleep > 0.5 ? 1.20 : 1.26} tstep=0.6u tend=1.4u
 .csparam tendc={tend}
 * the radio: less than the rectifier's current at the knee (39 kohm, 31 uA, at -10 dBm), or more
 * (25 kohm, 48 uA)
