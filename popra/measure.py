@@ -58,7 +58,7 @@ V_CLOSE_MAX = 1.32    # a cycle counts only if it closes at or under this storag
 V_OPEN_MIN = 0.9      # ...and reopens at or above this one
 V_MAIN_SPAN = 1.32    # top of the storage span
 V_GATE_RATING = 1.65  # lv gate rating
-V_CAL = 1.0           # the storage node's capacitance is read at this voltage
+V_CAL = 0.6           # the storage node's capacitance is read at this voltage, under every clamp level
 
 
 class MeasureError(Exception):

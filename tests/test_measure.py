@@ -680,9 +680,9 @@ def test_coldstart_charge_out_of_the_node_counts_against_it():
         m.coldstart_figures(w, 5e-6)
 
 
-def test_coldstart_node_below_1v_fails():
-    with pytest.raises(m.MeasureError, match="never reached 1.0 V"):
-        m.coldstart_figures(cold_waves([(5e-6, 0.95)]), 5e-6)
+def test_coldstart_node_below_the_calibration_level_fails():
+    with pytest.raises(m.MeasureError, match="never reached 0.6 V"):
+        m.coldstart_figures(cold_waves([(5e-6, 0.55)]), 5e-6)
 
 
 def test_coldstart_cli_needs_the_run_length(tmp_path):
