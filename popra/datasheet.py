@@ -27,9 +27,9 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 T_RDY = {"tt": 213e-6, "ss_cold": 304e-6, "ff_hot": 129e-6}
 R_BLOCKER = {"tt": 90.0, "ss_cold": 136.0, "ff_hot": 63.0}
 I_IDLE = 143e-9        # every block idle from the storage node, tt (iq bench, iq_all_na)
-# the limiter's coarse clamp before RDY: the storage voltage it holds at -10 dBm on 100 pF, a
-# corner each (coldstart bench; design notes, "popra_lim")
-V_CLAMP = {"tt": 1.05, "ss_cold": 1.22, "ff_hot": 0.85}
+# the limiter's coarse clamp before RDY: the storage voltage it holds at 0 dBm on 100 pF, a corner
+# each (coldstart bench at 1.2 us; design notes, "popra_lim: the cold start with the coarse clamp")
+V_CLAMP = {"tt": 1.06, "ss_cold": 1.22, "ff_hot": 0.91}
 LOADS = (10e3, 50e3, 100e3, 1e6)
 PINS = (-20, -15, -10, -5, 0)
 C_STORE = (100e-12, 1e-9, 10e-9, 100e-9, 1e-6)
