@@ -39,6 +39,17 @@ detector plus settling delay"). popra_mon compares a compensated rhigh divider o
 its divider tap with its own output for the hysteresis, and drives the switch popra_sw (two hv
 pMOS in anti-series, each well on its own rail) and PGOOD.
 
+popra_lim holds VSTOR under the 1.32 V span when the radio draws less than the harvest. It
+compares a third compensated tap of popra_mon's divider with VREF, so that its knee sits 105 mV
+above the rising threshold and moves with it, and drives a 40 um hv nMOS shunt through a 1:20
+diode mirror. Its error stage draws 9.4 nA at 1.2 V, tt (iq bench), and its bias grows with the
+shunt current and with the storage node's slope. Until RDY rises the error stage is off, and a
+coarse clamp that needs no bias (0.59 of VSTOR on an hv gate) drives the same shunt: it holds VSTOR
+at 1.06 V (tt), 1.22 V (ss_cold) and 0.91 V (ff_hot) from a cold start at 0 dBm on 100 pF, above
+RDY's headroom (coldstart bench; design notes, "popra_lim"). From RDY on, the error stage holds
+VSTOR at 1.25 to 1.29 V while it sinks the whole output of the rectifier at 0 dBm (rows
+lim_top_step and lim_top_settled).
+
 The chain at typical, from the chain bench's tt run in the whole run of commit 8ad6df1 (extracted
 core, the other blocks from their schematics; plotted by popra/plots.py, as `make chain` does):
 VSTOR charges on 100 pF, the switch closes at the rising threshold (1.244 V with its overshoot),
@@ -160,11 +171,12 @@ Model, from the runs above (* : past the highest characterised port amplitude, 1
 
 ## Storage capacitance and radio draw
 
-Nothing limits VSTOR from above but the radio's draw through the closed switch (the shunt limiter
-is not built). Two application limits follow. The storage capacitor must be large enough that
-VSTOR is still at or under 1.32 V when RDY rises after a cold start. With steady RF, the radio must
-draw at least the rectifier's output current at 1.32 V, or VSTOR rises past the span of the lv
-gates on it.
+popra_lim takes the rectifier's surplus, so the radio may draw anything from nothing upward, and
+the storage capacitor needs no least value at -10 dBm: before RDY the coarse clamp holds VSTOR
+under 1.32 V at every corner, and from RDY on the limiter does. The model tables below treat the
+coarse clamp as ideal at the levels above; on fast edges the transistors overshoot it, by up to
+0.06 V at 0 dBm on 100 pF (coldstart bench, ss_cold: 1.280 V at its highest). The columns without
+the limiter show what the limiter removes.
 
 Time from a cold start (0 V) to the first closing of the switch:
 
@@ -180,7 +192,8 @@ Model, tt, closing threshold 1.189 V (highest rising threshold over corners and 
 | 1000 nF | never | 92.6 ms at 1.19 V | 24.6 ms at 1.19 V | 10.1 ms at 1.19 V | 4.85 ms at 1.19 V |
 <!-- coldstart:end -->
 
-Least storage capacitance and least steady radio draw:
+Least storage capacitance for VSTOR at or under 1.32 V at the first closing, without and with the
+limiter:
 
 <!-- least:begin -->
 Model, every corner with its own RDY delay and blocker resistance; worst over the corners.
@@ -211,9 +224,14 @@ at tt). S11 stays under the -15 dB aim, so the match was not tuned again on the 
 
 ## Known limits
 
-- No shunt limiter on VSTOR: with a load lighter than the rectifier's output, or a storage
-  capacitor below the least value above, VSTOR leaves the 0.9 to 1.32 V span of the lv gates
-  (pending row `limiter`; 2.27 V into 1 Mohm at -10 dBm, tt, design notes "light load (review D2)").
+- popra_lim wakes too slowly from rest: when a radio that held VSTOR below the knee sleeps at
+  -10 dBm, VSTOR rises at 0.42 V/us on 100 pF and reaches 1.388 V (tt) before the shunt takes the
+  current (pending row `lim_top_asleep`). A larger storage capacitor slows the edge in proportion.
+- popra_lim's loop keeps its phase margin above 50 degrees at 100 pF and above 60 degrees from
+  1 nF to 1 uF, except within a few millivolts of the knee, where the loop gain is small (36 to 40
+  degrees at 0.5 uA; scratch loop-gain runs, design notes "popra_lim").
+- popra_lim's slope boost draws about 1 nA for each 0.1 V/us of the storage node's rise while the
+  shunt is off, a loss of about 2% of the harvest while VSTOR charges at -10 dBm.
 - PCE at -10 dBm into 10 kohm is 25.1% against the 35% stretch aim (row pce_10k above).
 - The reference, monitor, blocker and switch are simulated from their schematics; only the
   rectifier core is drawn.
