@@ -11,9 +11,9 @@ GDS     := build/gds/popra_rect.gds
 
 # Every target that simulates needs the drawn core's GDS (signoff extracts popra_rect from it):
 # add a new one here (the rule is under make layout).
-SIMULATES := signoff chain bench crossings datasheet
+SIMULATES := signoff chain bench crossings datasheet absmax
 
-.PHONY: all test unit signoff chain bench crossings sweeps table clean layout drc-magic layout-png datasheet
+.PHONY: all test unit signoff chain bench crossings sweeps table clean layout drc-magic layout-png datasheet absmax
 
 all: test
 
@@ -50,6 +50,18 @@ crossings:
 	signoff sim $(XCONFIG) startup monitor iq swrev --corner $(XCORNERS) --samples 0 -j 2 --out build/crossings/blocks || rc=1; \
 	signoff sim $(XCONFIG) fade --corner $(XCORNERS) --at pin_to_dbm=-20 --at rdy_low=0 -j 2 --out build/crossings/fade || rc=1; \
 	exit $$rc
+
+## make absmax: the limit bench with the limiter working (asleep=0) from -10 to +6 dBm at three corners,
+## then per corner the highest input power at and below which the storage node stays at or under
+## 1.32 V and every device that RF drives within its rating (not in CI); results in
+## doc/design-notes.md, "popra_lim", and doc/datasheet.md.
+ABSMAX_CORNERS := tt,ss_cold,ff_hot
+ABSMAX_PIN     := -10,-5,0,3,6
+# powers past the limiter's reach miss the limit rows, which is what the sweep looks for: the
+# verdict is the script's, which fails on any run that left no figures
+absmax:
+	-signoff sim $(CONFIG) limit --corner $(ABSMAX_CORNERS) --at pin_dbm=$(ABSMAX_PIN) --at asleep=0 -j 3 --out build/absmax/sweep
+	$(PYTHON) -m popra.absmax build/absmax/sweep $(ABSMAX_CORNERS) $(ABSMAX_PIN)
 
 ## make table: README's results table from signoff's spec/table.md of the last whole run.
 table:

@@ -1,5 +1,6 @@
 * limit: popra_lim holding the storage node (100 pF) at {pin_dbm} through the L-match when the radio's draw steps to zero; {asleep} = 0: the limiter conducting before the step, 1: the radio holding the node below the knee
-* popra.measure limit reads VSTOR's highest value after the step, its settled value and the shunt current's ringing
+* popra.measure limit reads VSTOR's highest value after the step, its settled value, the shunt current's ringing and
+* the peak terminal voltages after the step of the devices that RF drives (the core's, the replica's, the blocker's)
 .include benches/lmatch.sp
 
 * start above the knee (the limiter conducting), or below it with the radio drawing more than
@@ -48,6 +49,11 @@ CRADIO vload 0 2p
 .control
 set num_threads=1
 save v(vstor) v(vload) v(rdy) v(ron) i(vsk)
+* for the device peaks: the core's and the replica's stage nodes, and the nets of the blocker's devices
+* with a terminal on VREP, its copy C or VRECT; every other device sits between VSS and VSTOR
+save v(xdut.a1) v(xdut.b1) v(xdut.a2) v(xdut.b2) v(xdut.a3) v(xdut.b3) v(xdut.v1) v(xdut.v2) v(vrect)
+save v(xrb.ra1) v(xrb.rb1) v(xrb.ra2) v(xrb.rb2) v(xrb.ra3) v(xrb.rb3) v(xrb.rv1) v(xrb.rv2) v(xrb.vrep)
+save v(xrb.k3) v(xrb.k2) v(xrb.g) v(xrb.c) v(xrb.y) v(xrb.x) v(xrb.ga) v(xrb.gb)
 * fixed maximum step of period/40, as the other RF benches
 tran 28.41p $&tendc 0 28.41p
 let vstor = v(vstor)
@@ -55,8 +61,35 @@ let vload = v(vload)
 let rdy = v(rdy)
 let radio = v(ron)
 let isink = i(vsk)
+let a1 = v(xdut.a1)
+let b1 = v(xdut.b1)
+let a2 = v(xdut.a2)
+let b2 = v(xdut.b2)
+let a3 = v(xdut.a3)
+let b3 = v(xdut.b3)
+let v1 = v(xdut.v1)
+let v2 = v(xdut.v2)
+let vrect = v(vrect)
+let ra1 = v(xrb.ra1)
+let rb1 = v(xrb.rb1)
+let ra2 = v(xrb.ra2)
+let rb2 = v(xrb.rb2)
+let ra3 = v(xrb.ra3)
+let rb3 = v(xrb.rb3)
+let rv1 = v(xrb.rv1)
+let rv2 = v(xrb.rv2)
+let vrep = v(xrb.vrep)
+* the blocker's nets with a prefix: c is ngspice's constant for the speed of light
+let rb_k3 = v(xrb.k3)
+let rb_k2 = v(xrb.k2)
+let rb_g = v(xrb.g)
+let rb_c = v(xrb.c)
+let rb_y = v(xrb.y)
+let rb_x = v(xrb.x)
+let rb_ga = v(xrb.ga)
+let rb_gb = v(xrb.gb)
 set wr_singlescale
 set wr_vecnames
-wrdata limit.txt vstor vload rdy radio isink
+wrdata limit.txt vstor vload rdy radio isink a1 b1 a2 b2 a3 b3 v1 v2 vrect ra1 rb1 ra2 rb2 ra3 rb3 rv1 rv2 vrep rb_k3 rb_k2 rb_g rb_c rb_y rb_x rb_ga rb_gb
 .endc
 .end

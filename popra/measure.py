@@ -3,7 +3,7 @@
 Each bench writes its waveforms with ngspice's `wrdata` (`set wr_singlescale`, `set wr_vecnames`),
 one time column and one column a named vector, into its run folder; signoff runs
 
-    python3 -m popra.measure rect|monitor|chain|fade [FILE]
+    python3 -m popra.measure rect|monitor|chain|fade|limit [FILE]
 
 as the bench's `post` step, from the project's root with SIGNOFF_DIR set. It prints each figure as
 `name = number`. A missing, truncated or garbled file raises MeasureError and prints no figure.
@@ -27,6 +27,11 @@ Definitions (architecture, "Benches"):
   no return of charge). The run must reach 1 us past the blocker's opening (MB's gate rising
   through half the storage voltage after the step), or 1 us past the step where the blocker is
   not closed at it: the window is the opening delay plus 1 us.
+- limit: after the radio's draw steps off (the first sample with the bench switch's control under
+  0.5), vmax_after_v is VSTOR's highest value; the device peaks are taken over the same samples,
+  to the end of the run, for each group of LIMIT_GROUPS: {group}_vgs_peak_v, _vgd_peak_v,
+  _vds_peak_v and {group}_vpeak_v, the largest of the three, with the device that sets each
+  printed as "worst core_vgd: MN2a" (no ' = ').
 """
 import math
 import os
@@ -168,6 +173,41 @@ RECT_DEVICES = [
 ]
 RECT_NETS = sorted({n for d in RECT_DEVICES for n in d[1:] if n != 0})
 
+# popra_rb's replica stack (design/popra_rb.spice): the core's stages at 1/20 on the same RF feeds,
+# its lv MOS as RECT_DEVICES; the nets are the limit bench's columns
+REPLICA_DEVICES = [
+    ("RN1a", "ra1", "rb1", 0), ("RN1b", "rb1", "ra1", 0),
+    ("RP1a", "ra1", "rb1", "rv1"), ("RP1b", "rb1", "ra1", "rv1"),
+    ("RN2a", "ra2", "rb2", "rv1"), ("RN2b", "rb2", "ra2", "rv1"),
+    ("RP2a", "ra2", "rb2", "rv2"), ("RP2b", "rb2", "ra2", "rv2"),
+    ("RN3a", "ra3", "rb3", "rv2"), ("RN3b", "rb3", "ra3", "rv2"),
+    ("RP3a", "ra3", "rb3", "vrep"), ("RP3b", "rb3", "ra3", "vrep"),
+]
+# popra_rb's other devices with a terminal on VREP, on C (which rises to VREP) or on VRECT: hv MOS
+# at 0.45 um, shorter than the rated length, so held to the lv rating (architecture, "Device
+# ratings"); VCHG is the storage node, joined to it through the bench's ammeter
+BLOCKER_DEVICES = [
+    ("MK3", "vrep", "vstor", "rb_k3"), ("MK2", "rb_c", "vstor", "rb_k2"),
+    ("MN2", "rb_y", "rb_c", 0), ("MP2", "rb_y", "rb_c", "vstor"),
+    ("MA", "rb_x", "rb_ga", "vrect"), ("MB", "rb_x", "rb_gb", "vstor"),
+]
+# the comparator's M2: hv pMOS at 0.5 um, the rated length, so held to the hv rating
+BLOCKER_3V3_DEVICES = [("M2", "rb_c", "rb_g", "vrep")]
+
+V_RATING = 1.65      # V: lv MOS, and hv MOS shorter than the rated length (gate and drain)
+V_RATING_HV = 3.3    # V: hv nMOS at 0.6 um and hv pMOS at 0.5 um or longer
+
+# the limit bench's device groups: (name, devices, rating); every other device of the IP sits
+# between VSS and VSTOR
+LIMIT_GROUPS = [
+    ("core", RECT_DEVICES, V_RATING),
+    ("replica", REPLICA_DEVICES, V_RATING),
+    ("blocker", BLOCKER_DEVICES, V_RATING),
+    ("blocker_3v3", BLOCKER_3V3_DEVICES, V_RATING_HV),
+]
+LIMIT_NETS = sorted({n for _, devices, _ in LIMIT_GROUPS for d in devices for n in d[1:]
+                     if n not in (0, "vstor")})
+
 
 def terminal_peaks(w, devices, t0=None, t1=None):
     """{device: {"vgs": peak |Vgs|, "vgd": peak |Vgd|, "vds": peak |Vds|}} over the samples from t0
@@ -204,15 +244,20 @@ def worst(peaks, key):
     return name, peaks[name][key]
 
 
+def peak_figures(peaks, prefix=""):
+    """({prefix + "vgs_peak_v", ... "vds_peak_v"}, {prefix + "vgs", ...: worst device}) from
+    terminal_peaks' answer."""
+    figs, names = {}, {}
+    for key in ("vgs", "vgd", "vds"):
+        names[prefix + key], figs[f"{prefix}{key}_peak_v"] = worst(peaks, key)
+    return figs, names
+
+
 def rect_peaks(w, f=F_RF, cycles=RECT_CYCLES, devices=RECT_DEVICES):
     """({"vgs_peak_v", "vgd_peak_v", "vds_peak_v"}, {"vgs", "vgd", "vds": worst device}): the
     peaks over the core's devices across the rect window."""
     t1 = w["time"][-1]
-    peaks = terminal_peaks(w, devices, t1 - cycles / f, t1)
-    figs, names = {}, {}
-    for key in ("vgs", "vgd", "vds"):
-        names[key], figs[f"{key}_peak_v"] = worst(peaks, key)
-    return figs, names
+    return peak_figures(terminal_peaks(w, devices, t1 - cycles / f, t1))
 
 
 def crossing(y, i):
@@ -405,15 +450,34 @@ def cycle_means(t, x, t0, f=F_RF):
     return edges[:-1], np.array([mean_over(t, x, a, b) for a, b in zip(edges[:-1], edges[1:])])
 
 
+def radio_step(w):
+    """Time of the first sample at which the radio's draw is off (its switch's control under 0.5)."""
+    off = np.nonzero(w["radio"] < 0.5)[0]
+    if len(off) == 0 or off[0] == 0:
+        raise MeasureError("the radio's draw never steps off, or is off from the start")
+    return w["time"][off[0]]
+
+
+def limit_peaks(w, groups=LIMIT_GROUPS):
+    """({group}_vgs_peak_v ... {group}_vpeak_v for each group, {"{group}_vgs": worst device, ...}) over
+    the samples from the radio's step to the end: the limiter sinking the whole surplus."""
+    t_step = radio_step(w)
+    figs, names = {}, {}
+    for group, devices, _ in groups:
+        peaks = terminal_peaks(w, devices, t_step, w["time"][-1])
+        group_figs, group_names = peak_figures(peaks, group + "_")
+        figs.update(group_figs)
+        figs[f"{group}_vpeak_v"] = max(group_figs.values())
+        names.update(group_names)
+    return figs, names
+
+
 def limit_figures(w, f=F_RF, window=LIMIT_WINDOW):
     """VSTOR's highest value after the radio's draw steps off, its settled value, the shunt
     current's ringing. The run counts only with RDY high, the switch closed and the radio on
     before the step."""
-    t, vs, vl, rdy, radio, isink = (w[k] for k in ("time", "vstor", "vload", "rdy", "radio", "isink"))
-    off = np.nonzero(radio < 0.5)[0]
-    if len(off) == 0 or off[0] == 0:
-        raise MeasureError("the radio's draw never steps off, or is off from the start")
-    t_step = t[off[0]]
+    t, vs, vl, rdy, isink = (w[k] for k in ("time", "vstor", "vload", "rdy", "isink"))
+    t_step = radio_step(w)
     if t_step - t[0] < window or t[-1] - t_step < 5 * window:
         raise MeasureError("the run does not hold a window before the step and five after it")
     before = (t >= t_step - window) & (t < t_step)
@@ -459,7 +523,7 @@ COLUMNS = {
     "monitor": ["v(vstor)", "v(pgood)", "v(swon)", "v(vload)", "i(vsk)"],
     "chain": ["vstor", "swon", "vload", "irect"],
     "fade": ["ichg", "env", "gbm"],
-    "limit": ["vstor", "vload", "rdy", "radio", "isink"],
+    "limit": ["vstor", "vload", "rdy", "radio", "isink"] + LIMIT_NETS,
 }
 
 
@@ -493,6 +557,11 @@ def main(argv):
             figs = fade_figures(w)
         elif kind == "limit":
             figs = limit_figures(w)
+            # the devices that RF drives; popra_bias, popra_mon, popra_lim, popra_sw and popra_rb's
+            # sinks, mirror and gate logic sit between VSS and VSTOR, which the limiter holds under
+            # 1.31 V (row lim_top_settled) and vmax_after_v gives for this run
+            peaks, worst_devices = limit_peaks(w)
+            figs.update(peaks)
         else:
             figs = chain_figures(w)
     except MeasureError as e:

@@ -15,7 +15,7 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from popra import measure as m  # noqa: E402
+from popra import absmax, measure as m  # noqa: E402
 
 F = m.F_RF
 W = 2 * math.pi * F
@@ -570,3 +570,235 @@ def test_fade_cli_prints_charge(tmp_path):
     assert r.returncode == 0, r.stderr
     lines = dict(ln.split(" = ") for ln in r.stdout.splitlines())
     assert float(lines["qreturn_pc"]) == pytest.approx(0.1136, rel=0.02)
+
+
+# ---- the limit bench: device peaks after the radio's step ----
+
+T_STEP = 0.8e-6
+
+
+def limit_waves(spc=16):
+    """The limit bench's file: radio on until 0.8 us, then off; RDY and VLOAD at VSTOR (1.26 V, one
+    sample at 1.27 V after the step, 1.40 V before it); shunt 100 uA, then 200 uA. From the step:
+    the core's B3 at 1.2 V and VRECT at 0.3 V; the replica's RB3 at 0.1 V, RV2 at 1.3 V and VREP
+    at 2.0 V; the blocker's C at 2.2 V, G at 0.8 V, K3 and K2 at 0.6 V, X and GB at the storage
+    node. Every other net is at 0 V, and before the step A1, RA1 and C sit at 3 V (outside the
+    window)."""
+    t = np.arange(int(1.8e-6 * F * spc) + 1) / (spc * F)
+    after = t >= T_STEP
+    w = {"time": t, "radio": np.where(after, 0.0, 1.0)}
+    vs = np.full(len(t), 1.26)
+    vs[np.searchsorted(t, 1.0e-6)] = 1.27
+    vs[np.searchsorted(t, 0.5e-6)] = 1.40
+    w.update(vstor=vs, vload=vs.copy(), rdy=vs.copy(), isink=np.where(after, 200e-6, 100e-6))
+    for net in m.LIMIT_NETS:
+        w[net] = np.zeros(len(t))
+    held = {"b3": 1.2, "vrect": 0.3, "rb3": 0.1, "rv2": 1.3, "vrep": 2.0, "rb_c": 2.2, "rb_g": 0.8,
+            "rb_k3": 0.6, "rb_k2": 0.6, "rb_x": 1.26, "rb_gb": 1.26}
+    for net, v in held.items():
+        w[net] = np.where(after, v, 0.0)
+    for net in ("a1", "ra1", "rb_c"):
+        w[net] = np.where(after, w[net], 3.0)
+    return w
+
+
+def test_limit_peaks_known_answer():
+    figs, names = m.limit_peaks(limit_waves())
+    # core: MN3a's gate B3 over its source V2, MN3b's drain B3 over V2 (MP3a, MP3b see B3 - VRECT)
+    assert figs["core_vgs_peak_v"] == pytest.approx(1.2) and names["core_vgs"] == "MN3a"
+    assert figs["core_vds_peak_v"] == pytest.approx(1.2) and names["core_vds"] == "MN3b"
+    assert figs["core_vpeak_v"] == pytest.approx(1.2)
+    # replica: RP3b's gate RA3 (0 V) under VREP, RP3a's drain RA3 under VREP
+    assert figs["replica_vgs_peak_v"] == pytest.approx(2.0) and names["replica_vgs"] == "RP3b"
+    assert figs["replica_vds_peak_v"] == pytest.approx(2.0) and names["replica_vds"] == "RP3a"
+    assert figs["replica_vgd_peak_v"] == pytest.approx(0.1)
+    # blocker: MN2's gate C; MK2's drain C over K2
+    assert figs["blocker_vgs_peak_v"] == pytest.approx(2.2) and names["blocker_vgs"] == "MN2"
+    assert figs["blocker_vds_peak_v"] == pytest.approx(1.6) and names["blocker_vds"] == "MK2"
+    assert figs["blocker_vpeak_v"] == pytest.approx(2.2)
+    # M2: gate G under its source VREP (1.2 V) and under its drain C (1.4 V)
+    assert figs["blocker_3v3_vgs_peak_v"] == pytest.approx(1.2)
+    assert figs["blocker_3v3_vgd_peak_v"] == pytest.approx(1.4)
+    assert figs["blocker_3v3_vpeak_v"] == pytest.approx(1.4)
+
+
+def test_limit_peaks_in_either_device_order():
+    groups = [(g, list(reversed(devices)), rating) for g, devices, rating in m.LIMIT_GROUPS]
+    figs, names = m.limit_peaks(limit_waves(), groups)
+    assert names["core_vgs"] == "MN3a" and names["replica_vds"] == "RP3a"
+    assert names["blocker_vds"] == "MK2" and figs["blocker_vpeak_v"] == pytest.approx(2.2)
+
+
+def test_limit_peaks_start_at_the_step():
+    w = limit_waves()
+    w["radio"] = np.where(w["time"] >= 0.4e-6, 0.0, 1.0)     # the step before the 3 V on A1 ends
+    figs, names = m.limit_peaks(w)
+    assert figs["core_vpeak_v"] == pytest.approx(3.0) and names["core_vds"] == "MN1a"
+
+
+def test_limit_peaks_missing_net_fails():
+    w = limit_waves()
+    del w["rb_c"]
+    with pytest.raises(m.MeasureError, match="rb_c"):
+        m.limit_peaks(w)
+
+
+def test_limit_peaks_radio_never_off_fails():
+    w = limit_waves()
+    w["radio"] = np.ones(len(w["time"]))
+    with pytest.raises(m.MeasureError, match="never steps off"):
+        m.limit_peaks(w)
+
+
+def rb_mos():
+    """Every MOS of design/popra_rb.spice: {name: (drain, gate, source, model, l in um)}."""
+    out = {}
+    with open(os.path.join(ROOT, "design", "popra_rb.spice")) as f:
+        for ln in f:
+            parts = ln.split()
+            if len(parts) > 5 and parts[5].startswith("sg13_") and "mos" in parts[5]:
+                length = next(float(p[2:-1]) for p in parts if p.startswith("l="))
+                out[parts[0][1:]] = (*parts[1:4], parts[5], length)
+    return out
+
+
+# the limit bench's columns for popra_rb's nets; VCHG is joined to VSTOR through the bench's ammeter
+RB_NETS = {"VSS": 0, "VSTOR": "vstor", "VCHG": "vstor", "VRECT": "vrect", "VREP": "vrep",
+           "RA1": "ra1", "RB1": "rb1", "RA2": "ra2", "RB2": "rb2", "RA3": "ra3", "RB3": "rb3",
+           "RV1": "rv1", "RV2": "rv2", "K3": "rb_k3", "K2": "rb_k2", "G": "rb_g", "C": "rb_c",
+           "Y": "rb_y", "X": "rb_x", "GA": "rb_ga", "GB": "rb_gb"}
+# nets that RF drives above the storage node: the replica's, C (which follows VREP), VRECT and the
+# pass pair's midpoint X behind it
+RF_NETS = {"VREP", "C", "VRECT", "X", "RA1", "RB1", "RA2", "RB2", "RA3", "RB3", "RV1", "RV2"}
+
+
+def test_limit_devices_are_popra_rb_s():
+    """Every MOS of popra_rb with a terminal on a net that RF drives is in a limit group, with its
+    drain, gate and source; and no other."""
+    listed = {d[0]: d[1:] for _, devices, _ in m.LIMIT_GROUPS[1:] for d in devices}
+    on_rf = {name: tuple(RB_NETS[n] for n in mos[:3]) for name, mos in rb_mos().items()
+             if RF_NETS & set(mos[:3])}
+    assert listed == on_rf
+
+
+def test_limit_group_ratings_follow_the_drawn_length():
+    # hv nMOS rated at 0.6 um, hv pMOS at 0.5 um; shorter hv and every lv device: 1.65 V
+    mos = rb_mos()
+    for group, devices, rating in m.LIMIT_GROUPS[1:]:
+        for name, *_ in devices:
+            model, length = mos[name][3], mos[name][4]
+            rated = (model == "sg13_hv_nmos" and length >= 0.6) or (model == "sg13_hv_pmos" and length >= 0.5)
+            assert rating == (3.3 if rated else 1.65), (group, name)
+
+
+def test_limit_cli_prints_peaks(tmp_path):
+    write(tmp_path / "limit.txt", limit_waves())
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    r = subprocess.run([sys.executable, "-m", "popra.measure", "limit"], cwd=ROOT, env=env,
+                       capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    named = [ln for ln in r.stdout.splitlines() if " = " in ln]
+    lines = dict(ln.split(" = ") for ln in named)
+    assert float(lines["vmax_after_v"]) == pytest.approx(1.27)
+    assert float(lines["core_vpeak_v"]) == pytest.approx(1.2)
+    assert float(lines["replica_vpeak_v"]) == pytest.approx(2.0)
+    assert "worst blocker_vgs: MN2" in r.stdout.splitlines()
+
+
+def test_limit_cli_without_a_node_prints_no_figure(tmp_path):
+    w = limit_waves()
+    del w["vrep"]
+    write(tmp_path / "limit.txt", w)
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    r = subprocess.run([sys.executable, "-m", "popra.measure", "limit"], cwd=ROOT, env=env,
+                       capture_output=True, text=True)
+    assert r.returncode != 0 and "=" not in r.stdout and "vrep" in r.stderr
+
+
+# ---- the absolute maximum input power from a sweep of the limit bench (popra/absmax.py) ----
+
+def post_log(vmax=1.28, peak=1.0, **over):
+    """A limit run's post log: VSTOR's highest value, every peak at `peak`, some set by name
+    (core_vgd=1.7); each worst device named after its group."""
+    lines = [f"vmax_after_v = {vmax}"]
+    for group, _, _ in m.LIMIT_GROUPS:
+        values = {k: over.get(f"{group}_{k}", peak) for k in ("vgs", "vgd", "vds")}
+        lines += [f"{group}_{k}_peak_v = {v}" for k, v in values.items()]
+        lines.append(f"{group}_vpeak_v = {max(values.values())}")
+        lines += [f"worst {group}_{k}: D{group}_{k}" for k in values]
+    return "\n".join(lines) + "\n"
+
+
+def figures(text, tmp_path):
+    p = tmp_path / "post.log"
+    p.write_text(text)
+    return absmax.read_figures(str(p))
+
+
+def test_absmax_within(tmp_path):
+    assert absmax.overs(*figures(post_log(), tmp_path)) == []
+
+
+def test_absmax_storage_over(tmp_path):
+    out = absmax.overs(*figures(post_log(vmax=1.321), tmp_path))
+    assert len(out) == 1 and out[0].startswith("storage 1.321")
+
+
+def test_absmax_device_over_its_rating(tmp_path):
+    out = absmax.overs(*figures(post_log(blocker_vgs=1.66), tmp_path))
+    assert out == ["blocker Dblocker_vgs Vgs 1.660 V > 1.65 V"]
+
+
+def test_absmax_rated_device_held_to_3v3(tmp_path):
+    assert absmax.overs(*figures(post_log(blocker_3v3_vgd=2.0), tmp_path)) == []
+    assert len(absmax.overs(*figures(post_log(blocker_3v3_vgd=3.4), tmp_path))) == 1
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_absolute_maximum_stops_at_the_first_failure(order):
+    results = {-10.0: [], -5.0: [], 0.0: ["over"], 3.0: []}
+    assert absmax.absolute_maximum(dict(list(results.items())[::order])) == -5.0
+    missing = {-10.0: [], -5.0: None, 0.0: []}
+    assert absmax.absolute_maximum(dict(list(missing.items())[::order])) == -10.0
+    assert absmax.absolute_maximum({-10.0: ["over"], -5.0: []}) is None
+
+
+@pytest.mark.parametrize("text, msg", [
+    ("vmax_after_v = 1.2\n", "core_vpeak_v"),
+    ("measure limit: the switch is open before the step\n", "vmax_after_v"),
+    (post_log().replace("core_vpeak_v = 1.0", "core_vpeak_v = x1"), "not a number"),
+])
+def test_absmax_garbled_post_log_fails(tmp_path, text, msg):
+    with pytest.raises(absmax.AbsmaxError, match=msg):
+        figures(text, tmp_path)
+
+
+def test_absmax_missing_post_log_fails(tmp_path):
+    with pytest.raises(absmax.AbsmaxError, match="no post log"):
+        absmax.read_figures(str(tmp_path / "post.log"))
+
+
+def sweep(tmp_path, logs):
+    for (corner, power), text in logs.items():
+        d = tmp_path / "spec" / "limit" / f"{corner}_asleep_0.0_pin_dbm_{float(power)}"
+        d.mkdir(parents=True)
+        (d / "post.log").write_text(text)
+    return subprocess.run([sys.executable, "-m", "popra.absmax", str(tmp_path), "tt,ff_hot", "-10,0"],
+                          cwd=ROOT, capture_output=True, text=True)
+
+
+def test_absmax_cli_per_corner(tmp_path):
+    r = sweep(tmp_path, {("tt", -10): post_log(), ("tt", 0): post_log(),
+                         ("ff_hot", -10): post_log(), ("ff_hot", 0): post_log(core_vds=1.7)})
+    assert r.returncode == 0, r.stderr
+    out = r.stdout.splitlines()
+    assert "absolute maximum input power, tt: at least 0 dBm, the highest swept" in out
+    assert "absolute maximum input power, ff_hot: -10 dBm" in out
+    assert "absolute maximum input power, every corner: -10 dBm" in out
+
+
+def test_absmax_cli_missing_run_fails(tmp_path):
+    r = sweep(tmp_path, {("tt", -10): post_log(), ("tt", 0): post_log(), ("ff_hot", 0): post_log()})
+    assert r.returncode != 0 and "no post log" in r.stderr
+    assert "absolute maximum input power, ff_hot: below -10 dBm, the lowest swept" in r.stdout.splitlines()
+    assert "absolute maximum input power, every corner: below -10 dBm, the lowest swept" in r.stdout.splitlines()
