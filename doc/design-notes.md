@@ -1945,3 +1945,60 @@ knee (40 uA into 100 pF, tt):
   1.2 V (over the budget).
 The row `lim_top_asleep` stays in signoff/pending with its figure. The same step with the limiter
 already conducting (row `lim_top_step`) is met at every corner.
+
+### 2026-12-25: absolute maximum input power (`make absmax`)
+
+`make absmax` on commit c94ffb0 runs `signoff sim signoff/popra.toml limit --corner
+tt,ss_cold,ff_hot --at pin_dbm=-10,-5,0,3,6 --at asleep=0 -j 3 --out build/absmax/sweep`, then
+`python3 -m popra.absmax build/absmax/sweep tt,ss_cold,ff_hot -10,-5,0,3,6`: 15 runs, 65 CPU-minutes
+(32 minutes with three at once on a machine shared with other work, 4.3 minutes a run), over the
+40 CPU-minutes aimed at. The limit bench now also writes the core's and the replica's stage nodes
+and the nets of popra_rb's devices with a terminal on VREP, on C (which follows VREP while the
+blocker is closed) or on VRECT; the post prints the peak |Vgs|, |Vgd| and |Vds| of each group
+after the radio's step, the limiter sinking the whole surplus. Every other device sits between VSS
+and VSTOR. The lv devices, and the hv devices drawn at 0.45 um, are held to 1.65 V; the
+comparator's M2 (hv pMOS at 0.5 um) is rated 3.3 V. The added nodes cost little time: side by side
+at tt, -10 dBm, a run took 3.73 CPU-minutes against 3.66 for the bench before them, and its
+waveform file grew from 7.1 to 37.5 MB. Peaks in V, with the device that sets each:
+
+| corner | input | VSTOR highest | core | replica | blocker (0.45 um hv) | M2 |
+|---|---|---|---|---|---|---|
+| tt | -10 dBm | 1.254 | 0.646 (MN2a) | 0.641 (RN3a) | **1.693 (MN2)** | 0.950 |
+| tt | -5 dBm | 1.255 | 0.745 (MN2a) | 0.737 (RN3a) | **1.956 (MN2)** | 1.197 |
+| tt | 0 dBm | 1.271 | 0.863 (MN2a) | 0.854 (RN1a) | **2.270 (MN2)** | 1.500 |
+| tt | +3 dBm | 1.286 | 0.947 (MN2a) | 0.950 (RN1a) | **2.518 (MN2)** | 1.732 |
+| tt | +6 dBm | **1.349** | 1.052 (MN2a) | 1.086 (RN1a) | **2.851 (MN2)** | 2.015 |
+| ss_cold | -10 dBm | 1.254 | 0.692 (MN2a) | 0.688 (RN3a) | **1.842 (MN2)** | 1.165 |
+| ss_cold | -5 dBm | 1.261 | 0.792 (MN2a) | 0.784 (RN3a) | **2.114 (MN2)** | 1.423 |
+| ss_cold | 0 dBm | 1.281 | 0.907 (MN2a) | 0.897 (RN2a) | **2.417 (MN2)** | 1.708 |
+| ss_cold | +3 dBm | 1.311 | 0.990 (MN2a) | 0.988 (RN1a) | **2.655 (MN2)** | 1.914 |
+| ss_cold | +6 dBm | **1.398** | 1.096 (MN2a) | 1.119 (RN1a) | **2.975 (MN2)** | 2.156 |
+| ff_hot | -10 dBm | 1.258 | 0.605 (MN2a) | 0.600 (RN3a) | 1.527 (MN2) | 0.692 |
+| ff_hot | -5 dBm | 1.249 | 0.702 (MN2a) | 0.693 (RN3a) | **1.786 (MN2)** | 0.942 |
+| ff_hot | 0 dBm | 1.262 | 0.822 (MN2a) | 0.815 (RN2a) | **2.115 (MN2)** | 1.261 |
+| ff_hot | +3 dBm | 1.273 | 0.909 (MN2a) | 0.915 (RN1a) | **2.376 (MN2)** | 1.510 |
+| ff_hot | +6 dBm | 1.312 | 1.015 (MN2a) | 1.054 (RN1a) | **2.723 (MN2)** | 1.825 |
+
+Bold: over 1.32 V (VSTOR) or over the device's rating. The absolute maximum input power is below
+-10 dBm, the lowest input swept, at tt and ss_cold, and -10 dBm at ff_hot; over the corners it is
+below -10 dBm. The sweep was not extended past +6 dBm, since no corner passed every input.
+
+Seen: popra_rb's MN2 and MP2, the hv inverter (0.45 um) of the comparator's second stage, have C
+on their gates, and C rises to VREP while the blocker is closed: MN2's |Vgs| and MP2's |Vgd| are
+1.693 V at -10 dBm, tt. MK3 and MK2, the hv cascodes (0.45 um) of the replica's sink and of the
+comparator's I2, have VREP (C) less K3 (K2) across them: 1.675 V (MK3) at 0 dBm, tt; both are over
+1.65 V at +3 dBm and above at every corner (ss_cold from 0 dBm), up to 2.355 V at +6 dBm, ss_cold. The devices below the worst
+of each group were read with `terminal_peaks(w, BLOCKER_DEVICES, radio_step(w))` of popra.measure
+on each run's limit.txt. The pass pair's MA and MB stay under 1.44 V. Cause: VREP is the
+replica's output under a 100 nA load, near its open-circuit voltage (2.28 V at 0 dBm, tt), and the
+limiter bounds VSTOR, not VREP; the blocker kept VREP off the lv gates with hv devices ("the
+circuit chosen"), but at 0.45 um, shorter than the rated hv length, the architecture holds them
+to 1.65 V. Proposed fix: MN2, MK2 and MK3 at 0.6 um and MP2 at 0.5 um, the rated hv lengths
+(3.3 V; the largest VREP here is 2.98 V, ss_cold, +6 dBm), then the fade, weak, irev and chain
+benches again, since the comparator's delays move. Read from
+the same runs, the storage node is the next limit: at or under 1.32 V up to +3 dBm at tt and
+ss_cold and up to +6 dBm at ff_hot, while the core's and the replica's devices stay under 1.12 V
+at every corner and input. Guarded by: `make absmax` (outside CI, recorded here); tests
+`test_limit_peaks_*`, `test_limit_devices_are_popra_rb_s` (every MOS of popra_rb on VREP, C, VRECT
+or the replica is in a group), `test_limit_group_ratings_follow_the_drawn_length`, `test_absmax_*`
+and `test_absolute_maximum_stops_at_the_first_failure`.
