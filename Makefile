@@ -11,9 +11,9 @@ GDS     := build/gds/popra_rect.gds
 
 # Every target that simulates needs the drawn core's GDS (signoff extracts popra_rect from it):
 # add a new one here (the rule is under make layout).
-SIMULATES := signoff chain bench crossings datasheet
+SIMULATES := signoff chain bench crossings datasheet absmax
 
-.PHONY: all test unit signoff chain bench crossings coldstart sweeps table clean layout drc-magic layout-png datasheet
+.PHONY: all test unit signoff chain bench crossings coldstart sweeps table clean layout drc-magic layout-png datasheet absmax
 
 all: test
 
@@ -58,6 +58,18 @@ crossings:
 COLD_US ?= 350
 coldstart:
 	signoff sim long/popra.long.toml coldstart --corner $(CORNER) --at pin_dbm=-10,0 --at run_us=$(COLD_US) -j 2 --out build/coldstart
+
+## make absmax: the limit bench with the limiter working (asleep=0) from -10 to +6 dBm at three corners,
+## then per corner the highest input power at and below which the storage node stays at or under
+## 1.32 V and every device that RF drives within its rating (not in CI); results in
+## doc/design-notes.md, "popra_lim", and doc/datasheet.md.
+ABSMAX_CORNERS := tt,ss_cold,ff_hot
+ABSMAX_PIN     := -10,-5,0,3,6
+# powers past the limiter's reach miss the limit rows, which is what the sweep looks for: the
+# verdict is the script's, which fails on any run that left no figures
+absmax:
+	-signoff sim $(CONFIG) limit --corner $(ABSMAX_CORNERS) --at pin_dbm=$(ABSMAX_PIN) --at asleep=0 -j 3 --out build/absmax/sweep
+	$(PYTHON) -m popra.absmax build/absmax/sweep $(ABSMAX_CORNERS) $(ABSMAX_PIN)
 
 ## make table: README's results table from signoff's spec/table.md of the last whole run.
 table:
