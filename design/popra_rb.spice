@@ -31,9 +31,9 @@ XMB0 ND IBP VSTOR VSTOR sg13_lv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.6
 XMND ND ND VSS VSS sg13_lv_nmos w=0.6u l=2u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 * replica load
 * 20 x ND (about 100 nA): sets how fast VREP falls after a fade
-* hv cascode: VREP (up to 2.4 V) reaches no lv drain
+* hv cascode: VREP (up to 3 V) reaches no lv drain; 0.6 um, the rated length for 3.3 V
 XMS3 K3 ND VSS VSS sg13_lv_nmos w=12u l=2u ng=4 as=2.76p ad=2.04p ps=16.38u pd=11.02u
-XMK3 VREP VSTOR K3 VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMK3 VREP VSTOR K3 VSS sg13_hv_nmos w=2.67u l=0.6u as=0.91p ad=0.91p ps=6.02u pd=6.02u
 
 * common-gate comparator
 * M2 twice MR at I2 = 8 x I1: C rises at VREP - VSTOR = n UT ln 4 (about 45 mV)
@@ -44,11 +44,11 @@ XCG G VSTOR cap_cmim w=5.8u l=5.8u
 XM2 C G VREP VREP sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * I2 (20 nA) drawn from VREP, not the storage node; hv cascode
 XMS2 K2 ND VSS VSS sg13_lv_nmos w=2.4u l=2u ng=2 as=0.552p ad=0.408p ps=4.06u pd=2.88u
-XMK2 C VSTOR K2 VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMK2 C VSTOR K2 VSS sg13_hv_nmos w=1.33u l=0.6u as=0.45p ad=0.45p ps=3.34u pd=3.34u
 * second stage
-* hv: its gate C swings to VREP; Y high = open
-XMN2 Y C VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMP2 Y C VSTOR VSTOR sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* hv at the rated lengths (0.6 um n, 0.5 um p): its gate C swings to VREP, up to 3 V; Y high = open
+XMN2 Y C VSS VSS sg13_hv_nmos w=0.67u l=0.6u as=0.23p ad=0.23p ps=2.02u pd=2.02u
+XMP2 Y C VSTOR VSTOR sg13_hv_pmos w=1.1u l=0.5u as=0.37p ad=0.37p ps=2.88u pd=2.88u
 
 * close logic
 * CL high = close; RDY low leaves MA on and MB a diode

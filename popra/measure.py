@@ -205,16 +205,16 @@ REPLICA_DEVICES = [
     ("RN3a", "ra3", "rb3", "rv2"), ("RN3b", "rb3", "ra3", "rv2"),
     ("RP3a", "ra3", "rb3", "vrep"), ("RP3b", "rb3", "ra3", "vrep"),
 ]
-# popra_rb's other devices with a terminal on VREP, on C (which rises to VREP) or on VRECT: hv MOS
-# at 0.45 um, shorter than the rated length, so held to the lv rating (architecture, "Device
-# ratings"); VCHG is the storage node, joined to it through the bench's ammeter
-BLOCKER_DEVICES = [
-    ("MK3", "vrep", "vstor", "rb_k3"), ("MK2", "rb_c", "vstor", "rb_k2"),
-    ("MN2", "rb_y", "rb_c", 0), ("MP2", "rb_y", "rb_c", "vstor"),
-    ("MA", "rb_x", "rb_ga", "vrect"), ("MB", "rb_x", "rb_gb", "vstor"),
+# popra_rb's pass pair, a terminal on VRECT: hv pMOS at 0.45 um, shorter than the rated length, so
+# held to the lv rating (architecture, "Device ratings"); VCHG is the storage node, joined to it
+# through the bench's ammeter
+BLOCKER_DEVICES = [("MA", "rb_x", "rb_ga", "vrect"), ("MB", "rb_x", "rb_gb", "vstor")]
+# popra_rb's devices with a terminal on VREP or on C (which rises to VREP): hv MOS at the rated
+# lengths (0.6 um n, 0.5 um p), so held to the hv rating
+BLOCKER_3V3_DEVICES = [
+    ("M2", "rb_c", "rb_g", "vrep"), ("MK3", "vrep", "vstor", "rb_k3"),
+    ("MK2", "rb_c", "vstor", "rb_k2"), ("MN2", "rb_y", "rb_c", 0), ("MP2", "rb_y", "rb_c", "vstor"),
 ]
-# the comparator's M2: hv pMOS at 0.5 um, the rated length, so held to the hv rating
-BLOCKER_3V3_DEVICES = [("M2", "rb_c", "rb_g", "vrep")]
 
 V_RATING = 1.65      # V: lv MOS, and hv MOS shorter than the rated length (gate and drain)
 V_RATING_HV = 3.3    # V: hv nMOS at 0.6 um and hv pMOS at 0.5 um or longer

@@ -757,21 +757,21 @@ def test_limit_peaks_known_answer():
     assert figs["replica_vgs_peak_v"] == pytest.approx(2.0) and names["replica_vgs"] == "RP3b"
     assert figs["replica_vds_peak_v"] == pytest.approx(2.0) and names["replica_vds"] == "RP3a"
     assert figs["replica_vgd_peak_v"] == pytest.approx(0.1)
-    # blocker: MN2's gate C; MK2's drain C over K2
-    assert figs["blocker_vgs_peak_v"] == pytest.approx(2.2) and names["blocker_vgs"] == "MN2"
-    assert figs["blocker_vds_peak_v"] == pytest.approx(1.6) and names["blocker_vds"] == "MK2"
-    assert figs["blocker_vpeak_v"] == pytest.approx(2.2)
-    # M2: gate G under its source VREP (1.2 V) and under its drain C (1.4 V)
-    assert figs["blocker_3v3_vgs_peak_v"] == pytest.approx(1.2)
-    assert figs["blocker_3v3_vgd_peak_v"] == pytest.approx(1.4)
-    assert figs["blocker_3v3_vpeak_v"] == pytest.approx(1.4)
+    # pass pair: MA's gate GA (0 V) under its drain X (1.26 V) and its source VRECT (0.3 V)
+    assert figs["blocker_vgs_peak_v"] == pytest.approx(0.3) and names["blocker_vgs"] == "MA"
+    assert figs["blocker_vgd_peak_v"] == pytest.approx(1.26) and names["blocker_vgd"] == "MA"
+    assert figs["blocker_vpeak_v"] == pytest.approx(1.26)
+    # rated hv devices: MN2's gate C (2.2 V); MK2's drain C over K2 (1.6 V)
+    assert figs["blocker_3v3_vgs_peak_v"] == pytest.approx(2.2) and names["blocker_3v3_vgs"] == "MN2"
+    assert figs["blocker_3v3_vds_peak_v"] == pytest.approx(1.6) and names["blocker_3v3_vds"] == "MK2"
+    assert figs["blocker_3v3_vpeak_v"] == pytest.approx(2.2)
 
 
 def test_limit_peaks_in_either_device_order():
     groups = [(g, list(reversed(devices)), rating) for g, devices, rating in m.LIMIT_GROUPS]
     figs, names = m.limit_peaks(limit_waves(), groups)
     assert names["core_vgs"] == "MN3a" and names["replica_vds"] == "RP3a"
-    assert names["blocker_vds"] == "MK2" and figs["blocker_vpeak_v"] == pytest.approx(2.2)
+    assert names["blocker_3v3_vds"] == "MK2" and figs["blocker_3v3_vpeak_v"] == pytest.approx(2.2)
 
 
 def test_limit_peaks_start_at_the_step():
@@ -847,7 +847,7 @@ def test_limit_cli_prints_peaks(tmp_path):
     assert float(lines["vmax_after_v"]) == pytest.approx(1.27)
     assert float(lines["core_vpeak_v"]) == pytest.approx(1.2)
     assert float(lines["replica_vpeak_v"]) == pytest.approx(2.0)
-    assert "worst blocker_vgs: MN2" in r.stdout.splitlines()
+    assert "worst blocker_3v3_vgs: MN2" in r.stdout.splitlines()
 
 
 def test_limit_cli_without_a_node_prints_no_figure(tmp_path):
