@@ -8,7 +8,8 @@ three-stage fully gate cross-coupled (FGCC) CMOS rectifier whose per-stage chann
 the published design's low-threshold devices, a reverse blocker that stops the stack from pumping
 charge back out of the storage node when the RF fades, a nanoamp beta-multiplier reference with a
 threshold-difference VREF, a hysteretic continuous-time storage monitor on a compensated rhigh
-divider, and a thick-oxide pMOS load switch that blocks current both ways. Kit: IHP SG13G2 (open
+divider, a thick-oxide pMOS load switch that blocks current both ways, and a storage limiter that
+shunts the rectifier's surplus so that VSTOR stays under 1.32 V whatever the radio draws. Kit: IHP SG13G2 (open
 PDK, under `$PDK_ROOT`), simulator ngspice 45. All circuits are hand-written SPICE in `design/`.
 
 ```
@@ -22,6 +23,7 @@ PDK, under `$PDK_ROOT`), simulator ngspice 45. All circuits are hand-written SPI
                                    |   popra_bias              popra_mon           popra_sw       |         in the chain)
                                    |   beta mult. + start-up   divider +           hv pMOS pair --|-- VLOAD -> radio
                                    |   VREF, IBP, RDY -------> comparator -> SWON                 |
+                                   |                           third tap -> popra_lim: shunt on VSTOR
                                    |                           -----------------------------------|-- PGOOD
                                    +-------------------------------------------------------------+
 ```
@@ -101,6 +103,8 @@ the pending list.
     make bench B=rect CORNER=ss_cold   # one bench at one corner
     make layout     # build/gds/popra_rect.gds from layout/popra_rect.py (make drc-magic: Magic's DRC of it)
     make crossings  # each block's shortest bench at the four crossing corners (not in CI)
+    make absmax     # the limit bench from -10 to +6 dBm: the absolute maximum input power (not in CI)
+    make coldstart  # the cold start through RDY and the first closing, hours a run (not in CI)
     make table      # this README's results table from the last whole run
     make datasheet  # the model bench at three corners, then doc/datasheet.md's tables and curves
 
@@ -112,9 +116,10 @@ the pending list.
 | path | what |
 |---|---|
 | layout/ | popra_rect.py (klayout.db script with the kit's PCells: the drawn rectifier core, `make layout`), drc_magic.tcl (`make drc-magic`), plot_layout.py (doc/popra_rect_layout.png, `make layout-png`) |
-| design/ | one hand-written subcircuit a block: popra_rect, popra_rb, popra_bias, popra_mon, popra_sw; popra_top joins them |
-| benches/ | plain ngspice decks, one a bench (rect, fade, irev, monitor, iq, startup, chain, hold, swrev); lmatch.sp holds the 50 ohm source and L-match |
+| design/ | one hand-written subcircuit a block: popra_rect, popra_rb, popra_bias, popra_mon, popra_lim, popra_sw; popra_top joins them |
+| benches/ | plain ngspice decks, one a bench (rect, fade, irev, monitor, iq, startup, chain, hold, swrev, limit, coldstart); lmatch.sp holds the 50 ohm source and L-match |
 | crossings/ | popra.crossings.toml: each block's shortest bench at the crossings of process, passives, supply and temperature (`make crossings`; outside CI) |
+| long/ | popra.long.toml: the benches of signoff/popra.toml with a long time-out, for `make coldstart` (outside CI) |
 | popra/measure.py | waveform measurements (PCE, Zin, S11, device peaks, thresholds, cycles, backflow), run by benches as `post` |
 | popra/model.py | the model: source and L-match, the rectifier core's characteristic at each port amplitude, the operating point, the storage node's cold start, the monitor's thresholds |
 | popra/model_bench.py | the `model` command bench: block runs of the extracted core at the row's corner, the fit, and the model's PCE against the transistors' (row model_pce) |
@@ -135,5 +140,6 @@ it, is in [doc/design-notes.md](doc/design-notes.md).
 
 ## What is open
 
-See `signoff/pending`, which CI prints: the shunt limiter on VSTOR (beyond the specification, not
-built).
+See `signoff/pending`, which CI prints: the limiter's wake from rest when a radio that held VSTOR
+below the knee sleeps (row `lim_top_asleep`, 1.388 V at tt against 1.32 V), the blocker's decision
+in the core's current (reviews D4 and L2), and the fade bench's unsettled start.
