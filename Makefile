@@ -11,9 +11,9 @@ GDS     := build/gds/popra_rect.gds
 
 # Every target that simulates needs the drawn core's GDS (signoff extracts popra_rect from it):
 # add a new one here (the rule is under make layout).
-SIMULATES := signoff chain bench crossings datasheet absmax
+SIMULATES := signoff chain bench crossings datasheet absmax coldstart limit-asleep
 
-.PHONY: all test unit signoff chain bench crossings coldstart sweeps table clean layout drc-magic layout-png datasheet absmax
+.PHONY: all test unit signoff chain bench crossings coldstart sweeps table clean layout drc-magic layout-png datasheet absmax limit-asleep
 
 all: test
 
@@ -58,6 +58,11 @@ crossings:
 COLD_US ?= 350
 coldstart:
 	signoff sim long/popra.long.toml coldstart --corner $(CORNER) --at pin_dbm=-10,0 --at run_us=$(COLD_US) -j 2 --out build/coldstart
+
+## make limit-asleep: the limit bench's idle-start case (review L1) at three corners: the radio holds
+## VSTOR below the knee, then sleeps at -10 dBm; open, recorded in doc/design-notes.md, "popra_lim".
+limit-asleep:
+	signoff sim $(CONFIG) limit --corner tt,ss_cold,ff_hot --at pin_dbm=-10 --at asleep=1 -j 3 --out build/limit-asleep
 
 ## make absmax: the limit bench with the limiter working (asleep=0) from -10 to +6 dBm at three corners,
 ## then per corner the highest input power at and below which the storage node stays at or under

@@ -154,8 +154,8 @@ items are in ``signoff/pending``.
        zero. With the limiter idle below its knee before the step the storage node still reaches
        1.388 V at tt (open, three attempts recorded).
      - Rows ``lim_top_step``, ``lim_top_settled``, ``lim_ring`` (bench ``limit``, every corner),
-       ``lim_idle`` (bench ``iq``); open row ``lim_top_asleep`` in ``signoff/pending``; design
-       notes, "popra_lim".
+       ``lim_idle`` (bench ``iq``); the idle-start case open as ``limiter_wake`` in
+       ``signoff/pending`` (``make limit-asleep``); design notes, "popra_lim".
    * - L2
      - The blocker's first budgets contradicted each other: an opening threshold 15 mV above VSTOR
        at 3 sigma never closes where a bare stack gives 3.5 uA.

@@ -141,5 +141,5 @@ it, is in [doc/design-notes.md](doc/design-notes.md).
 ## What is open
 
 See `signoff/pending`, which CI prints: the limiter's wake from rest when a radio that held VSTOR
-below the knee sleeps (row `lim_top_asleep`, 1.388 V at tt against 1.32 V), the blocker's decision
+below the knee sleeps (`limiter_wake`, 1.388 V at tt against 1.32 V, `make limit-asleep`), the blocker's decision
 in the core's current (reviews D4 and L2), and the fade bench's unsettled start.

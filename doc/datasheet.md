@@ -243,7 +243,7 @@ at tt). S11 stays under the -15 dB aim, so the match was not tuned again on the 
 
 - popra_lim wakes too slowly from rest: when a radio that held VSTOR below the knee sleeps at
   -10 dBm, VSTOR rises at 0.42 V/us on 100 pF and reaches 1.388 V (tt) before the shunt takes the
-  current (pending row `lim_top_asleep`). A larger storage capacitor slows the edge in proportion.
+  current (`make limit-asleep`; open item `limiter_wake`). A larger storage capacitor slows the edge in proportion.
 - popra_lim's loop keeps its phase margin above 50 degrees at 100 pF and above 60 degrees from
   1 nF to 1 uF, except within a few millivolts of the knee, where the loop gain is small (36 to 40
   degrees at 0.5 uA; scratch loop-gain runs, design notes "popra_lim").

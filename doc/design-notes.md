@@ -2044,8 +2044,9 @@ knee (40 uA into 100 pF, tt):
   zero switched out at rest: 1.351 V.
 - 2026-12-25, attempt 3: the tail doubled to 6 nA at rest: 1.335 V with 15.4 nA of idle draw at
   1.2 V (over the budget).
-The row `lim_top_asleep` stays in signoff/pending with its figure. The same step with the limiter
-already conducting (row `lim_top_step`) is met at every corner.
+The case stays open in signoff/pending (`limiter_wake`) with its figure, run by `make
+limit-asleep` rather than as a CI row. The same step with the limiter already conducting (row
+`lim_top_step`) is met at every corner.
 
 ### 2026-12-25: absolute maximum input power (`make absmax`)
 
