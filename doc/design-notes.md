@@ -21,6 +21,7 @@ unless marked scratch):
 | popra_bias + popra_mon + popra_sw | iq | tt (the row's only corner) | - |
 | popra_sw | scratch op | tt, ss_cold, ff_hot: on-resistance, off-current both ways | a bench of its own |
 | popra_top | chain | tt, ss_cold, ff_hot | mismatch |
+| popra_top | coldstart | tt, ss_cold, ff_hot at 0 dBm (1.2 to 5 us) and -10 dBm (6 to 20 us) | the run through RDY (`make coldstart`, hours a run) |
 
 The whole `signoff run signoff/popra.toml` ran once, at the end, as CI runs it (entry "Whole run"
 below).
@@ -1832,3 +1833,109 @@ capacitance there.
 The whole run of commit 00882ee (after the review mends; the same circuits and benches, `.ci/run`
 in a fresh clone, empty HOME, nothing else on the machine): exit 0 after 2078 s, make test 2076 s,
 `spec` 1470 s (28 of 28), `faults` 549 s (2 of 2); SIGNOFF PASS for both configurations. 34.6 min.
+
+## Storage limiter: cold start
+
+The coldstart bench (benches/coldstart.sp) runs popra_top as the chain bench does: source50 and the
+L-match, the extracted core, VCHG joined to VSTOR through a 0 V ammeter, 100 pF, the 18 kohm and
+2 pF radio load, a kit inverter on PGOOD. It starts every node at 0 V with the source on from t = 0
+and runs for the row's run_us. It was written before popra_lim, on design/popra_top.spice as it
+stands, and its rows are meant to hold the limiter unchanged once `Xlim` is placed there. The
+records below are of the present design, which has no limiter.
+
+### 2026-12-25: a cold start with `uic`
+The deck's `tran ... uic` skips the operating point, so every node and capacitor starts at 0 V, as
+in a discharged part. An operating point with no RF would at best give the same zeros, and where it
+failed ngspice would fall back to a transient that leaves the FGCC stages and the monitor's Schmitt
+stage metastable (kit notes). From all zeros the differential source breaks the FGCC stages'
+symmetry in its first cycle, and each latch on VSTOR resolves as its supply rises, as in the part.
+Each run.log says "Operating point simulation skipped by 'uic'".
+
+The measure refuses a run that could not have shown a missing clamp. It reads the node's
+capacitance as the charge in through the ammeter when VSTOR first reaches 1.0 V, over 1.0 V
+(c_node_pf, 101.4 to 101.9 pF in every run below: the 100 pF and 1.4 to 1.9 pF of the IP's own
+on VSTOR). Unless the charge in over the whole run reaches c_node times
+1.65 V, it prints no figure and the row fails. On the present design that charge has arrived when
+VSTOR stands at 1.638 V (tt, both powers), so each row's run length keeps a margin past the 1.65 V
+crossing as well. Tests: `test_coldstart_too_little_charge_cannot_show_a_missing_clamp` and the
+other `test_coldstart_*` cases in tests/test_measure.py.
+
+### 2026-12-25: the storage node passes 1.65 V before the bias runs
+Seen: the coldstart bench at every corner, both powers (bench and measure of commit 9aca404).
+
+| corner | input | past 1.32 V | past 1.65 V | VSTOR at the end of the run | CPU time |
+|---|---|---|---|---|---|
+| tt | 0 dBm | 0.636 us | 0.808 us | 2.265 V at 1.2 us; 2.962 V at 3 us; 3.005 V at 5 us | 129 s; 369 s; 569 s |
+| ss_cold | 0 dBm | 0.661 us | 0.839 us | 2.238 V at 1.2 us; 2.904 V at 2 us | 130 s; 244 s |
+| ff_hot | 0 dBm | 0.608 us | 0.781 us | 2.250 V at 1.2 us; 2.712 V at 2 us | 114 s; 225 s |
+| tt | -10 dBm | 3.430 us | 4.826 us | 1.906 V at 8 us | 814 s |
+| ss_cold | -10 dBm | 3.841 us | 5.261 us | 1.778 V at 6 us; 1.973 V at 8 us | 549 s; 753 s |
+| ff_hot | -10 dBm | 3.171 us | 5.050 us | 1.785 V at 8 us | 762 s |
+
+Runs: `signoff sim signoff/popra.toml coldstart --corner C --at pin_dbm=P --at run_us=L --out
+build/cold/NAME`, one for each cell of the table (CPU time as /usr/bin/time's user time of that
+command, about 5 s of it signoff's extraction of the core). In every run RDY stayed low and the
+switch open (no t_rdy_us or t_close_us printed), and VSTOR was still rising when the run ended: at
+5 us, tt, 0 dBm, 3.4 uA still flowed into the node. VSTOR's highest value before RDY is therefore
+above each figure in the table. The fastest edge is 2.13 V/us at 1.0 V (216 uA into the node at
+0 dBm, tt); at -10 dBm it is 0.37 V/us at 1.0 V and 0.18 V/us at 1.65 V (tt).
+
+Cause: nothing but the radio's draw limits VSTOR (review D2, D3), and the switch stays open until
+RDY. Before RDY the blocker's storage-side device is a diode, so VSTOR creeps on towards VRECT less
+a diode drop. Fix: popra_lim's coarse clamp (architecture, "Next block: popra_lim"). Figure after:
+none yet. Guarded by: rows coldstart_vmax and coldstart_vmax_m10.
+
+### 2026-12-25: the run lengths of the coldstart rows
+A run costs 91 to 123 s of CPU a simulated us (0.10 to 0.14 s an RF cycle): 91 to 102 s at
+-10 dBm and 95 to 123 s at 0 dBm, over the three corners (table above). On a lightly loaded
+machine the wall time was within 12% of that (the 1.2 us runs took 1 min 56 s to 2 min 25 s). With
+19 jobs on the 8 cores it was up to 1.4 times that (tt, 0 dBm, 3 us: 8 min 35 s).
+
+Each row's run must reach the present design's 1.65 V crossing at the row's corners, with margin,
+so that a clamp that is missing or stuck open fails it:
+- coldstart_vmax: 0 dBm, 1.2 us, every corner. This is 0.36 us past the latest crossing (0.839 us,
+  ss_cold), which leaves 43% of margin for the capacitance that popra_lim adds to VSTOR. The run
+  sees the fastest edge reach the coarse clamp, the overshoot as the clamp catches it, and about
+  0.35 us of the clamp sinking the whole surplus (about 200 uA near 1.5 V).
+- coldstart_vmax_m10: -10 dBm, 6 us, ss_cold. This is 0.74 us past ss_cold's 5.26 us, the latest
+  crossing (tt 4.83 us, ff_hot 5.05 us). It sees the slow edge (0.2 to 0.4 V/us), which a clamp
+  triggered by the node's slope would miss, and the clamp's knee at the lowest surplus, at the
+  corner of the highest thresholds.
+- Neither row sees what comes after its run: a clamp that lets go or drifts over tens of
+  microseconds, VREF settling, the handover to the precise limiter at RDY, RDY itself, or the first
+  closing. Those are `make coldstart`'s. -10 dBm at tt and ff_hot is also left to it.
+
+Cost in CI: 373 s for the three 0 dBm runs and 549 s for the -10 dBm run, 922 s or 15.4
+CPU-minutes. Running -10 dBm at tt and ff_hot as well would add about 1,180 s, 35 CPU-minutes in
+all, over twice this bench's share of the 200 CPU-minute CI. One row over both powers at a single
+length would run 0 dBm for 6 us too, about 65 CPU-minutes.
+
+### 2026-12-25: the run through RDY (`make coldstart`)
+RDY rises 213 us (tt), 304 us (ss_cold) and 129 us (ff_hot) after a fast storage edge ("RDY's
+delay with the rebuilt start-up"), and the switch can close only after it. `make coldstart` runs
+both powers for COLD_US = 350 us at CORNER, two at once. At 91 to 123 s of CPU a simulated us,
+one 350 us run takes 9 to 12 hours of CPU, and the six runs of the three corners about 65 hours.
+Each run writes about 13 million rows (1.6 GB) of waveform, which popra/measure.py reads in
+blocks. That is too long to run here, so it was not run. It needs a machine with two free cores for
+about 12 hours at tt once popra_lim is placed, then ss_cold and ff_hot. No ideal source stands in
+for the rectifier (the specification forbids one in place of an IP block).
+
+The bench's time-out in signoff/popra.toml (30 minutes then, 40 now) stopped a 20 us run at tt,
+-10 dBm, after 1,629 s of CPU.
+long/popra.long.toml, outside signoff/ so that CI does not run it, is the same bench with the same
+cells and options and a 30-hour time-out; `make coldstart` uses it.
+
+What could be run here is the same target at tt for 20 us: `make coldstart CORNER=tt COLD_US=20`
+(4,851 s of CPU for the pair and 60 min of wall time, two at once, on a loaded machine; 0.74 million
+rows and 93 MB of waveform a run). It shows VSTOR's level before the bias runs:
+
+| input | highest VSTOR | at | VSTOR at 20 us | current into the node at 20 us |
+|---|---|---|---|---|
+| -10 dBm | 1.982 V | 18.1 us | 1.981 V | 0.86 uA |
+| 0 dBm | 3.007 V | 6.1 us | 3.006 V | 3.3 uA |
+
+At 0 dBm VSTOR dipped to 2.92 V near 12 us and had recovered by 20 us. Something on VSTOR drew
+current for a few microseconds there, which was not traced. At both powers RDY stayed low and the
+switch open. Without a limiter, VSTOR stood near 2.0 V (-10 dBm) and 3.0 V (0 dBm) at 20 us, 1.2
+and 1.8 times the 1.65 V gate rating, with a little current still flowing in. The run through RDY
+would show the rest of the time before RDY.
