@@ -3,6 +3,7 @@
 * bias and slope boost
 * feed at a quarter of the unit: about 2.5 nA into the replica
 XMPB VB IBP VSTOR VSTOR sg13_lv_pmos w=1u l=16u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* replica diode: the tail device copies it 1.2 times
 XMXB VB VB VSS VSS sg13_lv_nmos w=1.7u l=1u as=0.58p ad=0.58p ps=4.08u pd=4.08u
 * 1 pF holds VB through an edge
 XCB VB VSS cap_cmim w=26u l=26u
@@ -24,9 +25,13 @@ XMP2 ERR MIR VSTOR VSTOR sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=
 
 * idle clamp on ERR
 * ERR rests one hv Vsg below VSTOR, where the output carries less than the bleed
+* 3 um hv diode on about 0.4 nA: M3, at the same Vsg, rests under 1 nA
 XMQ1 Q1 Q1 VSTOR VSTOR sg13_hv_pmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* lv diode: takes off the clamp device's own Vsg
 XMQ2 CLAMP CLAMP Q1 Q1 sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* the stack's 0.4 nA from the replica
 XMQ3 CLAMP VB VSS VSS sg13_lv_nmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+* clamp device, as XMQ2: sinks ERR's pull-up once ERR rises to Q1
 XMCL VSS CLAMP ERR ERR sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * output and shunt
@@ -50,6 +55,7 @@ XMZS ZS GATE VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.6
 XME ERR RDY VSTOR VSTOR sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
 * coarse clamp while RDY is low, no bias needed
+* on while RDY is low: no divider current once the error stage runs
 XMCS CTOP RDY VSTOR VSTOR sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * 0.59 of VSTOR on the hv gate: with 40 uA in, the clamp holds about 0.85 V at ff_hot and
 * 1.22 V at ss_cold, above RDY's headroom and under the span's top
@@ -57,9 +63,11 @@ XRC1 CTOP CDIV VSS rhigh w=0.5u l=328u
 XRC2 CDIV VSS VSS rhigh w=0.5u l=472u
 * speeds the divider on a 2.4 V/us edge
 XCC1 CTOP CDIV cap_cmim w=5.2u l=5.2u
+* the hv threshold is the clamp's reference
 XMCD CDET CDIV VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * weak pull-up: a long hv pMOS held on
 XMCU CDET VSS VSTOR VSTOR sg13_hv_pmos w=0.3u l=4u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+* 4 um: tens of uA into the shunt's diode, 20 times that in the shunt
 XMCG GATE CDET VSTOR VSTOR sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * estimated wire loads
