@@ -2212,3 +2212,23 @@ current for a few microseconds there, which was not traced. At both powers RDY s
 switch open. Without a limiter, VSTOR stood near 2.0 V (-10 dBm) and 3.0 V (0 dBm) at 20 us, 1.2
 and 1.8 times the 1.65 V gate rating, with a little current still flowing in. The run through RDY
 would show the rest of the time before RDY.
+
+### 2026-12-25: the cold start with the coarse clamp
+
+popra_lim in popra_top (coarse clamp at 0.59 of VSTOR on an hv gate while RDY is low):
+`signoff sim signoff/popra.toml coldstart --corner tt,ss_cold,ff_hot -j 4` (the rows' conditions:
+0 dBm for 1.2 us, -10 dBm for 6 us; run at all three corners here, the -10 dBm row holds ss_cold
+alone). Highest VSTOR, and the level the clamp holds at the end of the run:
+
+| corner | 0 dBm, 1.2 us: highest / held | -10 dBm, 6 us: highest / held |
+|---|---|---|
+| tt | 1.129 V at 0.55 us / 1.056 V | 1.062 V at 2.71 us |
+| ss_cold | 1.280 V at 0.65 us / 1.217 V | 1.221 V at 3.55 us |
+| ff_hot | 0.943 V at 0.44 us / 0.908 V | 0.859 V at 1.94 us |
+
+Every run delivered at least the charge that takes an unclamped node past 1.65 V (q_in 214 to
+282 pC against 102 to 103 pF times 1.65 V). Seen on the way: the measure read the node's
+capacitance at VSTOR's first 1.0 V, which ff_hot's clamp (0.91 V) never reaches, and refused the
+run; it now reads it at 0.6 V. Guarded by: rows `coldstart_vmax` and `coldstart_vmax_m10`. The
+run through RDY and the first closing (`make coldstart`, 9 to 12 CPU-hours a run) was not run with
+the limiter in place.
