@@ -212,17 +212,18 @@ Model, every corner with its own RDY delay and blocker resistance; worst over th
 The absolute maximum input power is the highest input at which every device of POPRA stays within
 its rating (1.65 V across gate and drain for lv MOS and for hv MOS shorter than the rated length,
 3.3 V for hv MOS at the rated length) and VSTOR at or under 1.32 V, the limiter sinking the
-rectifier's whole output. `make absmax` on commit c94ffb0 ran the limit bench (100 pF, the radio's
-draw stepped to zero; extracted core, the other blocks from their schematics) at -10, -5, 0, +3
-and +6 dBm. The absolute maximum lies below -10 dBm at tt and ss_cold: the gate of MN2, an hv
-nMOS of 0.45 um in the blocker's comparator, follows the replica's output VREP, which the limiter
-does not bound, to 1.69 V at -10 dBm, tt (design notes, "absolute maximum input power").
+rectifier's whole output. `make absmax` ran the limit bench (100 pF, the radio's draw stepped to
+zero; extracted core, the other blocks from their schematics) at -10, 0, +3 and +6 dBm, with
+popra_rb's comparator at the rated hv lengths (design notes, "popra_rb's comparator at the rated
+hv lengths; the absolute maximum again"). Every device stays within its rating up to +6 dBm at
+every corner; the storage node sets the limit. Over the corners the absolute maximum input power
+is 0 dBm.
 
-| corner | absolute maximum input power | first device over its rating | highest input with VSTOR at or under 1.32 V | largest core or replica peak up to +6 dBm |
-|---|---|---|---|---|
-| tt | below -10 dBm | MN2 of popra_rb, 1.693 V at -10 dBm | +3 dBm (1.286 V) | 1.086 V |
-| ss_cold | below -10 dBm | MN2 of popra_rb, 1.842 V at -10 dBm | +3 dBm (1.311 V) | 1.119 V |
-| ff_hot | -10 dBm | MN2 of popra_rb, 1.786 V at -5 dBm | +6 dBm (1.312 V), the highest swept | 1.054 V |
+| corner | absolute maximum input power | VSTOR there | largest peak up to +6 dBm: core or replica / pass pair / rated hv devices |
+|---|---|---|---|
+| tt | +3 dBm | 1.301 V | 1.087 / 1.393 / 2.849 V |
+| ss_cold | 0 dBm | 1.299 V | 1.119 / 1.441 / 2.972 V |
+| ff_hot | +3 dBm | 1.289 V | 1.055 / 1.359 / 2.722 V |
 
 ## L-match
 

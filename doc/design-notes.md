@@ -2106,6 +2106,31 @@ at every corner and input. Guarded by: `make absmax` (outside CI, recorded here)
 or the replica is in a group), `test_limit_group_ratings_follow_the_drawn_length`, `test_absmax_*`
 and `test_absolute_maximum_stops_at_the_first_failure`.
 
+### 2026-12-25: popra_rb's comparator at the rated hv lengths; the absolute maximum again
+
+Fix for the record above: MN2, MK2 and MK3 of popra_rb at 0.6 um (hv nMOS) and MP2 at 0.5 um (hv
+pMOS), each wider in proportion, so that all of them are rated 3.3 V; the pass pair MA, MB stays
+at 0.45 um and is held to 1.65 V. The fade bench at tt and ff_hot, -20 dBm, RDY from the bias
+(`signoff sim signoff/popra.toml fade --corner tt,ff_hot --at pin_to_dbm=-20 --at rdy_low=0 --at
+after_ns=2000 --samples 0`): the blocker opens 152 ns after the step at tt (124 ns before) and
+95 ns at ff_hot, qreturn 0.0024 and 0.077 pC; irev at ff_hot 2.89 nA, as before.
+
+`make absmax` again, on -10, 0, +3 and +6 dBm (`signoff sim signoff/popra.toml limit --corner
+tt,ss_cold,ff_hot --at pin_dbm=-10,0,3,6 --at asleep=0 -j 3 --out build/absmax/sweep`, then
+`python3 -m popra.absmax build/absmax/sweep tt,ss_cold,ff_hot -10,0,3,6`; 12 runs; the tree of the
+popra_rb fix, the knee 105 mV above vrise): every device stays within its rating up to +6 dBm at
+every corner (core and replica at most 1.119 V, the pass pair 1.441 V, the rated hv devices
+2.972 V, all at ss_cold, +6 dBm). The storage node is what ends it:
+
+| corner | highest input with VSTOR at or under 1.32 V | VSTOR there | the next input |
+|---|---|---|---|
+| tt | +3 dBm | 1.301 V | +6 dBm: 1.354 V |
+| ss_cold | 0 dBm | 1.299 V | +3 dBm: 1.321 V |
+| ff_hot | +3 dBm | 1.289 V | +6 dBm: 1.321 V |
+
+The absolute maximum input power is 0 dBm over the corners. Guarded by: `make absmax` (outside
+CI, recorded here); row `lim_top_settled` holds the 0 dBm top in CI.
+
 ## Storage limiter: cold start
 
 The coldstart bench (benches/coldstart.sp) runs popra_top as the chain bench does: source50 and the
