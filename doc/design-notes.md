@@ -2117,8 +2117,8 @@ after_ns=2000 --samples 0`): the blocker opens 152 ns after the step at tt (124 
 
 `make absmax` again, on -10, 0, +3 and +6 dBm (`signoff sim signoff/popra.toml limit --corner
 tt,ss_cold,ff_hot --at pin_dbm=-10,0,3,6 --at asleep=0 -j 3 --out build/absmax/sweep`, then
-`python3 -m popra.absmax build/absmax/sweep tt,ss_cold,ff_hot -10,0,3,6`; 12 runs; the tree of the
-popra_rb fix, the knee 105 mV above vrise): every device stays within its rating up to +6 dBm at
+`python3 -m popra.absmax build/absmax/sweep tt,ss_cold,ff_hot -10,0,3,6`; 12 runs; commit e148069,
+the popra_rb fix, the knee 105 mV above vrise): every device stays within its rating up to +6 dBm at
 every corner (core and replica at most 1.119 V, the pass pair 1.441 V, the rated hv devices
 2.972 V, all at ss_cold, +6 dBm). The storage node is what ends it:
 
