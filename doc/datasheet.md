@@ -178,6 +178,14 @@ coarse clamp as ideal at the levels above; on fast edges the transistors oversho
 0.06 V at 0 dBm on 100 pF (coldstart bench, ss_cold: 1.280 V at its highest). The columns without
 the limiter show what the limiter removes.
 
+The cold start on 100 pF, transistors (coldstart bench, every node from 0 V; design notes, "the
+cold start with the coarse clamp"): the coarse clamp catches the fastest edge (2.1 V/us at 0 dBm)
+at 1.129 V (tt), 1.280 V (ss_cold) and 0.943 V (ff_hot) and holds VSTOR at 1.056, 1.217 and
+0.908 V; at -10 dBm VSTOR stays at or under 1.062, 1.221 and 0.859 V over the first 6 us. The run
+through RDY and the first closing (`make coldstart`, 9 to 12 CPU-hours a run) was not run with the
+limiter in place; before the limiter, a 20 us run at tt reached 1.982 V (-10 dBm) and 3.007 V
+(0 dBm) with RDY still low.
+
 Time from a cold start (0 V) to the first closing of the switch:
 
 <!-- coldstart:begin -->
