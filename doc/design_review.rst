@@ -178,8 +178,10 @@ items are in ``signoff/pending``.
      - The cold start runs the real chain (lmatch, extracted core, popra_top with the limiter and
        its coarse clamp) from 0 V on 100 pF; its first microseconds in CI, through RDY as a make
        target.
-     - Row ``coldstart_vmax`` (bench ``coldstart``, -10 and 0 dBm, every corner); ``make
-       coldstart`` (design notes, "popra_lim").
+     - Rows ``coldstart_vmax`` (bench ``coldstart``, 0 dBm, every corner) and
+       ``coldstart_vmax_m10`` (-10 dBm, ss_cold); ``make coldstart`` through RDY, not run with the
+       limiter (design notes, "Storage limiter: cold start", "the cold start with the coarse
+       clamp").
 
 The planted circuit faults guard the benches rather than a case above: ``fault_bias_injector``
 (popra_bias's start-up injector with its gate on the inverter's input, caught by ``iq``) and
