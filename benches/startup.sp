@@ -25,8 +25,9 @@ VPB db 0 {vdd/2}
 
 .control
 set num_threads=1
-* chgtol, trtol: the step follows the Schmitt trigger's snap
-option chgtol=1e-17 trtol=1
+* chgtol, trtol: the step follows the Schmitt trigger's snap; chgtol 1e-16, not 1e-17: at 1e-17 the
+* ss_cold run stopped on a timestep too small at the ramped instance's RDY edge (design notes)
+option chgtol=1e-16 trtol=1
 save v(vsa) v(vrefa) v(rdya) v(vrefb) i(vpa) i(vpb)
 tran 0.5u $&tendc
 * figures only from a run that reached its end

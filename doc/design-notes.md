@@ -2014,12 +2014,24 @@ rows `lim_idle`, `lim_knee`, `lim_knee_mc`.
 
 ### 2026-12-25: the limit bench (figures)
 
-`signoff sim signoff/popra.toml limit --corner tt,ss_cold,ff_hot --at pin_dbm=-10,0 --at asleep=0`
-(tree of this entry, the run ending 1.2 us after the step): the highest storage voltage after the
-radio's draw steps off is 1.260 / 1.258 / 1.261 V at -10 dBm and 1.271 / 1.281 / 1.261 V at 0 dBm
-(tt / ss_cold / ff_hot); settled at 0 dBm with no radio draw 1.266 / 1.276 / 1.251 V, the shunt
-taking 218 / 215 / 221 uA; ringing 4.5 / 0.9 / 1.3 % at -10 dBm and 0.1 / 0.4 / 0.0 % at 0 dBm.
-Guarded by: rows `lim_top_step`, `lim_top_settled`, `lim_ring`.
+From the whole run of commit 617c56c (`.ci/run` in a fresh clone; it ended on the startup stop of
+the next record, every limiter row met): the highest storage voltage after the radio's draw steps
+off is 1.271 / 1.274 / 1.272 V at -10 dBm and 1.288 / 1.299 / 1.277 V at 0 dBm (tt / ss_cold /
+ff_hot); settled at 0 dBm with no radio draw 1.281 / 1.291 / 1.269 V; ringing 3.3 / 2.0 / 0.2 % at
+-10 dBm and 0.05 / 0.35 / 0.03 % at 0 dBm. The knee current at vrise + 20 mV is at most 0.11 nA
+over the corners at 0, 27 and 70 C, and at most 4.29 nA over the 90 mismatch samples (tt, 70 C,
+sample 9; limit 5 nA). The limiter's idle draw at 1.2 V, tt, is 9.32 nA. Guarded by: rows
+`lim_top_step`, `lim_top_settled`, `lim_ring`, `lim_knee`, `lim_knee_mc`, `lim_idle`.
+
+### 2026-12-25: the startup bench stopped at ss_cold
+
+Seen: in the same whole run the startup bench at ss_cold stopped at 2.016 ms on a timestep too
+small at vsa, the ramped instance's storage node, as its RDY rises (rows bias_start and
+bias_current gave no value there). It is the stop met before at the RDY edge, now on the nominal
+ss_cold run, after popra_mon gained its third tap. Fix: chgtol 1e-16 in place of 1e-17 (the
+default is 1e-14); trtol 7 or reltol 2e-4 also ran. Figure after (`signoff sim
+signoff/popra.toml startup --corner tt,ss_cold,ff_hot`): bias_ratio 1.000 at every corner,
+bias_current 9.97 / 6.97 / 16.35 nA. Guarded by: rows bias_start, bias_current.
 
 ### 2026-12-25: the fade bench without popra_mon
 
