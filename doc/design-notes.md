@@ -2269,3 +2269,15 @@ capacitance at VSTOR's first 1.0 V, which ff_hot's clamp (0.91 V) never reaches,
 run; it now reads it at 0.6 V. Guarded by: rows `coldstart_vmax` and `coldstart_vmax_m10`. The
 run through RDY and the first closing (`make coldstart`, 9 to 12 CPU-hours a run) was not run with
 the limiter in place.
+
+### 2026-12-25: CI time with the limiter, the cold start and the device peaks
+
+The whole run of commit da0ec36 (`.ci/run` in a fresh clone, empty HOME, the shared folder beside
+it, nothing else on the machine): exit 0 after 1751 s (29.2 min); make test 1748 s; `spec` 1646 s
+(39 of 39), `faults` 49 s (2 of 2), SIGNOFF PASS popra and popra_rect; 189 CPU-minutes (user time
+of the whole `.ci/run`). The simulations of `spec` add up to about 10,450 s by the run folders'
+times in the run of 617c56c (fade 5,368 s, monitor 1,601, chain 1,193, coldstart 997, limit 955,
+rect 272; the model command about 400 s more). Levers used: the planted start-up fault moved to
+the iq bench (about 650 CPU-s and 8 minutes of wall time less), popra_mon's two gates in place of
+the block in the fade bench (a quarter of its CPU), the limit bench at 1.4 us, and the long single
+runs (coldstart, limit) first in the configuration so that they start early.
