@@ -46,7 +46,7 @@ diode mirror. It draws 9.3 nA at 1.2 V, tt (row lim_idle, whole run of da0ec36),
 shunt current and with the storage node's slope. Until RDY rises the error stage is off, and a
 coarse clamp that needs no bias (0.59 of VSTOR on an hv gate) drives the same shunt: it holds VSTOR
 at 1.06 V (tt), 1.22 V (ss_cold) and 0.91 V (ff_hot) from a cold start at 0 dBm on 100 pF, above
-RDY's headroom (coldstart bench; design notes, "popra_lim"). From RDY on, the error stage holds
+RDY's headroom (row coldstart_vmax, whole run of da0ec36; design notes, "popra_lim"). From RDY on, the error stage holds
 VSTOR at 1.27 to 1.29 V while it sinks the whole output of the rectifier at 0 dBm (row
 lim_top_settled, whole run of da0ec36).
 
