@@ -38,16 +38,21 @@ chain:
 bench:
 	signoff sim $(CONFIG) $(B) --corner $(CORNER)
 
-## make crossings: each block's shortest bench once at the crossing corners (not in CI: the
-## configuration is outside signoff/); results in doc/design-notes.md, "Corners closed".
+## make crossings: each block's shortest bench once at the crossing corners, and the start-up at the
+## skew corners (not in CI: the configuration is outside signoff/); results in doc/design-notes.md,
+## "Corners closed".
 XCONFIG  := crossings/popra.crossings.toml
 XCORNERS := ss_cold_typ,ff_hot_low,ss_bcs,ff_wcs
-# All three benches run even when one reports a missed row (iq, stated at tt only, is judged at
-# the crossings too); the target then exits non-zero.
+# the skew corners, for the start-up's race of n against p leakage: startup alone, at both ends of
+# the storage span
+XSKEW    := sf_cold,sf_hot,fs_cold,fs_hot
+# Every line runs even when one reports a missed row (iq, stated at tt only, is judged at the
+# crossings too); the target then exits non-zero.
 crossings:
 	rc=0; \
 	signoff sim $(XCONFIG) rect --corner $(XCORNERS) --at pin_dbm=-10 --at rload=50e3,100e3 -j 2 --out build/crossings/rect || rc=1; \
 	signoff sim $(XCONFIG) startup monitor iq swrev --corner $(XCORNERS) --samples 0 -j 2 --out build/crossings/blocks || rc=1; \
+	signoff sim $(XCONFIG) startup --corner $(XSKEW) --at vdd=0.9,1.32 --samples 0 -j 2 --out build/crossings/skew || rc=1; \
 	signoff sim $(XCONFIG) fade --corner $(XCORNERS) --at pin_to_dbm=-20 --at rdy_low=0 -j 2 --out build/crossings/fade || rc=1; \
 	exit $$rc
 

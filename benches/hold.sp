@@ -27,7 +27,7 @@ RLOAD vload 0 1meg
 CLOAD vload 0 2p
 
 * chgtol, trtol: see benches/monitor.sp
-.option abstol=1e-14 vntol=1e-7 rshunt=1e12 chgtol=1e-17 trtol=1
+.option abstol=1e-14 vntol=1e-7 chgtol=1e-17 trtol=1
 .control
 set num_threads=1
 * 1. slow ramp: thresholds at this corner
@@ -48,7 +48,8 @@ if vr > 0.5 & vf > 0.5
   save v(vstor) v(swon) v(vload) v(tc)
   let tendc = 2m + (vr + 0.2 - (vf - 0.06))/0.25e6 + 3u
 * 2. hold case
-  tran 10n $&tendc 0 1u
+* 0.1 us maximum step: a 1 us step took the start of the 0.25 V/us rise past the threshold at once
+  tran 10n $&tendc 0 0.1u
 * the end time, taken again in the new plot
   let tend = time[length(time)-1]
   let tclose = -1

@@ -26,7 +26,7 @@ CLOAD vload 0 2p
 XPG pgoodb pgood vstor 0 sg13g2_inv_1
 
 * chgtol, trtol: the step shortens ahead of the comparator's snap
-.option abstol=1e-14 vntol=1e-7 rshunt=1e12 chgtol=1e-17 trtol=1
+.option abstol=1e-14 vntol=1e-7 chgtol=1e-17 trtol=1
 .control
 set num_threads=1
 save v(vstor) v(pgood) v(swon) v(vload) i(vsk)

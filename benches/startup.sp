@@ -21,13 +21,16 @@ XBB vsb 0 vrefb ibpb rdyb popra_bias
 XMB vsb 0 vrefb ibpb rdyb pgb swb taplb popra_mon
 XPB db ibpb vsb vsb sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 VPB db 0 {vdd/2}
-.ic v(ibpb)={vdd-0.33} v(xbb.n1)=0.14 v(xbb.y)={vdd}
+* Y and X at their running levels too: with X left free the operating point failed at ss_bcs
+.ic v(ibpb)={vdd-0.33} v(xbb.n1)=0.14 v(xbb.y)={vdd} v(xbb.x)=0
 
 .control
 set num_threads=1
 * chgtol, trtol: the step follows the Schmitt trigger's snap; chgtol 1e-16, not 1e-17: at 1e-17 the
 * ss_cold run stopped on a timestep too small at the ramped instance's RDY edge (design notes)
-option chgtol=1e-16 trtol=1
+* gmin 1e-16 S, far below the start-up's race of leakages on Y (0.1 pA at ss, 0 C); this ngspice
+* puts no gmin across the kit's OSDI devices, so it reaches only the operating point's gmin stepping
+option chgtol=1e-16 trtol=1 gmin=1e-16
 save v(vsa) v(vrefa) v(rdya) v(vrefb) i(vpa) i(vpb)
 tran 0.5u $&tendc
 * figures only from a run that reached its end

@@ -16,7 +16,7 @@ XM vstor 0 vref ibp rdy pgood swon tapl popra_mon
 XS vstor vload swon 0 popra_sw
 
 * chgtol, trtol: see benches/monitor.sp
-.option abstol=1e-14 vntol=1e-7 rshunt=1e12 chgtol=1e-17 trtol=1
+.option abstol=1e-14 vntol=1e-7 chgtol=1e-17 trtol=1
 .control
 set num_threads=1
 save v(vstor) v(vload) v(swon) v(rdy) i(vam)

@@ -7,7 +7,7 @@ XMP2 N1 IBP VSTOR VSTOR sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.6
 * ratio 8; l=10u for matching and a low threshold (both gates 0.1-0.2 V)
 XMN1 N1 N1 VSS VSS sg13_lv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMN2 IBP N1 S2 VSS sg13_lv_nmos w=16u l=10u as=5.44p ad=5.44p ps=32.68u pd=32.68u
-* 4 x 800 um of rhigh, about 7 Mohm: sets 10 nA at tt
+* 4 x 800 um of rhigh, 10.4 Mohm at tt, 27 C (7.8 bcs, 13.0 wcs): sets 10 nA at tt
 XR1 S2 R1 VSS rhigh w=0.5u l=800u
 XR2 R1 R2 VSS rhigh w=0.5u l=800u
 XR3 R2 R3 VSS rhigh w=0.5u l=800u
@@ -17,8 +17,11 @@ XR4 R3 VSS VSS rhigh w=0.5u l=800u
 * y rises once the bias exceeds twice msl's current; x = not y turns the injector on
 * the feed's size: half the bias running, the feed's own leakage while off
 XMSM Y IBP VSTOR VSTOR sg13_lv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* lv at vgs = 0: over 20x msm's off-current at every corner; 0.3 nA at ff, 70 C running
-XMSL Y VSS VSS VSS sg13_lv_nmos w=0.3u l=40u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+* ten msm at vsg = 0: while off, y weighs msm's leakage against ten times the same device's
+XMSP LEAK VSTOR VSTOR VSTOR sg13_lv_pmos w=10u l=8u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* msp's leakage mirrored onto y; long and narrow: their own zero-gate current is small beside the bias
+XMSD LEAK LEAK VSS VSS sg13_lv_nmos w=0.3u l=40u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XMSL Y LEAK VSS VSS sg13_lv_nmos w=0.3u l=40u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 * hv inverter: no gate tunnelling into y; 0.5u/1u each, a small load on y
 XMXP X Y VSTOR VSTOR sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMXN X Y VSS VSS sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -36,7 +39,7 @@ XMD C C A VSS sg13_lv_nmos w=2u l=5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMC VSTOR C FD VSS sg13_lv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 * lv follower, 10 um2 for matching; its source is VREF
 XMF FD A VREF VSS sg13_lv_nmos w=5u l=2u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-* sink: MN1 at half its w/l, long for matching
+* sink: half MN1's w/l, long for matching; carries 0.8 of MN1's current (the lv threshold falls with l)
 XMS VREF N1 VSS VSS sg13_lv_nmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * 2 pF against comparator kickback
 XCV VREF VSS cap_cmim w=36.5u l=36.5u

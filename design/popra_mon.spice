@@ -97,6 +97,9 @@ XNA1 NG GOOD NN VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.
 XNA2 NN RDY VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XNP1 NG GOOD VSTOR VSTOR sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XNP2 NG RDY VSTOR VSTOR sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* holds NN at VSTOR while RDY is low, when both nMOS of the stack may be off: no floating node
+* l=1u: 45 pA off at ff, 70 C, where 0.13 um leaks 1 nA
+XNPN NN RDY VSTOR VSTOR sg13_lv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
 * output inverters
 XO1N PGOOD NG VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
