@@ -3,9 +3,12 @@
 
 * source, stepped at tstep; the run lasts after_ns from the step, at least the opening delay plus 1 us (measure.py)
 * 1 ns envelope edge: the step within one RF cycle
-.param tstep=200n tend={tstep+after_ns*1n}
+* 300 ns at -10 dBm: the blocker closes within 100 ns and VREP, held near the storage voltage by
+* the replica's exponential load, settles within 150 ns; vrep_drift_mv shows it settled
+.param tstep=300n tend={tstep+after_ns*1n}
 .csparam tstep={tstep}
 .csparam tend={tend}
+.csparam rdylow={rdy_low}
 .param ahi={10*sqrt(1e-3*10**(-10/10))} alo={10*sqrt(1e-3*10**(pin_to_dbm/10))}
 .param w0={2*3.14159265358979*880e6}
 VENV env 0 PWL(0 1 {tstep} 1 {tstep+1n} 0)
@@ -70,14 +73,29 @@ if rb_closed_at_step > 0.5 & rb_open_end > 0.5
   let t_open_ns = 1e9*(t_open - tstep)
   echo "t_open_ns = $&t_open_ns"
 end
-* closing delay at the start: VREP rises past the storage voltage, then MB's gate falls
-if rb_closed_at_step > 0.5
+* the replica settled at the step: VREP's mean over the last 20 RF cycles before it, against its
+* mean 100 ns earlier
+let tq0 = tstep - 22.7n
+let tq1 = tstep - 122.7n
+let tq2 = tstep - 100n
+meas tran vrep_late avg v(xrb.vrep) from=$&tq0 to=$&tstep
+meas tran vrep_early avg v(xrb.vrep) from=$&tq1 to=$&tq2
+let vrep_drift_mv = 1e3*abs(vrep_late - vrep_early)
+echo "vrep_drift_mv = $&vrep_drift_mv"
+* closing delay at the start (RDY from the bias): VREP rises past the storage voltage, then MB's
+* gate falls
+if rb_closed_at_step > 0.5 & rdylow < 0.5
   let vrm = v(xrb.vrep) - v(vstor)
   meas tran t_vrep when vrm=0 rise=1
   meas tran t_gbf when gbm=0 fall=1
   let t_close_ns = 1e9*(t_gbf - t_vrep)
   echo "t_close_ns = $&t_close_ns"
 end
+* with RDY held low, MB's gate must stay on the storage node (a diode) through the whole run; a
+* blocker held closed from the start is a 0 here and a return in qreturn_pc, not a void run
+meas tran gbm_min min gbm from=0 to=$&tend
+let rb_diode_throughout = gbm_min gt 0
+echo "rb_diode_throughout = $&rb_diode_throughout"
 let env = v(env)
 set wr_singlescale
 set wr_vecnames

@@ -8,6 +8,7 @@
 .param asleep=0
 .param vs0={asleep > 0.5 ? 1.20 : 1.26} tstep=0.6u tend=1.4u
 .csparam tendc={tend}
+.csparam tstepc={tstep}
 * the radio: less than the rectifier's current at the knee (39 kohm, 31 uA, at -10 dBm), or more
 * (25 kohm, 48 uA)
 .param rradio={asleep > 0.5 ? 25k : (pin_dbm > -5 ? 18k : 39k)}
@@ -53,9 +54,15 @@ save v(vstor) v(vload) v(rdy) v(ron) i(vsk)
 * with a terminal on VREP, its copy C or VRECT; every other device sits between VSS and VSTOR
 save v(xdut.a1) v(xdut.b1) v(xdut.a2) v(xdut.b2) v(xdut.a3) v(xdut.b3) v(xdut.v1) v(xdut.v2) v(vrect)
 save v(xrb.ra1) v(xrb.rb1) v(xrb.ra2) v(xrb.rb2) v(xrb.ra3) v(xrb.rb3) v(xrb.rv1) v(xrb.rv2) v(xrb.vrep)
-save v(xrb.k3) v(xrb.k2) v(xrb.g) v(xrb.c) v(xrb.y) v(xrb.x) v(xrb.ga) v(xrb.gb)
+save v(xrb.k3) v(xrb.k4) v(xrb.k2) v(xrb.g) v(xrb.gh) v(xrb.d2b) v(xrb.c) v(xrb.y) v(xrb.x) v(xrb.ga) v(xrb.gb)
 * fixed maximum step of period/40, as the other RF benches
 tran 28.41p $&tendc 0 28.41p
+* the blocker closed from the radio's step to the end, while the storage node rises to where the
+* limiter holds it (architecture, popra_rb: closed at -10 dBm up to the limiter's knee)
+meas tran gb_max max v(xrb.gb) from=$&tstepc to=$&tendc
+meas tran vs_min min v(vstor) from=$&tstepc to=$&tendc
+let rb_closed_after_step = gb_max lt 0.5*vs_min
+echo "rb_closed_after_step = $&rb_closed_after_step"
 let vstor = v(vstor)
 let vload = v(vload)
 let rdy = v(rdy)
@@ -81,8 +88,11 @@ let rv2 = v(xrb.rv2)
 let vrep = v(xrb.vrep)
 * the blocker's nets with a prefix: c is ngspice's constant for the speed of light
 let rb_k3 = v(xrb.k3)
+let rb_k4 = v(xrb.k4)
 let rb_k2 = v(xrb.k2)
 let rb_g = v(xrb.g)
+let rb_gh = v(xrb.gh)
+let rb_d2b = v(xrb.d2b)
 let rb_c = v(xrb.c)
 let rb_y = v(xrb.y)
 let rb_x = v(xrb.x)
@@ -90,6 +100,6 @@ let rb_ga = v(xrb.ga)
 let rb_gb = v(xrb.gb)
 set wr_singlescale
 set wr_vecnames
-wrdata limit.txt vstor vload rdy radio isink a1 b1 a2 b2 a3 b3 v1 v2 vrect ra1 rb1 ra2 rb2 ra3 rb3 rv1 rv2 vrep rb_k3 rb_k2 rb_g rb_c rb_y rb_x rb_ga rb_gb
+wrdata limit.txt vstor vload rdy radio isink a1 b1 a2 b2 a3 b3 v1 v2 vrect ra1 rb1 ra2 rb2 ra3 rb3 rv1 rv2 vrep rb_k3 rb_k4 rb_k2 rb_g rb_gh rb_d2b rb_c rb_y rb_x rb_ga rb_gb
 .endc
 .end

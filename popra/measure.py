@@ -3,7 +3,7 @@
 Each bench writes its waveforms with ngspice's `wrdata` (`set wr_singlescale`, `set wr_vecnames`),
 one time column and one column a named vector, into its run folder; signoff runs
 
-    python3 -m popra.measure rect|monitor|chain|fade|limit|coldstart [FILE]
+    python3 -m popra.measure rect|monitor|chain|fade|weak|limit|coldstart [FILE]
 
 as the bench's `post` step, from the project's root with SIGNOFF_DIR set. It prints each figure as
 `name = number`. A missing, truncated or garbled file raises MeasureError and prints no figure.
@@ -27,6 +27,12 @@ Definitions (architecture, "Benches"):
   no return of charge). The run must reach 1 us past the blocker's opening (MB's gate rising
   through half the storage voltage after the step), or 1 us past the step where the blocker is
   not closed at it: the window is the opening delay plus 1 us.
+- weak: over the window from 1 us (the settling) to 2 us, net_na = the storage source's mean
+  current without RF (weak_norf.txt, the same start and length) less its mean current with RF
+  (weak.txt), in nA: what the RF brings to the storage node, the blocker's gate charge counted
+  against it. changes = the number of times MB's gate crosses half the storage voltage in the
+  window (the blocker's state changes), closed_pct the share of the window it is closed. Both runs
+  must reach the end of the window.
 - limit: after the radio's draw steps off (the first sample with the bench switch's control under
   0.5), vmax_after_v is VSTOR's highest value; the device peaks are taken over the same samples,
   to the end of the run, for each group of LIMIT_GROUPS: {group}_vgs_peak_v, _vgd_peak_v,
@@ -54,6 +60,8 @@ R_SOURCE = 50.0       # differential source resistance, ohm
 RECT_CYCLES = 200     # rectifier window: the last 200 RF cycles
 DRIFT_CYCLES = 20     # drift: the window's first and last 20 RF cycles
 FADE_AFTER_OPEN = 1e-6  # fade window: the opening delay plus 1 us
+WEAK_SETTLE = 1e-6    # weak: settling at the steady input before the window
+WEAK_WINDOW = 1e-6    # weak: the window, longer than the relaxation's period (doc/design-notes.md)
 SAMPLES_PER_CYCLE = 64  # uniform resampling for the fundamental (transient steps are not uniform)
 KNEE_ABOVE_RISE = 0.020  # the limiter's knee row: its shunt current at vrise + 20 mV
 KNEE_RAMP_MAX = 1.0e3    # V/s: the knee is read on ramps up to 1 V/ms
@@ -212,7 +220,8 @@ BLOCKER_DEVICES = [("MA", "rb_x", "rb_ga", "vrect"), ("MB", "rb_x", "rb_gb", "vs
 # popra_rb's devices with a terminal on VREP or on C (which rises to VREP): hv MOS at the rated
 # lengths (0.6 um n, 0.5 um p), so held to the hv rating
 BLOCKER_3V3_DEVICES = [
-    ("M2", "rb_c", "rb_g", "vrep"), ("MK3", "vrep", "vstor", "rb_k3"),
+    ("M2", "rb_c", "rb_g", "vrep"), ("MK3", "vrep", "vstor", "rb_k3"), ("MK4", "vrep", "vstor", "rb_k4"),
+    ("MH", 0, "rb_gh", "vrep"), ("M2B", "rb_d2b", "rb_g", "vrep"), ("MSB", "rb_c", "rb_gb", "rb_d2b"),
     ("MK2", "rb_c", "vstor", "rb_k2"), ("MN2", "rb_y", "rb_c", 0), ("MP2", "rb_y", "rb_c", "vstor"),
 ]
 
@@ -463,6 +472,26 @@ def fade_figures(w, f=F_RF):
             "after_open_ns": 1e9 * (t[-1] - t_from)}
 
 
+def weak_figures(w, w_norf, settle=WEAK_SETTLE, window=WEAK_WINDOW):
+    """Net current that the RF brings to the storage node over the window, in nA (the source's
+    mean current without RF less its mean current with RF), the blocker's state changes in the
+    window and the share of it closed, in %. gbm is MB's gate less half the storage voltage:
+    below 0 is closed."""
+    t0, t1 = settle, settle + window
+    for name, ww in (("with RF", w), ("without RF", w_norf)):
+        if ww["time"][0] > t0 or ww["time"][-1] < t1:
+            raise MeasureError(f"the run {name} spans {1e9 * ww['time'][0]:.0f} to "
+                               f"{1e9 * ww['time'][-1]:.0f} ns, short of the window's "
+                               f"{1e9 * t0:.0f} to {1e9 * t1:.0f} ns")
+    t, gbm = w["time"], w["gbm"]
+    net = mean_over(w_norf["time"], w_norf["isrc"], t0, t1) - mean_over(t, w["isrc"], t0, t1)
+    tt = np.concatenate(([t0], t[(t > t0) & (t < t1)], [t1]))
+    closed = np.interp(tt, t, gbm) < 0
+    changes = int(np.count_nonzero(closed[1:] != closed[:-1]))
+    closed_pct = 100.0 * np.sum(np.diff(tt) * closed[:-1]) / window
+    return {"net_na": 1e9 * net, "changes": float(changes), "closed_pct": closed_pct}
+
+
 def cycle_means(t, x, t0, f=F_RF):
     """Mean of x over each whole RF cycle from t0 to the end: (cycle start times, means)."""
     n = int(np.floor((t[-1] - t0) * f + 1e-9))
@@ -595,6 +624,7 @@ COLUMNS = {
     "monitor": ["v(vstor)", "v(pgood)", "v(swon)", "v(vload)", "i(vsk)"],
     "chain": ["vstor", "swon", "vload", "irect"],
     "fade": ["ichg", "env", "gbm"],
+    "weak": ["isrc", "gbm"],
     "limit": ["vstor", "vload", "rdy", "radio", "isink"] + LIMIT_NETS,
     "coldstart": ["vstor", "rdy", "swon", "vload", "pgood", "ichg"],
 }
@@ -608,8 +638,6 @@ def plain(w):
 def main(argv):
     if len(argv) not in (2, 3) or argv[1] not in COLUMNS:
         print("usage: python3 -m popra.measure " + "|".join(COLUMNS) + " [FILE]", file=sys.stderr)
-
-        print("usage: python3 -m popra.measure rect|monitor|chain|fade|coldstart [FILE]", file=sys.stderr)
         return 2
     kind = argv[1]
     try:
@@ -630,6 +658,10 @@ def main(argv):
             figs = monitor_figures(w)
         elif kind == "fade":
             figs = fade_figures(w)
+        elif kind == "weak":
+            # the run without RF beside the file: weak_norf.txt
+            norf = os.path.join(os.path.dirname(path), "weak_norf.txt")
+            figs = weak_figures(w, read_wrdata(norf, ["isrc"]))
         elif kind == "limit":
             figs = limit_figures(w)
             # the devices that RF drives; popra_bias, popra_mon, popra_lim, popra_sw and popra_rb's

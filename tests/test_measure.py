@@ -572,6 +572,102 @@ def test_fade_cli_prints_charge(tmp_path):
     assert float(lines["qreturn_pc"]) == pytest.approx(0.1136, rel=0.02)
 
 
+# ---- weak: a steady input, the net current and the blocker's state changes ----
+
+def weak_waves(i_rf=-0.5e-6, i_idle=0.1e-6, edges=(), closed0=False, run=2e-6, ripple=50e-6, spc=40):
+    """The storage source's current with RF (i_rf, a ripple at twice the carrier on it) and
+    without (i_idle), both over `run`; gbm (MB's gate less half the storage voltage) is -0.6 V
+    while closed and +0.6 V while open, starting closed0 and changing state at each time of edges."""
+    n = int(round(run * F * spc))
+    t = np.arange(n + 1) / (spc * F)
+    closed = np.full(len(t), closed0)
+    for te in edges:
+        closed[t >= te] = ~closed[t >= te]
+    gbm = np.where(closed, -0.6, 0.6)
+    rf = {"time": t, "isrc": i_rf + ripple * np.sin(2 * W * t), "gbm": gbm}
+    tn = np.linspace(0.0, run, 2001)
+    norf = {"time": tn, "isrc": np.full(len(tn), i_idle)}
+    return rf, norf
+
+
+def test_weak_known_net_current():
+    # the source gives 0.1 uA without RF and takes 0.5 uA back with it: RF brings 0.6 uA
+    figs = m.weak_figures(*weak_waves(edges=(0.5e-6,)))
+    assert figs["net_na"] == pytest.approx(600.0, abs=0.5)
+    assert figs["changes"] == 0
+    assert figs["closed_pct"] == pytest.approx(100.0, abs=0.1)
+
+
+@pytest.mark.parametrize("i_rf, i_idle, net", [(0.3e-6, 0.1e-6, -200.0), (0.1e-6, 0.3e-6, 200.0)])
+def test_weak_net_current_sign_either_order(i_rf, i_idle, net):
+    # RF that costs the storage node more than its idle draw is a negative figure
+    figs = m.weak_figures(*weak_waves(i_rf=i_rf, i_idle=i_idle))
+    assert figs["net_na"] == pytest.approx(net, abs=0.5)
+
+
+def test_weak_counts_changes_inside_the_window_only():
+    # closed at 0.6 us (settling), then open at 1.2, closed at 1.5 and open at 1.9 us: three changes
+    # in the window, closed 1.0-1.2 and 1.5-1.9 us
+    figs = m.weak_figures(*weak_waves(edges=(0.6e-6, 1.2e-6, 1.5e-6, 1.9e-6)))
+    assert figs["changes"] == 3
+    assert figs["closed_pct"] == pytest.approx(60.0, abs=0.2)
+
+
+@pytest.mark.parametrize("closed0, pct", [(False, 70.0), (True, 30.0)])
+def test_weak_one_change_either_way(closed0, pct):
+    figs = m.weak_figures(*weak_waves(edges=(1.3e-6,), closed0=closed0))
+    assert figs["changes"] == 1
+    assert figs["closed_pct"] == pytest.approx(pct, abs=0.2)
+
+
+def test_weak_ripple_is_no_net_current():
+    figs = m.weak_figures(*weak_waves(i_rf=0.1e-6, i_idle=0.1e-6, ripple=200e-6))
+    assert abs(figs["net_na"]) < 0.05
+
+
+@pytest.mark.parametrize("which", [0, 1])
+def test_weak_short_run_fails(which):
+    waves = list(weak_waves(run=1.9e-6))
+    full = weak_waves()
+    waves[1 - which] = full[1 - which]
+    with pytest.raises(m.MeasureError, match="short of the window"):
+        m.weak_figures(*waves)
+
+
+def test_weak_cli_prints_figures(tmp_path):
+    rf, norf = weak_waves(edges=(1.4e-6,))     # closed from 1.4 us: 60% of the window
+    write(tmp_path / "weak.txt", rf)
+    write(tmp_path / "weak_norf.txt", norf)
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    r = subprocess.run([sys.executable, "-m", "popra.measure", "weak"], cwd=ROOT, env=env,
+                       capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    lines = dict(ln.split(" = ") for ln in r.stdout.splitlines())
+    assert float(lines["net_na"]) == pytest.approx(600.0, abs=0.5)
+    assert float(lines["changes"]) == 1
+    assert float(lines["closed_pct"]) == pytest.approx(60.0, abs=0.2)
+
+
+@pytest.mark.parametrize("damage", ["no_norf", "norf_column", "gbm", "truncated"])
+def test_weak_cli_bad_input_prints_no_figure(tmp_path, damage):
+    rf, norf = weak_waves()
+    if damage == "gbm":
+        del rf["gbm"]
+    if damage == "norf_column":
+        norf = {"time": norf["time"], "i": norf["isrc"]}
+    write(tmp_path / "weak.txt", rf)
+    if damage != "no_norf":
+        write(tmp_path / "weak_norf.txt", norf)
+    if damage == "truncated":
+        p = tmp_path / "weak_norf.txt"
+        text = p.read_text().splitlines()
+        p.write_text("\n".join(text[: len(text) // 2]) + "\n" + text[len(text) // 2][:15] + "\n")
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    r = subprocess.run([sys.executable, "-m", "popra.measure", "weak"], cwd=ROOT, env=env,
+                       capture_output=True, text=True)
+    assert r.returncode != 0 and "=" not in r.stdout
+
+
 # ---- coldstart: from every node at 0 V ----
 
 def cold_waves(corners, t_rdy=None, t_close=None, run=5e-6, i_in=40e-6, n=50001):
@@ -726,9 +822,9 @@ def limit_waves(spc=16):
     """The limit bench's file: radio on until 0.8 us, then off; RDY and VLOAD at VSTOR (1.26 V, one
     sample at 1.27 V after the step, 1.40 V before it); shunt 100 uA, then 200 uA. From the step:
     the core's B3 at 1.2 V and VRECT at 0.3 V; the replica's RB3 at 0.1 V, RV2 at 1.3 V and VREP
-    at 2.0 V; the blocker's C at 2.2 V, G at 0.8 V, K3 and K2 at 0.6 V, X and GB at the storage
-    node. Every other net is at 0 V, and before the step A1, RA1 and C sit at 3 V (outside the
-    window)."""
+    at 2.0 V; the blocker's C at 2.2 V, D2B at 2.0 V, G at 0.8 V, K3, K4 and K2 at 0.6 V, X and GB
+    at the storage node. Every other net is at 0 V, and before the step A1, RA1 and C sit at 3 V
+    (outside the window)."""
     t = np.arange(int(1.8e-6 * F * spc) + 1) / (spc * F)
     after = t >= T_STEP
     w = {"time": t, "radio": np.where(after, 0.0, 1.0)}
@@ -739,7 +835,7 @@ def limit_waves(spc=16):
     for net in m.LIMIT_NETS:
         w[net] = np.zeros(len(t))
     held = {"b3": 1.2, "vrect": 0.3, "rb3": 0.1, "rv2": 1.3, "vrep": 2.0, "rb_c": 2.2, "rb_g": 0.8,
-            "rb_k3": 0.6, "rb_k2": 0.6, "rb_x": 1.26, "rb_gb": 1.26}
+            "rb_k3": 0.6, "rb_k4": 0.6, "rb_k2": 0.6, "rb_d2b": 2.0, "rb_x": 1.26, "rb_gb": 1.26}
     for net, v in held.items():
         w[net] = np.where(after, v, 0.0)
     for net in ("a1", "ra1", "rb_c"):
@@ -761,9 +857,10 @@ def test_limit_peaks_known_answer():
     assert figs["blocker_vgs_peak_v"] == pytest.approx(0.3) and names["blocker_vgs"] == "MA"
     assert figs["blocker_vgd_peak_v"] == pytest.approx(1.26) and names["blocker_vgd"] == "MA"
     assert figs["blocker_vpeak_v"] == pytest.approx(1.26)
-    # rated hv devices: MN2's gate C (2.2 V); MK2's drain C over K2 (1.6 V)
+    # rated hv devices: MN2's gate C (2.2 V); MH's source VREP over its drain VSS (2.0 V), above MK2's
+    # drain C over K2 (1.6 V)
     assert figs["blocker_3v3_vgs_peak_v"] == pytest.approx(2.2) and names["blocker_3v3_vgs"] == "MN2"
-    assert figs["blocker_3v3_vds_peak_v"] == pytest.approx(1.6) and names["blocker_3v3_vds"] == "MK2"
+    assert figs["blocker_3v3_vds_peak_v"] == pytest.approx(2.0) and names["blocker_3v3_vds"] == "MH"
     assert figs["blocker_3v3_vpeak_v"] == pytest.approx(2.2)
 
 
@@ -771,7 +868,7 @@ def test_limit_peaks_in_either_device_order():
     groups = [(g, list(reversed(devices)), rating) for g, devices, rating in m.LIMIT_GROUPS]
     figs, names = m.limit_peaks(limit_waves(), groups)
     assert names["core_vgs"] == "MN3a" and names["replica_vds"] == "RP3a"
-    assert names["blocker_3v3_vds"] == "MK2" and figs["blocker_3v3_vpeak_v"] == pytest.approx(2.2)
+    assert names["blocker_3v3_vds"] == "MH" and figs["blocker_3v3_vpeak_v"] == pytest.approx(2.2)
 
 
 def test_limit_peaks_start_at_the_step():
@@ -810,7 +907,7 @@ def rb_mos():
 # the limit bench's columns for popra_rb's nets; VCHG is joined to VSTOR through the bench's ammeter
 RB_NETS = {"VSS": 0, "VSTOR": "vstor", "VCHG": "vstor", "VRECT": "vrect", "VREP": "vrep",
            "RA1": "ra1", "RB1": "rb1", "RA2": "ra2", "RB2": "rb2", "RA3": "ra3", "RB3": "rb3",
-           "RV1": "rv1", "RV2": "rv2", "K3": "rb_k3", "K2": "rb_k2", "G": "rb_g", "C": "rb_c",
+           "RV1": "rv1", "RV2": "rv2", "K3": "rb_k3", "K4": "rb_k4", "K2": "rb_k2", "G": "rb_g", "GH": "rb_gh", "D2B": "rb_d2b", "C": "rb_c",
            "Y": "rb_y", "X": "rb_x", "GA": "rb_ga", "GB": "rb_gb"}
 # nets that RF drives above the storage node: the replica's, C (which follows VREP), VRECT and the
 # pass pair's midpoint X behind it
