@@ -3,8 +3,8 @@ POPRA review table
 
 One row for each case of the reviews: the plan review (R1 to R9), the second review of the plan
 (cases 1 to 4), the review of the landed design (D1 to D3, and B1 to B5 on the reverse blocker's
-first draft) and the third round's findings on the storage limiter and the blocker's budgets (L1
-to L4). High: a binding row or invariant would judge the part wrongly. Medium: the
+first draft) and the third round's findings on the landed design (D4 to D7) and on the storage
+limiter and the blocker's budgets (L1 to L4). High: a binding row or invariant would judge the part wrongly. Medium: the
 part leaves its stated environment, or a bench is blind. Rows are those of
 ``signoff/popra.limits.toml`` and ``signoff/popra.toml``; tests are in ``tests/test_measure.py``;
 entries in quotes are headings of ``doc/design-notes.md``, which give the runs and figures. Open
@@ -102,7 +102,8 @@ items are in ``signoff/pending``.
      - high
      - popra_rb: a 1/20 replica stack, a comparator of VREP against VSTOR with about 45 mV
        margin, an anti-series hv pass pair.
-     - Rows ``fade_backflow``, ``fade_backflow_mc`` (bench ``fade``).
+     - Rows ``fade_backflow`` (bench ``fade``), ``trip_open_mc`` (bench ``trip``, every mismatch
+       sample; it replaced ``fade_backflow_mc``).
    * - D2
      - Nothing holds VSTOR under 1.32 V with a light load (2.27 V into 1 Mohm at -10 dBm, tt).
      - medium
@@ -117,6 +118,53 @@ items are in ``signoff/pending``.
      - Row ``model_pce`` (the model against the extracted transistors); ``doc/datasheet.md``,
        "Storage capacitance and radio draw" (model records, no row); ``tests/test_model.py``
        (``test_cold_start_waits_for_rdy``).
+   * - D4
+     - The reverse blocker relaxes at a steady weak input (-17 dBm: 3 state changes in 1 us at tt,
+       6 at ff_hot, where the storage node lost 4.5 uA to the RF), since closing lowers the port
+       amplitude and VREP, and the comparator had no hysteresis.
+     - high
+     - The decision in the replica's light-load region (VREP near VSTOR, zero designed offset),
+       the replica's load switched by the blocker's state (hysteresis in the core's current) and
+       M2B (hysteresis in VREP), the sinks from a reference of the block's own; the weak bench of
+       steady inputs.
+     - Rows ``weak_net_*``, ``weak_changes_*``, ``weak_closed_*`` (bench ``weak``, each corner's
+       inputs across its trip), ``lim_rb_closed`` (bench ``limit``), ``trip_close_mc`` and
+       ``trip_open_mc`` (bench ``trip``, 30 seeds); ``test_weak_*`` in
+       ``tests/test_measure.py``; design notes, "the blocker relaxed at a steady weak input
+       (review D4)" and the entries after it.
+   * - D5
+     - The fade rows cannot fail for a blocker stuck closed or never closed, and irev cannot fail
+       for a blocker stuck closed (15 nA with the pair shorted, against 100 nA).
+     - high
+     - Rows on the benches' own state flags; with RDY held low the deck measures the charge
+       whatever the state and prints whether MB stayed a diode.
+     - Rows ``fade_closed_at_step``, ``fade_open_end``, ``fade_settled_start``,
+       ``fade_rdy_low_diode`` (bench ``fade``), ``irev_state`` (bench ``irev``); design notes,
+       "the fade bench: a settled start, its state flags judged (review D5)", "irev passed with the
+       blocker stuck closed (review D5, irev)".
+   * - D6
+     - At ss_cold the chain is released above the monitor's rising threshold, since analysis 1's
+       ramp starts before RDY (vrise 1.2197 V, RDY's, against the comparator's 1.1539 V).
+     - medium
+     - Analysis 1 holds the node at 1.0 V for twice the slowest RDY delay and takes vrise from a
+       0.1 V/ms ramp; analysis 2 writes no waveform unless the blocker is closed, RDY high, the
+       switch open and PGOOD low at release.
+     - Rows ``chain_tt``, ``chain_all``, ``no_backflow``, ``vclose_max``, ``vopen_min`` (no figure
+       from a run in the wrong state); design notes, "the chain was released above the
+       comparator's threshold at ss_cold (review D6)", "the bound again, with the chain's own
+       settled threshold".
+   * - D7
+     - The start-up's leakage race (lv nMOS against lv pMOS) was never run at the skew corners:
+       forced off at sf, 0 C, 1.32 V it won by 1.05 to 1; benches held every node with rshunt,
+       and popra_mon's NN floated.
+     - medium
+     - The race compares like devices (ten of the feed's own pMOS, mirrored): lowest margin 8.3
+       over 30 points; NN driven while RDY is low; rshunt gone from the monitor, hold and swrev
+       benches; the startup bench at sf and fs, 0 and 70 C, 0.9 and 1.32 V in ``make crossings``.
+     - Rows ``bias_start``, ``bias_current``, the monitor rows, ``held_closed``, ``irev_load``;
+       ``make crossings`` (every run finishes); design notes, "the start-up's race of n against p
+       leakage at the skew corners (review D7)", "NN had no driven level (review D7)", "crossings
+       with the skew corners (review D7)".
    * - B1
      - A comparator across the closed pair sees 63 uV: it cannot sense the return.
      - high
@@ -142,7 +190,7 @@ items are in ``signoff/pending``.
      - A blocker held closed while RDY is low drains up to 350 pC.
      - high
      - With RDY low the storage-side device is a diode.
-     - Row ``fade_backflow_rdy_low``.
+     - Rows ``fade_backflow_rdy_low``, ``fade_rdy_low_diode`` (D5).
    * - L1
      - A class-A limiter on the idle budget could neither hold its top nor stay stable: a sleeping
        radio at -10 dBm lets 100 pF rise at 0.42 V/us, and a 10 nA stage on the shunt's gate needs
@@ -160,9 +208,11 @@ items are in ``signoff/pending``.
      - The blocker's first budgets contradicted each other: an opening threshold 15 mV above VSTOR
        at 3 sigma never closes where a bare stack gives 3.5 uA.
      - high
-     - The blocker's trip budgeted in the core's current (architecture, popra_rb); built in the
-       next piece of work, with review D4.
-     - Not covered yet: ``blocker_decision`` in ``signoff/pending``.
+     - The blocker's trip budgeted in the core's current (architecture, popra_rb); built with D4:
+       the decision in the replica's light-load region, a load switched by the blocker's state,
+       a sink reference of its own (no rhigh).
+     - As D4. The comparator's sigma (12.7 mV against the budget's about 3 mV) stays open in
+       ``signoff/pending`` (``blocker_decision``).
    * - L3
      - An absolute knee left no window once VREF's spread was counted (9 mV under the 1.31 V top at
        3 sigma).

@@ -128,7 +128,7 @@ the pending list.
 |---|---|
 | layout/ | popra_rect.py (klayout.db script with the kit's PCells: the drawn rectifier core, `make layout`), drc_magic.tcl (`make drc-magic`), plot_layout.py (doc/popra_rect_layout.png, `make layout-png`) |
 | design/ | one hand-written subcircuit a block: popra_rect, popra_rb, popra_bias, popra_mon, popra_lim, popra_sw; popra_top joins them |
-| benches/ | plain ngspice decks, one a bench (rect, fade, irev, monitor, iq, startup, chain, hold, swrev, limit, coldstart); lmatch.sp holds the 50 ohm source and L-match |
+| benches/ | plain ngspice decks, one a bench (rect, fade, weak, trip, irev, monitor, iq, startup, chain, hold, swrev, limit, coldstart); lmatch.sp holds the 50 ohm source and L-match |
 | crossings/ | popra.crossings.toml: each block's shortest bench at the crossings of process, passives, supply and temperature (`make crossings`; outside CI) |
 | long/ | popra.long.toml: the benches of signoff/popra.toml with a long time-out, for `make coldstart` (outside CI) |
 | popra/measure.py | waveform measurements (PCE, Zin, S11, device peaks, thresholds, cycles, backflow), run by benches as `post` |

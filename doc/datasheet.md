@@ -29,9 +29,16 @@ monitor, switch), or the model (popra/model.py, fitted to block runs of the extr
 The rectifier's three stages are stacked in DC between VSS and VRECT. Each is a cross-coupled
 pair of lv inverters whose gates are driven from RFP and RFN through 0.94 pF MIM capacitors, with
 a 3.76 pF MIM hold capacitor on each stage output. The blocker, popra_rb, passes VRECT to VCHG
-through two anti-series hv pMOS while a 1/20 replica of the rectifier (VREP) stays above VSTOR,
-and opens within a few RF cycles when the RF fades, so that the stack cannot pump the storage
-back out. Until the reference's RDY rises, the blocker's storage-side device is a diode.
+through two anti-series hv pMOS while a small replica of the rectifier on the same RF feeds,
+lightly loaded, holds its output VREP above VSTOR, so that the stack cannot pump the storage back
+out when the RF fades. Its decision is set in the core's own current: it opens before the core's
+current into the storage node falls to zero (near 0.3 to 1.2 uA over the corners) and closes by
+the input at which the bare core gives 3 uA; the replica's load, lighter while the pair is closed,
+and a second comparator device switched in while closed give it hysteresis, so that at a steady
+input it changes state at most once (weak and trip benches; design notes, "figures of the
+blocker's decision"). Its sinks come from a reference of its own that does not follow the
+resistor corner. After a fade to -20 dBm it opens within 0.27 us (ff_hot) to 0.58 us (tt). Until
+the reference's RDY rises, the blocker's storage-side device is a diode.
 popra_bias is a subthreshold beta multiplier (about 10 nA a branch) with a threshold-difference
 VREF of 0.375 V (startup bench, tt) and an RDY that rises about 210 us after a fast storage edge
 (130 us at ff_hot, 290 us at ss_cold; the popra_bias runs in the design notes, "RDY: headroom
@@ -274,11 +281,17 @@ at tt). S11 stays under the -15 dB aim, so the match was not tuned again on the 
   rectifier core is drawn.
 - iq is 175 nA at ff, 0.9 V, 70 C, above the 150 nA stated at tt only (`make crossings`, design
   notes "crossings table on the drawn core, with the blocker").
-- popra_bias starts from the leakage of its lv pair on a slow ramp; its start-up (node Y against a
-  zero-gate leak, injector MSI) starts it from a forced-off state at every corner and
-  temperature, and draws 0.32 nA once running at ff, 70 C (scratch runs, design notes "start-up
-  rebuilt: the bias against a zero-gate current, X at a rail"). The block's own mismatch is
-  run only through the monitor's and the blocker's 30 seeds.
+- popra_bias starts from the leakage of its lv pair on a slow ramp; its start-up (node Y's feed
+  against ten of the same pMOS's leakage, mirrored; injector MSI) starts it from a forced-off state
+  with a margin of at least 8.3 over five processes (sf and fs included), 0 to 70 C, 0.9 and
+  1.32 V (scratch runs, design notes "the start-up's race of n against p leakage at the skew
+  corners (review D7)"). The block's own mismatch is run only through the monitor's 30 seeds and
+  the blocker's; the startup bench under mismatch stopped in one of ten seeds (sample 2, 'timestep
+  too small'), no row.
+- popra_rb's comparator has an offset sigma of about 13 mV (architecture: about 3 mV), 0.07 dB of
+  input at the trip; at ss_cold it closes at the core's 3 uA input 1.36 us after an opening, past
+  the 1 us of settling (open item `blocker_decision`). Its own reference draws 9 nA (the blocker
+  17.5 nA in all, 9.9 nA before it).
 
 ## Changes from the published design
 
@@ -299,4 +312,4 @@ chapter).
   "The RF card on the extracted core").
 - A reverse blocker with its own replica of the rectifier stands between the rectifier and the
   storage node. Without it a latched stack returns charge from the storage node when the RF fades
-  (rows fade_backflow, fade_backflow_rdy_low and fade_backflow_mc above).
+  (rows fade_backflow, fade_backflow_rdy_low above; weak_*, trip_*_mc for its decision).

@@ -138,6 +138,82 @@ Third whole run, `bash .ci/run` in a fresh clone with an empty HOME, on the tree
 took 1156 s (19 min 18 s). Highest closing 1.266 V and lowest reopening 1.008 V, both at ss_cold.
 README's results table and doc/chain_tt.png are from this run.
 
+### 2026-12-25: the chain was released above the comparator's threshold at ss_cold (review D6)
+Seen: analysis 1 of benches/chain.sp took VSTOR to 1.0 V by 100 us and ramped it at 1 V/ms from
+200 us, before RDY, which rises 281 us after that edge at ss_cold (scratch run below). At ss_cold
+vrise_ramp was therefore RDY's level: `signoff sim signoff/popra.toml chain --corner ss_cold,ff_hot
+-j 2` gave vrise_ramp 1.2197 V at ss_cold, where the comparator's own
+threshold is 1.1539 V, and analysis 2 released the node at 1.1901 V, 36 mV above it. The deck
+checked only the blocker at release.
+Cause: the 100 us at 1.0 V were shorter than RDY's delay after a storage edge (304 us at ss_cold,
+popra_bias, "RDY's delay with the rebuilt start-up").
+Fix (benches/chain.sp): analysis 1 holds VSTOR at 1.0 V, below every corner's falling threshold,
+from 100 to 700 us (twice the slowest RDY delay), then ramps at 0.1 V/ms to 1.25 V; vrise_ramp is
+taken only from PGOOD's first rise after 700 us, and only if RDY is high and PGOOD low at 700 us
+(printed rdy_at_ramp, pgood_low_at_ramp). 0.1 V/ms leaves the comparator settled: scratch copies
+of analysis 1 alone at ss_cold give 1.15391 V at 0.1 V/ms and 1.15370 V at 0.05 V/ms; RDY at
+381 us. Analysis 2 prints rb_closed_at_release, rdy_at_release, sw_open_at_release (SWON and VLOAD
+under half the storage voltage) and pgood_low_at_release, and writes chain.txt only when all four
+are 1, so a run released in any other state gives no figure and every chain row fails; the old
+deck's run would have stopped at rdy_at_ramp (RDY rises at 381 us, the old ramp began at 200 us).
+After: the before and after pairs below are run on copies of the tree with b4b53cf's popra_rb
+(the blocker was being changed at the same time): "before" is b4b53cf's files (`signoff sim
+signoff/popra.toml chain --corner tt,ss_cold,ff_hot -j 1` on a copy), "after" the same with these
+bench changes.
+
+| corner | vrise_ramp before / after | VSTOR at release | release flags after (blocker closed, RDY, switch open, PGOOD low) | first closing | second closing = vclose_v | vopen_v |
+|---|---|---|---|---|---|---|
+| tt | 1.1538 / 1.1506 V | 1.1243 / 1.1211 V | 1, 1, 1, 1 | 1.2313 / 1.2317 V | 1.2401 / 1.2401 V | 1.0333 / 1.0335 V |
+| ss_cold | 1.2197 (RDY's) / 1.1539 V | 1.1901 / 1.1244 V | 1, 1, 1, 1 | 1.2239 / 1.2521 V | 1.2602 / 1.2602 V | 1.0062 / 1.0083 V |
+| ff_hot | 1.1178 / 1.1158 V | 1.0884 / 1.0863 V | 1, 1, 1, 1 | 1.1778 / 1.1779 V | 1.1857 / 1.1858 V | 1.0207 / 1.0209 V |
+
+With the blocker of "the decision in the replica's light-load region" (an intermediate form of
+it), vclose_v 1.2394 / 1.2593 / 1.1855 V, vopen_v 1.0318 / 1.0062 / 1.0201 V (tt / ss_cold /
+ff_hot), every flag 1; the whole run's figures are in the CI entry of "popra_rb".
+Every run's highest closing is its second, after the reopening, as the node recharges from about
+1.0 V; the release does not reach it, so vclose_max does not move (1.2602 V at ss_cold before and
+after). The first closing, which the release sets, rose at ss_cold from 1.2239 to 1.2521 V: the
+node now starts below the threshold, and the comparator's delay runs from its crossing. The chain's
+ss_cold threshold (1.1539 V) is the monitor bench's own (1.15389 V, ss_cold, 0 C).
+Guarded by: the ramp and release flags (rows chain_tt, chain_all, no_backflow, vclose_max,
+vopen_min have no value without chain.txt). Cost: analysis 1 grows from 520 us to 3.2 ms of a
+circuit with no RF, about 13 s to 80 s a run (78 s in the scratch ss_cold run): about +3.5
+CPU-min over the chain's three CI runs (about 25 CPU-min). The six runs above, made at the same
+time on a shared machine, took 1516 s before and 1764 s after in all.
+
+### 2026-12-25: the bound again, with the chain's own settled threshold
+The bound of "the bound again, with the blocker on the drawn core, at every temperature" (highest
+closing 1.3001 V, ss_cold 0 C) is vrise's mean + 3 sigma (30 seeds) plus the chain's overshoot.
+That entry's remark that the overshoot is mostly the chain's start does not hold: every chain run's
+highest closing is its second (entry above).
+With vrise_ramp now the comparator's threshold, the overshoot is taken inside one run: vclose_v
+less vrise_ramp, 106.3 mV at ss_cold, 70.0 mV at ff_hot, 89.5 mV at tt (the "after" runs on the
+committed blocker; 105.4, 69.7 and 88.8 mV on the blocker in progress); the undershoot is the
+monitor's nominal vfall at the chain's temperature less vopen_v: 73.2 mV (ss_cold, 1.0815 V),
+24.1 mV (ff_hot, 1.0450 V), 45.1 mV (tt, 1.0786 V), from the monitor bench's nominal runs.
+Mismatch: `signoff sim signoff/popra.toml monitor --corner ss_cold --samples 30 --at temp=0 -j 1` (this tree) and the tt rows' 30 seeds a temperature;
+the other corner-temperatures use the earlier record's spreads (older tree), marked "earlier".
+
+| corner, T | vrise mean + 3 sigma | highest closing | vfall mean - 3 sigma | lowest reopening |
+|---|---|---|---|---|
+| ss_cold, 0 C | 1.18185 V (sigma 9.67 mV); earlier 1.19113 V | 1.2882 V; with the earlier spread 1.2974 V | 1.05346 V; earlier 1.04585 V | 0.9803 V; earlier 0.9727 V |
+| ss_cold, 27 C (earlier) | 1.18737 V | 1.2937 V | 1.04239 V | 0.9692 V |
+| ss_cold, 70 C (earlier) | 1.17528 V | 1.2816 V | 1.03128 V | 0.9581 V |
+| ff_hot, 0 C (earlier) | 1.17548 V | 1.2455 V | 1.03357 V | 1.0095 V |
+| ff_hot, 27 C (earlier) | 1.17315 V | 1.2431 V | 1.03147 V | 1.0074 V |
+| ff_hot, 70 C (earlier) | 1.15295 V | 1.2229 V | 1.00459 V | 0.9805 V |
+| tt, 0 / 27 / 70 C | 1.18144 / 1.17843 / 1.16588 V | 1.2709 / 1.2679 / 1.2554 V | 1.05317 / 1.05077 / 1.03950 V | 1.0081 / 1.0057 / 0.9944 V |
+
+Highest closing: 1.2974 V at ss_cold, 0 C with the earlier, wider spread (22.6 mV under 1.32 V;
+1.3001 V before), 1.2882 V with this tree's 30 seeds. Lowest reopening 0.9581 V (ss_cold, 70 C,
+earlier spread). Both inside 0.9 to 1.32 V. The spread moved because the seeds are drawn again,
+not because a device improved: adding devices to popra_bias and popra_mon re-orders the kit's
+mismatch draws, so sample n is another circuit (the five first seeds at ss_cold, 0 C on the tree
+before and after these changes give vrise 1.14075/1.14608, 1.15099/1.14816, 1.1502/1.1657,
+1.16413/1.15081, 1.15427/1.15164 V: `signoff sim signoff/popra.toml monitor --corner ss_cold
+--samples 5 --at temp=0` on a copy with the committed popra_mon, popra_bias and monitor.sp), and
+30 samples estimate sigma to about 13%. The earlier spread is the safer bound to quote.
+
 ## popra_rect
 
 Rectifier block: design/popra_rect.spice, benches/lmatch.sp, benches/rect.sp, benches/irev.sp.
@@ -896,6 +972,86 @@ at other seeds. The fade deck's forced operating point passes seeds 1 to 30. Add
 `v(xbb.y)={vdd}` (Y's running value) to benches/startup.sp's `.ic` clears seed 9, and so does
 giving the ramped instance's Y and X 0 V; that file is not this block's, so it is not changed here.
 
+### 2026-12-25: the start-up's race of n against p leakage at the skew corners (review D7)
+Seen: while the bias is off, Y weighs MSM's leakage (lv pMOS 1u/8u at Vsg = 0) against MSL's (lv
+nMOS 0.3u/40u at Vgs = 0), two device types that the skew corners move apart. Device pair alone,
+drain at the far rail (scratch): MSL over MSM is 8.8 at ss, 0 C,
+0.9 V (the lowest at a locked corner), 2.5 at sf, 0 C, 0.9 V and 1.12 at sf, 0 C, 1.32 V; it falls
+with the storage voltage everywhere (MSM's drain-induced leakage; ss, 0 C, 1.32 V: 2.4; tt, 0 C,
+1.32 V: 4.1). popra_bias with its popra_mon held at vdd through 100 ohm onto 100 pF and forced off
+(`.ic` IBP = VSTOR, N1 = 0; scratch): Y at t = 0 is 73 mV at sf, 0 C, 1.32 V,
+so MSL wins by 1.05 to 1 (the pull-up over the pull-down is 1 - exp(-Y/UT) in subthreshold); X is
+still at VSTOR and the injector fires, with no margin left. The startup bench does not see it: its
+ramped instance starts on the lv pair's own current during the ramp ("start-up rebuilt"), and
+bias_ratio was 1.000 at all eight skew points on the old circuit as well (scratch).
+Cause: a race between device types; "over 20x msm's off-current at every corner" held only at the
+points first tried.
+Fix (design/popra_bias.spice): Y's pull-down is the leakage of MSP (lv pMOS 10u/8u, ten MSM at
+Vsg = 0) mirrored by two lv nMOS of MSL's size (MSD a diode, MSL with its gate on LEAK). While off,
+Y compares MSM with ten of the same device at nearly the same drain voltage, at every corner; the
+mirror's own zero-gate current (MSL's of before) only adds to the pull-down. Running, the pull-down
+is about 0.5 nA at ff, 70 C, 1.32 V against MSM's half bias of about 8 nA.
+After: the forced-off decks on the new circuit (scratch), margin from Y:
+
+| process, T, vdd | old | new |
+|---|---|---|
+| sf, 0 C, 1.32 V | 1.0 | 8.3 |
+| sf, 0 C, 0.9 V | 2.1 | 10.2 |
+| sf, 27 C, 1.32 V | 2.0 | 9.4 |
+| sf, 70 C, 1.32 V | 3.0 | 10.2 |
+| ss, 0 C, 1.32 V | 1.9 | 8.7 |
+| ss, 0 C, 0.9 V (ss_cold) | 7.0 | 15.4 |
+| tt, 0 C, 1.32 V | 3.1 | 10.8 |
+| tt, 27 C, 1.32 V | 6.6 | 14.4 |
+| ff, 0 C, 1.32 V | 4.6 | 12.6 |
+| ff, 70 C, 1.32 V (ff_hot) | 10.2 | 16.6 |
+| fs, 0 C, 1.32 V | 10.7 | 18.6 |
+| fs, 70 C, 1.32 V | 23.6 | 31.1 |
+
+The lowest of the 30 points (five processes, 0/27/70 C, 0.9 and 1.32 V) is 8.3 (was 1.0).
+Rows (`signoff sim signoff/popra.toml startup hold swrev --corner tt,ss_cold,ff_hot -j 1`,
+`... iq --corner tt`): bias_ratio 1.000 at tt,
+ss_cold, ff_hot, bias_current 9.958 / 6.960 / 16.352 nA (as before), iq 123.94 nA (123.9 before),
+lim_idle 9.32 nA. iq at the crossings (next section) rose by 0.5 to 0.6 nA at ff_hot_low and
+ff_wcs (MSP and the mirror at ff, 70 C). fault_bias_injector: tests/faults/bias_injector_gate_y.patch
+still applies (hunk at offset 3, `git apply --check` clean); on a patched copy `signoff sim
+signoff/popra.toml iq --corner tt` gives iq_na 29,802 nA: caught.
+Guarded by: bias_start, bias_current at the locked corners; the startup runs at the skew corners in
+`make crossings`. The margin is a scratch figure; no row holds it.
+
+### 2026-12-25: ngspice's gmin does not reach the kit's MOS
+Seen: the race devices' currents (scratch) agree to six digits at gmin 1e-18 and
+1e-9, and scratch copies of the startup run at sf, 0 C, 0.9 V give 8.66849 nA at every gmin from
+1e-12 to 1e-18. Cause: the kit's MOS are PSP models through OSDI, and this ngspice puts no gmin
+across their junctions; gmin enters only its operating-point stepping. The picoamp path beside the
+race in the benches was rshunt (a resistor from every node to ground), not gmin.
+Fix: benches/startup.sp sets gmin 1e-16 all the same (it asks nothing of the devices); the comment
+beside it says so.
+
+### 2026-12-25: the startup operating point failed at ss_bcs with the new start-up
+Seen: `signoff sim crossings/popra.crossings.toml startup monitor iq swrev --corner
+ss_cold_typ,ff_hot_low,ss_bcs,ff_wcs --samples 0 -j 1`: startup at
+ss_bcs found no operating point ('Transient op failed, timestep too small'; gmin and source stepping
+failed, singular-matrix warnings on instance B's popra_mon divider), so bias_start had no value.
+Scratch copies: the default gmin fails as well; the old start-up, or no XNPN, runs:
+the search is as fragile as recorded before at other seeds ("the startup bench under mismatch").
+Fix (benches/startup.sp): the forced instance's `.ic` also sets X to 0 V, its running level, the
+complement of the Y = vdd that it already sets.
+After: `signoff sim crossings/popra.crossings.toml startup --corner ss_cold_typ,ff_hot_low,ss_bcs,ff_wcs
+--samples 0 -j 1`: bias_ratio 1.000 at all four (ss_bcs
+11.65 nA); the locked corners as before. Guarded by: bias_start, bias_current.
+
+### 2026-12-25: two comments in popra_bias were wrong
+- The resistor: "about 7 Mohm" is 10.4 Mohm at tt, 27 C. The kit's rhigh subcircuit passes
+  W = w - 0.04 um to its r3_cmc model, whose xw = -0.04 um narrows it once more: 1360 ohm/sq x
+  800 um / 0.42 um = 2.59 Mohm a segment, 10.36 Mohm for four; 1020 ohm/sq (bcs) 7.77 Mohm, 1700
+  (wcs) 12.95 Mohm. An operating point of popra_bias alone with ammeters in series
+  (scratch) gives V(S2) over the chain's current as 10.363 Mohm at tt, 7.773 at bcs
+  and 12.954 at wcs, all 27 C. "About 9.5 Mohm" is 1360 ohm/sq on 0.46 um, without the model's xw.
+- MS: at half MN1's w/l it carries 0.790 of MN1's current at tt (7.91 of 10.01 nA), 0.742 at
+  ff_hot and 0.914 at ss_cold (same operating points), not half: the lv threshold falls with length.
+Fix: both comments say so; no device changed.
+
 ## popra_mon
 
 Dated entries, newest last. Each says what was seen (bench, corner), the cause, the fix and the
@@ -1059,6 +1215,42 @@ the falling delay is mostly Y slewing from 0 V to the Schmitt's trip (about 0.6 
 stage-2 load (a few fF: 0.2-0.3 us); a lower rising trip of the Schmitt (stronger nMOS input
 pair) or a 20 nA load would cut it. The current: the tail (two units on the l=8u local diode,
 measured well over 2 x 10 nA) to one unit, and the local copy's 5 nA branches at the unit length.
+
+### 2026-12-25: NN had no driven level (review D7)
+Seen: the NAND's middle node NN, between XNA1 (gate GOOD) and XNA2 (gate RDY), has only junction
+leakage while both gates are low; rshunt = 1e12 in the monitor, hold and swrev benches gave it and
+every other node a picoamp path to ground. The stop that the review names (startup at sf, 0.9 V,
+0 C, 'timestep too small' at 1.88 ms in instance B) did not recur on this tree: scratch copies of
+that run with and without a driven NN, at gmin 1e-12 to 1e-18 and at typical, wcs and
+bcs passives, all finish with bias_ratio 1.000.
+Fix (design/popra_mon.spice): XNPN, an lv pMOS 0.3u/1u from VSTOR to NN with its gate on RDY: NN
+at VSTOR while RDY is low, at 0 V through XNA2 once RDY is high; it draws only its leakage. At
+0.3u/0.13u it leaked 0.98 nA at ff, 70 C, 1.32 V (scratch), at 0.3u/1u 45 pA. A scratch copy of the tt, 27 C monitor run with each length gives
+vrise 1.15054 V, hyst 71.964 mV and close_margin 71.8487 / 71.8483 mV. The monitor, hold and swrev
+benches no longer set rshunt.
+After (no run stopped): monitor at tt (`signoff sim signoff/popra.toml monitor --corner tt -j 1`, all 96 runs; the same with the device at 0.13 um
+gave the same figures to four digits)
+vrise 1.1385 to 1.1533 V, vrise_mc 3 sigma bounds 1.1087 to 1.1814 V, hyst 71.16 to 72.21 mV,
+hyst_mc 68.81 to 74.52 mV, no_early_close 71.04 mV, no_early_close_fast 78.01 mV, lim_knee at most
+0.0185 nA, lim_knee_mc at most 0.0714 nA; at ss_cold and ff_hot (`... monitor --corner
+ss_cold,ff_hot --samples 0 -j 1`) vrise 1.1156 to 1.1539 V, hyst 70.61 to
+72.38 mV, no_early_close 70.47 mV, no_early_close_fast 75.00 mV, lim_knee at most 0.110 nA;
+ss_cold 0 C's 30 seeds: vrise_mc 1.1238 to 1.1819 V, hyst_mc 70.01 to 74.61 mV, lim_knee_mc at most
+0.0015 nA. hold (the startup hold swrev runs above): held_closed 1 at tt, ss_cold, ff_hot (closing at 1.1909,
+1.2248, 1.1597 V). swrev: irev_load 5.06 / 0.13 / 8.44 nA (tt, ss_cold, ff_hot). iq 123.94 nA.
+Guarded by: the monitor rows, held_closed, irev_load, iq; the startup runs at every corner that
+`make crossings` names.
+
+### 2026-12-25: without rshunt the hold bench stopped at tt
+Seen: `signoff sim signoff/popra.toml hold swrev --corner tt,ss_cold,ff_hot -j 1`:
+hold at tt stopped in analysis 2 at 1.99989 ms ('timestep too small', node
+swon); held_closed had no value. The 0.25 V/us rise begins at 2 ms inside a behavioural source
+that sets no breakpoint, and a 1 us maximum step carries VSTOR past the threshold at once, so the
+comparator, SWON and the switch's gates must switch inside one step. Scratch copies: with rshunt back it runs, without XNPN it runs, with a 0.1 us maximum step it runs
+(held_closed 1, closing at 1.1909 V).
+Fix (benches/hold.sp): analysis 2's maximum step is 0.1 us.
+After: held_closed 1 at tt, ss_cold, ff_hot (the startup hold swrev runs above). Guarded by: held_closed.
+Cost: hold takes 20 to 29 s a run (7 to 19 s before), about +45 s over its three CI runs.
 
 ## Corners closed
 
@@ -1318,6 +1510,31 @@ the 1.32 V top of the storage span. The rectifier's own devices split this over 
 (about 0.7-0.9 V of DC a stage plus the RF swing); their peak terminal voltages were not measured
 (the bench saves no stage node). The limiter is listed in signoff/pending, not built.
 
+### 2026-12-25: crossings with the skew corners (review D7)
+crossings/popra.crossings.toml gains sf_cold, sf_hot, fs_cold, fs_hot (sf or fs, 0 or 70 C, typical
+passives, 1.32 V, the race's worst storage voltage); `make crossings` runs the startup bench there
+at 0.9 and 1.32 V (`--at vdd=0.9,1.32`, eight runs of 10 to 20 s). Runs on this tree (final
+circuits): `signoff sim crossings/popra.crossings.toml startup monitor iq swrev --corner
+ss_cold_typ,ff_hot_low,ss_bcs,ff_wcs --samples 0 -j 1` and
+`signoff sim crossings/popra.crossings.toml startup --corner sf_cold,sf_hot,fs_cold,fs_hot --at
+vdd=0.9,1.32 --samples 0 -j 1`, the two lines of `make
+crossings` that these changes touch, at -j 1. Every run finished. Not run here: rect and fade (no
+change of this work reaches them; fade belongs to the blocker work in progress).
+
+| block, bench | ss_cold_typ | ff_hot_low | ss_bcs | ff_wcs | row |
+|---|---|---|---|---|---|
+| popra_bias, startup: bias_ratio (bias) | 1.000 (8.713 nA) | 1.000 (15.632 nA) | 1.000 (11.650 nA) | 1.000 (9.927 nA) | bias_start: met |
+| popra_mon, monitor: vrise 0/27/70 C | 1.1594 / 1.1565 / 1.1462 V | 1.1397 / 1.1376 / 1.1156 V | 1.1672 / 1.1654 / 1.1573 V | 1.1286 / 1.1235 / 1.0889 V | vrise: met |
+| popra_mon, monitor: hyst, close_margin | 71.76-72.67 mV, >= 71.65 mV | 70.61-71.39 mV, >= 70.47 mV | 72.40-73.09 mV, >= 72.29 mV | 70.08-70.90 mV, >= 69.95 mV | hyst, no_early_close: met |
+| popra_lim, monitor: lim_knee (largest) | 0.0051 nA | 0.110 nA | 0.0051 nA | 0.104 nA | lim_knee: met |
+| popra_bias + popra_mon, iq | 86.4 nA | 175.9 nA | 114.7 nA | 157.0 nA | iq (tt only): not binding |
+| popra_sw, swrev: irev_load | 0.13 nA (never closed) | 1.55 nA (never closed) | 0.14 nA (never closed) | 8.35 nA (opened at 1.016 V) | irev_load: met |
+
+| startup, skew | sf, 0 C | sf, 70 C | fs, 0 C | fs, 70 C |
+|---|---|---|---|---|
+| 0.9 V: bias_ratio (bias) | 1.000 (8.669 nA) | 1.000 (11.950 nA) | 1.000 (8.301 nA) | 1.000 (11.664 nA) |
+| 1.32 V: bias_ratio (bias) | 1.000 (9.072 nA) | 1.000 (12.487 nA) | 1.000 (8.707 nA) | 1.000 (12.206 nA) |
+
 ## popra_rb
 
 The reverse blocker between the rectifier output VRECT and the charge pin VCHG (architecture,
@@ -1488,6 +1705,231 @@ sample. At -25 dBm, scratch copies of the two worst samples' decks (same seeds, 
 sample 5 (lowest trip) 0.021 pC, opening delay 80 ns; sample 29 (slowest opening at -20 dBm)
 0.030 pC, 125 ns; both closed at the step and open at the end. Not run: the whole mismatch set
 at -25 dBm, with RDY low, or at ss_cold and ff_hot.
+
+### 2026-12-25: the blocker relaxed at a steady weak input (review D4)
+The entries above from "the circuit chosen" to "the comparator under mismatch", and "fade_backflow_mc
+over the architecture's window" and "the fade bench's replica is still charging at the step" (under
+"Model, planted faults and datasheet"), describe the blocker before this entry; its circuit,
+figures and mismatch row are replaced by the entries from here on.
+Seen: the blocker of b4b53cf on the new weak bench (`signoff sim signoff/popra.toml weak --corner C
+--samples 0 --at pin_dbm=-17 --at vst=1.15`, storage at 1.15 V, settled 1 us, window 1 to 2 us):
+tt: 3 state changes in the window (closing at 1244 ns, opening at 1322 ns, closing at 1960 ns: a
+period of about 700 ns, closed 12% of it), net +391 nA; ff_hot: 6 changes, closed 7.2%, net
+-4,540 nA (the storage node loses charge to the RF); ss_cold: open throughout, +47 nA. At -19 dBm
+(tt) open, +6 nA; at -15 dBm (tt) closed, +10,846 nA.
+Cause: the comparator closed when VREP, the replica's output under a 120 nA load, passed VSTOR +
+59 mV; closing loads the core, the port amplitude falls and VREP with it, by more than the
+comparator's hysteresis (none).
+Guarded by: rows weak_changes_tt, _ss_cold, _ff_hot and weak_net_* (bench weak).
+
+### 2026-12-25: the replica is weaker than 1/20 of the core, and the loading step
+Scratch decks: the weak bench's circuit with the core either on the storage source through an
+ammeter ("closed") or floating behind the blocker with RDY low ("open"); runs of 0.8 to 2 us,
+means over the last 20 ns of each level; not fully settled, so read the currents as +-30%.
+
+| corner | bare core into 1.15 V |
+|---|---|
+| tt | -21 dBm -0.48 uA; -19: +0.32; -18.5: 0.93; -17.5: 2.7; -17: 3.8; -15: 10.8; -13: 21.2 |
+| ss_cold | -20 dBm +0.016 uA; -18: 0.42; -16: 4.4 |
+| ff_hot | -20 dBm -2.48 uA; -18: +1.61; -16: 8.1 |
+
+The core's current is zero near -19.7 (tt), -20.1 (ss_cold) and -18.8 dBm (ff_hot), and 3 uA near
+-17.3, -16.6 and -17.4 dBm: the decision must fall in a window 2.4, 3.5 and 1.4 dB wide.
+
+VREP at tt with the replica's load replaced by a staircase of ideal sinks (400 ns a level):
+
+| input, state | 60 nA | 30 nA | 15 nA | 5 nA |
+|---|---|---|---|---|
+| -18.5 dBm, closed (core 0.93 uA) | 0.883 V | 1.054 V | 1.150 V | 1.185 V |
+| -17.5 dBm, closed (core 2.7 uA) | 1.151 V | 1.225 V | 1.235 V | 1.273 V |
+| -18.5 dBm, open | 0.911 V | 1.093 V | 1.181 V | 1.204 V |
+| -17.5 dBm, open | 1.222 V | 1.292 V | 1.347 V | 1.363 V |
+
+The replica holds VSTOR at the core's 0.93 uA with 15 nA, 1/60 of it and not 1/20 (its 20 fF holds
+and 0.4 um devices make it weaker than a scaled core); its output resistance there is about
+6 Mohm. The loading step, open against closed at the same load, is 31 to 39 mV at -18.5 dBm and
+67 to 71 mV at -17.5 dBm: small near the core's zero current, as the architecture expects. With the
+120 nA load the replica reached VSTOR + 59 mV only where the core gave about 8 uA closed, while
+open it got there near -17.1 dBm: that gap was the relaxation.
+
+### 2026-12-25: the decision in the replica's light-load region (review D4, L2)
+Choice (design/popra_rb.spice): the replica's load at the trip is light (about 37 nA closed, 55 nA
+open, against 120 nA before), where VREP rises about 0.2 to 0.3 V a dB of input; the comparator
+compares VREP with VSTOR at zero designed offset (M2 six times MR at I2 = 6 x I1); the load
+switches with the blocker's state (MS3, 18 nA, on only while open: hysteresis in the core's
+current); M2B, a copy of M2 switched onto C while closed, lowers the threshold by about 25 mV at
+once (hysteresis in VREP, for ff_hot, entry below); an exponential load MH (hv pMOS from VREP to
+VSS, its gate on its own diode GH) holds VREP within about 0.35 V of VSTOR at -10 dBm, so that VREP
+falls fast after a fade and M2 stays out of deep inversion; the sinks mirror a reference inside
+popra_rb (a beta multiplier whose resistor is twelve 0.15/20 um lv pMOS in triode, gate on VSS) in
+place of the copy of IBP, so that the trip no longer follows rhigh.
+Attempts on the way (each a `signoff sim signoff/popra.toml weak|fade ...` run at tt unless said):
+- MR and M2 at 4 and 32 um2 (sigma about 3.5 mV): VREP's rise at the fade bench's start kicked G up
+  by 0.15 V through M2 (G held by 2.5 nA on 250 fF: tens of us to recover), and M2's channel, in
+  triode while closed, is charge that C's pull-down must remove at each opening: the opening after
+  a fade to -20 dBm took 690 ns. MR and M2 went back to 0.25 and 1.5 um2.
+- MH's gate on G: the same kick weakened the clamp (VREP 0.48 V over VSTOR at the step); MH got its
+  own diode and 100 fF (GH), which M2 does not kick.
+- The reference with 24 triode devices (about 2.5 nA a branch): ND sat at 7 to 40 mV, where MNA
+  and MNB no longer match, and the current spread 1.55 to 2.43 nA over the corners. With twelve and
+  MNA, MNB at 0.6/2 um: 4.63, 4.60, 4.44 nA at 1.15 V (tt, ss_cold, ff_hot), 3.7 to 3.1 nA at 0.9 V,
+  against 5.06, 6.63, 3.22 nA from the copy of IBP (scratch operating points of popra_rb alone).
+- The open-state extra load at 37 nA (closed 23 nA): ss_cold closed at -16.5 dBm only after
+  1.29 us, tt at -18 dBm after 1.76 us, and the opening after -10 to -20 dBm took 690 ns at tt. At
+  13.8 nA (closed 37 nA): ff_hot relaxed at -18.1 and -17.9 dBm (2 changes each, net -2,244 and
+  -533 nA).
+- A coarser maximum step (period/20) saved no CPU (199 s against about 185 s for the same 2.2 us
+  fade run: the solver's step control at reltol 1e-4 sets the steps) and moved figures (fade
+  qreturn 0.0386 against 0.0412 pC, weak net 122.8 against 82.1 nA at tt, -18 dBm): not used.
+
+### 2026-12-25: the first cut relaxed at ff_hot just above its closing; M2B
+Seen: with the load's hysteresis alone (MS3, 18 nA), `weak --corner ff_hot --at pin_dbm=-17.8`:
+closed at 1 us, then opened and closed again in the window (2 changes), net -29 nA; a staircase of
+inputs put ff_hot's opening between -17.75 and -18 dBm and its closing between -18.1 and -17.8 dBm.
+Cause: a fixed load step gives a VREP step of R_rep x 18 nA, and the replica's output resistance
+R_rep is lowest at ff_hot, where the port's loading step is largest; a larger MS3 would push
+ss_cold's closing past the core's 3 uA.
+Fix: M2B (entry above): it moves the opening only, not the closing.
+After: -17.8 dBm one change (closing at 1.29 us), net +521 nA; -17.6 dBm closed at 1 us, no change;
+the opening between -18.25 and -18.5 dBm (core about 1.2 to 0.8 uA). Cost: the opening after a
+fade at ff_hot takes 271 ns (193 ns before) and the return is 0.459 pC at -20 dBm (0.277 pC).
+Guarded by: weak_changes_ff_hot, weak_net_ff_hot (-17.8 dBm is in their list).
+
+### 2026-12-25: the fade bench: a settled start, its state flags judged (review D5)
+- Start: 300 ns at -10 dBm in place of 200 ns. With MH the replica settles within about 150 ns;
+  the deck prints vrep_drift_mv, VREP's mean over the last 20 RF cycles before the step against its
+  mean 100 ns earlier (1.6 mV at tt, 0.5 mV at ff_hot), judged by row fade_settled_start (at most
+  5 mV). The replica before this work, with no clamp, still rose 57 mV between 200 ns and 2 us.
+- The closing-delay measure runs only with RDY from the bias: with RDY held low a blocker held
+  closed from the start had no such fall, the failed measure voided the run, and
+  fade_backflow_rdy_low saw no figure. The deck now prints rb_diode_throughout (MB's gate over half
+  the storage voltage through the whole run) and measures the charge whatever the state. A copy of
+  popra_rb whose GB is pulled to VSS while RDY is low (tt, -20 dBm) now gives rb_diode_throughout =
+  0 (row fade_rdy_low_diode fails) and qreturn 0.44 pC.
+- Rows fade_closed_at_step and fade_open_end (at least 1) at fade_backflow's conditions: a run in
+  the wrong state fails its row in place of passing the charge row.
+Guarded by: fade_closed_at_step, fade_open_end, fade_rdy_low_diode, fade_settled_start.
+
+### 2026-12-25: the weak and trip benches
+- weak: the blocker open at the start, VREP at 0 V and the core's output at the storage voltage
+  (the state just after an opening, from which closing is slowest); 1 us of settling, then a 1 us
+  window. The architecture's table says 3 us measured; the relaxation before this work had a period
+  of about 0.7 us at tt and 0.17 us at ff_hot at -17 dBm, so 1 us shows at least two changes where
+  it relaxes, at half the cost. A limit of the 1 us window: a single closing late in it costs the
+  node the pass pair's gate charge at once (about 1.4 pC at ff_hot) and leaves too little time to
+  earn it back, so net_na can fall below 0 without any relaxation (first cut: ff_hot -18.1 dBm closed
+  at 1.87 us, net -1,377 nA). Each corner's inputs therefore sit away from its closing threshold,
+  except ff_hot -17.8 dBm, kept as the input that relaxed before M2B. The net current is the storage
+  source's current in the RF run less its current in a run without RF from the same start.
+- trip (the mismatch row, in place of fade_backflow_mc): tt, -17.3 dBm (the core's 3 uA) for
+  400 ns from an open start, then -19.7 dBm (the core's zero) for 1 us: closed at the end of the
+  first, open at the end of the second, in every sample. fade_backflow_mc checked only the opening
+  after a fade. At -19.5 dBm and 700 ns (the first choice) five of the first twelve samples were
+  still closed at the end; one of them opened at 835 ns (-19.5 dBm) and 761 ns (-19.7 dBm) in
+  1.5 us runs: the opening near the zero-current input is slow, not missing, hence 1 us there.
+- Closed at -10 dBm up to the limiter's knee: a flag of the limit bench (rb_closed_after_step, MB's
+  gate under half the storage voltage from the radio's step to the end, while the limiter holds the
+  node), row lim_rb_closed at -10 and 0 dBm at every corner, on lim_top_step's runs. It replaced
+  two weak runs at 1.28 V (ss_cold, ff_hot: closed, no change, net +39,340 and +43,611 nA) to keep
+  the CI inside its budget.
+
+### 2026-12-25: figures of the blocker's decision
+Runs: `signoff sim signoff/popra.toml weak|fade|trip --corner C --samples 0 --at ...` on the tree
+of this entry (the trip mismatch set: `signoff sim signoff/popra.toml trip --corner tt --samples
+30 --at pin_hi_dbm=-17.3 --at pin_lo_dbm=-19.7`). The whole run's figures are in the CI entry
+below.
+
+Where the blocker acts, in the bare core's current into 1.15 V:
+
+| corner | opens (closed, input falling) | closes (open start, steady input) |
+|---|---|---|
+| tt | about -18.75 dBm, 0.6 uA | -18 dBm closes at 1.79 us; -17.3 dBm (3 uA) within 1 us |
+| ss_cold | about -18.5 dBm, 0.3 uA | -17 dBm stays open 2 us; -16.6 dBm (3 uA) closes at 1.36 us |
+| ff_hot | between -18.25 and -18.5 dBm, 1.2 to 0.8 uA | -18.1 dBm stays open 2 us; -17.8 dBm closes at 1.29 us; -17.4 dBm (3 uA) within 1 us |
+
+Weak bench (1.15 V):
+
+| corner | input | net | changes | closed at 1 us / 2 us |
+|---|---|---|---|---|
+| tt | -18.5 dBm | +11.5 nA | 0 | 0 / 0 |
+| tt | -17.3 dBm | +3,194 nA | 0 | 1 / 1 |
+| ss_cold | -18 dBm | +19.6 nA | 0 | 0 / 0 |
+| ss_cold | -16.6 dBm | +3,018 nA | 1 | 0 / 1 |
+| ff_hot | -18.3 dBm | +16.9 nA | 0 | 0 / 0 |
+| ff_hot | -17.8 dBm | +521 nA | 1 | 0 / 1 |
+| ff_hot | -17.4 dBm | +3,441 nA | 0 | 1 / 1 |
+
+Fade bench, RDY from the bias (after_ns 2000, tstep 300 ns; VREP settled within 0.5 to 1.5 mV):
+
+| corner | -20 dBm: return, opening | -25 dBm: return, opening |
+|---|---|---|
+| tt | 0.024 pC, 579 ns | 0.063 pC, 345 ns |
+| ss_cold | 0.041 pC, 475 ns | 0.011 pC, 320 ns |
+| ff_hot | 0.459 pC, 271 ns | 0.292 pC, 265 ns |
+
+All closed at the step and open at the end. With RDY low: 0.0092 and 0 pC (tt), 0 and 0 (ss_cold),
+0.016 and 0 (ff_hot), the diode kept throughout in all six.
+
+Comparator alone under mismatch (scratch deck: popra_rb with its replica's output cut and VREP
+ramped 1.05 -> 1.30 -> 1.05 V over 80 us, no RF, 30 seeds of the kit's mismatch libraries;
+VREP - VSTOR where MB's gate crosses half the storage voltage): closing threshold 25.1 mV mean,
+12.7 mV sigma; opening -18.1 mV mean, 13.1 mV sigma; hysteresis 43.2 mV, sigma 3.3 mV. Nominal 23.6
+and -19.1 mV. Near the opening VREP moves 0.18 V a dB at tt, so one sigma is 0.07 dB of input,
+about 0.06 uA of the core's current.
+
+Other benches at tt: limit at 0 dBm, vmax_after 1.287 V, settled 1.281 V, ring 0.05%, the
+blocker's rated hv devices at most 1.97 V; iq: iq_na 123.94 nA (row iq, unchanged), the blocker's
+own draw 17.5 nA (9.9 nA before: its reference's two 4.6 nA branches and I1), iq_all_na 150.8 nA;
+irev at ff_hot 2.89 nA, ready and open at the end.
+
+### 2026-12-25: two trip samples close late (open: trip_close_mc)
+Seen: `trip --corner tt --samples 30`: samples 19 and 30 were still open 400 ns after the start at
+-17.3 dBm; every other sample closed within 117 to 246 ns, and all 30 opened at -19.7 dBm (393 to
+810 ns after the step). Without M2B all 30 closed within 113 to 234 ns (at -19.5 dBm for the
+second level).
+Cause (suspected, not established): the two samples' closing thresholds lie high in the spread
+(sigma 12.7 mV), so they close with little overdrive; M2B, whose source sits on VREP, may add
+to G's kick while VREP rises from the bench's start.
+Not a slow closing alone: scratch copies of samples 19 and 30 (their run.sp with the first level
+lengthened to 1 us) are still open at 1 us (MB's gate at the storage voltage), and open at the end:
+at the core's 3 uA these samples do not close, a miss of the closing budget in 2 of 30 samples.
+Attempts (each a run of the trip mismatch set or of the weak rows' inputs; comparator sigmas from
+the scratch deck of "figures of the blocker's decision"):
+1. MSB moved to M2B's source, so that M2B has no channel while open: samples 19 and 30 closed at
+   203 and 153 ns, but three of the first six samples (1, 3, 4) stayed open at 400 ns. Reverted.
+2. CG at 600 fF in place of 216 fF: sample 19 still open at 400 ns.
+3. The area of a smaller sigma: MR 1/1 um, M2 and M2B 6/1 um, CG 24 x 24 um, MS1 and MS2 at 4 um
+   (1.2/4, 7.2/4; at 2 um the designed trip moved to +17.0 / -32.5 mV): nominal +27.0 / -19.7 mV,
+   sigma 6.4 mV closing and 6.7 mV opening; all 30 trip samples met (closed 148 to 355 ns, open 163
+   to 401 ns after the step); fade at ff_hot 0.334 pC (-20 dBm, opening 217 ns); but ss_cold at
+   -16.6 dBm (the core's 3 uA) stayed open through the weak bench's 2 us (+52 nA; weak_closed_ss_cold
+   fails), where the committed cell closes at 1.36 us. Its ss_cold closing threshold is +29.7 mV
+   (the committed cell's +24.1 mV).
+4. As 3 with M2 and M2B at 7/1 um, CG 26 um (ss_cold closing back to +23.5 mV; sigma 5.9 / 6.1 mV):
+   ss_cold at -16.6 dBm still open at 2 us; ff_hot and fade met (0.368 pC, 232 ns).
+5. As 3 with M2 and M2B at 9/1 um, CG 29 um (ss_cold closing +14 mV): ss_cold still open at 2 us,
+   and ff_hot -17.8 dBm closed late in the window with net -994 nA (weak_net_ff_hot fails).
+Waveforms of 3 to 5 at ss_cold, -16.6 dBm: the static trip is not what stops the closing. Near the
+trip M2 draws up to I2 from VREP, which has about 6 Mohm behind it: VREP parks at the kicked
+threshold and C creeps (0.25 V in 2 us). M2's junctions (no change), 10 fF more on C with the
+committed cell (still closes, at about 1.55 us) and CG alone (24 um with the committed cell: closes
+at 1.3 us) were ruled out; the cause is not established. Next to try: the area in length, not
+width (MR 0.5/2, M2 and M2B 3/2 um, C seeing the committed overlap), the ratio retuned first.
+The cell stays as committed; the row stays open in signoff/pending.
+
+### 2026-12-25: irev passed with the blocker stuck closed (review D5, irev)
+Seen: benches/irev.sp prints rb_ready_open (RDY high and MB's gate above half the storage voltage
+at the end), but no row read it. On a copy of the tree whose blocker comparator is stuck "closed"
+(popra_rb's XI1P and XI1N with their gates on VSS in place of Y: CL at VSTOR, so GB at 0 V once RDY
+is high), `signoff sim signoff/popra.toml irev --corner ff_hot` gave irev_na 15.07 nA with
+rb_ready_open 0: row irev (at most 100 nA) met. With no RF the core's stack is off at 1.32 V, so a
+closed pair adds little current and the row cannot tell the wrong state from the right one.
+Cause: no row judged the run's own state flag.
+Fix: row irev_state in signoff/popra.toml (irev.rb_ready_open at least 1, ff_hot, the irev row's
+only corner), beside the project's other irev row, irev_load.
+After: `signoff sim signoff/popra.toml irev --corner ff_hot`: irev_na
+2.89 nA, rb_ready_open 1, both rows met; the stuck-closed copy misses irev_state (0, at least 1).
+Guarded by: row irev_state. Cost: none (the flag comes from the irev run).
 
 ## Drawn core with the blocker (2026-12-24)
 
