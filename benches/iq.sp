@@ -25,8 +25,9 @@ VRB vstor vrbs 0
 VCH vstor vchg 0
 .ic v(xdut.a1)=0 v(xdut.b1)=0.1 v(xdut.a2)=0.1 v(xdut.b2)=0.2 v(xdut.a3)=0.2 v(xdut.b3)=0.3
 
-* chgtol, trtol: see benches/monitor.sp; the defaults stopped the bias start
-.option chgtol=1e-17 trtol=1
+* chgtol, trtol: see benches/monitor.sp; the defaults stopped the bias start, and 1e-17 stopped it at
+* 0.70 ms (node ibp) once popra_rb's sinks had a reference of their own (design notes)
+.option chgtol=1e-16 trtol=1
 .control
 set num_threads=1
 save v(vstor) v(pgood) i(vsrc) i(vrb) i(vch) i(vli) i(vlk)

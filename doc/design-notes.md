@@ -1917,6 +1917,19 @@ at 1.3 us) were ruled out; the cause is not established. Next to try: the area i
 width (MR 0.5/2, M2 and M2B 3/2 um, C seeing the committed overlap), the ratio retuned first.
 The cell stays as committed; the row stays open in signoff/pending.
 
+### 2026-12-25: iq stopped on the bias start with the blocker's own reference
+Seen: the whole run of 0925881 (`.ci/run` in a fresh clone): iq at tt stopped at 0.70366 ms
+('timestep too small', node ibp) while the bias started on the 1 ms ramp, so iq and lim_idle had
+no value and fault_bias_injector could catch nothing. The run's own deck stops the same way on its
+own; copies of it with chgtol 1e-16, 1e-18, method=trap or a 1 us maximum step all run through with
+iq_na 123.936 nA and iq_all_na 150.801 nA.
+Cause: the bias start's snap at this step and charge tolerance, with popra_rb's sink reference (its
+start-up device XMSU on IBP) and popra_bias's new start-up pull-down in one deck.
+Fix (benches/iq.sp): chgtol 1e-16, the startup bench's value. After: `signoff sim
+signoff/popra.toml iq --corner tt`: iq 123.936 nA, lim_idle 9.316 nA; on a copy with
+tests/faults/bias_injector_gate_y.patch applied, iq_na 29,802 nA (the fault caught).
+Guarded by: iq, lim_idle, fault_bias_injector.
+
 ### 2026-12-25: irev passed with the blocker stuck closed (review D5, irev)
 Seen: benches/irev.sp prints rb_ready_open (RDY high and MB's gate above half the storage voltage
 at the end), but no row read it. On a copy of the tree whose blocker comparator is stuck "closed"
