@@ -129,7 +129,8 @@ items are in ``signoff/pending``.
        steady inputs.
      - Rows ``weak_net_*``, ``weak_changes_*``, ``weak_closed_*`` (bench ``weak``, each corner's
        inputs across its trip), ``lim_rb_closed`` (bench ``limit``), ``trip_close_mc`` and
-       ``trip_open_mc`` (bench ``trip``, 30 seeds); ``test_weak_*`` in
+       ``trip_open_mc`` (bench ``trip``, 30 seeds; ``trip_close_mc`` unmet in 2 of 30 samples,
+       open in ``signoff/pending`` after five recorded attempts); ``test_weak_*`` in
        ``tests/test_measure.py``; design notes, "the blocker relaxed at a steady weak input
        (review D4)" and the entries after it.
    * - D5

@@ -26,7 +26,7 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 # with the blocker"), a corner each
 T_RDY = {"tt": 213e-6, "ss_cold": 304e-6, "ff_hot": 129e-6}
 R_BLOCKER = {"tt": 90.0, "ss_cold": 136.0, "ff_hot": 63.0}
-I_IDLE = 143e-9        # every block idle from the storage node, tt (iq bench, iq_all_na)
+I_IDLE = 150.8e-9      # every block idle from the storage node, tt (iq bench, iq_all_na, whole run of 7313017)
 # the limiter's coarse clamp before RDY: the storage voltage it holds at 0 dBm on 100 pF, a corner
 # each (coldstart bench at 1.2 us; design notes, "popra_lim: the cold start with the coarse clamp")
 V_CLAMP = {"tt": 1.06, "ss_cold": 1.22, "ff_hot": 0.91}

@@ -1535,6 +1535,20 @@ change of this work reaches them; fade belongs to the blocker work in progress).
 | 0.9 V: bias_ratio (bias) | 1.000 (8.669 nA) | 1.000 (11.950 nA) | 1.000 (8.301 nA) | 1.000 (11.664 nA) |
 | 1.32 V: bias_ratio (bias) | 1.000 (9.072 nA) | 1.000 (12.487 nA) | 1.000 (8.707 nA) | 1.000 (12.206 nA) |
 
+The fade line of `make crossings` on the committed blocker (`signoff sim crossings/popra.crossings.toml
+fade --corner ss_cold_typ,ff_hot_low,ss_bcs,ff_wcs --at pin_to_dbm=-20 --at rdy_low=0 -j 2`, tree of
+7313017, after_ns 2000): every run finished, closed at the step and open at the end.
+
+| crossing | qreturn | opening | VREP drift at the step |
+|---|---|---|---|
+| ss_cold_typ | 0.0398 pC | 438 ns | 1.75 mV |
+| ff_hot_low | 0.313 pC | 207 ns | 0.64 mV |
+| ss_bcs | 0.0384 pC | 403 ns | 1.96 mV |
+| ff_wcs | 0.441 pC | 304 ns | 0.60 mV |
+
+The rect line was not run again (no change reaches popra_rect); the weak and trip benches are not in
+`make crossings`.
+
 ## popra_rb
 
 The reverse blocker between the rectifier output VRECT and the charge pin VCHG (architecture,
@@ -1943,6 +1957,38 @@ only corner), beside the project's other irev row, irev_load.
 After: `signoff sim signoff/popra.toml irev --corner ff_hot`: irev_na
 2.89 nA, rb_ready_open 1, both rows met; the stuck-closed copy misses irev_state (0, at least 1).
 Guarded by: row irev_state. Cost: none (the flag comes from the irev run).
+
+### 2026-12-25: whole run with the blocker's decision (CI)
+Run: `.ci/run` in a fresh clone of 7313017 with an empty HOME, the machine otherwise idle: exit 0
+after 1664 s (make test 1663 s: spec 1581 s, faults 38 s), 210 CPU-minutes of user time, over the
+200 budgeted (189 for da0ec36). SIGNOFF OPEN popra: 54 of 55 items met, trip_close_mc unmet in
+samples 19 and 30 (pending); both planted circuit faults caught. SIGNOFF PASS popra_rect.
+Figures: weak_net 11.5 nA (tt, the lowest over its inputs), 19.6 nA (ss_cold), 16.9 nA (ff_hot);
+weak_changes 0 (tt), 1 (ss_cold, the closing at -16.6 dBm), 1 (ff_hot, -17.8 dBm); weak_closed 1
+at each corner's 3 uA input; lim_rb_closed 1; trip_open_mc 1 in every sample; fade_backflow
+0.458 pC (ff_hot, -20 dBm), fade_backflow_rdy_low 0.0164 pC, fade_settled_start 1.70 mV at most;
+irev_state 1; vclose_max 1.2593 V, vopen_min 1.0062 V; iq 123.94 nA (iq_all_na 150.80 nA, the
+blocker 17.53 nA); lim_knee_mc 0.071 nA.
+Time a bench (sum of its runs' times, eight at once, from the run folders' file times):
+
+| bench | runs | minutes | longest run |
+|---|---|---|---|
+| trip | 30 | 57.8 | 2.1 |
+| fade | 12 | 32.8 | 3.3 |
+| monitor | 108 | 24.6 | 0.4 |
+| chain | 3 | 22.6 | 7.6 |
+| coldstart | 4 | 21.3 | 12.4 |
+| weak | 7 | 20.4 | 3.0 |
+| limit | 6 | 18.7 | 3.5 |
+| rect, hold, startup, iq, irev, swrev | 19 | 5.5 | 0.7 |
+
+The trip rows cost more than their single-run estimate (1.4 us of RF at about 1.9 min a run under
+load against 1.5 min alone). Not done for lack of time: a shorter trip run (its first level is
+400 ns; its second 1 us, the slowest opening 0.81 us) or fewer RF microseconds elsewhere to bring
+the whole run back under 200 CPU-minutes.
+The datasheet's tables come from this run (`make datasheet RUN=<the clone>`); the model's idle
+draw (popra/datasheet.py, I_IDLE) moved from 143 to 150.8 nA, this run's iq_all_na with the
+blocker's own reference.
 
 ## Drawn core with the blocker (2026-12-24)
 
