@@ -58,8 +58,10 @@ XMSU ND IBP VSTOR VSTOR sg13_lv_pmos w=0.15u l=48u as=0.051p ad=0.051p ps=0.98u 
 * and the lighter load keeps VREP above VSTOR across that step (hysteresis in the core's current)
 * hv cascodes: VREP (up to 3 V) reaches no lv drain; 0.6 um, the rated length for 3.3 V
 XMK3 VREP VSTOR K3 VSS sg13_hv_nmos w=2.67u l=0.6u as=0.91p ad=0.91p ps=6.02u pd=6.02u
+* MSW: MS3's switch, on while Y is high (open); minimum length, its Vds is a few mV
 XMSW K3 Y S3 VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMS3 S3 ND VSS VSS sg13_lv_nmos w=2.4u l=2u ng=2 as=0.552p ad=0.408p ps=4.06u pd=2.88u
+* MS4: one copy of ND (about 4.6 nA) always on, so that VREP keeps a load while MS3 is off (closed)
 XMK4 VREP VSTOR K4 VSS sg13_hv_nmos w=2.67u l=0.6u as=0.91p ad=0.91p ps=6.02u pd=6.02u
 XMS4 K4 ND VSS VSS sg13_lv_nmos w=0.6u l=2u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 * exponential load: about 4.6 nA at VREP = VSTOR, 16 times as much 0.1 V above it; holds VREP
@@ -78,8 +80,10 @@ XCH GH VSTOR cap_cmim w=8.2u l=8.2u
 * which couples VREP's steps into G, stays near 3 fF; the offset's sigma (13 mV) is 0.07 dB of
 * input where VREP rises 0.18 V a dB, under 0.1 uA of the core's current
 XMR G G VSTOR VSTOR sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* I1: one copy of ND (about 4.6 nA), MNA's size so that it matches the reference's diode
 XMS1 G ND VSS VSS sg13_lv_nmos w=0.6u l=2u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-* VREP's steps reach G through M2: CG divides them down
+* VREP's steps reach G through M2: CG (about 216 fF, some 70 times M2's 3 fF of gate) divides
+* them down
 XCG G VSTOR cap_cmim w=12u l=12u
 XM2 C G VREP VREP sg13_hv_pmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 * while closed (GB low), M2B joins M2: the threshold drops by n UT ln 2, about 25 mV, at once

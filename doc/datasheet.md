@@ -35,9 +35,10 @@ out when the RF fades. Its decision is set in the core's own current: it opens b
 current into the storage node falls to zero (near 0.3 to 1.2 uA over the corners) and closes by
 the input at which the bare core gives 3 uA; the replica's load, lighter while the pair is closed,
 and a second comparator device switched in while closed give it hysteresis, so that at a steady
-input it changes state at most once (weak and trip benches; design notes, "figures of the
-blocker's decision"). Its sinks come from a reference of its own that does not follow the
-resistor corner. After a fade to -20 dBm it opens within 0.27 us (ff_hot) to 0.58 us (tt). Until
+input it changes state at most once (rows weak_changes_*, whole run of 7313017; the thresholds in
+the core's current from scratch runs, design notes, "figures of the blocker's decision"). Its sinks come from a reference of its own that does not follow the
+resistor corner. After a fade to -20 dBm it opens within 0.27 us (ff_hot) to 0.58 us (tt) (fade_backflow's runs,
+whole run of 7313017). Until
 the reference's RDY rises, the blocker's storage-side device is a diode.
 popra_bias is a subthreshold beta multiplier (about 10 nA a branch) with a threshold-difference
 VREF of 0.375 V (startup bench, tt) and an RDY that rises about 210 us after a fast storage edge
@@ -307,7 +308,7 @@ at tt). S11 stays under the -15 dB aim, so the match was not tuned again on the 
 - popra_rb's comparator has an offset sigma of about 13 mV (architecture: about 3 mV), 0.07 dB of
   input at the trip; at ss_cold it closes at the core's 3 uA input 1.36 us after an opening, past
   the 1 us of settling (open item `blocker_decision`). Its own reference draws 9 nA (the blocker
-  17.5 nA in all, 9.9 nA before it).
+  17.5 nA in all, 9.9 nA before it; iq bench, whole run of 7313017).
 
 ## Changes from the published design
 
