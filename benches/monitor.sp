@@ -3,8 +3,8 @@
 .param ramp_vpms=0.1
 .param vtop=1.32 trmp={vtop/ramp_vpms*1e-3} thold=1m
 .csparam tstop={2*trmp+thold}
-* maximum step: 1/5000 of a ramp, no finer than 50 ns
-.csparam tstep={max(trmp/5000, 50n)}
+* maximum step: 1/2000 of a ramp, no finer than 50 ns
+.csparam tstep={max(trmp/2000, 50n)}
 
 * storage
 VSRC src 0 PWL(0 0 {trmp} {vtop} {trmp+thold} {vtop} {2*trmp+thold} 0)

@@ -1,4 +1,4 @@
-* trip: the blocker closes from open within 400 ns at {pin_hi_dbm}, where the bare core gives 3 uA into the storage node at 1.15 V, and opens within 1 us of a step to {pin_lo_dbm}, where it gives none; popra_rect, popra_rb and popra_bias
+* trip: the blocker closes from open within 400 ns at {pin_hi_dbm}, where the bare core gives 3 uA into the storage node at 1.15 V, and opens within 1 us of a step to {pin_lo_dbm}, where it gives none; popra_rect and popra_rb, RDY held high
 .include benches/lmatch.sp
 
 * source: pin_hi_dbm to thi, then pin_lo_dbm to tend; 1 ns envelope edge
@@ -14,7 +14,7 @@ RSP spi sp 25
 RSN sni sn 25
 XLM sp sn rfp rfn lmatch
 
-* rectifier and blocker, RDY from the bias
+* rectifier and blocker
 XDUT rfp rfn vrect 0 popra_rect
 XRB rfp rfn vrect vchg vstor ibp rdy 0 popra_rb
 VAM vchg vstor 0
@@ -23,24 +23,24 @@ VAM vchg vstor 0
 VST vs0 0 1.15
 RST vs0 vstor 10
 
-* bias, loaded by popra_mon's two gates on it, as the fade bench
-XB vstor 0 vref ibp rdy popra_bias
-XMIB mnb ibp vstor vstor sg13_lv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-RMNB mnb 0 1meg
-XMIV mx vref mcs mcs sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-VMCS mcs 0 0.7
-RMX mx 0 1meg
-
-* forced operating point: the bias as the fade bench; the blocker open with the replica 50 mV under
-* the storage voltage and the floating core at its open level, so that closing needs the sample's
-* own replica to rise past the trip (a start above it would close at once)
+* RDY held high and IBP at the bias's level: the decision is the blocker's alone (its sinks have
+* their own reference; IBP only starts it), the run cannot start in the diode mode, and a quarter
+* of the devices go (9% of the CPU time); the bias runs in the fade and chain benches
+VRDY rdy 0 1.15
 .param ibp0={vdd > 1.25 ? 0.912 : (vdd < 1.0 ? 0.785 : 0.844)}
-.param n10={vdd > 1.25 ? 0.079 : (vdd < 1.0 ? 0.180 : 0.132)}
+VIBP ibp 0 {ibp0}
+
+* forced operating point: the blocker open with the replica 50 mV under the storage voltage and the
+* floating core at its open level, so that closing needs the sample's own replica to rise past the
+* trip (a start above it would close at once)
 .param vrep0=1.10 vrect0=1.38
-.ic v(ibp)={ibp0} v(xb.n1)={n10} v(xb.y)=1.15 v(xb.x)=0 v(xb.r)=1.15 v(xb.rb)=0 v(rdy)=1.15
-+ v(xb.z)=0.03 v(xb.zb)=1.15 v(xb.zd)=0 v(vref)=0.375
-+ v(xrb.vrep)={vrep0} v(xrb.rv2)={2*vrep0/3} v(xrb.rv1)={vrep0/3}
+.ic v(xrb.vrep)={vrep0} v(xrb.rv2)={2*vrep0/3} v(xrb.rv1)={vrep0/3}
 + v(vrect)={vrect0} v(xdut.v1)={vrect0/3} v(xdut.v2)={2*vrect0/3}
+* hints for the operating point: the blocker's own reference and its logic in the open state.
+* Without them samples 19 and 30 failed every stepping, the fallback transient op kept none of the
+* .ic values, and the runs started with the reference at a third of its current and RDY low
+.nodeset v(xrb.pd)=0.91 v(xrb.nd)=0.113 v(xrb.sr)=1.085 v(xrb.gh)=0.62 v(xrb.g)=0.69 v(xrb.c)=0
++ v(xrb.y)=1.15 v(xrb.gb)=1.15 v(xrb.ga)=1.15 v(xrb.cl)=0 v(xrb.rdyb)=0
 
 .control
 set num_threads=1

@@ -1,4 +1,4 @@
-* weak: net current that a steady {pin_dbm} brings to the storage node held at {vst}, and the blocker's state changes after 1 us of settling; popra_rect, popra_rb and popra_bias
+* weak: net current that a steady {pin_dbm} brings to the storage node held at {vst}, and the blocker's state changes after 1 us of settling; popra_rect and popra_rb, RDY held high
 .include benches/lmatch.sp
 
 * storage voltage, and the run: 1 us of settling, then a 1 us window (popra/measure.py checks both);
@@ -14,7 +14,7 @@
 XSRC sp sn source50 pin_dbm={pin_dbm} on={rfon}
 XLM sp sn rfp rfn lmatch
 
-* rectifier and blocker, RDY from the bias
+* rectifier and blocker
 XDUT rfp rfn vrect 0 popra_rect
 XRB rfp rfn vrect vchg vstor ibp rdy 0 popra_rb
 VAM vchg vstor 0
@@ -23,22 +23,22 @@ VAM vchg vstor 0
 VST vs0 0 {vst}
 RST vs0 vstor 10
 
-* bias, loaded by popra_mon's two gates on it, as the fade bench
-XB vstor 0 vref ibp rdy popra_bias
-XMIB mnb ibp vstor vstor sg13_lv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-RMNB mnb 0 1meg
-XMIV mx vref mcs mcs sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-VMCS mcs 0 0.7
-RMX mx 0 1meg
-
-* forced operating point: bias running and RDY high (IBP per corner shifted to vst, as the limit
-* bench), the core's output at the storage voltage, the blocker open with the replica at 0 V: the
-* state just after an opening, from which closing is slowest
+* RDY held high and IBP at the bias's level (per corner, shifted to vst, as the limit bench): the
+* rows judge the blocker's decision, which a run started in the diode mode would pass unseen; the
+* bias's draw would cancel in the net current, and without it a quarter of the devices go
 .param ibp0={vst - (vdd > 1.25 ? 0.238 : (vdd < 1.0 ? 0.365 : 0.306))}
-.param n10={vdd > 1.25 ? 0.079 : (vdd < 1.0 ? 0.180 : 0.132)}
-.ic v(ibp)={ibp0} v(xb.n1)={n10} v(xb.y)={vst} v(xb.x)=0 v(xb.r)={vst} v(xb.rb)=0 v(rdy)={vst}
-+ v(xb.z)=0.03 v(xb.zb)={vst} v(xb.zd)=0 v(vref)=0.375
-+ v(vrect)={vst} v(xdut.v1)={vst/3} v(xdut.v2)={2*vst/3}
+VRDY rdy 0 {vst}
+VIBP ibp 0 {ibp0}
+
+* forced operating point: the core's output at the storage voltage, the blocker open with the
+* replica at 0 V: the state just after an opening, from which closing is slowest
+.ic v(vrect)={vst} v(xdut.v1)={vst/3} v(xdut.v2)={2*vst/3}
+* hints for the operating point: the blocker's own reference and its logic in the open state (the
+* trip bench's; without them the operating point can fail every stepping and its fallback keeps
+* none of the .ic values)
+.nodeset v(xrb.pd)={vst-0.24} v(xrb.nd)=0.113 v(xrb.sr)={vst-0.065} v(xrb.gh)={vst-0.53}
++ v(xrb.g)={vst-0.46} v(xrb.c)=0
++ v(xrb.y)={vst} v(xrb.gb)={vst} v(xrb.ga)={vst} v(xrb.cl)=0 v(xrb.rdyb)=0
 
 .control
 set num_threads=1

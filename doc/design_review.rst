@@ -129,20 +129,25 @@ items are in ``signoff/pending``.
        steady inputs.
      - Rows ``weak_net_*``, ``weak_changes_*``, ``weak_closed_*`` (bench ``weak``, each corner's
        inputs across its trip), ``lim_rb_closed`` (bench ``limit``), ``trip_close_mc`` and
-       ``trip_open_mc`` (bench ``trip``, 30 seeds; ``trip_close_mc`` unmet in 2 of 30 samples,
-       open in ``signoff/pending`` after five recorded attempts); ``test_weak_*`` in
+       ``trip_open_mc`` (bench ``trip``, 30 seeds, met in every sample); ``test_weak_*`` in
        ``tests/test_measure.py``; design notes, "the blocker relaxed at a steady weak input
        (review D4)" and the entries after it.
    * - D5
      - The fade rows cannot fail for a blocker stuck closed or never closed, and irev cannot fail
-       for a blocker stuck closed (15 nA with the pair shorted, against 100 nA).
+       for a blocker stuck closed (15 nA with the pair shorted, against 100 nA). Found with it:
+       in 2 of 30 trip samples every operating-point method failed, the fallback kept no .ic
+       value and the run started with RDY low, the blocker a diode, in which trip_open_mc passed
+       (and trip_close_mc failed, taken for a comparator fault).
      - high
      - Rows on the benches' own state flags; with RDY held low the deck measures the charge
-       whatever the state and prints whether MB stayed a diode.
+       whatever the state and prints whether MB stayed a diode. The trip and weak benches hold
+       RDY high by a source and give the blocker's reference and logic a .nodeset.
      - Rows ``fade_closed_at_step``, ``fade_open_end``, ``fade_settled_start``,
-       ``fade_rdy_low_diode`` (bench ``fade``), ``irev_state`` (bench ``irev``); design notes,
-       "the fade bench: a settled start, its state flags judged (review D5)", "irev passed with the
-       blocker stuck closed (review D5, irev)".
+       ``fade_rdy_low_diode`` (bench ``fade``), ``irev_state`` (bench ``irev``), ``trip_close_mc``
+       and ``trip_open_mc`` (a copy stuck closed fails the second, stuck open the first); design
+       notes, "the fade bench: a settled start, its state flags judged (review D5)", "irev passed
+       with the blocker stuck closed (review D5, irev)", "the trip bench started two samples in
+       the diode mode (trip_close_mc)".
    * - D6
      - At ss_cold the chain is released above the monitor's rising threshold, since analysis 1's
        ramp starts before RDY (vrise 1.2197 V, RDY's, against the comparator's 1.1539 V).

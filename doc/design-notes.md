@@ -1896,14 +1896,15 @@ blocker's rated hv devices at most 1.97 V; iq: iq_na 123.94 nA (row iq, unchange
 own draw 17.5 nA (9.9 nA before: its reference's two 4.6 nA branches and I1), iq_all_na 150.8 nA;
 irev at ff_hot 2.89 nA, ready and open at the end.
 
-### 2026-12-25: two trip samples close late (open: trip_close_mc)
+### 2026-12-25: two trip samples close late (cause: the bench's operating point, next entry)
 Seen: `trip --corner tt --samples 30`: samples 19 and 30 were still open 400 ns after the start at
 -17.3 dBm; every other sample closed within 117 to 246 ns, and all 30 opened at -19.7 dBm (393 to
 810 ns after the step). Without M2B all 30 closed within 113 to 234 ns (at -19.5 dBm for the
 second level).
-Cause (suspected, not established): the two samples' closing thresholds lie high in the spread
+Cause (suspected here, wrong): the two samples' closing thresholds lie high in the spread
 (sigma 12.7 mV), so they close with little overdrive; M2B, whose source sits on VREP, may add
-to G's kick while VREP rises from the bench's start.
+to G's kick while VREP rises from the bench's start. The cause found later is in the next entry:
+both runs started with RDY low, the blocker a diode.
 Not a slow closing alone: scratch copies of samples 19 and 30 (their run.sp with the first level
 lengthened to 1 us) are still open at 1 us (MB's gate at the storage voltage), and open at the end:
 at the core's 3 uA these samples do not close, a miss of the closing budget in 2 of 30 samples.
@@ -1929,7 +1930,55 @@ threshold and C creeps (0.25 V in 2 us). M2's junctions (no change), 10 fF more 
 committed cell (still closes, at about 1.55 us) and CG alone (24 um with the committed cell: closes
 at 1.3 us) were ruled out; the cause is not established. Next to try: the area in length, not
 width (MR 0.5/2, M2 and M2B 3/2 um, C seeing the committed overlap), the ratio retuned first.
-The cell stays as committed; the row stays open in signoff/pending.
+The cell stays as committed. The attempts 1 to 5 below aimed at a comparator that was not the
+cause in samples 19 and 30; attempt 1's three misses (samples 1, 3, 4) may have been the same
+bench fault, but those scratch logs were not kept.
+
+### 2026-12-25: the trip bench started two samples in the diode mode (trip_close_mc)
+Seen: in the whole run of 7313017, samples 19 and 30 of `trip` were the only ones whose logs show
+every operating-point method failing (dynamic gmin, true gmin, source stepping) and then
+"Transient op started"; their initial solutions (a rerun of each run.sp with more nodes saved)
+hold none of the .ic values: RDY 0 V (popra_bias's R at 0, Z at 0.53 V), VREP 4 mV, and the
+blocker's reference ND at 51 and 58 mV (113 mV in sample 23, which met), its current a third. With
+RDY low the blocker is a diode: MB's gate sat at VSTOR through the run, "open" at -17.3 dBm.
+Cause: the forced operating point, not the comparator. ngspice's fallback (a transient op) keeps
+no .ic value, so the bench's start was not the one it claims. Both samples converge at once
+(no stepping) when the blocker's reference and logic get starting values: a .nodeset of PD, ND,
+SR, GH, G, C, Y, GB, GA, CL, RDYB (a .ic on PD, ND, SR alone also converged; a .nodeset on the
+reference with its twelve chain nodes, or itl1 = 1000, did not).
+Fix (benches/trip.sp): that .nodeset, and RDY held high by a source with IBP at the bias's level
+(popra_bias out of the bench): the decision is the blocker's alone, and no start can put it in
+the diode mode. The mismatch draws follow the instance order and the bias came last, so every
+sample keeps its draw: the 30 runs with and without the bias agree to 0.1 ns.
+After: `signoff sim signoff/popra.toml trip --corner tt --samples 30`: 30 of 30 closed at
+-17.3 dBm within 121 to 246 ns (sample 19: 198 ns, sample 30: 148 ns) and opened 392 to 810 ns
+after the step to -19.7 dBm; no sample's log shows a failed stepping (five did before, with
+source stepping converging). Sample 1's run with the close logic's input (XI1P, XI1N) tied to
+VSS, the blocker stuck closed: rb_closed_hi 1, rb_open_lo 0 (trip_open_mc fails); tied to VSTOR,
+stuck open: rb_closed_hi 0 (trip_close_mc fails), rb_open_lo 1.
+benches/weak.sp gets the same .nodeset and the same held RDY and IBP (its net current is a
+difference of two runs with the same bias draw in each): the seven runs give the figures of
+7313017's run to the printed digit (net 11.5, 3,194, 19.6, 3,019, 16.9, 521, 3,441 nA; the same
+changes and states).
+Guarded by: trip_close_mc, trip_open_mc, and the weak rows; the row popra:spec:trip_close_mc left
+signoff/pending.
+
+### 2026-12-25: CPU of the trip, weak and monitor benches
+The whole run of 7313017 used 210 CPU-minutes, over the 200 budgeted. Measured on this tree, one
+bench at a time with eight runs at once (sum of the run folders' times):
+- trip without the bias: 3,341 s for the 30 runs against 3,667 s with it (9% less; a run alone
+  78 s, under load about 111 s).
+- weak without the bias: 843 s for the seven runs (1,225 s in the loaded whole run of 7313017).
+- monitor at a maximum step of 1/2000 of a ramp in place of 1/5000 (the floor of 50 ns kept):
+  960 s for the 108 runs (1,476 s in that run). Every figure of every run (thresholds, hysteresis,
+  margins, knee currents, the 90 mismatch samples included) is within 10 uV and 0.04 pA of that
+  run's (`python3` comparison of the post logs, scratch). The comparator's snap, not the maximum
+  step, sets the steps near a threshold (chgtol, trtol). 1/2500 and 1/1000 were tried first: at
+  ff_hot, 70 C, both runs ended at 16.93 ms of the 27.4 ms, with VSTOR at 1.045 V on the falling
+  ramp, without an error message, and the measure refused them (PGOOD rose but never fell); 1/2000 finishes there and everywhere.
+- Not used: the KLU solver (79.3 s with it against 78.1 s for one trip run), a coarser RF step (period/32:
+  69.6 s against 78.1 s, the closing 2.6 ns later), the RDY-low fade runs at 1.7 us (their return
+  charge still grows over the last 0.3 us, so a shorter window would count less).
 
 ### 2026-12-25: iq stopped on the bias start with the blocker's own reference
 Seen: the whole run of 0925881 (`.ci/run` in a fresh clone): iq at tt stopped at 0.70366 ms
