@@ -51,10 +51,10 @@ signoff/popra_rect.toml`, is signed off; this table shows where the design stand
 rows (PCE, output, S11, drift) simulate the drawn core's extracted netlist, and so does the
 rectifier inside every other bench; "met on the schematic" marks a row whose bench also holds
 blocks that are not drawn yet (the blocker, reference, monitor and switch are simulated from their
-schematics). The last whole run (`.ci/run` in a fresh clone of commit 7313017 with an empty HOME, exit 0 after 1664 s on 8 cores, 210 CPU-minutes of user time, over the 200 budgeted; make test 1663 s: `spec` 1581 s, `faults` 38 s) ended `SIGNOFF OPEN popra` (54 of 55 items met; trip_close_mc unmet in 2 of 30 mismatch samples and listed in `signoff/pending`; both planted circuit faults caught) and `SIGNOFF PASS popra_rect` (DRC, LVS, extraction, its own row and the planted layout fault); the table below is from that run. Only SIGNOFF PASS is signed off. The open rows and parts are in `signoff/pending`, which CI prints.
+schematics). The last whole run (`.ci/run` in a fresh clone of commit cf29c77 with an empty HOME, exit 0 after 1406 s on 8 cores, 172 CPU-minutes of user time, inside the 200 budgeted; make test 1405 s: `spec` 1328 s, `faults` 34 s) ended `SIGNOFF PASS popra` (55 of 55 items met; both planted circuit faults caught) and `SIGNOFF PASS popra_rect` (DRC, LVS, extraction, its own row and the planted layout fault); the table below is from that run. Only SIGNOFF PASS is signed off. The open rows and parts are in `signoff/pending`, which CI prints.
 
 <!-- results:begin -->
-Made by `signoff run signoff/popra.toml` on the tree of commit 7313017, 2026-12-25 13:54 UTC; written into this file by scripts/results_table.py.
+Made by `signoff run signoff/popra.toml` on the tree of commit cf29c77, 2026-12-25 15:55 UTC; written into this file by scripts/results_table.py.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -68,7 +68,7 @@ Made by `signoff run signoff/popra.toml` on the tree of commit 7313017, 2026-12-
 | rising threshold over fixed-seed mismatch, mean and 3 sigma (schematic) | at least 1.012, at most 1.288 | 1.1087 | V | tt temp=70, 3sigma of 30 samples | 1.1087 | 1.1814 | met on the schematic |
 | hysteresis, rising less falling threshold (schematic) | at least 40, at most 100 | 72.377 | mV | ss_cold temp=0 | 70.614 | 72.377 | met on the schematic |
 | hysteresis over fixed-seed mismatch, mean and 3 sigma (schematic) | at least 40, at most 100 | 74.523 | mV | tt temp=0, 3sigma of 30 samples | 68.807 | 74.523 | met on the schematic |
-| invariant: lowest storage voltage at which the load switch closes, less the falling threshold, over a ramp from 0 V to 1.32 V and back to 0 V | at least 0 | 70.474 | mV | ff_hot temp=70 | 70.474 | 72.273 | met on the schematic |
+| invariant: lowest storage voltage at which the load switch closes, less the falling threshold, over a ramp from 0 V to 1.32 V and back to 0 V | at least 0 | 70.473 | mV | ff_hot temp=70 | 70.473 | 72.273 | met on the schematic |
 | reference plus monitor current at 1.2 V, 27 C, from a transient (schematic) | at most 150 | 123.94 | nA | tt | 123.94 | 123.94 | met on the schematic |
 | invariant: bias current after a slow ramp of the storage node from 0 V to vdd, over that of its operating point | at least 0.95, at most 1.05 | 1 |  | tt | 1 | 1 | met on the schematic |
 | main function at typical: complete open-closed-open cycles after release, closing with the storage at or under 1.32 V and reopening at or above 0.9 V | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
@@ -77,8 +77,8 @@ Made by `signoff run signoff/popra.toml` on the tree of commit 7313017, 2026-12-
 | \|model PCE - transistor PCE\| at -10 dBm into 50 kohm, typical (extracted rectifier once drawn) | at most 3 | 1.0908 | pp | tt pin_dbm=-10 rload=50000.0 | 1.0908 | 1.0908 | met |
 | as coldstart_vmax at -10 dBm over the first 6 us: the slow edge, which a clamp triggered by the storage node's slope would miss | at most 1.65 | 1.2213 | V | ss_cold pin_dbm=-10 run_us=6 | 1.2213 | 1.2213 | met on the schematic |
 | highest storage voltage over the first 1.2 us of a cold start from every node at 0 V, 0 dBm through the L-match onto 100 pF, radio load on the open switch: inside the lv gate rating before the bias runs | at most 1.65 | 1.2788 | V | ss_cold pin_dbm=0 run_us=1.2 | 0.94171 | 1.2788 | met on the schematic |
-| storage limiter's shunt current at the same run's static rising threshold plus 20 mV, on the monitor bench's slow ramp (knee) | at most 5 | 0.11048 | nA | ff_hot temp=70 | 0.001508 | 0.11048 | met on the schematic |
-| as lim_knee in every sample of the fixed-seed mismatch set: each sample's shunt current at its own rising threshold plus 20 mV | at most 5 | 0.071404 | nA | tt temp=70 sample 18 | -0.00046609 | 0.071404 | met on the schematic |
+| storage limiter's shunt current at the same run's static rising threshold plus 20 mV, on the monitor bench's slow ramp (knee) | at most 5 | 0.11048 | nA | ff_hot temp=70 | 0.0015081 | 0.11048 | met on the schematic |
+| as lim_knee in every sample of the fixed-seed mismatch set: each sample's shunt current at its own rising threshold plus 20 mV | at most 5 | 0.071441 | nA | tt temp=70 sample 18 | -0.00046527 | 0.071441 | met on the schematic |
 | storage limiter's whole supply current at 1.2 V, 27 C, below its knee, from a transient (schematic) | at most 10 | 9.3164 | nA | tt | 9.3164 | 9.3164 | met on the schematic |
 | highest storage voltage (100 pF) after the radio's draw steps to zero, the limiter conducting before the step, -10 and 0 dBm through the L-match | at most 1.32 | 1.2988 | V | ss_cold asleep=0 pin_dbm=0 | 1.2713 | 1.2988 | met on the schematic |
 | the reverse blocker closed from the radio's step to the end of each limit run, while the storage node rises to where the limiter holds it: closed at -10 dBm (and 0 dBm) up to the limiter's knee (architecture, popra_rb) | at least 1 | 1 |  | tt asleep=0 pin_dbm=-10 | 1 | 1 | met on the schematic |
@@ -96,16 +96,16 @@ Made by `signoff run signoff/popra.toml` on the tree of commit 7313017, 2026-12-
 | the blocker is open (MB's gate over half the storage voltage) at the end of each fade_backflow run (review D5) | at least 1 | 1 |  | tt after_ns=1700 pin_to_dbm=-20 rdy_low=0 | 1 | 1 | met on the schematic |
 | the replica settled at the step of each fade_backflow run: VREP's mean over the last 20 RF cycles before the step within 5 mV of its mean 100 ns earlier: the replica no longer charging at the step (review D5; the 300 ns start) | at most 5 | 1.698 | mV | tt after_ns=1700 pin_to_dbm=-20 rdy_low=0 | 0.529 | 1.698 | met on the schematic |
 | with RDY held low, MB's gate stays over half the storage voltage through each fade_backflow_rdy_low run: the storage-side device a diode from the start to the end (review B5, D5) | at least 1 | 1 |  | tt after_ns=2000 pin_to_dbm=-20 rdy_low=1 | 1 | 1 | met on the schematic |
-| net current that a steady input brings to the storage node at 1.15 V over 1 us after 1 us of settling, the blocker's gate charge counted: the RF never costs the node charge (review D4) | at least 0 | 11.548 | nA | tt pin_dbm=-18.5 | 11.548 | 3193.7 | met on the schematic |
+| net current that a steady input brings to the storage node at 1.15 V over 1 us after 1 us of settling, the blocker's gate charge counted: the RF never costs the node charge (review D4) | at least 0 | 11.547 | nA | tt pin_dbm=-18.5 | 11.547 | 3193.7 | met on the schematic |
 | the blocker's state changes (MB's gate through half the storage voltage) in the same window: at most one at a steady input, no relaxation (review D4) | at most 1 | 0 |  | tt pin_dbm=-18.5 | 0 | 0 | met on the schematic |
 | closed at the end of the window where the bare core gives 3 uA into 1.15 V (architecture, popra_rb; review L2) | at least 1 | 1 |  | tt pin_dbm=-17.3 | 1 | 1 | met on the schematic |
-| as weak_net_tt at ss_cold | at least 0 | 19.622 | nA | ss_cold pin_dbm=-18 | 19.622 | 3018.1 | met on the schematic |
+| as weak_net_tt at ss_cold | at least 0 | 19.621 | nA | ss_cold pin_dbm=-18 | 19.621 | 3019 | met on the schematic |
 | as weak_changes_tt at ss_cold | at most 1 | 1 |  | ss_cold pin_dbm=-16.6 | 0 | 1 | met on the schematic |
 | as weak_closed_tt at ss_cold | at least 1 | 1 |  | ss_cold pin_dbm=-16.6 | 1 | 1 | met on the schematic |
-| as weak_net_tt at ff_hot | at least 0 | 16.92 | nA | ff_hot pin_dbm=-18.3 | 16.92 | 3441.4 | met on the schematic |
+| as weak_net_tt at ff_hot | at least 0 | 16.922 | nA | ff_hot pin_dbm=-18.3 | 16.922 | 3441.4 | met on the schematic |
 | as weak_changes_tt at ff_hot | at most 1 | 1 |  | ff_hot pin_dbm=-17.8 | 0 | 1 | met on the schematic |
 | as weak_closed_tt at ff_hot | at least 1 | 1 |  | ff_hot pin_dbm=-17.4 | 1 | 1 | met on the schematic |
-| closed by the core's 3 uA in every mismatch sample, from an open start (architecture, popra_rb; review L2) | at least 1 | 0 |  | tt pin_hi_dbm=-17.3 pin_lo_dbm=-19.7 sample 19 | 0 | 1 | missed on the schematic |
+| closed by the core's 3 uA in every mismatch sample, from an open start (architecture, popra_rb; review L2) | at least 1 | 1 |  | tt pin_hi_dbm=-17.3 pin_lo_dbm=-19.7 sample 1 | 1 | 1 | met on the schematic |
 | open before the core's current falls to zero in every mismatch sample: open within 1 us at -19.7 dBm, where tt's bare core gives none into 1.15 V (architecture, popra_rb; review L2) | at least 1 | 1 |  | tt pin_hi_dbm=-17.3 pin_lo_dbm=-19.7 sample 1 | 1 | 1 | met on the schematic |
 | output drift across the measured 200 RF cycles, -10 dBm into 50 kohm: the run starts near its settled output (conditions of pce_50k and s11) | at most 0.5 | 0.051102 | % | ss_cold pin_dbm=-10 rload=50000.0 | 0.0051855 | 0.051102 | met |
 | output drift across the measured 200 RF cycles, -10 dBm into 100 kohm (conditions of vout_100k) | at most 0.5 | 0.02223 | % | ss_cold pin_dbm=-10 rload=100000.0 | 0.0078593 | 0.02223 | met |
@@ -167,4 +167,4 @@ it, is in [doc/design-notes.md](doc/design-notes.md).
 
 ## What is open
 
-See `signoff/pending`, which CI prints: the blocker's closing under mismatch (`trip_close_mc`: 2 of 30 samples do not close at the core's 3 uA input), the blocker's comparator sigma (13 mV against about 3 mV) and its slow closing at ss_cold (`blocker_decision`), and the limiter's wake from rest when a radio that held VSTOR below the knee sleeps (`limiter_wake`, 1.388 V at tt against 1.32 V, `make limit-asleep`).
+See `signoff/pending`, which CI prints: the blocker's comparator sigma (13 mV against about 3 mV) and its slow closing at ss_cold (`blocker_decision`; its rows, the trip under mismatch included, are met), and the limiter's wake from rest when a radio that held VSTOR below the knee sleeps (`limiter_wake`, 1.388 V at tt against 1.32 V, `make limit-asleep`).

@@ -1980,6 +1980,34 @@ bench at a time with eight runs at once (sum of the run folders' times):
   69.6 s against 78.1 s, the closing 2.6 ns later), the RDY-low fade runs at 1.7 us (their return
   charge still grows over the last 0.3 us, so a shorter window would count less).
 
+### 2026-12-25: whole run after the trip bench's repair (CI)
+Run: `.ci/run` in a fresh clone of cf29c77 with an empty HOME (helpers' layout scripts and Magic
+DRC runs, single-threaded, shared the machine for part of it): exit 0 after 1406 s (make test
+1405 s: spec 1328 s, faults 34 s), 172 CPU-minutes of user time (210 for 7313017). SIGNOFF PASS
+popra: 55 of 55 items met, trip_close_mc and trip_open_mc 1 in every sample; both planted circuit
+faults caught. SIGNOFF PASS popra_rect.
+Time a bench (sum of its runs' times, eight at once, from the run folders' file times):
+
+| bench | runs | minutes | longest run |
+|---|---|---|---|
+| trip | 30 | 39.7 | 1.5 |
+| fade | 12 | 33.0 | 3.0 |
+| chain | 3 | 22.1 | 7.5 |
+| coldstart | 4 | 21.0 | 12.3 |
+| limit | 6 | 18.3 | 3.3 |
+| monitor | 108 | 17.2 | 0.4 |
+| weak | 7 | 13.9 | 2.1 |
+| rect, hold, startup, swrev, irev, iq | 19 | 5.9 | 0.8 |
+
+signoff's notes of this run name two benches whose operating point converged only by ngspice's
+transient fallback (7313017's named trip as well, which was not read then): startup at ss_cold
+(instance B's forced running point was not kept, B started on its own: bias_ratio 1, and the row
+bias_current, 6.96 nA against at least 5, judges instance A alone, so both instances dead cannot
+pass) and hold at every corner (both analyses start with every source at 0 V and no .ic, so no
+forced state is lost). Left as they are.
+The datasheet's tables come from this run (`make datasheet RUN=<that clone>`), and so does
+README's results table (scripts/results_table.py).
+
 ### 2026-12-25: iq stopped on the bias start with the blocker's own reference
 Seen: the whole run of 0925881 (`.ci/run` in a fresh clone): iq at tt stopped at 0.70366 ms
 ('timestep too small', node ibp) while the bias started on the 1 ms ramp, so iq and lim_idle had
