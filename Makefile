@@ -7,27 +7,29 @@ PYTHON  ?= python3
 # the kit's PCells load in a Python that has the klayout module
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-GDS     := build/gds/popra_rect.gds
+# the drawn blocks: layout/NAME.py writes build/gds/NAME.gds; signoff/NAME.toml signs each off
+DRAWN   := popra_rect popra_sw
+GDS     := $(DRAWN:%=build/gds/%.gds)
 
-# Every target that simulates needs the drawn core's GDS (signoff extracts popra_rect from it):
-# add a new one here (the rule is under make layout).
+# Every target that simulates needs the drawn blocks' GDS (signoff extracts them from it): add a
+# new one here (the rule is under make layout).
 SIMULATES := signoff chain bench crossings datasheet absmax coldstart limit-asleep
 
 .PHONY: all test unit signoff chain bench crossings coldstart sweeps table clean layout drc-magic layout-png datasheet absmax limit-asleep
 
 all: test
 
-## make test: the README's test command: the drawn core's GDS, known-answer tests, then the whole sign-off.
+## make test: the README's test command: the drawn blocks' GDS, known-answer tests, then the whole sign-off.
 test: layout unit signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-## make signoff: every configuration in signoff/: the whole IP's rows at every corner, then the drawn
-## core's DRC, LVS, extraction and its own row; each last line is that configuration's verdict.
+## make signoff: every configuration in signoff/: the whole IP's rows at every corner, then each drawn
+## block's DRC, LVS, extraction and its own row; each last line is that configuration's verdict.
 signoff:
 	signoff run $(CONFIG)
-	signoff run signoff/popra_rect.toml
+	for cell in $(DRAWN); do signoff run signoff/$$cell.toml || exit 1; done
 
 ## make chain: the main job: the whole chain at typical, its figures and a PNG of VSTOR, SWON, PGOOD.
 chain:
@@ -93,25 +95,28 @@ datasheet:
 	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot -j 2 --out build/model
 	$(PYTHON) -m popra.datasheet $(RUN) build/model doc/datasheet.md
 
-## make layout: the rectifier core's GDS (build/gds/popra_rect.gds) from layout/popra_rect.py,
-## always; a simulating target builds it only when it is missing or older than the script.
+## make layout: each drawn block's GDS (build/gds/NAME.gds) from layout/NAME.py, always; a
+## simulating target builds one only when it is missing or older than its script.
 layout:
-	$(LAYOUT_PYTHON) layout/popra_rect.py $(GDS)
+	for cell in $(DRAWN); do $(LAYOUT_PYTHON) layout/$$cell.py build/gds/$$cell.gds || exit 1; done
 
 $(SIMULATES): $(GDS)
 
-$(GDS): layout/popra_rect.py
-	$(LAYOUT_PYTHON) layout/popra_rect.py $@
+build/gds/%.gds: layout/%.py
+	$(LAYOUT_PYTHON) $< $@
 
-## make drc-magic: Magic's full DRC of that GDS with the kit's tech file; prints magic_drc_errors.
+## make drc-magic: Magic's full DRC of each drawn block's GDS with the kit's tech file; prints
+## magic_drc_errors for each (build/drc_magic_NAME.log).
 drc-magic: layout
-	$(MAGIC) layout/drc_magic.tcl </dev/null >build/drc_magic.log 2>&1
-	sed -n '/^[0-9]*\t/p;/^magic_drc/p' build/drc_magic.log
-	grep -q '^magic_drc_errors = ' build/drc_magic.log
+	for cell in $(DRAWN); do \
+	  CELL=$$cell $(MAGIC) layout/drc_magic.tcl </dev/null >build/drc_magic_$$cell.log 2>&1; \
+	  echo "$$cell:"; sed -n '/^[0-9]*\t/p;/^magic_drc/p' build/drc_magic_$$cell.log; \
+	  grep -q '^magic_drc_errors = ' build/drc_magic_$$cell.log || exit 1; \
+	done
 
-## make layout-png: doc/popra_rect_layout.png from the GDS.
+## make layout-png: doc/NAME_layout.png of each drawn block from its GDS.
 layout-png: layout
-	klayout -zz -r layout/plot_layout.py -rd gds=$(GDS) -rd png=doc/popra_rect_layout.png
+	for cell in $(DRAWN); do klayout -zz -r layout/plot_layout.py -rd gds=build/gds/$$cell.gds -rd png=doc/$${cell}_layout.png || exit 1; done
 
 clean:
 	rm -rf build spec

@@ -1,14 +1,16 @@
-# Magic's DRC (full rules of the kit's tech file) of build/gds/popra_rect.gds.
-# Run: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/drc_magic.tcl
+# Magic's DRC (full rules of the kit's tech file) of build/gds/$CELL.gds (CELL defaults to popra_rect).
+# Run: CELL=popra_sw magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/drc_magic.tcl
 # Prints each rule with its count of error areas, then "magic_drc_errors = N"; exits 1 if the
 # GDS can't be read.
+set cell popra_rect
+if {[info exists ::env(CELL)]} {set cell $::env(CELL)}
 drc off
 gds readonly true
-if {[catch {gds read build/gds/popra_rect.gds}] || [lsearch [cellname list allcells] popra_rect] < 0} {
-    puts "magic_drc: build/gds/popra_rect.gds could not be read"
+if {[catch {gds read build/gds/$cell.gds}] || [lsearch [cellname list allcells] $cell] < 0} {
+    puts "magic_drc: build/gds/$cell.gds could not be read"
     quit -noprompt 1
 }
-load popra_rect
+load $cell
 drc style drc(full)
 drc on
 select top cell
