@@ -121,14 +121,4 @@ XNA2 GA CL VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMA X GA VRECT VRECT sg13_hv_pmos w=400u l=0.45u ng=40 as=68p ad=68p ps=476u pd=476u
 XMB X GB VCHG VCHG sg13_hv_pmos w=400u l=0.45u ng=40 as=68p ad=68p ps=476u pd=476u
 
-* estimated wire loads
-XWRP RFP VSS cparasitic c=2f
-XWRN RFN VSS cparasitic c=2f
-XWVR VREP VSS cparasitic c=2f
-XWC C VSS cparasitic c=1f
-XWY Y VSS cparasitic c=1f
-XWCL CL VSS cparasitic c=1f
-XWND ND VSS cparasitic c=1f
-XWGA GA VSS cparasitic c=10f
-XWGB GB VSS cparasitic c=10f
 .ends
