@@ -8,7 +8,7 @@ PYTHON  ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 # the drawn blocks: layout/NAME.py writes build/gds/NAME.gds; signoff/NAME.toml signs each off
-DRAWN   := popra_rect popra_sw
+DRAWN   := popra_rect popra_sw popra_rb
 GDS     := $(DRAWN:%=build/gds/%.gds)
 
 # Every target that simulates needs the drawn blocks' GDS (signoff extracts them from it): add a

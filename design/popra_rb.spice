@@ -96,8 +96,8 @@ XMS2 K2 ND VSS VSS sg13_lv_nmos w=3.6u l=2u ng=2 as=0.828p ad=0.612p ps=5.46u pd
 XMK2 C VSTOR K2 VSS sg13_hv_nmos w=1.33u l=0.6u as=0.45p ad=0.45p ps=3.34u pd=3.34u
 * second stage
 * hv at the rated lengths (0.6 um n, 0.5 um p): its gate C swings to VREP, up to 3 V; Y high = open
-XMN2 Y C VSS VSS sg13_hv_nmos w=0.67u l=0.6u as=0.23p ad=0.23p ps=2.02u pd=2.02u
-XMP2 Y C VSTOR VSTOR sg13_hv_pmos w=1.1u l=0.5u as=0.37p ad=0.37p ps=2.88u pd=2.88u
+XMNY Y C VSS VSS sg13_hv_nmos w=0.67u l=0.6u as=0.23p ad=0.23p ps=2.02u pd=2.02u
+XMPY Y C VSTOR VSTOR sg13_hv_pmos w=1.1u l=0.5u as=0.37p ad=0.37p ps=2.88u pd=2.88u
 
 * close logic
 * CL high = close; RDY low leaves MA on and MB a diode

@@ -222,7 +222,7 @@ BLOCKER_DEVICES = [("MA", "rb_x", "rb_ga", "vrect"), ("MB", "rb_x", "rb_gb", "vs
 BLOCKER_3V3_DEVICES = [
     ("M2", "rb_c", "rb_g", "vrep"), ("MK3", "vrep", "vstor", "rb_k3"), ("MK4", "vrep", "vstor", "rb_k4"),
     ("MH", 0, "rb_gh", "vrep"), ("M2B", "rb_d2b", "rb_g", "vrep"), ("MSB", "rb_c", "rb_gb", "rb_d2b"),
-    ("MK2", "rb_c", "vstor", "rb_k2"), ("MN2", "rb_y", "rb_c", 0), ("MP2", "rb_y", "rb_c", "vstor"),
+    ("MK2", "rb_c", "vstor", "rb_k2"), ("MNY", "rb_y", "rb_c", 0), ("MPY", "rb_y", "rb_c", "vstor"),
 ]
 
 V_RATING = 1.65      # V: lv MOS, and hv MOS shorter than the rated length (gate and drain)

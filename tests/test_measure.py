@@ -857,9 +857,9 @@ def test_limit_peaks_known_answer():
     assert figs["blocker_vgs_peak_v"] == pytest.approx(0.3) and names["blocker_vgs"] == "MA"
     assert figs["blocker_vgd_peak_v"] == pytest.approx(1.26) and names["blocker_vgd"] == "MA"
     assert figs["blocker_vpeak_v"] == pytest.approx(1.26)
-    # rated hv devices: MN2's gate C (2.2 V); MH's source VREP over its drain VSS (2.0 V), above MK2's
+    # rated hv devices: MNY's gate C (2.2 V); MH's source VREP over its drain VSS (2.0 V), above MK2's
     # drain C over K2 (1.6 V)
-    assert figs["blocker_3v3_vgs_peak_v"] == pytest.approx(2.2) and names["blocker_3v3_vgs"] == "MN2"
+    assert figs["blocker_3v3_vgs_peak_v"] == pytest.approx(2.2) and names["blocker_3v3_vgs"] == "MNY"
     assert figs["blocker_3v3_vds_peak_v"] == pytest.approx(2.0) and names["blocker_3v3_vds"] == "MH"
     assert figs["blocker_3v3_vpeak_v"] == pytest.approx(2.2)
 
@@ -944,7 +944,7 @@ def test_limit_cli_prints_peaks(tmp_path):
     assert float(lines["vmax_after_v"]) == pytest.approx(1.27)
     assert float(lines["core_vpeak_v"]) == pytest.approx(1.2)
     assert float(lines["replica_vpeak_v"]) == pytest.approx(2.0)
-    assert "worst blocker_3v3_vgs: MN2" in r.stdout.splitlines()
+    assert "worst blocker_3v3_vgs: MNY" in r.stdout.splitlines()
 
 
 def test_limit_cli_without_a_node_prints_no_figure(tmp_path):
