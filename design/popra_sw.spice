@@ -2,9 +2,9 @@
 
 * anti-series pass pair
 * each n-well on its own rail: no node floats between the rails
-* 400 um: 67 ohm each at 1.05 V, ss_cold
-XMPA X GA VSTOR VSTOR sg13_hv_pmos w=400u l=0.45u ng=40 as=68p ad=68p ps=476u pd=476u
-XMPB X GB VLOAD VLOAD sg13_hv_pmos w=400u l=0.45u ng=40 as=68p ad=68p ps=476u pd=476u
+* 400 um: 71 ohm each at 1.05 V, ss_cold; 8 fingers: a DC switch, few extracted MOS
+XMPA X GA VSTOR VSTOR sg13_hv_pmos w=400u l=0.45u ng=8 as=91p ad=76p ps=503.64u pd=403.04u
+XMPB X GB VLOAD VLOAD sg13_hv_pmos w=400u l=0.45u ng=8 as=91p ad=76p ps=503.64u pd=403.04u
 
 * storage-side gate driver
 * 4 um pull-down: charges the 1.5 pF gate in tens of ns at ss_cold

@@ -714,6 +714,21 @@ hunk is unchanged. On a copy of commit 1c1cad7, `patch --dry-run -p1` and then t
 pce_err_pp = 11.45 (at most 3; 11.1 before), so the fault is still caught. Not run after the
 change: the whole signoff/popra.toml (rect at 100 kohm, irev, the chain), crossings, mismatch.
 
+## Layout of popra_sw
+
+### 2026-12-25: 8 fingers of 50 um; a rail sheet over X raised irev_load
+Seen: with each pass device redrawn as 8 fingers of 50 um (22 extracted MOS, 86 with 40 of 10 um)
+and its sources strapped on one Metal3 sheet over the array, `signoff sim signoff/popra.toml swrev
+hold -j 2` gave irev_load 12.7 nA at ff_hot (7.7 nA before) and hold stopped at ff_hot (timestep
+too small at SWON). Cause: the sheet put 115 fF between X and each rail (28 fF before); the row's
+window opens 1 us after the opening, while X still falls, and reads that coupling's current from
+VLOAD (5.4 nA with no switch wiring, 7.8 nA with the coupling set back to 28 fF; scratch reruns of
+the ff_hot deck). Fix: each source column on its own 0.7 um Metal3 strap beside the drains' Metal2
+straps, Metal2 pads (not lines) on the sources: 60 fF. Figure after (same run): irev_load 10.1 nA
+at ff_hot (limit 15), held_closed 1 at all three corners, 71 s of CPU for both benches (112 s
+before); sw_ioff 1.4095 nA at ff_hot (1.4635 before), `signoff run signoff/popra_sw.toml -j 2`.
+Guarded by: rows irev_load and sw_ioff.
+
 ## popra_bias
 
 Block: `design/popra_bias.spice` (ports VSTOR VSS VREF IBP RDY); bench: `benches/startup.sp`.
@@ -2164,8 +2179,9 @@ top plate (23.9 um) stays under the 30 um TopMetal1 width that needs slots ("hol
 reshaped").
 
 **design/popra_sw.spice.** Budgets: on-resistance at most 200 ohm at VSTOR = 1.05 V, ss_cold;
-off-current at most 15 nA at ff_hot with 1.32 V across. Each 400 um device (40 fingers of
-10 um) gives 67 ohm at 1.05 V, ss_cold, so the pair stays near 135 ohm; hv devices for an
+off-current at most 15 nA at ff_hot with 1.32 V across. Each 400 um device (8 fingers of
+50 um) gives 71 ohm at 1.05 V, ss_cold, 100 uA, so the pair stays near 143 ohm (140 ohm in 40
+fingers of 10 um before the switch was drawn; scratch op runs); hv devices for an
 off-current three decades below lv. The 4 um pull-downs charge the 1.5 pF gates in tens of ns at
 ss_cold (SWON 1.05 V against an hv threshold near 0.8 V). A single pMOS with a cross-coupled well
 selector leaked 1.3 uA backwards at tt with the rails within a threshold of each other ("the first
