@@ -19,9 +19,11 @@ XMA TAIL GATE VSS VSS sg13_hv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.6
 * 4 um2 each: larger devices slow ERR and the loop relaxes at 100 pF (design notes)
 XM1 MIR VREF TAIL VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM2 ERR TAPL TAIL VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* hv mirror, the same kind as the output device it sets
-XMP1 MIR MIR VSTOR VSTOR sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMP2 ERR MIR VSTOR VSTOR sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* hv mirror, the same kind as the output device it sets; 4 um2 each at the W/L of 4 it had at
+* 1 um2: its offset set most of the knee's spread under mismatch (one sample's knee at 1.19 V);
+* at 2/2 um the knee fell at every corner (the mirror's gain moved it)
+XMP1 MIR MIR VSTOR VSTOR sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMP2 ERR MIR VSTOR VSTOR sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * idle clamp on ERR
 * ERR rests one hv Vsg below VSTOR, where the output carries less than the bleed

@@ -148,6 +148,19 @@ rising threshold over 30 fixed mismatch seeds at tt (schematic, from the whole r
 
 ![thresholds](thresholds.png)
 
+## Drawn blocks
+
+Each drawn block has its own configuration in signoff/ (the kit's KLayout DRC, Magic extraction,
+netgen LVS and one row on the block alone) and its PNG from `make layout-png`; Magic's DRC (`make
+drc-magic`) finds no error in any of them. Sizes are each GDS's bounding box, as `make layout`
+prints it.
+
+| block | pins | size (um) | area (um2) | simulated extracted in the whole IP | own row |
+|---|---|---|---|---|---|
+| popra_rect | RFP RFN VRECT VSS | 91.00 x 193.60 | 17,618 | yes | pce_50k_core |
+| popra_sw | VSTOR VLOAD SWON VSS | 18.44 x 109.80 | 2,025 | yes | sw_ioff |
+| popra_rb | RFP RFN VRECT VCHG VSTOR IBP RDY VSS | RB_SIZE | RB_AREA | RB_EXTRACTED | rb_ron |
+
 The drawn rectifier core, 91.00 x 193.60 um (17,618 um2; `make layout-png`). Each MIM capacitor is
 the kit's cmim with its TopMetal1 plate 0.6 um inside the MIM edge, reached over that edge by a
 TopMetal2 bridge; the kit's KLayout deck (signoff's drc) and Magic's DRC (`make drc-magic`) find

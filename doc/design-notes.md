@@ -716,6 +716,25 @@ change: the whole signoff/popra.toml (rect at 100 kohm, irev, the chain), crossi
 
 ## Layout of popra_sw
 
+### 2026-12-25: popra_sw drawn (layout/popra_sw.py), first cut
+The pass arrays face each other across the axis with their drain columns aligned, so that X is one
+short, wide bar; each n-well on its own rail (MPA and DAP on VSTOR, MPB and DBP on VLOAD, 1.96 um
+apart, NW.b1 1.8); each driver at its gate bar's end; ports labelled on Metal2 (VSTOR, VLOAD,
+SWON) and Metal1 (VSS). signoff/popra_sw.toml's row is the off-current (sw_ioff, benches/swoff.sp:
+both directions, SWON low; at most the locked irev_load's 15 nA at ff_hot), since neither the
+specification nor the architecture states an on-resistance limit. `signoff run
+signoff/popra_sw.toml -j 2`: KLayout DRC no violation, LVS 6 devices and 4 ports match, 157.5 fF
+of wiring, sw_ioff 1.4635 nA (schematic 1.4655 nA); Magic DRC 0. With SWON tied to vdd (scratch)
+the bench printed ioff_na 1.31e5 and both open flags 0: the row fails for a closed switch.
+Slip found while drawing: a wide ptap1 insets its Metal1 by 0.21 um at its ends, so a driver
+nMOS's outer source column stopped 0.04 um short of the tie's Metal1; a Metal1 bar joins both
+source columns onto the tie (guarded by lvs and drc).
+Found after: in 40 fingers of 10 um each pass device extracted as 40 transistors (86 MOS in all,
+6 in the schematic), and with popra_sw's layout key in signoff/popra.toml the monitor bench's 108
+runs took 1,604 s against 960 s on the schematic (`signoff sim signoff/popra.toml monitor swrev
+hold iq irev -j 6`, rows all met; irev_load 7.68 nA at ff_hot). Hence the 8 fingers of the next
+entry.
+
 ### 2026-12-25: 8 fingers of 50 um; a rail sheet over X raised irev_load
 Seen: with each pass device redrawn as 8 fingers of 50 um (22 extracted MOS, 86 with 40 of 10 um)
 and its sources strapped on one Metal3 sheet over the array, `signoff sim signoff/popra.toml swrev
@@ -728,6 +747,13 @@ straps, Metal2 pads (not lines) on the sources: 60 fF. Figure after (same run): 
 at ff_hot (limit 15), held_closed 1 at all three corners, 71 s of CPU for both benches (112 s
 before); sw_ioff 1.4095 nA at ff_hot (1.4635 before), `signoff run signoff/popra_sw.toml -j 2`.
 Guarded by: rows irev_load and sw_ioff.
+
+### 2026-12-25: planted layout slip in the switch
+tests/faults/sw_wells_joined.patch starts each pass array's n-well box on the far side of the axis,
+so that the two wells merge: MPB's well is then tied to VSTOR as well as to VLOAD, and the well
+joins the two rails. signoff/popra_sw.toml's [[fault]] (build `make layout`, fails lvs): `signoff
+run signoff/popra_sw.toml -j 2` ends SIGNOFF PASS with faults 1 of 1 passed; the fault's own run
+fails lvs with "the ports VSTOR and VLOAD are shorted".
 
 ## popra_bias
 
@@ -2594,6 +2620,29 @@ conducts so that ERR moves freely from rest; the tail twice the diode's copy. Fi
 gain, tt): phase margin 51 to 88 degrees at 100 pF from 0.5 to 430 uA, at least 60 degrees at
 1 nF to 1 uF above 50 uA; the lowest margin, 36 to 40 degrees, lies at the knee (0.5 uA) where the
 loop gain is small. Guarded by: row `lim_ring` (limit bench, every corner).
+
+### 2026-12-25: a knee under the rising threshold in a new mismatch draw (lim_knee_mc)
+Seen: with popra_sw drawn and simulated extracted (22 MOS in place of 6), `signoff sim
+signoff/popra.toml monitor iq irev -j 4`: lim_knee_mc missed, 256.9 nA at tt, 27 C, sample 26
+(limit 5; the other 89 samples at most 0.13 nA, vrise 1.1559 V in sample 26). The mismatch draws
+follow the instance order, and the switch's extracted devices come before the limiter's in the
+monitor deck, so every sample's limiter got a new draw. In sample 26 the shunt starts at about
+1.19 V (96 nA at 1.20 V) against about 1.27 V nominal; no stepping failed in its log.
+Cause: the limiter's offset. Over the error pair (lv nMOS 4 um2 each, about 2.8 mV sigma) the hv
+mirror (1 um2 each, about 6.4 mV) dominates; at TAPL, about 0.3 of VSTOR, the 7 mV are 24 mV at
+VSTOR, so the 80 mV of sample 26 is about 3.3 sigma, and the earlier draw's 90 samples simply held
+none so far out.
+Attempts (`signoff sim signoff/popra.toml monitor limit -j 5`, each on the same draws):
+1. XMP1, XMP2 at 2/2 um (4 um2): sample 26 at 0.002 nA, but the knee fell at every corner (the
+   mirror's gain moves it): ff_hot at -10 dBm started with the shunt sinking 471 uA at 1.26 V, the
+   switch opened before the radio's step and the limit run gave no figures; lim_top_settled 1.267
+   V at ss_cold (1.291 before); the monitor's ff_hot, 70 C run stopped (timestep too small at
+   16.7 ms).
+2. XMP1, XMP2 at 4/1 um (4 um2 at the W/L of 4 they had): every row of both benches met:
+   lim_knee_mc at most 0.026 nA (sample 26: 0.0012 to 0.026 over the 90), lim_knee 0.113 nA,
+   lim_top_step 1.2937 V (1.2988 before), lim_top_settled 1.2860 V, lim_ring 0.68% (3.19%),
+   lim_rb_closed 1; `signoff sim signoff/popra.toml iq`: lim_idle 9.30 nA (9.32), iq 123.94 nA.
+Fix: attempt 2 (design/popra_lim.spice). Guarded by: lim_knee_mc, lim_knee, the limit rows.
 
 ### 2026-12-25: idle draw and the knee under mismatch
 
