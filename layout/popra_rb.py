@@ -32,9 +32,16 @@ STAGGER = 1.5        # x offset of each device stacked above another, so that th
 STUB_W = 0.21        # Metal2 and Metal4 stubs
 TRACK_W = 0.22       # Metal3 tracks (wider for the pass pair's nets)
 TRACK_GAP = 0.3
-SPINE_PITCH = 0.5
+SPINE_PITCH = 2.0    # 0.5 um left RV1 and RV2 14 fF apart up the replica (7.6 fF at 2 um)
 CHANNEL_MARGIN = 1.0
 PLATE_IN = 0.6       # TopMetal1 plate inside the MIM edge (MIM.e 0.6), as in popra_rect
+HOLD_W = 3.65        # the replica's holds (XRH1..XRH3)
+COUPLING_W = 5.6     # the replica's coupling cmim (design/popra_rb.spice, XRC1a..XRC3b)
+# extra room on both sides of a track: the replica's RF nodes, and the comparator's gate node G,
+# which C (swinging 1.2 V at each decision) and K2 reached over 0.3 um of Metal3 along 20 um:
+# 6.6 fF (0.9 and 1.1 fF now) beside CG's 216 fF, enough to lift G by about 10 mV as C rose and
+# so slow the rise that ends each decision
+APART = {"RA": 0.6, "RB": 0.6, "G": 1.5}
 WIDE = {"X": 2.0, "VRECT": 1.2, "VCHG": 1.2, "VSS": 0.4, "VSTOR": 0.4}
 
 
@@ -277,15 +284,23 @@ class Row:
 def build(d):
     """The rows, bottom to top, as lists of groups."""
     rows = []
-    # pass pair: each well on its own source (MA's on VRECT, MB's on VCHG), ties along each array
+    # pass pair: each well on its own source (MA's on VRECT, MB's on VCHG)
+    # 8 fingers of 50 um: one transistor each in the extracted netlist, not 40 (the pair is a DC
+    # switch, so the gate bar's resistance is of no account). Current density (process
+    # specification rev. 1.2, 2.15): the core's largest current, a few hundred uA at 0 dBm (0.5 mA
+    # taken), splits over 4 drain and 5 source columns, 0.125 mA a Metal1 column (0.36 mA under
+    # 0.36 um wide) and a Via1 at its foot (0.4 mA); VRECT, VCHG and X are Metal3 tracks 1.2 and
+    # 2 um wide (2 mA/um), each column's Metal2 stub 0.21 um (0.125 mA)
+    # The well ties are columns along the outer side of each pair, over the fingers' whole length:
+    # every finger within LU.a's 20 um of a tie (a bar at one end leaves the far end 50 um away)
+    pass_a = m(d, "X", "GA", "VRECT", "pmosHV", 400, 0.45, 8)
+    column = tap(d, False, snap(pass_a.part.height - 1.0), False, True)
     rows.append(Row([
-        group([Stack([m(d, "X", "GA", "VRECT", "pmosHV", 400, 0.45, 40),
-                      Item(tap(d, False, 34.0, True, True), {"t": "VRECT"})], -STAGGER)], "VRECT", True),
-        group([Stack([m(d, "X", "GB", "VCHG", "pmosHV", 400, 0.45, 40),
-                      Item(tap(d, False, 34.0, True, True), {"t": "VCHG"})], -STAGGER)], "VCHG", True),
-    ]))
-    # close logic
-    rows.append(Row([
+        group([Item(column, {"t": "VRECT"}), pass_a], "VRECT", True),
+        group([m(d, "X", "GB", "VCHG", "pmosHV", 400, 0.45, 8),
+               Item(column, {"t": "VCHG"})], "VCHG", True),
+        # close logic, in the same row: beside the pair's 50 um fingers, where a row of its own
+        # would add its height to the block's
         group([Item(tap(d, False), {"t": "VSTOR"}),
                m(d, "CL", "Y", "VSTOR", "pmos", 0.6, 0.13),
                m(d, "RDYB", "RDY", "VSTOR", "pmos", 0.3, 0.13),
@@ -378,10 +393,12 @@ def replica_row(d, k, axis):
     def half(own, other, feed, flip):
         # gates facing the axis, the capacitor's RF pin facing out to the feed and its lower
         # plate's pin facing the devices: the cross-coupled nodes RA, RB carry as little wire as
-        # can be beside their 48 fF (each fF on them lowers VREP by about 14 mV at -17.3 dBm, tt)
+        # can be beside their 48 fF (each fF on them lowers VREP by about 14 mV at -17.3 dBm, tt).
+        # The Metal5 bottom plate stays on RA: turned, with the TopMetal1 plate on RA, Magic's
+        # extraction gave RA 0.4 fF more to the substrate and 0.5 fF less from RFP
         return [m(d, own, other, upper, "pmos", 0.8, 0.2, flip=not flip),
                 m(d, own, other, lower, "nmos", 0.4, 0.2, flip=not flip),
-                Item(cmim(d, 5.6), {"top": feed, "bot": own}, not flip),
+                Item(cmim(d, COUPLING_W), {"top": feed, "bot": own}, not flip),
                 Item(tap(d, True), {"t": "VSS"})]
 
     left, right = half(a, b, "RFP", False), half(b, a, "RFN", True)
@@ -401,7 +418,7 @@ def replica_row(d, k, axis):
 
 
 def cap_row(d, x0):
-    caps = [(3.65, "RV1", "VSS"), (3.65, "RV2", "VSS"), (3.65, "VREP", "VSS"),
+    caps = [(HOLD_W, "RV1", "VSS"), (HOLD_W, "RV2", "VSS"), (HOLD_W, "VREP", "VSS"),
             (8.2, "GH", "VSTOR"), (12.0, "G", "VSTOR")]
     items = [Item(cmim(d, w), {"top": top, "bot": bot}) for w, top, bot in caps]
     # 1.5 um between capacitors: TopMetal2 bridges 2 um apart, wide Metal5 plates 0.6 um
@@ -492,15 +509,18 @@ def main(path):
             xs = [p[0] for p in pins] + ([spine_x[net]] if net in spine_x else [])
             intervals[net] = (min(xs), max(xs))
         tracks = left_edge(intervals, [("RFP", "RFN")])
+        # the replica's RF nodes on the tracks nearest the row: their stubs are the shortest, and
+        # no other net's track runs between them and their devices
+        tracks.sort(key=lambda t: any(n[:2] in ("RA", "RB") for n in t))
         ty = y + CHANNEL_MARGIN
         track_y = {}
         for t in tracks:
             w = max(WIDE.get(n, TRACK_W) for n in t)
-            apart = any(n[:2] in ("RA", "RB") for n in t)   # the replica's RF nodes, kept apart
-            ty += 0.6 if apart else 0.0
+            apart = max(APART.get(n, APART.get(n[:2], 0.0)) for n in t)
+            ty += apart
             for n in t:
                 track_y[n] = (snap(ty + w / 2), WIDE.get(n, TRACK_W))
-            ty += w + TRACK_GAP + (0.6 if apart else 0.0)
+            ty += w + TRACK_GAP + apart
         row_y = snap(ty + CHANNEL_MARGIN)
         layout_rows.append((r, row_y, track_y, intervals))
         y = row_y + r.height + 1.0
