@@ -46,12 +46,13 @@ switch: high closes it).
 
 ## Results
 
-Only `SIGNOFF PASS`, the last line of `signoff run signoff/popra.toml` and of `signoff run
-signoff/popra_rect.toml`, is signed off; this table shows where the design stands. The rectifier's
-rows (PCE, output, S11, drift) simulate the drawn core's extracted netlist, and so does the
-rectifier inside every other bench; "met on the schematic" marks a row whose bench also holds
-blocks that are not drawn yet (the blocker, reference, monitor and switch are simulated from their
-schematics). The last whole run (`.ci/run` in a fresh clone of commit cf29c77 with an empty HOME, exit 0 after 1406 s on 8 cores, 172 CPU-minutes of user time, inside the 200 budgeted; make test 1405 s: `spec` 1328 s, `faults` 34 s) ended `SIGNOFF PASS popra` (55 of 55 items met; both planted circuit faults caught) and `SIGNOFF PASS popra_rect` (DRC, LVS, extraction, its own row and the planted layout fault); the table below is from that run. Only SIGNOFF PASS is signed off. The open rows and parts are in `signoff/pending`, which CI prints.
+Only `SIGNOFF PASS`, the last line of `signoff run signoff/popra.toml` and of each drawn block's
+`signoff run signoff/NAME.toml` (popra_rect, popra_sw, popra_rb), is signed off; this table shows
+where the design stands. The rectifier's rows (PCE, output, S11, drift) simulate the drawn core's
+extracted netlist, and so does the rectifier inside every other bench, as does the switch; "met on
+the schematic" marks a row whose bench also holds blocks simulated from their schematics (the
+reference, monitor and limiter, not drawn, and the blocker, drawn but not yet simulated
+extracted: `signoff/pending`, popra_rb_extracted). The last whole run (`.ci/run` in a fresh clone of commit cf29c77 with an empty HOME, exit 0 after 1406 s on 8 cores, 172 CPU-minutes of user time, inside the 200 budgeted; make test 1405 s: `spec` 1328 s, `faults` 34 s) ended `SIGNOFF PASS popra` (55 of 55 items met; both planted circuit faults caught) and `SIGNOFF PASS popra_rect` (DRC, LVS, extraction, its own row and the planted layout fault); the table below is from that run. Only SIGNOFF PASS is signed off. The open rows and parts are in `signoff/pending`, which CI prints.
 
 <!-- results:begin -->
 Made by `signoff run signoff/popra.toml` on the tree of commit cf29c77, 2026-12-25 15:55 UTC; written into this file by scripts/results_table.py.
@@ -126,9 +127,9 @@ bench. Only its last line `SIGNOFF PASS` means signed off; `SIGNOFF OPEN` means 
 the pending list.
 
     make chain      # the main job: the whole chain at typical; prints its figures and writes doc/chain_tt.png
-    make test       # the test command: the drawn core's GDS, pytest (measurement code), then both sign-off configurations
+    make test       # the test command: the drawn blocks' GDS, pytest (measurement code), then every sign-off configuration
     make bench B=rect CORNER=ss_cold   # one bench at one corner
-    make layout     # build/gds/popra_rect.gds from layout/popra_rect.py (make drc-magic: Magic's DRC of it)
+    make layout     # build/gds/NAME.gds of each drawn block from layout/NAME.py (make drc-magic: Magic's DRC of each)
     make crossings  # each block's shortest bench at the four crossing corners (not in CI)
     make absmax     # the limit bench from -10 to +6 dBm: the absolute maximum input power (not in CI)
     make coldstart  # the cold start through RDY and the first closing, hours a run (not in CI)
@@ -142,9 +143,9 @@ the pending list.
 
 | path | what |
 |---|---|
-| layout/ | popra_rect.py (klayout.db script with the kit's PCells: the drawn rectifier core, `make layout`), drc_magic.tcl (`make drc-magic`), plot_layout.py (doc/popra_rect_layout.png, `make layout-png`) |
+| layout/ | popra_rect.py, popra_sw.py, popra_rb.py (klayout.db scripts with the kit's PCells: the drawn rectifier core, switch and blocker, `make layout`), drc_magic.tcl (`make drc-magic`), plot_layout.py (doc/NAME_layout.png, `make layout-png`) |
 | design/ | one hand-written subcircuit a block: popra_rect, popra_rb, popra_bias, popra_mon, popra_lim, popra_sw; popra_top joins them |
-| benches/ | plain ngspice decks, one a bench (rect, fade, weak, trip, irev, monitor, iq, startup, chain, hold, swrev, limit, coldstart); lmatch.sp holds the 50 ohm source and L-match |
+| benches/ | plain ngspice decks, one a bench (rect, fade, weak, trip, irev, monitor, iq, startup, chain, hold, swrev, limit, coldstart; swoff and rbron, the drawn switch's and blocker's own rows); lmatch.sp holds the 50 ohm source and L-match |
 | crossings/ | popra.crossings.toml: each block's shortest bench at the crossings of process, passives, supply and temperature (`make crossings`; outside CI) |
 | long/ | popra.long.toml: the benches of signoff/popra.toml with a long time-out, for `make coldstart` (outside CI) |
 | popra/measure.py | waveform measurements (PCE, Zin, S11, device peaks, thresholds, cycles, backflow), run by benches as `post` |
@@ -152,7 +153,7 @@ the pending list.
 | popra/model_bench.py | the `model` command bench: block runs of the extracted core at the row's corner, the fit, and the model's PCE against the transistors' (row model_pce) |
 | popra/datasheet.py | doc/datasheet.md's generated tables and PNG curves (`make datasheet`) |
 | popra/plots.py | datasheet plots; doc/chain_tt.png (VSTOR, VLOAD, SWON, PGOOD after the release) is generated by it from the chain bench's waveform (`make chain`) |
-| signoff/ | popra.limits.toml (locked copy), popra.toml (cells and benches), popra_rect.toml (the drawn core: DRC, LVS, extraction, its own row and the planted layout fault), pending (open items) |
+| signoff/ | popra.limits.toml (locked copy), popra.toml (cells and benches), popra_rect.toml, popra_sw.toml, popra_rb.toml (the drawn blocks: DRC, LVS, extraction, each its own row; the core's and the switch's planted layout faults), pending (open items) |
 | tests/faults/ | planted faults, each a patch whose first lines say it is a deliberate test bug |
 | tests/ | pytest known-answer tests of the measurement code (test_measure.py) and of the model and its fits (test_model.py) |
 | doc/ | [datasheet.md](doc/datasheet.md) (the datasheet), [design_review.rst](doc/design_review.rst) (the review table: each case, its fix and the run or test that covers it), design-notes.md (each failure and choice, with its run), the PNG plots |

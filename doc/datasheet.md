@@ -10,8 +10,8 @@ results below). PGOOD follows the switch. Nothing
 in POPRA needs a battery or a supply of its own.
 
 Every figure below names the run that made it and what was simulated: the extracted core (the
-drawn rectifier, Magic extraction), the schematic (the blocks not drawn yet: blocker, reference,
-monitor, switch), or the model (popra/model.py, fitted to block runs of the extracted core).
+drawn rectifier, Magic extraction), the extracted switch (drawn), the schematic (the blocker, whose drawn
+block is not yet simulated extracted, and the reference, monitor and limiter), or the model (popra/model.py, fitted to block runs of the extracted core).
 
 ## Pins
 
@@ -159,7 +159,7 @@ prints it.
 |---|---|---|---|---|---|
 | popra_rect | RFP RFN VRECT VSS | 91.00 x 193.60 | 17,618 | yes | pce_50k_core |
 | popra_sw | VSTOR VLOAD SWON VSS | 18.44 x 109.80 | 2,025 | yes | sw_ioff |
-| popra_rb | RFP RFN VRECT VCHG VSTOR IBP RDY VSS | RB_SIZE | RB_AREA | RB_EXTRACTED | rb_ron |
+| popra_rb | RFP RFN VRECT VCHG VSTOR IBP RDY VSS | 93.37 x 190.75 | 17,810 | not yet: its extracted trip is late (signoff/pending, popra_rb_extracted) | rb_ron |
 
 The drawn rectifier core, 91.00 x 193.60 um (17,618 um2; `make layout-png`). Each MIM capacitor is
 the kit's cmim with its TopMetal1 plate 0.6 um inside the MIM edge, reached over that edge by a
@@ -167,6 +167,18 @@ TopMetal2 bridge; the kit's KLayout deck (signoff's drc) and Magic's DRC (`make 
 no error (design notes, "MIM top plates 0.6 um inside, TopMetal2 bridges"):
 
 ![drawn core](popra_rect_layout.png)
+
+The drawn switch: the pass arrays face each other across a short X bar, each well on its own
+rail, each driver at the end of the gate bar it drives; 8 fingers of 50 um a device, straps sized
+for 5 mA (design notes, "Layout of popra_sw"):
+
+![drawn switch](popra_sw_layout.png)
+
+The drawn blocker: the replica's stages mirrored about one axis as the core's, the comparator's
+pair and sinks about common centroids, the pass pair at the bottom (design notes, "Layout of
+popra_rb"). Its extracted netlist is not yet the one the whole IP simulates:
+
+![drawn blocker](popra_rb_layout.png)
 
 ## The model and its agreement with the transistors
 

@@ -755,6 +755,75 @@ joins the two rails. signoff/popra_sw.toml's [[fault]] (build `make layout`, fai
 run signoff/popra_sw.toml -j 2` ends SIGNOFF PASS with faults 1 of 1 passed; the fault's own run
 fails lvs with "the ports VSTOR and VLOAD are shorted".
 
+## Layout of popra_rb
+
+### 2026-12-25: popra_rb drawn (layout/popra_rb.py), first cut
+Rows of devices, each with a Metal3 channel under it; nets that reach several rows rise on Metal4
+spines near their pins. The replica's stages as the core's: each b half the mirror image of the a
+half about one axis, mirrored RFP/RFN spines beside the outer capacitors. MR cannot share a well
+with M2 and M2B (VSTOR against VREP), so each of M2 and M2B is split in two 1.5 um halves drawn
+as mirror images either side of MR (the centroids fall on MR's); MS2 in two halves about MNA and
+MS1 with a dummy nMOS at each end; MP2 in two 4-finger halves about MP1. The pass pair side by side,
+each well on its own source, X one Metal3 track. The schematic lost its estimated wire loads.
+`signoff run signoff/popra_rb.toml -j 2`: SIGNOFF PASS (KLayout DRC 0, LVS unique match with the
+two dummies dropped, 601 fF of wiring), Magic DRC 0, 93.37 x 148.81 um. Row rb_ron (benches/
+rbron.sp: the pair closed by its own replica at the -10 dBm port amplitude, 50 uA, VSTOR 1.05 V,
+printed only while both gates are low; at most the pass pairs' 200 ohm budget): 135.8 ohm
+(ss_cold), 110.1 (tt), 93.7 (ff_hot), the same on the schematic (extraction carries capacitance
+only). With the RF removed the bench prints rb_closed = 0 and no resistance.
+Found with it: the schematic named two devices XMP2 (the reference's lv pMOS and the second
+stage's hv pMOS); the second stage's pair is now XMNY, XMPY (popra/measure.py's device groups
+and their tests follow).
+
+### 2026-12-25: the extracted replica trips 2 dB late (popra_rb's layout key)
+Seen: a copy of signoff/popra.toml with popra_rb's layout key, `signoff sim signoff/popra.toml
+trip --corner tt --samples 0 --at pin_hi_dbm=-17.3,-15.3,-14.3 --at pin_lo_dbm=-19.7`: at
+-17.3 dBm (the core's 3 uA) the extracted blocker stays open, VREP settling 29 mV under VSTOR,
+where the schematic closes in 153 ns with VREP 93 mV over; it closes at -15.3 dBm (266 ns) and
+-14.3 dBm (175 ns); it opens 769 ns after the step to -19.7 dBm (548 ns on the schematic).
+Cause: each replica gate node (RA1 to RB3) carries about 7 fF of wiring (the coupling
+capacitor's Metal5 plate, tracks, coupling over the wells), which divides the RF across the
+48 fF coupling capacitor; the estimated loads put nothing there. Scratch schematic runs with
+capacitance on RA/RB alone reproduce it: 9 fF gives VREP 29 mV under, 4 fF already leaves the
+pair open at 400 ns, about 14 mV of VREP a fF. The other extracted loads (VREP about 40 fF, RV1 and
+RV2 about 27 fF, C 15 fF, Y 22 fF, GA and GB 56 to 59 fF) do not decide the closing.
+Also: each 40-finger pass device extracted as 40 transistors (158 MOS against 61 in the
+schematic).
+
+### 2026-12-25: retuning the extracted replica (open: popra_rb's layout key)
+Each a trip run at tt, -17.3 then -19.7 dBm, extracted popra_rb with a scratch layout key (`signoff
+sim signoff/popra.toml trip --corner tt --samples 0`, VREP - VSTOR at 400 ns from a scratch copy of
+the bench that prints it); the schematic gives +93.2 mV, closed at 152.8 ns, open 548 ns after
+the step.
+1. The first cut: +17.4 mV at 400 ns, open.
+2. The replica's coupling capacitors turned (TopMetal1 plate on RA/RB): +11.2 mV, open (Magic gave
+   RA/RB 0.4 fF more to the substrate and 0.5 fF less from RFP). Turned back.
+3. Coupling capacitors 6.0 um: +27.0 mV turned, +32.6 mV as drawn; open.
+4. With the pass pair in 8 fingers of 50 um and the RA/RB tracks nearest their row: couplings of
+   6.5, 7.0 and 8.0 um give +44.6, +55.6 and +70.5 mV, all open (at 8.0 um C only 0.46 V at
+   400 ns).
+5. Spines 2 um apart (RV1-RV2 coupling 14.2 to 7.6 fF), with 8.0 um couplings: +70.6 mV; 2.6 um
+   holds (10 fF) add nothing (+70.3 mV). Open.
+6. G's tracks 1.5 um from C's and K2's (G-C 3.67 to 0.90 fF, G-K2 2.98 to 1.13 fF): +15.1 mV at
+   5.6 um (committed), +42.8 at 6.5 um, +68.0 at 8.0 um. Open.
+7. 10.0 um couplings: closes at 364 ns (+60 mV) but does not open at -19.7 dBm (rb_open_lo 0); the
+   schematic with 9.0 um couplings does not open either: a larger coupling alone trades the
+   closing for the opening.
+Cause (scratch runs of the 8.0 um extracted netlist with parasitic capacitors taken out): with
+none, it closes by 200 ns and VREP at 100 ns is the schematic's; without the comparator nodes' (C,
+G, K2, D2B, Y, GB) it closes between 200 and 300 ns; without the reference's it stays open; without
+C's alone it just closes (C 0.89 V at 400 ns). ND drifts from 0.119 to 0.133 V as C rises, which
+raises the sinks. The extracted loads are far above the removed estimates: VREP 38 fF (2 estimated),
+C 12.5 fF (1), ND 48 fF (1), and RV1 26 fF, RV2 22 fF, G 18 fF, RA/RB 6 to 7 fF that had none.
+Committed: the 8-finger pass pair (94 extracted MOS in place of 158; rb_ron 112.2, 138.2 and 95.5
+ohm at tt, ss_cold, ff_hot), G kept apart, spines 2 um apart; 93.37 x 190.75 um; `signoff run
+signoff/popra_rb.toml -j 2` SIGNOFF PASS, Magic DRC 0. With the layout key (scratch) the trip
+does not close at -17.3 dBm (VREP +15.1 mV) and weak_closed misses at every corner (weak_net and
+weak_changes met), so signoff/popra.toml still simulates popra_rb's schematic, now without its
+estimated wire loads; signoff/pending, popra_rb_extracted. Next: a comparator row with C's track
+(45 um now) and VREP's span short, ND's wiring short, then the coupling size checked against both
+the closing and the opening.
+
 ## popra_bias
 
 Block: `design/popra_bias.spice` (ports VSTOR VSS VREF IBP RDY); bench: `benches/startup.sp`.
