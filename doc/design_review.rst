@@ -4,7 +4,8 @@ POPRA review table
 One row for each case of the reviews: the plan review (R1 to R9), the second review of the plan
 (cases 1 to 4), the review of the landed design (D1 to D3, and B1 to B5 on the reverse blocker's
 first draft) and the third round's findings on the landed design (D4 to D7) and on the storage
-limiter and the blocker's budgets (L1 to L4). High: a binding row or invariant would judge the part wrongly. Medium: the
+limiter and the blocker's budgets (L1 to L4), and cases found while drawing the switch and the
+blocker (W1, W2). High: a binding row or invariant would judge the part wrongly. Medium: the
 part leaves its stated environment, or a bench is blind. Rows are those of
 ``signoff/popra.limits.toml`` and ``signoff/popra.toml``; tests are in ``tests/test_measure.py``;
 entries in quotes are headings of ``doc/design-notes.md``, which give the runs and figures. Open
@@ -238,6 +239,29 @@ items are in ``signoff/pending``.
        ``coldstart_vmax_m10`` (-10 dBm, ss_cold); ``make coldstart`` through RDY, not run with the
        limiter (design notes, "Storage limiter: cold start", "the cold start with the coarse
        clamp").
+   * - W1
+     - The drawn blocker's extracted replica trips about 2 dB late: at tt's 3 uA input the
+       blocker stays open (VREP 15 mV over VSTOR at 400 ns against 93 mV on the schematic), and
+       weak_closed misses at every corner; the wiring on C, VREP, ND, RV1/RV2 and the replica's
+       gate nodes, far above the estimated loads, slows the comparator and divides the RF.
+     - high
+     - Open: popra_rb is drawn and signed off alone (``signoff/popra_rb.toml``), but
+       ``signoff/popra.toml`` still simulates its schematic; seven attempts recorded (coupling
+       capacitors turned or enlarged, holds, spacing); next, a comparator row with short C, VREP
+       and ND wiring.
+     - ``signoff/pending`` (``popra_rb_extracted``); rows ``trip_close_mc``, ``weak_closed_*``
+       once the layout key lands; design notes, "the extracted replica trips 2 dB late",
+       "retuning the extracted replica".
+   * - W2
+     - The limiter's knee fell under the monitor's rising threshold plus 20 mV in one mismatch
+       sample (257 nA at tt, 27 C) once the drawn switch's extracted devices gave every sample's
+       limiter a new draw: the knee's spread, mostly the hv mirror's offset, was about 24 mV
+       sigma at VSTOR.
+     - high
+     - The error stage's hv mirror at 4/1 um (4 um2 at its old W/L): at most 0.026 nA over the 90
+       samples; at 2/2 um the mirror's gain moved the knee down at every corner.
+     - Rows ``lim_knee_mc``, ``lim_knee``, ``lim_top_step``, ``lim_top_settled``, ``lim_ring``;
+       design notes, "a knee under the rising threshold in a new mismatch draw (lim_knee_mc)".
 
 The planted circuit faults guard the benches rather than a case above: ``fault_bias_injector``
 (popra_bias's start-up injector with its gate on the inverter's input, caught by ``iq``) and
