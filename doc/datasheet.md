@@ -71,7 +71,7 @@ Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is on
 list. The table is signoff's own (spec/table.md).
 
 <!-- results:begin -->
-Made by `signoff run signoff/popra.toml` on commit cf29c77, 2026-12-25 15:55 UTC; written by popra/datasheet.py.
+Made by `signoff run signoff/popra.toml` on commit 07309a3, 2026-12-25 17:40 UTC; written by popra/datasheet.py.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -80,46 +80,46 @@ Made by `signoff run signoff/popra.toml` on commit cf29c77, 2026-12-25 15:55 UTC
 | large-signal S11 at 880 MHz, -10 dBm, into 50 kohm, through the stated L-match (extracted once drawn) | at most -10 | -37.658 | dB | tt pin_dbm=-10 rload=50000.0 | -37.658 | -37.658 | met |
 | stretch: PCE at -10 dBm into 10 kohm | at least 35 | 25.12 | % | tt pin_dbm=-10 rload=10000.0 | 25.12 | 25.12 | missed (stretch) |
 | stretch: DC output into 1 Mohm at -20 dBm | at least 0.5 | 0.73372 | V | tt pin_dbm=-20 rload=1000000.0 | 0.73372 | 0.73372 | met (stretch) |
-| reverse current into the rectifier and the open switch, storage at 1.32 V, RF port terminated, bias excluded (extracted once drawn) | at most 100 | 2.8916 | nA | ff_hot | 2.8916 | 2.8916 | met on the schematic |
+| reverse current into the rectifier and the open switch, storage at 1.32 V, RF port terminated, bias excluded (extracted once drawn) | at most 100 | 2.7837 | nA | ff_hot | 2.7837 | 2.7837 | met on the schematic |
 | rising threshold 1.15 V within 12%, untrimmed (schematic) | at least 1.012, at most 1.288 | 1.1156 | V | ff_hot temp=70 | 1.1156 | 1.1539 | met on the schematic |
 | rising threshold over fixed-seed mismatch, mean and 3 sigma (schematic) | at least 1.012, at most 1.288 | 1.1087 | V | tt temp=70, 3sigma of 30 samples | 1.1087 | 1.1814 | met on the schematic |
-| hysteresis, rising less falling threshold (schematic) | at least 40, at most 100 | 72.377 | mV | ss_cold temp=0 | 70.614 | 72.377 | met on the schematic |
-| hysteresis over fixed-seed mismatch, mean and 3 sigma (schematic) | at least 40, at most 100 | 74.523 | mV | tt temp=0, 3sigma of 30 samples | 68.807 | 74.523 | met on the schematic |
-| invariant: lowest storage voltage at which the load switch closes, less the falling threshold, over a ramp from 0 V to 1.32 V and back to 0 V | at least 0 | 70.473 | mV | ff_hot temp=70 | 70.473 | 72.273 | met on the schematic |
+| hysteresis, rising less falling threshold (schematic) | at least 40, at most 100 | 72.37 | mV | ss_cold temp=0 | 70.605 | 72.37 | met on the schematic |
+| hysteresis over fixed-seed mismatch, mean and 3 sigma (schematic) | at least 40, at most 100 | 74.516 | mV | tt temp=0, 3sigma of 30 samples | 68.8 | 74.516 | met on the schematic |
+| invariant: lowest storage voltage at which the load switch closes, less the falling threshold, over a ramp from 0 V to 1.32 V and back to 0 V | at least 0 | 70.406 | mV | ff_hot temp=70 | 70.406 | 72.212 | met on the schematic |
 | reference plus monitor current at 1.2 V, 27 C, from a transient (schematic) | at most 150 | 123.94 | nA | tt | 123.94 | 123.94 | met on the schematic |
 | invariant: bias current after a slow ramp of the storage node from 0 V to vdd, over that of its operating point | at least 0.95, at most 1.05 | 1 |  | tt | 1 | 1 | met on the schematic |
 | main function at typical: complete open-closed-open cycles after release, closing with the storage at or under 1.32 V and reopening at or above 0.9 V | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | main function at every corner: complete open-closed-open cycles after release, closing at or under 1.32 V and reopening at or above 0.9 V | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | invariant: charge that flows from the storage node back into the rectifier output while the switch is open, after release: the sum over RF cycles of the negative part of each cycle's mean current | at most 0 | 0 | pC | tt | 0 | 0 | met on the schematic |
 | \|model PCE - transistor PCE\| at -10 dBm into 50 kohm, typical (extracted rectifier once drawn) | at most 3 | 1.0908 | pp | tt pin_dbm=-10 rload=50000.0 | 1.0908 | 1.0908 | met |
-| as coldstart_vmax at -10 dBm over the first 6 us: the slow edge, which a clamp triggered by the storage node's slope would miss | at most 1.65 | 1.2213 | V | ss_cold pin_dbm=-10 run_us=6 | 1.2213 | 1.2213 | met on the schematic |
-| highest storage voltage over the first 1.2 us of a cold start from every node at 0 V, 0 dBm through the L-match onto 100 pF, radio load on the open switch: inside the lv gate rating before the bias runs | at most 1.65 | 1.2788 | V | ss_cold pin_dbm=0 run_us=1.2 | 0.94171 | 1.2788 | met on the schematic |
-| storage limiter's shunt current at the same run's static rising threshold plus 20 mV, on the monitor bench's slow ramp (knee) | at most 5 | 0.11048 | nA | ff_hot temp=70 | 0.0015081 | 0.11048 | met on the schematic |
-| as lim_knee in every sample of the fixed-seed mismatch set: each sample's shunt current at its own rising threshold plus 20 mV | at most 5 | 0.071441 | nA | tt temp=70 sample 18 | -0.00046527 | 0.071441 | met on the schematic |
-| storage limiter's whole supply current at 1.2 V, 27 C, below its knee, from a transient (schematic) | at most 10 | 9.3164 | nA | tt | 9.3164 | 9.3164 | met on the schematic |
-| highest storage voltage (100 pF) after the radio's draw steps to zero, the limiter conducting before the step, -10 and 0 dBm through the L-match | at most 1.32 | 1.2988 | V | ss_cold asleep=0 pin_dbm=0 | 1.2713 | 1.2988 | met on the schematic |
+| as coldstart_vmax at -10 dBm over the first 6 us: the slow edge, which a clamp triggered by the storage node's slope would miss | at most 1.65 | 1.2214 | V | ss_cold pin_dbm=-10 run_us=6 | 1.2214 | 1.2214 | met on the schematic |
+| highest storage voltage over the first 1.2 us of a cold start from every node at 0 V, 0 dBm through the L-match onto 100 pF, radio load on the open switch: inside the lv gate rating before the bias runs | at most 1.65 | 1.2789 | V | ss_cold pin_dbm=0 run_us=1.2 | 0.94179 | 1.2789 | met on the schematic |
+| storage limiter's shunt current at the same run's static rising threshold plus 20 mV, on the monitor bench's slow ramp (knee) | at most 5 | 0.11306 | nA | ff_hot temp=70 | 0.0015043 | 0.11306 | met on the schematic |
+| as lim_knee in every sample of the fixed-seed mismatch set: each sample's shunt current at its own rising threshold plus 20 mV | at most 5 | 0.02572 | nA | tt temp=70 sample 26 | 0.0012483 | 0.02572 | met on the schematic |
+| storage limiter's whole supply current at 1.2 V, 27 C, below its knee, from a transient (schematic) | at most 10 | 9.3009 | nA | tt | 9.3009 | 9.3009 | met on the schematic |
+| highest storage voltage (100 pF) after the radio's draw steps to zero, the limiter conducting before the step, -10 and 0 dBm through the L-match | at most 1.32 | 1.2937 | V | ss_cold asleep=0 pin_dbm=0 | 1.2617 | 1.2937 | met on the schematic |
 | the reverse blocker closed from the radio's step to the end of each limit run, while the storage node rises to where the limiter holds it: closed at -10 dBm (and 0 dBm) up to the limiter's knee (architecture, popra_rb) | at least 1 | 1 |  | tt asleep=0 pin_dbm=-10 | 1 | 1 | met on the schematic |
-| storage voltage settled after the step at 0 dBm, the limiter sinking the rectifier's whole output (no radio draw) | at most 1.31 | 1.2907 | V | ss_cold asleep=0 pin_dbm=0 | 1.2682 | 1.2907 | met on the schematic |
-| the limiter's current swinging back below its final value after its first peak, as a share of the step of the surplus current (ringing), 100 pF | at most 10 | 3.1925 | % | tt asleep=0 pin_dbm=-10 | 0.038254 | 3.1925 | met on the schematic |
-| invariant on fast storage ramps from 0 V (1, 10, 250 V/ms): lowest storage voltage at any closing, less the falling threshold; RDY must not rise before VREF has settled (review case 2) | at least 0 | 75.002 | mV | ff_hot ramp_vpms=1 | 75.002 | 340.72 | met on the schematic |
+| storage voltage settled after the step at 0 dBm, the limiter sinking the rectifier's whole output (no radio draw) | at most 1.31 | 1.2859 | V | ss_cold asleep=0 pin_dbm=0 | 1.2618 | 1.2859 | met on the schematic |
+| the limiter's current swinging back below its final value after its first peak, as a share of the step of the surplus current (ringing), 100 pF | at most 10 | 0.68393 | % | ss_cold asleep=0 pin_dbm=0 | 0.025779 | 0.68393 | met on the schematic |
+| invariant on fast storage ramps from 0 V (1, 10, 250 V/ms): lowest storage voltage at any closing, less the falling threshold; RDY must not rise before VREF has settled (review case 2) | at least 0 | 74.938 | mV | ff_hot ramp_vpms=1 | 74.938 | 340.46 | met on the schematic |
 | the switch stays closed when the storage node turns back to midway between the thresholds within 1 us of closing, at 0.25 V/us (review case 1) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | the irev run's own state at its end: RDY high and the blocker open, so that irev is judged with the blocker in the state it claims (review D5) | at least 1 | 1 |  | ff_hot | 1 | 1 | met on the schematic |
-| largest current from the radio rail (held at vdd) into the storage node through the open switch while the storage node collapses from vdd to 0 V, bias and monitor running from it (review case 3) | at most 15 | 8.4377 | nA | ff_hot | 0.13228 | 8.4377 | met on the schematic |
-| highest storage voltage at any closing of the switch after the chain's release, overshoot included: inside the 0.9 to 1.32 V span (review case 4) | at most 1.32 | 1.2593 | V | ss_cold | 1.1855 | 1.2593 | met on the schematic |
-| lowest storage voltage at any reopening of the switch after the chain's release, undershoot included: inside the 0.9 to 1.32 V span (review case 4) | at least 0.9 | 1.0062 | V | ss_cold | 1.0062 | 1.0318 | met on the schematic |
-| charge returned from the storage node (1.15 V) into the rectifier path after the source fades from -10 dBm to -20 and -25 dBm, blocker closed at the step (review D1, B1, B2) | at most 1 | 0.45836 | pC | ff_hot after_ns=1700 pin_to_dbm=-20 rdy_low=0 | 0.011 | 0.45836 | met on the schematic |
-| as fade_backflow with the blocker's RDY held low: the storage-side device is a diode and must block the return (review B5) | at most 1 | 0.016413 | pC | ff_hot after_ns=2000 pin_to_dbm=-20 rdy_low=1 | 0 | 0.016413 | met on the schematic |
+| largest current from the radio rail (held at vdd) into the storage node through the open switch while the storage node collapses from vdd to 0 V, bias and monitor running from it (review case 3) | at most 15 | 10.111 | nA | ff_hot | 0.16082 | 10.111 | met on the schematic |
+| highest storage voltage at any closing of the switch after the chain's release, overshoot included: inside the 0.9 to 1.32 V span (review case 4) | at most 1.32 | 1.2594 | V | ss_cold | 1.1857 | 1.2594 | met on the schematic |
+| lowest storage voltage at any reopening of the switch after the chain's release, undershoot included: inside the 0.9 to 1.32 V span (review case 4) | at least 0.9 | 1.0069 | V | ss_cold | 1.0069 | 1.0324 | met on the schematic |
+| charge returned from the storage node (1.15 V) into the rectifier path after the source fades from -10 dBm to -20 and -25 dBm, blocker closed at the step (review D1, B1, B2) | at most 1 | 0.41985 | pC | ff_hot after_ns=1700 pin_to_dbm=-20 rdy_low=0 | 0.0099769 | 0.41985 | met on the schematic |
+| as fade_backflow with the blocker's RDY held low: the storage-side device is a diode and must block the return (review B5) | at most 1 | 0.015887 | pC | ff_hot after_ns=2000 pin_to_dbm=-20 rdy_low=1 | 0 | 0.015887 | met on the schematic |
 | the blocker is closed (MB's gate under half the storage voltage) at the step of each fade_backflow run (review D5) | at least 1 | 1 |  | tt after_ns=1700 pin_to_dbm=-20 rdy_low=0 | 1 | 1 | met on the schematic |
 | the blocker is open (MB's gate over half the storage voltage) at the end of each fade_backflow run (review D5) | at least 1 | 1 |  | tt after_ns=1700 pin_to_dbm=-20 rdy_low=0 | 1 | 1 | met on the schematic |
-| the replica settled at the step of each fade_backflow run: VREP's mean over the last 20 RF cycles before the step within 5 mV of its mean 100 ns earlier: the replica no longer charging at the step (review D5; the 300 ns start) | at most 5 | 1.698 | mV | tt after_ns=1700 pin_to_dbm=-20 rdy_low=0 | 0.529 | 1.698 | met on the schematic |
+| the replica settled at the step of each fade_backflow run: VREP's mean over the last 20 RF cycles before the step within 5 mV of its mean 100 ns earlier: the replica no longer charging at the step (review D5; the 300 ns start) | at most 5 | 1.584 | mV | tt after_ns=1700 pin_to_dbm=-20 rdy_low=0 | 0.511 | 1.584 | met on the schematic |
 | with RDY held low, MB's gate stays over half the storage voltage through each fade_backflow_rdy_low run: the storage-side device a diode from the start to the end (review B5, D5) | at least 1 | 1 |  | tt after_ns=2000 pin_to_dbm=-20 rdy_low=1 | 1 | 1 | met on the schematic |
-| net current that a steady input brings to the storage node at 1.15 V over 1 us after 1 us of settling, the blocker's gate charge counted: the RF never costs the node charge (review D4) | at least 0 | 11.547 | nA | tt pin_dbm=-18.5 | 11.547 | 3193.7 | met on the schematic |
+| net current that a steady input brings to the storage node at 1.15 V over 1 us after 1 us of settling, the blocker's gate charge counted: the RF never costs the node charge (review D4) | at least 0 | 11.296 | nA | tt pin_dbm=-18.5 | 11.296 | 3174.7 | met on the schematic |
 | the blocker's state changes (MB's gate through half the storage voltage) in the same window: at most one at a steady input, no relaxation (review D4) | at most 1 | 0 |  | tt pin_dbm=-18.5 | 0 | 0 | met on the schematic |
 | closed at the end of the window where the bare core gives 3 uA into 1.15 V (architecture, popra_rb; review L2) | at least 1 | 1 |  | tt pin_dbm=-17.3 | 1 | 1 | met on the schematic |
-| as weak_net_tt at ss_cold | at least 0 | 19.621 | nA | ss_cold pin_dbm=-18 | 19.621 | 3019 | met on the schematic |
+| as weak_net_tt at ss_cold | at least 0 | 19.039 | nA | ss_cold pin_dbm=-18 | 19.039 | 3003.2 | met on the schematic |
 | as weak_changes_tt at ss_cold | at most 1 | 1 |  | ss_cold pin_dbm=-16.6 | 0 | 1 | met on the schematic |
 | as weak_closed_tt at ss_cold | at least 1 | 1 |  | ss_cold pin_dbm=-16.6 | 1 | 1 | met on the schematic |
-| as weak_net_tt at ff_hot | at least 0 | 16.922 | nA | ff_hot pin_dbm=-18.3 | 16.922 | 3441.4 | met on the schematic |
+| as weak_net_tt at ff_hot | at least 0 | 16.703 | nA | ff_hot pin_dbm=-18.3 | 16.703 | 3445.5 | met on the schematic |
 | as weak_changes_tt at ff_hot | at most 1 | 1 |  | ff_hot pin_dbm=-17.8 | 0 | 1 | met on the schematic |
 | as weak_closed_tt at ff_hot | at least 1 | 1 |  | ff_hot pin_dbm=-17.4 | 1 | 1 | met on the schematic |
 | closed by the core's 3 uA in every mismatch sample, from an open start (architecture, popra_rb; review L2) | at least 1 | 1 |  | tt pin_hi_dbm=-17.3 pin_lo_dbm=-19.7 sample 1 | 1 | 1 | met on the schematic |
@@ -191,7 +191,7 @@ Q_L = 40 and the load then fix the operating point. The model bench compares the
 the extracted transistors' at -10 dBm into 50 kohm (row model_pce, at most 3 pp at tt).
 
 <!-- agreement:begin -->
-Model runs: `signoff sim signoff/popra.toml model --corner tt,ss_cold,ff_hot` on commit cf29c77.
+Model runs: `signoff sim signoff/popra.toml model --corner tt,ss_cold,ff_hot` on commit 8953558.
 
 | corner | model PCE (%) | transistor PCE (%) | difference (pp) | model Zin (ohm) | transistor Zin (ohm) |
 | --- | --- | --- | --- | --- | --- |
@@ -249,7 +249,7 @@ limiter in place; before the limiter, a 20 us run at tt reached 1.982 V (-10 dBm
 Time from a cold start (0 V) to the first closing of the switch:
 
 <!-- coldstart:begin -->
-Model, tt, closing threshold 1.183 V (highest rising threshold over corners and temperature plus 3 sigma of mismatch, from the whole run of commit cf29c77, 2026-12-25 15:55 UTC), RDY after 213 us, 151 nA idle draw.
+Model, tt, closing threshold 1.183 V (highest rising threshold over corners and temperature plus 3 sigma of mismatch, from the whole run of commit 07309a3, 2026-12-25 17:40 UTC), RDY after 213 us, 151 nA idle draw.
 
 | C storage | -20 dBm | -15 dBm | -10 dBm | -5 dBm | 0 dBm |
 | --- | --- | --- | --- | --- | --- |

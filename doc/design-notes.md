@@ -2118,6 +2118,38 @@ forced state is lost). Left as they are.
 The datasheet's tables come from this run (`make datasheet RUN=<that clone>`), and so does
 README's results table (scripts/results_table.py).
 
+### 2026-12-25: whole run with the drawn switch (CI)
+Run: `.ci/run` in a fresh clone of 07309a3 with an empty HOME, nothing else on the machine: exit 0
+after 1715 s (28.6 min; make test 1714 s: spec 1612 s, faults 40 s), 187 CPU-minutes of user
+time. SIGNOFF PASS popra (55 of 55 items, both planted circuit faults caught), popra_rect,
+popra_sw (its planted layout fault caught by lvs) and popra_rb (no fault of its own yet). The
+switch is simulated extracted in every bench that holds it; the blocker from its schematic, which
+no longer carries the estimated wire loads.
+Figures that moved against cf29c77's run: irev_load 10.11 nA at ff_hot (8.44; the extracted
+switch's X coupling, entry "8 fingers of 50 um"), lim_knee_mc 0.026 nA (0.071; the limiter's
+larger mirror), lim_top_step 1.2937 V (1.2988), lim_ring 0.68% (3.19%), fade_backflow 0.420 pC at
+ff_hot (0.458), weak_net 19.04 nA at ss_cold (19.62), vclose_max 1.2594 V, vopen_min 1.0069 V.
+Time a bench (as before):
+
+| bench | runs | minutes | longest run |
+|---|---|---|---|
+| trip | 30 | 48.8 | 1.9 |
+| fade | 12 | 44.9 | 4.3 |
+| chain | 3 | 24.1 | 8.1 |
+| coldstart | 4 | 23.9 | 15.2 |
+| limit | 6 | 22.4 | 5.2 |
+| monitor | 108 | 19.6 | 0.7 |
+| weak | 7 | 17.9 | 2.6 |
+| rect, hold, startup, swrev, irev, iq | 19 | 6.7 | 0.7 |
+
+The benches that hold the blocker but not the switch grew too (trip 39.7 to 48.8, fade 33.0 to
+44.9, weak 13.9 to 17.9 minutes): the blocker's schematic lost its 1 to 10 fF estimates on C, Y,
+CL, ND, GA, GB and VREP, which leaves those nodes with device capacitance alone (suspected, not
+measured apart). The wall time is 1.4 minutes under the 30 budgeted: the blocker's extracted
+netlist (94 MOS against 61, and its wiring) cannot join without saving time elsewhere.
+README's results table and the datasheet's tables come from this run (`make datasheet
+RUN=<that clone>`).
+
 ### 2026-12-25: iq stopped on the bias start with the blocker's own reference
 Seen: the whole run of 0925881 (`.ci/run` in a fresh clone): iq at tt stopped at 0.70366 ms
 ('timestep too small', node ibp) while the bias started on the 1 ms ramp, so iq and lim_idle had
