@@ -2143,9 +2143,10 @@ Time a bench (as before):
 | rect, hold, startup, swrev, irev, iq | 19 | 6.7 | 0.7 |
 
 The benches that hold the blocker but not the switch grew too (trip 39.7 to 48.8, fade 33.0 to
-44.9, weak 13.9 to 17.9 minutes): the blocker's schematic lost its 1 to 10 fF estimates on C, Y,
-CL, ND, GA, GB and VREP, which leaves those nodes with device capacitance alone (suspected, not
-measured apart). The wall time is 1.4 minutes under the 30 budgeted: the blocker's extracted
+44.9, weak 13.9 to 17.9 minutes), though not from the blocker's schematic losing its wire
+estimates: trip sample 1 of this run, alone, took 64.3 s of CPU as run and 64.0 s with the nine
+estimates put back (scratch copies; closing 136.8 and 144.9 ns, opening 712 and 761 ns after the
+step). The same run alone took 78 s earlier in the day: run times on this machine vary by a fifth. The wall time is 1.4 minutes under the 30 budgeted: the blocker's extracted
 netlist (94 MOS against 61, and its wiring) cannot join without saving time elsewhere.
 README's results table and the datasheet's tables come from this run (`make datasheet
 RUN=<that clone>`).
