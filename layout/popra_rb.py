@@ -41,7 +41,9 @@ COUPLING_W = 5.6     # the replica's coupling cmim (design/popra_rb.spice, XRC1a
 # which C (swinging 1.2 V at each decision) and K2 reached over 0.3 um of Metal3 along 20 um:
 # 6.6 fF (0.9 and 1.1 fF now) beside CG's 216 fF, enough to lift G by about 10 mV as C rose and
 # so slow the rise that ends each decision
-APART = {"RA": 0.6, "RB": 0.6, "G": 1.5}
+# C's track, 0.6 um clear of its neighbours too: D2B's track ran beside it over 20 um, 3.9 of
+# its 12.5 fF
+APART = {"RA": 0.6, "RB": 0.6, "G": 1.5, "C": 0.6}
 WIDE = {"X": 2.0, "VRECT": 1.2, "VCHG": 1.2, "VSS": 0.4, "VSTOR": 0.4}
 
 
@@ -340,12 +342,13 @@ def build(d):
     ]))
     # sink reference: MP2 (8 fingers of MP1's 2/2) in two halves about MP1 (ratio 1:8); the
     # triode chain as six strips of two 20 um gates in series, stacked with the start-up device
-    # and two rows of n-well ties
+    # and two rows of n-well ties; the start-up device turned, its drain (ND) towards MP2: ND's
+    # track in this channel 36 um, not 85 (ND 43 fF extracted, 53 before)
     strips = [series(d, ("VSS", f"T{2 * k}" if k else "SR", f"T{2 * k + 2}" if k < 5 else "VSTOR"),
                      "pmos", 0.15, 20, 2) for k in range(6)]
     nbar = tap(d, False, 42.0, True)
-    stack = strips[:3] + [Item(nbar, {"t": "VSTOR"})] + strips[3:] + [Item(nbar, {"t": "VSTOR"}),
-                                                                       m(d, "ND", "IBP", "VSTOR", "pmos", 0.15, 48)]
+    start = m(d, "ND", "IBP", "VSTOR", "pmos", 0.15, 48, flip=True)
+    stack = strips[:3] + [Item(nbar, {"t": "VSTOR"})] + strips[3:] + [Item(nbar, {"t": "VSTOR"}), start]
     rows.append(Row([
         group([Item(tap(d, False), {"t": "VSTOR"}),
                m(d, "ND", "PD", "SR", "pmos", 8, 2, 4),
@@ -357,9 +360,18 @@ def build(d):
     # small gates), and M2B's share of the pair sets the hysteresis. MR's well is VSTOR and M2's
     # VREP, so they cannot be interleaved in one well: M2 and M2B are each split in two halves of
     # 1.5 um, drawn as mirror images on both sides of MR, so that both centroids fall on MR's
+    # C, the comparator's output, is its slowest node: every fF on it adds to what I2 must slew at
+    # each decision. Its devices stand together on the left, MK2's drain beside MNY's gate, MPY and
+    # MSB next, then the M2 halves about MR, so that C is one short track, nearest the row and
+    # 0.6 um clear of the others: 6.4 fF extracted (12.5 fF over 45 um, beside D2B's track, before);
+    # MH and the cascodes MK3, MK4 (on VREP) and MRH go to the right
     rows.append(Row([
+        group([Item(tap(d, True), {"t": "VSS"}),
+               m(d, "C", "VSTOR", "K2", "nmosHV", 1.33, 0.6),
+               m(d, "Y", "C", "VSS", "nmosHV", 0.67, 0.6)], None, True),
+        group([m(d, "Y", "C", "VSTOR", "pmosHV", 1.1, 0.5),
+               Item(tap(d, False, hv=True), {"t": "VSTOR"})], "VSTOR", True),
         group([Item(tap(d, False, hv=True), {"t": "VREP"}),
-               m(d, "VSS", "GH", "VREP", "pmosHV", 1, 1),
                m(d, "C", "GB", "D2B", "pmosHV", 1, 0.5),
                m(d, "D2B", "G", "VREP", "pmosHV", 1.5, 0.5),
                m(d, "C", "G", "VREP", "pmosHV", 1.5, 0.5)], "VREP", True),
@@ -368,16 +380,14 @@ def build(d):
                Item(tap(d, False, hv=True), {"t": "VSTOR"}, True)], "VSTOR", True),
         group([m(d, "C", "G", "VREP", "pmosHV", 1.5, 0.5, flip=True),
                m(d, "D2B", "G", "VREP", "pmosHV", 1.5, 0.5, flip=True),
+               m(d, "VSS", "GH", "VREP", "pmosHV", 1, 1),
                Item(tap(d, False, hv=True), {"t": "VREP"})], "VREP", True),
-        group([m(d, "Y", "C", "VSTOR", "pmosHV", 1.1, 0.5),
-               m(d, "GH", "GH", "VSTOR", "pmosHV", 0.5, 2),
-               Item(tap(d, False, hv=True), {"t": "VSTOR"})], "VSTOR", True),
         group([Item(tap(d, True), {"t": "VSS"}),
-               m(d, "C", "VSTOR", "K2", "nmosHV", 1.33, 0.6),
-               m(d, "Y", "C", "VSS", "nmosHV", 0.67, 0.6),
                m(d, "VREP", "VSTOR", "K3", "nmosHV", 2.67, 0.6),
                m(d, "VREP", "VSTOR", "K4", "nmosHV", 2.67, 0.6),
                Item(tap(d, True), {"t": "VSS"})], None, True),
+        group([m(d, "GH", "GH", "VSTOR", "pmosHV", 0.5, 2),
+               Item(tap(d, False, hv=True), {"t": "VSTOR"})], "VSTOR", True),
     ]))
     return rows
 
@@ -509,9 +519,9 @@ def main(path):
             xs = [p[0] for p in pins] + ([spine_x[net]] if net in spine_x else [])
             intervals[net] = (min(xs), max(xs))
         tracks = left_edge(intervals, [("RFP", "RFN")])
-        # the replica's RF nodes on the tracks nearest the row: their stubs are the shortest, and
-        # no other net's track runs between them and their devices
-        tracks.sort(key=lambda t: any(n[:2] in ("RA", "RB") for n in t))
+        # the replica's RF nodes, and the comparator's output C, on the tracks nearest the row:
+        # their stubs are the shortest, and no other net's track runs between them and their devices
+        tracks.sort(key=lambda t: any(n[:2] in ("RA", "RB") or n == "C" for n in t))
         ty = y + CHANNEL_MARGIN
         track_y = {}
         for t in tracks:
