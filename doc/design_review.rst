@@ -246,12 +246,12 @@ items are in ``signoff/pending``.
        gate nodes, far above the estimated loads, slows the comparator and divides the RF.
      - high
      - Open: popra_rb is drawn and signed off alone (``signoff/popra_rb.toml``), but
-       ``signoff/popra.toml`` still simulates its schematic; seven attempts recorded (coupling
-       capacitors turned or enlarged, holds, spacing); next, a comparator row with short C, VREP
-       and ND wiring.
+       ``signoff/popra.toml`` still simulates its schematic; twelve attempts recorded (coupling
+       capacitors turned or enlarged, holds, spacing, C on one short track: 12.5 to 6.4 fF);
+       next, 7.5 um couplings with less on C and Y.
      - ``signoff/pending`` (``popra_rb_extracted``); rows ``trip_close_mc``, ``weak_closed_*``
        once the layout key lands; design notes, "the extracted replica trips 2 dB late",
-       "retuning the extracted replica".
+       "retuning the extracted replica", "C on one short track".
    * - W2
      - The limiter's knee fell under the monitor's rising threshold plus 20 mV in one mismatch
        sample (257 nA at tt, 27 C) once the drawn switch's extracted devices gave every sample's

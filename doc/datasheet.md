@@ -159,7 +159,7 @@ prints it.
 |---|---|---|---|---|---|
 | popra_rect | RFP RFN VRECT VSS | 91.00 x 193.60 | 17,618 | yes | pce_50k_core |
 | popra_sw | VSTOR VLOAD SWON VSS | 18.44 x 109.80 | 2,025 | yes | sw_ioff |
-| popra_rb | RFP RFN VRECT VCHG VSTOR IBP RDY VSS | 93.37 x 190.75 | 17,810 | not yet: its extracted trip is late (signoff/pending, popra_rb_extracted) | rb_ron |
+| popra_rb | RFP RFN VRECT VCHG VSTOR IBP RDY VSS | 93.87 x 190.91 | 17,919 | not yet: its extracted trip is late (signoff/pending, popra_rb_extracted) | rb_ron |
 
 The drawn rectifier core, 91.00 x 193.60 um (17,618 um2; `make layout-png`). Each MIM capacitor is
 the kit's cmim with its TopMetal1 plate 0.6 um inside the MIM edge, reached over that edge by a

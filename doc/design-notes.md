@@ -824,6 +824,30 @@ estimated wire loads; signoff/pending, popra_rb_extracted. Next: a comparator ro
 (45 um now) and VREP's span short, ND's wiring short, then the coupling size checked against both
 the closing and the opening.
 
+### 2026-12-25: C on one short track; the coupling size against both trip edges
+Each `signoff sim <scratch copy of signoff/popra.toml with popra_rb's layout key> trip --corner tt
+--samples 0 --at pin_hi_dbm=-17.3 --at pin_lo_dbm=-19.7 -j 1` (closed_hi / open_lo; dV = VREP -
+VSTOR and C's voltage at 400 ns, from a scratch copy of the deck; each net's capacitance the sum
+of the extracted C elements on it):
+1. The committed first cut: C 12.55 fF, VREP 41.25, ND 52.80, G 18.39; 0 / 1, dV +15.2 mV, C 0.096 V.
+2. MK2, MNY, MPY and MSB to the left of the M2 halves (MH, MK3/MK4, MRH to the right): C 15.45 fF
+   (its track ran beside VREP's and Y's); 0 / 1.
+3. C's track nearest the row, 0.6 um off it (D2B's track alone had given C 3.9 fF): C 6.44 fF;
+   0 / 1.
+4. The start-up device turned so that ND's track is 36 um, not 85: ND 43.23 fF; 0 / 1, dV +14.4 mV,
+   C 0.111 V. Committed (93.87 x 190.91 um; `signoff run signoff/popra_rb.toml -j 2` SIGNOFF PASS,
+   Magic DRC 0).
+5. The row mirrored (second stage at the right end): Y 17.5 fF (20.9) but C 7.06, G 22.54 fF;
+   reverted.
+With C at 6.4 fF the replica itself holds VREP only 14 mV over VSTOR at 400 ns, under the
+comparator's 24 mV: the rest is the coupling size, a circuit change, tried in scratch copies of
+the schematic and the layout: 6.5, 7.0, 7.5 um couplings give dV +40.0, +49.8, +57.0 mV and C 0.29,
+0.40, 0.53 V, none closes; 8.0 um closes after 400 ns and does not reopen at -19.7 dBm. At 7.5 um
+with parasitics taken out: C's alone, closes at 383 ns, opens 970 ns after the step; C's and Y's,
+362 and 465 ns; every comparator node's, 239 and 509 ns. Next: 7.5 um couplings with about 6 fF
+less on C (MPY into MR's group beside a matching dummy; the VREP and VSTOR well taps out of C's
+span) and less on Y (MSW's gate and the close logic's inverter near the second stage).
+
 ## popra_bias
 
 Block: `design/popra_bias.spice` (ports VSTOR VSS VREF IBP RDY); bench: `benches/startup.sp`.
