@@ -52,10 +52,10 @@ where the design stands. The rectifier's rows (PCE, output, S11, drift) simulate
 extracted netlist, and so does the rectifier inside every other bench, as does the switch; "met on
 the schematic" marks a row whose bench also holds blocks simulated from their schematics (the
 reference, monitor and limiter, not drawn, and the blocker, drawn but not yet simulated
-extracted: `signoff/pending`, popra_rb_extracted). The last whole run (`.ci/run` in a fresh clone of commit 07309a3 with an empty HOME, exit 0 after 1715 s on 8 cores, 187 CPU-minutes of user time, inside the 200 budgeted; make test 1714 s: `spec` 1612 s, `faults` 40 s) ended `SIGNOFF PASS popra` (55 of 55 items met; both planted circuit faults caught), `SIGNOFF PASS popra_rect` and `SIGNOFF PASS popra_sw` (DRC, LVS, extraction, each its own row and planted layout fault) and `SIGNOFF PASS popra_rb` (DRC, LVS, extraction, its own row; its extracted netlist is not yet the whole IP's: `signoff/pending`); the table below is from that run. Only SIGNOFF PASS is signed off. The open rows and parts are in `signoff/pending`, which CI prints.
+extracted: `signoff/pending`, popra_rb_extracted). The last whole run (`.ci/run` in a fresh clone of commit 3fcecb9 with an empty HOME, exit 0 after 1524 s on 8 cores, 185 CPU-minutes of user time, inside the 200 budgeted; make test 1523 s: `spec` 1396 s, `faults` 48 s) ended `SIGNOFF PASS popra` (55 of 55 items met; both planted circuit faults caught), `SIGNOFF PASS popra_rect` and `SIGNOFF PASS popra_sw` (DRC, LVS, extraction, each its own row and planted layout fault) and `SIGNOFF PASS popra_rb` (DRC, LVS, extraction, its own row; its extracted netlist is not yet the whole IP's: `signoff/pending`); the table below is from that run. Only SIGNOFF PASS is signed off. The open rows and parts are in `signoff/pending`, which CI prints.
 
 <!-- results:begin -->
-Made by `signoff run signoff/popra.toml` on the tree of commit 8953558, 2026-12-25 17:40 UTC; written into this file by scripts/results_table.py.
+Made by `signoff run signoff/popra.toml` on the tree of commit 3fcecb9, 2026-12-25 18:47 UTC; written into this file by scripts/results_table.py.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

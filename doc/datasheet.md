@@ -71,7 +71,7 @@ Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is on
 list. The table is signoff's own (spec/table.md).
 
 <!-- results:begin -->
-Made by `signoff run signoff/popra.toml` on commit 07309a3, 2026-12-25 17:40 UTC; written by popra/datasheet.py.
+Made by `signoff run signoff/popra.toml` on commit 3fcecb9, 2026-12-25 18:47 UTC; written by popra/datasheet.py.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -191,7 +191,7 @@ Q_L = 40 and the load then fix the operating point. The model bench compares the
 the extracted transistors' at -10 dBm into 50 kohm (row model_pce, at most 3 pp at tt).
 
 <!-- agreement:begin -->
-Model runs: `signoff sim signoff/popra.toml model --corner tt,ss_cold,ff_hot` on commit 8953558.
+Model runs: `signoff sim signoff/popra.toml model --corner tt,ss_cold,ff_hot` on commit 3fcecb9.
 
 | corner | model PCE (%) | transistor PCE (%) | difference (pp) | model Zin (ohm) | transistor Zin (ohm) |
 | --- | --- | --- | --- | --- | --- |
@@ -249,7 +249,7 @@ limiter in place; before the limiter, a 20 us run at tt reached 1.982 V (-10 dBm
 Time from a cold start (0 V) to the first closing of the switch:
 
 <!-- coldstart:begin -->
-Model, tt, closing threshold 1.183 V (highest rising threshold over corners and temperature plus 3 sigma of mismatch, from the whole run of commit 07309a3, 2026-12-25 17:40 UTC), RDY after 213 us, 151 nA idle draw.
+Model, tt, closing threshold 1.183 V (highest rising threshold over corners and temperature plus 3 sigma of mismatch, from the whole run of commit 3fcecb9, 2026-12-25 18:47 UTC), RDY after 213 us, 151 nA idle draw.
 
 | C storage | -20 dBm | -15 dBm | -10 dBm | -5 dBm | 0 dBm |
 | --- | --- | --- | --- | --- | --- |

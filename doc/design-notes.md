@@ -2175,6 +2175,14 @@ netlist (94 MOS against 61, and its wiring) cannot join without saving time else
 README's results table and the datasheet's tables come from this run (`make datasheet
 RUN=<that clone>`).
 
+### 2026-12-25: whole run with C on one short track (CI)
+Run: `.ci/run` in a fresh clone of 3fcecb9 (popra_rb's layout after "C on one short track"; the
+whole IP's netlists as in 07309a3), empty HOME, nothing else on the machine: exit 0 after 1524 s
+(25.4 min; make test 1523 s: spec 1396 s, faults 48 s), 185 CPU-minutes of user time. SIGNOFF
+PASS popra (55 of 55, both planted circuit faults caught), popra_rect, popra_sw, popra_rb (rb_ron
+112.2, 138.2, 95.5 ohm at tt, ss_cold, ff_hot). README's results table and the datasheet's tables
+come from this run.
+
 ### 2026-12-25: iq stopped on the bias start with the blocker's own reference
 Seen: the whole run of 0925881 (`.ci/run` in a fresh clone): iq at tt stopped at 0.70366 ms
 ('timestep too small', node ibp) while the bias started on the 1 ms ramp, so iq and lim_idle had
