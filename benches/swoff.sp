@@ -3,7 +3,8 @@
 * sw_open_fwd, sw_open_rev: 1 while the loaded side is under half of the driven one (the
 * architecture's "closed" is the radio rail above half of the storage node)
 
-* forward: storage node at vdd, radio rail loaded
+* forward: storage node at vdd, radio rail loaded; 10 kohm holds the loaded side within 0.15 mV of
+* ground at the row's 15 nA, so the whole vdd lies across the switch
 VSTF stf 0 {vdd}
 XF stf vlf swon 0 popra_sw
 RLF vlf af 10k

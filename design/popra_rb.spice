@@ -117,8 +117,9 @@ XNA1 GA RDYB VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.6
 XNA2 GA CL VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * anti-series pass pair
-* each well on its own side, as popra_sw; 67 ohm each at 1.05 V, ss_cold
-* 8 fingers of 50 um: one transistor each in the extracted netlist, not 40 (a DC switch: the gate
+* each well on its own side, as popra_sw; about 69 ohm each at 1.05 V, ss_cold (rb_ron: 138 ohm the
+* pair, limit 200)
+* 8 fingers of 50 um: 8 transistors each in the extracted netlist, not 40 (a DC switch: the gate
 * bar's resistance is of no account); as = ad = 4 inner columns x 50 um x 0.34 um,
 * ps = pd = 4 x 2 x (50 + 0.34) um
 XMA X GA VRECT VRECT sg13_hv_pmos w=400u l=0.45u ng=8 as=68p ad=68p ps=402.72u pd=402.72u
