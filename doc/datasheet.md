@@ -61,7 +61,8 @@ lim_top_settled, whole run of da0ec36).
 The chain at typical, from the chain bench's tt run in the whole run of commit 8ad6df1 (extracted
 core, the other blocks from their schematics; plotted by popra/plots.py, as `make chain` does):
 VSTOR charges on 100 pF, the switch closes at the rising threshold (1.244 V with its overshoot),
-the radio's draw pulls VSTOR down to the falling threshold, and the switch opens again (1.034 V).
+the radio's draw (18 kohm with 2 pF on VLOAD) pulls VSTOR down to the falling threshold, and the
+switch opens again (1.034 V).
 
 ![chain at tt](chain_tt.png)
 
@@ -231,12 +232,18 @@ Model, from the runs above (* : past the highest characterised port amplitude, 1
 
 ## Storage capacitance and radio draw
 
-popra_lim takes the rectifier's surplus, so the radio may draw anything from nothing upward, and
-the storage capacitor needs no least value at -10 dBm: before RDY the coarse clamp holds VSTOR
-under 1.32 V at every corner, and from RDY on the limiter does. The model tables below treat the
-coarse clamp as ideal at the levels above; on fast edges the transistors overshoot it, by up to
-0.06 V at 0 dBm on 100 pF (coldstart bench, ss_cold: 1.280 V at its highest). The columns without
-the limiter show what the limiter removes.
+A radio that draws less than the harvest, down to nothing, leaves VSTOR under 1.32 V once the
+limiter conducts (its wake from rest is a known limit). The switch reopens at or above 0.9 V only
+while the radio's net discharge of the storage node stays within 0.25 V/us, as the chain bench's
+18 kohm with 2 pF on VLOAD does on 100 pF. A heavier draw takes VSTOR below 0.9 V before the switch
+opens, because the monitor's falling decision lags: a 10 kohm radio with 10 pF on VLOAD fails so at
+ss_cold on 100 pF.
+
+popra_lim takes the rectifier's surplus, so the storage capacitor needs no least value at -10 dBm:
+before RDY the coarse clamp holds VSTOR under 1.32 V at every corner, and from RDY on the limiter
+does. The model tables below treat the coarse clamp as ideal at the levels above; on fast edges the
+transistors overshoot it, by up to 0.06 V at 0 dBm on 100 pF (coldstart bench, ss_cold: 1.280 V at
+its highest). The columns without the limiter show what the limiter removes.
 
 The cold start on 100 pF, transistors (coldstart bench, every node from 0 V; design notes, "the
 cold start with the coarse clamp"): the coarse clamp catches the fastest edge (2.1 V/us at 0 dBm)
@@ -308,14 +315,19 @@ The first two rows are signoff rect runs at tt recorded in the design notes ("L-
 RF card on the extracted core"); the third is the whole run of commit 8ad6df1 (rows pce_50k and s11
 at tt). S11 stays under the -15 dB aim, so the match was not tuned again on the bridged core.
 
+The rect bench holds the core alone, so these figures and the rect rows of the results are the
+core's; in popra_top the blocker's replica also loads RFP and RFN, which raises S11 above the
+core's figure and lowers PCE slightly.
+
 ## Known limits
 
 - popra_lim wakes too slowly from rest: when a radio that held VSTOR below the knee sleeps at
   -10 dBm, VSTOR rises at 0.42 V/us on 100 pF and reaches 1.388 V (tt) before the shunt takes the
   current (`make limit-asleep`; open item `limiter_wake`). A larger storage capacitor slows the edge in proportion.
 - popra_lim's loop keeps its phase margin above 50 degrees at 100 pF and above 60 degrees from
-  1 nF to 1 uF, except within a few millivolts of the knee, where the loop gain is small (36 to 40
-  degrees at 0.5 uA; scratch loop-gain runs, design notes "popra_lim").
+  1 nF to 1 uF while the shunt carries more than about 50 uA (scratch loop-gain runs, design notes
+  "popra_lim"). Nearer the knee, where the storage node sits while the radio draws nearly the whole
+  harvest, the margin is far lower at 1 to 10 nF, and a step of the surplus rings.
 - popra_lim's slope boost draws about 1 nA for each 0.1 V/us of the storage node's rise while the
   shunt is off, a loss of about 2% of the harvest while VSTOR charges at -10 dBm.
 - PCE at -10 dBm into 10 kohm is 25.1% against the 35% stretch aim (row pce_10k above).
