@@ -237,7 +237,8 @@ limiter conducts (its wake from rest is a known limit). The switch reopens at or
 while the radio's net discharge of the storage node stays within 0.25 V/us, as the chain bench's
 18 kohm with 2 pF on VLOAD does on 100 pF. A heavier draw takes VSTOR below 0.9 V before the switch
 opens, because the monitor's falling decision lags: a 10 kohm radio with 10 pF on VLOAD fails so at
-ss_cold on 100 pF.
+ss_cold on 100 pF (the chain bench with that load, a scratch run whose command and figures are in
+the message of commit cee0e72).
 
 popra_lim takes the rectifier's surplus, so the storage capacitor needs no least value at -10 dBm:
 before RDY the coarse clamp holds VSTOR under 1.32 V at every corner, and from RDY on the limiter
